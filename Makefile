@@ -1,0 +1,80 @@
+# Quelt build, checks and sign-off
+
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
+
+KIT := $(PDK_ROOT)/ihp-sg13g2
+MAGIC_RC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+VENV := .venv
+CELLS := quelt_ring quelt_ccpair quelt_ccpair_small
+PACKAGE := $(wildcard tcl/quelt/*.tcl) layout/setup.tcl layout/sizes.tcl
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
+
+export PYTHON_EXE := $(KLAYOUT_PYTHON)
+
+.PHONY: all layouts check-rings check-netlists test-tcl test-python studies signoff test clean
+
+all: signoff
+
+layouts: $(LAYOUTS)
+
+# Draw one cell in its own folder
+# Magic exits 0 after a script error, so the rule checks that the cell was written.
+build/gds/%.gds: layout/%.tcl $(PACKAGE)
+	@echo "build: $*"
+	@rm -rf build/work/$* $@ build/spice/$*.spice
+	@mkdir -p build/work/$*
+	@cd build/work/$* && $(MAGIC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1 || true
+	@if grep -q "^Error" build/work/$*/magic.log || [ ! -s $@ ] || [ ! -s build/spice/$*.spice ]; then \
+		grep -B2 -A8 "^Error" build/work/$*/magic.log; echo "build: FAIL $*"; rm -f $@; exit 1; fi
+
+# Prove every device inside a closed guard ring
+check-rings: $(LAYOUTS)
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "check-rings: set PYTHON_EXE to KLayout's Python"; exit 1; }
+	$(KLAYOUT_PYTHON) checks/ring_check.py $(LAYOUTS)
+
+# Extract each cell with Magic alone and compare what the sign-off LVS leaves out
+build/check/%.spice: build/gds/%.gds checks/extract.tcl
+	@rm -rf build/check/$* $@
+	@mkdir -p build/check/$*
+	@cd build/check/$* && QUELT_CELL=$* QUELT_GDS=../../gds/$*.gds \
+		$(MAGIC) ../../../checks/extract.tcl < /dev/null > magic.log 2>&1 || true
+	@test -s build/check/$*/$*.spice || { tail -20 build/check/$*/magic.log; echo "extract: FAIL $*"; exit 1; }
+	@cp build/check/$*/$*.spice $@
+
+check-netlists: $(CELLS:%=build/check/%.spice) $(VENV)/bin/python
+	@status=0; for cell in $(CELLS); do \
+		$(VENV)/bin/python checks/netlist_check.py build/spice/$$cell.spice build/check/$$cell.spice $$cell || status=1; \
+	done; exit $$status
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	@touch $@
+
+test-tcl:
+	tclsh tests/quelt.test
+
+test-python: $(VENV)/bin/python
+	$(VENV)/bin/python -m pytest -q -rxX tests
+
+# Run the review studies, which print their figures beside hand values
+studies: build/spice/quelt_ccpair.spice
+	@mkdir -p build/studies
+	@cp $(KIT)/libs.tech/ngspice/.spiceinit build/studies/
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../sizing/offstate_stress.sp 2>&1 | grep -E "^(offstate|switch_width)|rror"
+	cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../benches/noise_split.sp 2>&1 | grep -E "^(noise|centre|total|pair|resistor|without)|rror"
+
+build/spice/quelt_ccpair.spice: build/gds/quelt_ccpair.gds
+
+signoff: $(LAYOUTS)
+	signoff run signoff/quelt.toml
+
+test: test-tcl test-python check-rings check-netlists
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

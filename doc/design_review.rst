@@ -1,0 +1,132 @@
+Design review
+=============
+
+This table follows the findings of the design review of the Quelt plan and of its second review. For each finding you find the case that fails, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row names the primitive or bench that will carry it, and the item stays on the pending list in ``signoff/pending`` until it is built and met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At slow and 1.08 V the LSB step grows and the fine array shrinks, so code overlap falls to 20 to 23 %.
+     - high
+     - Budget the overlap at slow and 1.08 V with ΔC_fine ≥ 1.4 · ΔC_lsb.
+     - Not built yet. The overlap case of the tank budget in ``sizing/`` (a ratio of 1.24 must fail), then the ``code_overlap`` row of the freq bench.
+   * - 2
+     - At slow, code 7, the tank falls to 122 to 152 Ω and the planned pair gives a loop gain of 0.7 to 1.1.
+     - high
+     - Q = 10 inductor model, pair of about 2 × 150 µm, tail of 4.6 mA, switches sized at slow, loop gain ≥ 2 budgeted at the start-up case.
+     - Partly built. ``tests/test_tank_inductor.py`` checks the inductor model against the plan's Q and R_p table. quelt_ccpair is built at 2 × 150 µm. The start-up case of the tank budget and the startup bench are not built yet.
+   * - 3
+     - A planted fault that drives a bench to an error is not counted as caught.
+     - high
+     - Every bench prints its figures whatever the circuit does and probes only top-level pins.
+     - Not built yet. The freq and startup benches and their post-script tests with out-of-order bands and a flat waveform.
+   * - 4
+     - Deleting a ring call removes the ring and its label together, so a check of labelled rings passes.
+     - high
+     - The ring check finds MOS gates and npn emitters from the drawn layers and requires a closed pSD Activ loop with Metal1 around each.
+     - ``tests/test_ring_check.py`` on the cases of ``tests/cases/ring_cases.py`` (closed ring, one-contact gap, ring deleted with its label, no ring, one of two rings open in both orders, missing and garbled GDS), and the ring_deleted fault in ``signoff run``.
+   * - 5
+     - The driver's resistor tail has about 0.14 V across it, so its current follows VCC, V_BE and tank swing from 1 to 12 mA.
+     - high
+     - Mirror tail fed from IBD with at least 0.15 V across it, capacitive divider at the bases.
+     - Not built yet. The drive bench at both VCC values and every corner, and the output bench.
+   * - 6
+     - The extracted pair oscillates in the noise bench, so there is no static point, and one periodogram bin is flaky.
+     - high
+     - 50 Ω across LP and LN in both analyses, two wide bands of at least 250 bins, a failure above 10 mV rms.
+     - Not built yet. The noise bench, run twice, and a case with an oscillating transient that must fail.
+   * - 7
+     - The fine array's C-V step lies between 0.15 V and 0.45 V of VTUNE and moves with V_GS.
+     - medium
+     - Centre the step in the VTUNE range, for example with MIM-coupled gates biased through rppd.
+     - Not built yet. The C-V sweep of the sizing code at every corner and supply, and quelt_finecap.
+   * - 8
+     - The driver rows need a reason for VDD, because the driver has no VDD pin.
+     - medium
+     - The three driver rows carry that reason in the locked limits.
+     - Not built yet. The drive bench itself.
+   * - 9
+     - The CI budget left out the fault re-runs, about half of the transient work.
+     - medium
+     - Budget by runs, time points and measured time per point, stop start-up decks at the threshold.
+     - Not built yet. CI timed on two cores when the startup bench lands.
+   * - 10
+     - −105 − 80 + 6.8 was written as −180 dBc/Hz instead of −178.2 dBc/Hz.
+     - low
+     - The plan states about −177.5 dBc/Hz at 5.6 mW.
+     - Not built yet. The pn bench's FoM against a hand calculation at one point.
+   * - 11
+     - With the off units' switch nodes pulled to VDD, the tank swing coupled through the MIM lifts them above VDD, and their pull-downs see more than the 1.5 V drain-source limit.
+     - high
+     - Pull the off-state switch nodes to a shared bias near 0.75 · VDD, and take vds_peak_v over every bank switch and pull-down.
+     - Not built yet. quelt_capunit and the output bench carry the rule on the pending list. ``make studies`` shows the case (below).
+   * - 12
+     - In the noise agreement, LP − LN at the static point is almost all the inductor's series loss, so the row passes with the pair's noise missing.
+     - medium
+     - Make the inductor's resistors and the 50 Ω noiseless in both analyses, and compare pair noise at LP − LN and tail noise at LCT separately.
+     - Not built yet. The noise bench carries the rule on the pending list. ``make studies`` shows the case (below).
+
+Findings 11 and 12
+------------------
+
+Both cases held for the plan when they were simulated with ``make studies`` on 2026-12-22.
+
+Finding 11 was run with ``sizing/offstate_stress.sp``, a stand-in unit of two 7.2 µm × 7.2 µm cap_cmim, an lv NMOS switch of four fingers, 0.5 µm pull-downs and rppd pull-ups, at the fast corner, −40 °C and VDD = 1.2 V, with each tank node swinging 0.475 V peak at 10 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch width (µm)
+     - m
+     - Pull-down peak, bias at VDD (V)
+     - Pull-down peak, bias at 0.9 V (V)
+     - Hand value VDD + (1 − 1/m) · 0.475 (V)
+   * - 40
+     - 4.14
+     - 1.561
+     - 1.257
+     - 1.560
+   * - 80
+     - 2.62
+     - 1.495
+     - 1.189
+     - 1.494
+   * - 120
+     - 2.10
+     - 1.449
+     - 1.143
+     - 1.448
+
+With the bias at VDD the pull-down of a unit with m ≈ 3 sits at the 1.5 V limit and over it for a larger m. A bias of 0.9 V (0.75 · VDD) keeps 0.24 V or more of margin and raises C_off by about 3 %.
+
+Finding 12 was run with ``benches/noise_split.sp``: quelt_ccpair on the stated inductor model at the typical corner, 4.6 mA into the centre tap and 50 Ω across LP and LN (centre tap at 0.561 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - LP − LN total (V²/Hz)
+     - Pair alone (V²/Hz)
+     - Pair share
+   * - 10 MHz to 100 MHz
+     - 2.68e-20
+     - 6.28e-22
+     - 2.3 %
+   * - 100 MHz to 1 GHz
+     - 2.77e-20
+     - 8.14e-22
+     - 2.9 %
+
+The rest in the low band, 2.61e-20 V²/Hz, agrees with 4kT times the 1.57 Ω series loss (2.60e-20 V²/Hz). Removing the pair's noise changes the high band by 0.13 dB and doubling its amplitude by 0.37 dB, both well inside the 1 dB limit, so the row as planned cannot see the device sources.
+
+Inductor model
+--------------
+
+The plan states that Q stays at 10.0 within 2 % from 8 to 12 GHz. The stated model gives 9.74 at 8 GHz and 9.83 at 12 GHz, so the 2 % holds only from about 8.3 GHz up. The plan's table from 8.4 to 10.8 GHz holds, with Q within 0.02 and R_p within 1 %. ``tests/test_tank_inductor.py`` keeps this as a listed miss (an expected failure), and the benches use the model as stated.

@@ -1,0 +1,3 @@
+* ring as Magic extracts it
+.subckt ring VSS
+.ends

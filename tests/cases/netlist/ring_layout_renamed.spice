@@ -1,0 +1,3 @@
+* ring with its label renamed
+.subckt ring VDD
+.ends

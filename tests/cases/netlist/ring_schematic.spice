@@ -1,0 +1,3 @@
+* ring subcircuit
+.subckt ring VSS
+.ends ring

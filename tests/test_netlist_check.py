@@ -1,0 +1,49 @@
+# Subcircuit against extraction tests
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "netlist"
+
+
+def run_check(schematic, extracted, cell):
+    result = subprocess.run([sys.executable, str(ROOT / "checks" / "netlist_check.py"),
+                             str(CASES / schematic), str(CASES / extracted), cell],
+                            capture_output=True, text=True, timeout=60)
+    print(result.stdout, result.stderr)
+    return result
+
+
+@pytest.mark.parametrize("schematic, extracted, cell, code", [
+    ("pair_schematic.spice", "pair_layout.spice", "pair", 0),
+    ("ring_schematic.spice", "ring_layout.spice", "ring", 0),
+    ("pair_schematic.spice", "pair_layout_short.spice", "pair", 1),
+    ("pair_schematic_long.spice", "pair_layout.spice", "pair", 1),
+    ("ring_schematic.spice", "ring_layout_renamed.spice", "ring", 1),
+    ("ring_layout_renamed.spice", "ring_schematic.spice", "ring", 1),
+    ("pair_schematic.spice", "absent.spice", "pair", 2),
+    ("pair_schematic.spice", "garbled.spice", "pair", 2),
+    ("pair_schematic.spice", "unended.spice", "pair", 2),
+    ("pair_schematic.spice", "pair_layout.spice", "other", 2),
+])
+def test_case(schematic, extracted, cell, code):
+    assert run_check(schematic, extracted, cell).returncode == code
+
+
+def test_short_layout_names_the_device():
+    result = run_check("pair_schematic.spice", "pair_layout_short.spice", "pair")
+    assert "gate LP: 4 fingers in the subcircuit, 3 in the layout" in result.stdout
+
+
+def test_long_schematic_names_the_device():
+    result = run_check("pair_schematic_long.spice", "pair_layout.spice", "pair")
+    assert "gate LN: 5 fingers in the subcircuit, 4 in the layout" in result.stdout
+
+
+def test_no_arguments():
+    result = subprocess.run([sys.executable, str(ROOT / "checks" / "netlist_check.py")],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2

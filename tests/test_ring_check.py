@@ -1,0 +1,93 @@
+# Guard ring check tests
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "")
+
+EXPECTED = {
+    "closed": 0,
+    "edge_inside": 0,
+    "npn_closed": 0,
+    "gap": 1,
+    "ring_deleted": 1,
+    "no_ring": 1,
+    "two_first_open": 1,
+    "two_second_open": 1,
+    "edge_over": 1,
+    "no_contacts": 1,
+    "ring_in_nwell": 1,
+    "npn_no_ring": 1,
+}
+
+
+def run_check(*paths):
+    assert KLAYOUT_PYTHON, "PYTHON_EXE must name KLayout's Python"
+    result = subprocess.run([KLAYOUT_PYTHON, str(ROOT / "checks" / "ring_check.py"), *map(str, paths)],
+                            capture_output=True, text=True, timeout=120)
+    print(result.stdout, result.stderr)
+    return result
+
+
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ring_cases")
+    subprocess.run([KLAYOUT_PYTHON, str(ROOT / "tests" / "cases" / "ring_cases.py"), str(folder)],
+                   check=True, timeout=120)
+    return folder
+
+
+@pytest.mark.parametrize("name", sorted(EXPECTED))
+def test_case(cases, name):
+    result = run_check(cases / f"{name}.gds")
+    assert result.returncode == EXPECTED[name]
+    if EXPECTED[name]:
+        assert "no closed guard ring" in result.stdout
+    else:
+        assert "no closed guard ring" not in result.stdout
+
+
+@pytest.mark.parametrize("name, x", [("two_first_open", "5.000"), ("two_second_open", "15.000")])
+def test_open_ring_is_placed(cases, name, x):
+    result = run_check(cases / f"{name}.gds")
+    assert f"at ({x}, 5.000) um" in result.stdout
+    assert "1 of 2 devices" in result.stdout
+
+
+def test_failing_cell_after_passing_cell(cases):
+    result = run_check(cases / "closed.gds", cases / "gap.gds")
+    assert result.returncode == 1
+
+
+def test_failing_cell_before_passing_cell(cases):
+    result = run_check(cases / "gap.gds", cases / "closed.gds")
+    assert result.returncode == 1
+
+
+def test_missing_gds(tmp_path):
+    result = run_check(tmp_path / "absent.gds")
+    assert result.returncode == 2
+    assert "ERROR" in result.stdout
+
+
+def test_garbled_gds(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(bytes(range(256)) * 4)
+    result = run_check(garbled)
+    assert result.returncode == 2
+    assert "ERROR" in result.stdout
+
+
+def test_truncated_gds(cases, tmp_path):
+    whole = (cases / "closed.gds").read_bytes()
+    truncated = tmp_path / "truncated.gds"
+    truncated.write_bytes(whole[: len(whole) // 2])
+    result = run_check(truncated)
+    assert result.returncode == 2
+
+
+def test_no_input():
+    assert run_check().returncode == 2
