@@ -8,14 +8,14 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC_RC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 VENV := .venv
-CELLS := quelt_ring quelt_ccpair quelt_ccpair_small
+CELLS := quelt_ring quelt_ccpair quelt_ccpair_small quelt_capunit
 PACKAGE := $(wildcard tcl/quelt/*.tcl) layout/setup.tcl layout/sizes.tcl
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 
 export PYTHON_EXE := $(KLAYOUT_PYTHON)
 
-.PHONY: all layouts check-rings check-netlists test-tcl test-python studies signoff test clean
+.PHONY: all layouts check-rings check-netlists test-tcl test-python studies sizing signoff test clean
 
 all: signoff
 
@@ -23,13 +23,16 @@ layouts: $(LAYOUTS)
 
 # Draw one cell in its own folder
 # Magic exits 0 after a script error, so the rule checks that the cell was written.
-build/gds/%.gds: layout/%.tcl $(PACKAGE)
+# Magic writes rppd without EXTBlock, which both the deck and Magic's own GDS reader need, so a KLayout step adds it.
+build/gds/%.gds: layout/%.tcl $(PACKAGE) layout/extblock.py
 	@echo "build: $*"
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "build: set PYTHON_EXE to KLayout's Python"; exit 1; }
 	@rm -rf build/work/$* $@ build/spice/$*.spice
 	@mkdir -p build/work/$*
 	@cd build/work/$* && $(MAGIC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1 || true
 	@if grep -q "^Error" build/work/$*/magic.log || [ ! -s $@ ] || [ ! -s build/spice/$*.spice ]; then \
 		grep -B2 -A8 "^Error" build/work/$*/magic.log; echo "build: FAIL $*"; rm -f $@; exit 1; fi
+	@$(KLAYOUT_PYTHON) layout/extblock.py $@ || { echo "build: FAIL $*"; rm -f $@; exit 1; }
 
 # Prove every device inside a closed guard ring
 check-rings: $(LAYOUTS)
@@ -69,11 +72,25 @@ studies: build/spice/quelt_ccpair.spice
 	cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../benches/noise_split.sp 2>&1 | grep -E "^(noise|centre|total|pair|resistor|without)|rror"
 
 build/spice/quelt_ccpair.spice: build/gds/quelt_ccpair.gds
+build/spice/quelt_capunit.spice: build/gds/quelt_capunit.gds
+
+# Extract a cell as the sign-off simulates it
+build/extracted/%.spice: build/gds/%.gds signoff/quelt.toml
+	signoff extract signoff/quelt.toml $*
+	@test -s $@ || { echo "extract: FAIL no $@"; exit 1; }
+
+# Size the tank from the unit, pair and fine-element sweeps, and write its report
+SIZING_INPUTS := $(foreach cell,quelt_capunit quelt_ccpair,build/spice/$(cell).spice build/extracted/$(cell).spice)
+
+sizing: $(SIZING_INPUTS) $(VENV)/bin/python
+	$(VENV)/bin/python sizing/tank.py --build build/sizing \
+		--unit build/spice/quelt_capunit.spice build/extracted/quelt_capunit.spice \
+		--pair build/spice/quelt_ccpair.spice build/extracted/quelt_ccpair.spice
 
 signoff: $(LAYOUTS)
 	signoff run signoff/quelt.toml
 
-test: test-tcl test-python check-rings check-netlists
+test: test-tcl test-python check-rings check-netlists sizing
 	$(MAKE) signoff
 
 clean:

@@ -14,8 +14,15 @@ def number(text):
     return float(match.group(1)) * UNITS.get(match.group(2) or "", 1.0)
 
 
+def terminals(model):
+    """Terminal roles of a device model, or None for a model the check does not know."""
+    if model.startswith("sg13_") and model.endswith(("nmos", "pmos")):
+        return ("channel", "gate", "channel", "bulk")
+    return {"cap_cmim": ("top", "bottom"), "rppd": ("end", "end", "body")}.get(model)
+
+
 def read_subcircuit(path, cell):
-    """Ports and MOS devices of one subcircuit; every line inside must parse."""
+    """Ports and devices of one subcircuit; every line inside must parse."""
     lines = Path(path).read_text().splitlines()
     joined = []
     for line in lines:
@@ -40,9 +47,10 @@ def read_subcircuit(path, cell):
         if head[0] == "x":
             positional = [word for word in words[1:] if "=" not in word]
             parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            if len(positional) != 5 or not positional[4].startswith("sg13_"):
+            roles = terminals(positional[-1]) if positional else None
+            if roles is None or len(positional) != len(roles) + 1:
                 raise ValueError(f"{path}: unparsed device line '{line}'")
-            devices.append((positional[4], positional[:4], parameters))
+            devices.append((positional[-1], positional[:-1], parameters))
         elif head[0] in "rc" or head.startswith(".") and head != ".ends":
             continue
         else:
@@ -52,16 +60,80 @@ def read_subcircuit(path, cell):
     raise ValueError(f"{path}: subcircuit {cell} has no .ends")
 
 
-def fingers(devices):
-    """Fingers of each device class; a device with all pins on one net is a dummy."""
+def is_dummy(nodes):
+    return len(set(nodes)) == 1
+
+
+def net_classes(ports, netlists):
+    """Class of every net in both netlists, refined from the port names by the devices around it.
+
+    Ports keep their names. An internal net takes the class of the devices and classes it
+    touches, counted once each, so one device of 12 fingers matches 12 extracted fingers."""
+    classes = {}
+    for side, devices in enumerate(netlists):
+        for model, nodes, parameters in devices:
+            for node in nodes:
+                classes[(side, node)] = node if node in ports else "#"
+    count = len(set(classes.values()))
+    while True:
+        touching = {net: set() for net in classes}
+        for side, devices in enumerate(netlists):
+            for model, nodes, parameters in devices:
+                if is_dummy(nodes):
+                    continue
+                roles = terminals(model)
+                for index, node in enumerate(nodes):
+                    others = tuple(sorted((roles[other], classes[(side, nodes[other])])
+                                          for other in range(len(nodes)) if other != index))
+                    touching[(side, node)].add((model, roles[index], others))
+        signatures = {net: (classes[net], tuple(sorted(touching[net]))) for net in classes}
+        order = {signature: f"#{index}" for index, signature in enumerate(sorted(set(signatures.values())))}
+        refined = {net: net[1] if net[1] in ports else order[signatures[net]] for net in classes}
+        if len(set(refined.values())) == count:
+            return refined
+        classes = refined
+        count = len(set(refined.values()))
+
+
+def net_names(classes, schematic_devices):
+    """Name each class after its schematic nets, so that problems read in schematic terms."""
+    names = {}
+    for model, nodes, parameters in schematic_devices:
+        for node in nodes:
+            names.setdefault(classes[(0, node)], set()).add(node)
+    return {label: "/".join(sorted(nets)) for label, nets in names.items()}
+
+
+def nanometres(parameters, key):
+    return round(number(parameters.get(key, "0")) * 1e9)
+
+
+def tally(devices, side, classes, names):
+    """Fingers of each MOS class and count of each other device class; a device with all pins on one net is a dummy."""
     count = Counter()
-    for model, (drain, gate, source, bulk), parameters in devices:
-        if len({drain, gate, source, bulk}) == 1:
+    for model, nodes, parameters in devices:
+        if is_dummy(nodes):
             continue
-        length = round(number(parameters.get("l", "0")) * 1e9)
-        key = (model, length, tuple(sorted((drain, source))), gate, bulk)
-        count[key] += int(number(parameters.get("ng", "1")))
+        net = [names.get(classes[(side, node)], f"internal {node}") for node in nodes]
+        roles = terminals(model)
+        if roles[0] == "channel":
+            drain, gate, source, bulk = net
+            key = (model, "mos", nanometres(parameters, "l"), tuple(sorted((drain, source))), gate, bulk)
+            count[key] += int(number(parameters.get("ng", "1")))
+        else:
+            ends = tuple(sorted(node for node, role in zip(net, roles) if role == "end"))
+            others = tuple(node for node, role in zip(net, roles) if role != "end")
+            size = (nanometres(parameters, "w"), nanometres(parameters, "l"))
+            count[(model, "device", size, ends + others)] += 1
     return count
+
+
+def describe(key):
+    if key[1] == "mos":
+        model, kind, length, (first, second), gate, bulk = key
+        return f"{model} L={length} nm between {first} and {second}, gate {gate}", "fingers"
+    model, kind, (width, length), nodes = key
+    return f"{model} W={width} nm L={length} nm on {' '.join(nodes)}", "devices"
 
 
 def compare(schematic, extracted, cell):
@@ -71,14 +143,17 @@ def compare(schematic, extracted, cell):
     if sorted(schematic_ports) != sorted(extracted_ports):
         problems.append(f"ports {' '.join(schematic_ports)} in the subcircuit, "
                         f"{' '.join(extracted_ports)} in the layout")
-    wanted = fingers(schematic_devices)
-    drawn = fingers(extracted_devices)
-    for key in sorted(set(wanted) | set(drawn)):
+    ports = set(schematic_ports) & set(extracted_ports)
+    classes = net_classes(ports, [schematic_devices, extracted_devices])
+    names = net_names(classes, schematic_devices)
+    wanted = tally(schematic_devices, 0, classes, names)
+    drawn = tally(extracted_devices, 1, classes, names)
+    for key in sorted(set(wanted) | set(drawn), key=repr):
         if wanted[key] != drawn[key]:
-            model, length, (first, second), gate, bulk = key
-            problems.append(f"{model} L={length} nm between {first} and {second}, gate {gate}: "
-                            f"{wanted[key]} fingers in the subcircuit, {drawn[key]} in the layout")
-    return len(schematic_devices), sum(wanted.values()), problems
+            text, unit = describe(key)
+            problems.append(f"{text}: {wanted[key]} {unit} in the subcircuit, {drawn[key]} in the layout")
+    total = sum(value for key, value in wanted.items() if key[1] == "mos")
+    return len(schematic_devices), total, problems
 
 
 def main(arguments):

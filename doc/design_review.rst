@@ -16,12 +16,12 @@ This table follows the findings of the design review of the Quelt plan and of it
      - At slow and 1.08 V the LSB step grows and the fine array shrinks, so code overlap falls to 20 to 23 %.
      - high
      - Budget the overlap at slow and 1.08 V with ΔC_fine ≥ 1.4 · ΔC_lsb.
-     - Not built yet. The overlap case of the tank budget in ``sizing/`` (a ratio of 1.24 must fail), then the ``code_overlap`` row of the freq bench.
+     - The overlap case of ``make sizing`` (``sizing/tank.py``) at every corner and supply, judged at its worst point, and ``tests/test_sizing.py`` (a ratio of 1.24 fails the 25 % limit, 1.26 passes it, 1.4 meets the target, the worst point found in both orders). The ``code_overlap`` row of the freq bench is not built yet.
    * - 2
      - At slow, code 7, the tank falls to 122 to 152 Ω and the planned pair gives a loop gain of 0.7 to 1.1.
      - high
      - Q = 10 inductor model, pair of about 2 × 150 µm, tail of 4.6 mA, switches sized at slow, loop gain ≥ 2 budgeted at the start-up case.
-     - Partly built. ``tests/test_tank_inductor.py`` checks the inductor model against the plan's Q and R_p table. quelt_ccpair is built at 2 × 150 µm. The start-up case of the tank budget and the startup bench are not built yet.
+     - Partly built. ``tests/test_tank_inductor.py`` checks the inductor model against the plan's Q and R_p table. The start-up case of ``make sizing`` takes R_p of every part at the code-7 resonance with the extracted unit and pair, gm from ``.op``, and prints loop gain and predicted swing at every corner and supply. ``tests/test_sizing.py`` checks loop gain and swing against hand values and each limit just past it. The startup bench is not built yet.
    * - 3
      - A planted fault that drives a bench to an error is not counted as caught.
      - high
@@ -46,7 +46,7 @@ This table follows the findings of the design review of the Quelt plan and of it
      - The fine array's C-V step lies between 0.15 V and 0.45 V of VTUNE and moves with V_GS.
      - medium
      - Centre the step in the VTUNE range, for example with MIM-coupled gates biased through rppd.
-     - Not built yet. The C-V sweep of the sizing code at every corner and supply, and quelt_finecap.
+     - Partly built. ``make sizing`` sweeps a candidate element (lv NMOS gate coupled through a MIM and biased from VB through rppd) against VTUNE at every corner and supply with the tank at the pair's V_GS, and prints ΔC_fine and the slope ratio. quelt_finecap is not built yet.
    * - 8
      - The driver rows need a reason for VDD, because the driver has no VDD pin.
      - medium
@@ -66,7 +66,7 @@ This table follows the findings of the design review of the Quelt plan and of it
      - With the off units' switch nodes pulled to VDD, the tank swing coupled through the MIM lifts them above VDD, and their pull-downs see more than the 1.5 V drain-source limit.
      - high
      - Pull the off-state switch nodes to a shared bias near 0.75 · VDD, and take vds_peak_v over every bank switch and pull-down.
-     - Not built yet. quelt_capunit and the output bench carry the rule on the pending list. ``make studies`` shows the case (below).
+     - quelt_capunit pulls its off switch nodes through rppd and a PMOS pass device to its pin VB. ``make sizing`` runs the unit's off-state transient at every corner and supply (VB = 0.75 · VDD, 0.475 V peak a tank node) and fails above 1.5 V. The output bench's vds_peak_v is not built yet and keeps the rule on the pending list. ``make studies`` shows the case (below).
    * - 12
      - In the noise agreement, LP − LN at the static point is almost all the inductor's series loss, so the row passes with the pair's noise missing.
      - medium

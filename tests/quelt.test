@@ -71,6 +71,73 @@ test netlist-no-begin "text without a subcircuit is refused" -body {
     quelt::netlist::text
 } -returnCodes error -result "no subcircuit begun"
 
+# Subcircuit of a switched unit, one line a device after the header lines
+proc unit_lines {args} {
+    quelt::netlist::begin unit
+    quelt::capunit::subcircuit $args
+    return [lrange [split [string trim [quelt::netlist::text]] \n] 2 end-1]
+}
+
+test capunit-ports "the unit's ports come in bank order" -body {
+    quelt::netlist::begin unit
+    quelt::capunit::subcircuit {}
+    lindex [split [quelt::netlist::text] \n] 1
+} -result ".subckt unit LP LN EN VB VDD VSS"
+
+test capunit-devices "the unit holds two MIMs, three NMOS, two rppd and one PMOS" -body {
+    set models {}
+    foreach line [unit_lines] {
+        lappend models [lindex [regexp -inline {^X\S+ (?:\S+ )+?(cap_cmim|rppd|sg13_lv_nmos|sg13_lv_pmos) } $line] 1]
+    }
+    lsort $models
+} -result {cap_cmim cap_cmim rppd rppd sg13_lv_nmos sg13_lv_nmos sg13_lv_nmos sg13_lv_pmos}
+
+test capunit-top-plates "each MIM has its top plate on the tank and its bottom plate on a switch node" -body {
+    lsearch -all -inline [unit_lines mim 9] *cap_cmim*
+} -result {{XCP LP SP cap_cmim w=9u l=9u} {XCN LN SN cap_cmim w=9u l=9u}}
+
+test capunit-switch "the switch joins the two switch nodes in all its fingers" -body {
+    lsearch -inline [unit_lines switch 80 fingers 16] XSW*
+} -result "XSW SP EN SN VSS sg13_lv_nmos w=80u l=0.13u ng=16"
+
+test capunit-bias "the resistors meet at PU, which the PMOS ties to VB" -body {
+    list [lsearch -all -inline [unit_lines resistor 30] *rppd*] [lsearch -inline [unit_lines] XPB*]
+} -result {{{XRP SP PU VSS rppd w=0.5u l=30u b=0} {XRN SN PU VSS rppd w=0.5u l=30u b=0}} {XPB PU EN VB VDD sg13_lv_pmos w=1u l=0.13u ng=2}}
+
+test capunit-no-multiplier "no device of the unit carries m=" -body {
+    lsearch -all [unit_lines] *m=*
+} -result {}
+
+test capunit-tall-switch "a switch taller than the plate beside it is refused" -body {
+    quelt::capunit::derive {mim 5 switch 60 fingers 12}
+} -returnCodes error -match glob -result "*does not fit beside the 6.2 um plate*"
+
+test capunit-odd-fingers "an odd finger count is refused" -body {
+    quelt::capunit::derive {fingers 11 switch 55}
+} -returnCodes error -match glob -result "*must be even*"
+
+test capunit-off-grid "a finger off the 5 nm grid is refused" -body {
+    quelt::capunit::derive {switch 100 fingers 24}
+} -returnCodes error -match glob -result "*off the 5 nm grid*"
+
+test capunit-wide-well "a PMOS that needs an n-well over 3 um is refused" -body {
+    quelt::capunit::derive {pmos 5}
+} -returnCodes error -match glob -result "*n-well*above 3.0 um*"
+
+test capunit-range "the sizes the bank may take are accepted" -body {
+    set accepted 0
+    foreach size {
+        {mim 5 switch 20 fingers 8 resistor 10}
+        {mim 5 switch 120 fingers 40 resistor 40}
+        {mim 12 switch 120 fingers 12 resistor 10}
+        {mim 12 switch 20 fingers 2 resistor 40}
+    } {
+        quelt::capunit::derive $size
+        incr accepted
+    }
+    set accepted
+} -result 4
+
 test snap-grid "coordinates snap to 5 nm" -body {
     list [quelt::snap 1.0024] [quelt::snap 1.0026] [quelt::snap -0.0074]
 } -result {1.000 1.005 -0.005}

@@ -28,6 +28,10 @@ def run_check(schematic, extracted, cell):
     ("pair_schematic.spice", "garbled.spice", "pair", 2),
     ("pair_schematic.spice", "unended.spice", "pair", 2),
     ("pair_schematic.spice", "pair_layout.spice", "other", 2),
+    ("unit_schematic.spice", "unit_layout.spice", "unit", 0),
+    ("unit_schematic.spice", "unit_layout_no_resistor.spice", "unit", 1),
+    ("unit_schematic.spice", "unit_layout_flipped.spice", "unit", 1),
+    ("unit_schematic.spice", "unit_layout_garbled.spice", "unit", 2),
 ])
 def test_case(schematic, extracted, cell, code):
     assert run_check(schematic, extracted, cell).returncode == code
@@ -41,6 +45,21 @@ def test_short_layout_names_the_device():
 def test_long_schematic_names_the_device():
     result = run_check("pair_schematic_long.spice", "pair_layout.spice", "pair")
     assert "gate LN: 5 fingers in the subcircuit, 4 in the layout" in result.stdout
+
+
+def test_unit_counts_fingers_of_every_kind():
+    result = run_check("unit_schematic.spice", "unit_layout.spice", "unit")
+    assert "8 devices with 8 fingers agree" in result.stdout
+
+
+def test_missing_resistor_names_the_device():
+    result = run_check("unit_schematic.spice", "unit_layout_no_resistor.spice", "unit")
+    assert "rppd W=500 nm L=20000 nm on PU SN VSS: 1 devices in the subcircuit, 0 in the layout" in result.stdout
+
+
+def test_flipped_capacitor_names_the_plates():
+    result = run_check("unit_schematic.spice", "unit_layout_flipped.spice", "unit")
+    assert "cap_cmim W=7600 nm L=7600 nm on LN SN: 1 devices in the subcircuit, 0 in the layout" in result.stdout
 
 
 def test_no_arguments():

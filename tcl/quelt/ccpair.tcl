@@ -43,7 +43,7 @@ proc quelt::ccpair::nets {device} {
 
 # Draw the pair and return its box for the guard ring
 proc quelt::ccpair {args} {
-    set options [dict merge {width 150 length 0.13 fingers 40 rows 2 x 0 y 0} $args]
+    set options [dict merge {width 150 length 0.13 fingers 40 rows 2 rail 0.5 strap 1.0 x 0 y 0} $args]
     dict with options {}
     namespace upvar ::quelt::ccpair contact_to_gate contact_to_gate \
         strip_half strip_half strip_below strip_below strip_short strip_short \
@@ -67,9 +67,12 @@ proc quelt::ccpair {args} {
     set half_width [expr {$pitch + 0.15}]
     set step [expr {ceil((2 * $half_width + $diffusion_gap) * 100) / 100.0}]
     set half [expr {$finger / 2.0}]
-    set row_pitch [expr {ceil(($finger + 2.575) * 100) / 100.0}]
-    set rail_height [expr {($finger - 0.2 - 0.3) / 2.0}]
-    if {$rail_height < 0.3} {
+    set row_pitch [expr {ceil(($finger + 3.375) * 100) / 100.0}]
+
+    # Keep the drain rails at the finger ends, because LP and LN rails side by side
+    # over the body added 40 fF across the tank.
+    set rail_height $rail
+    if {$finger - 0.2 - 2 * $rail_height < 0.3} {
         error "ccpair: finger width $finger um leaves no room for two drain rails"
     }
     set parameters [list w $finger l $length nf 2 m 1 topc 1 botc 0 \
@@ -77,8 +80,8 @@ proc quelt::ccpair {args} {
         viasrc 0 viadrn 0 viagate 0]
 
     # Columns: dummies at both ends of every row, two straps beside them
-    set strap 1.0
-    set margin [expr {2 * ($strap + 0.5) + 0.5}]
+    set strap_gap 2.0
+    set margin [expr {2 * ($strap + $strap_gap) + 0.5}]
     set columns [expr {$units + 2}]
     set first_x [expr {$x + $margin + $half_width}]
     set last_x [expr {$first_x + ($columns - 1) * $step}]
@@ -87,16 +90,16 @@ proc quelt::ccpair {args} {
 
     # Straps: LP inside on the left and outside on the right, LN the other way
     set inner_left [expr {$first_x - $half_width - 0.5 - $strap}]
-    set outer_left [expr {$inner_left - 0.5 - $strap}]
+    set outer_left [expr {$inner_left - $strap_gap - $strap}]
     set inner_right [expr {$last_x + $half_width + 0.5}]
-    set outer_right [expr {$inner_right + $strap + 0.5}]
+    set outer_right [expr {$inner_right + $strap + $strap_gap}]
     set span(LP) [list $inner_left [expr {$outer_right + $strap}]]
     set span(LN) [list $outer_left [expr {$inner_right + $strap}]]
 
     # Straps and ports
     set top_row [expr {$y + 0.825 + $half + ($rows - 1) * $row_pitch}]
     set strap_bottom [expr {$y + 0.825 - 0.3}]
-    set strap_top [expr {$top_row + $half + 1.35}]
+    set strap_top [expr {$top_row + $half + 2.15}]
     foreach strap_left [list $inner_left $outer_left $inner_right $outer_right] {
         quelt::rect metal3 $strap_left $strap_bottom [expr {$strap_left + $strap}] $strap_top
     }
@@ -114,12 +117,16 @@ proc quelt::ccpair {args} {
             $core_right [expr {$center - $half - 0.325}]
 
         # Rails: drains over the body, gates above the pads
-        # Keep one rail order in every row, because rows with swapped rails
-        # extracted with LP and LN 5 % apart in capacitance to VSS.
+        # Swap LP and LN rails in every other row, because the outer rails lie next to
+        # a VSS bus and one order in every row left LN 15 % above LP in capacitance to VSS.
         set drain_rail(LN) [list [expr {$center - $half}] [expr {$center - $half + $rail_height}]]
         set drain_rail(LP) [list [expr {$center + $half - 0.2 - $rail_height}] [expr {$center + $half - 0.2}]]
-        set gate_rail(LN) [list [expr {$center + $half + 0.45}] [expr {$center + $half + 0.75}]]
-        set gate_rail(LP) [list [expr {$center + $half + 1.05}] [expr {$center + $half + 1.35}]]
+        set gate_rail(LP) [list [expr {$center + $half + 0.45}] [expr {$center + $half + 0.75}]]
+        set gate_rail(LN) [list [expr {$center + $half + 1.85}] [expr {$center + $half + 2.15}]]
+        if {$row % 2} {
+            lassign [list $drain_rail(LN) $drain_rail(LP)] drain_rail(LP) drain_rail(LN)
+            lassign [list $gate_rail(LN) $gate_rail(LP)] gate_rail(LP) gate_rail(LN)
+        }
         foreach net {LP LN} {
             foreach rail [list $drain_rail($net) $gate_rail($net)] {
                 lassign $span($net) left right

@@ -1,0 +1,38 @@
+* Drawn pair at its bias
+* The pair cell on the tank inductor model with the tail current into the centre tap gives
+* the gate-source voltage; a copy held at that voltage gives the differential admittance.
+.include header.inc
+.include inductor.inc
+.include pair.inc
+
+itail vdd lct {tail}
+vsupply vdd 0 {vdd}
+xinductor lp ln lct tank_inductor
+xpair lp ln 0 quelt_ccpair
+
+* Copy for the admittance
+vlp lpa 0 dc 0.6 ac 0.5
+vln lna 0 dc 0.6 ac -0.5
+xcopy lpa lna 0 quelt_ccpair
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+echo "pair: operating point and admittance of the pair cell"
+op
+let vgs = v(lp)
+set vgs_text = "$&vgs"
+echo "pair_vgs = $vgs_text"
+
+* Hold the copy at that voltage
+alter vlp dc = $vgs_text
+alter vln dc = $vgs_text
+ac lin 91 2g 20g
+let vgs_v = real(frequency) * 0 + $vgs_text
+let g = real(i(vln) - i(vlp)) / 2
+let b = imag(i(vln) - i(vlp)) / 2
+wrdata pair_cell.txt vgs_v g b
+echo "sizing: done"
+.endc
+.end

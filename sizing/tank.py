@@ -1,0 +1,665 @@
+# Tank budget
+import argparse
+import math
+import subprocess
+import sys
+from datetime import date
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import simulate  # noqa: E402
+
+# Inductor model of the benches
+INDUCTANCE = 0.5e-9
+SERIES_RESISTANCE = 1.57
+PARALLEL_RESISTANCE = 628.0
+
+# Fixed parts and requirements of the budget
+DRIVER_CAPACITANCE = 50e-15
+PAPER_A = 40e9
+TOP_LIMIT = 10.8e9
+BOTTOM_LIMIT = 9.2e9
+FREQUENCY_MARGIN = 1.5
+RATIO_TARGET = 1.4
+RATIO_LIMIT = 1.25
+RATIO_CEILING = 2.5
+LOOP_GAIN_TARGET = 2.0
+SWING_TARGET = 0.75
+UNITS = 7
+STRESS_LIMIT = 1.5
+BAND = (9.2e9, 10.8e9)
+PENDING_ROW = "unbuilt:sizing:tank_budget"
+REFERENCE = {"schematic": ", for reference only"}
+
+
+class BudgetError(RuntimeError):
+    """Data that the budget can't use."""
+
+
+def omega(frequency):
+    return 2 * math.pi * np.asarray(frequency, dtype=float)
+
+
+def inductor_admittance(frequency):
+    """Differential admittance of the stated inductor model."""
+    return 1 / (SERIES_RESISTANCE + 1j * omega(frequency) * INDUCTANCE) + 1 / PARALLEL_RESISTANCE
+
+
+def capacitance(frequency, susceptance):
+    return np.asarray(susceptance) / omega(frequency)
+
+
+def interpolate(frequency, table, key, at):
+    """A column of a sweep at other frequencies; outside the sweep is an error."""
+    at = np.asarray(at, dtype=float)
+    if np.any(at < frequency[0]) or np.any(at > frequency[-1]):
+        raise BudgetError(f"frequency {at.min():.3g} to {at.max():.3g} Hz lies outside the sweep")
+    return np.interp(at, frequency, table[key])
+
+
+# Equation 1
+
+def unit_figures(unit, at=10e9):
+    """C_on, C_off, m, Q_on and Q_on (m - 1) of a unit at one frequency."""
+    values = {}
+    for state in ("on", "off"):
+        sweep = unit[state]
+        g = interpolate(sweep["frequency"], sweep, "g", at)
+        b = interpolate(sweep["frequency"], sweep, "b", at)
+        if b <= 0 or g <= 0:
+            raise BudgetError(f"unit {state}: admittance {g:.3g} + j{b:.3g} S is not a lossy capacitor")
+        values[f"c_{state}"] = float(capacitance(at, b))
+        values[f"q_{state}"] = float(b / g)
+    values["m"] = values["c_on"] / values["c_off"]
+    values["merit"] = values["q_on"] * (values["m"] - 1)
+    return values
+
+
+def m_range(unit, band=BAND):
+    """Least and greatest m over a band."""
+    frequency = np.linspace(band[0], band[1], 33)
+    on = capacitance(frequency, interpolate(unit["on"]["frequency"], unit["on"], "b", frequency))
+    off = capacitance(frequency, interpolate(unit["off"]["frequency"], unit["off"], "b", frequency))
+    ratio = on / off
+    return float(ratio.min()), float(ratio.max())
+
+
+# Equation 2
+
+def fit_parallel_resistance(frequency, g, b):
+    """Fit R_p = A / (f^2 C) by least squares of the relative error; return A and the rms residual."""
+    frequency = np.asarray(frequency, dtype=float)
+    g = np.asarray(g, dtype=float)
+    b = np.asarray(b, dtype=float)
+    if len(frequency) < 3 or not (len(frequency) == len(g) == len(b)):
+        raise BudgetError("the fit needs at least three points of equal length")
+    if np.any(g <= 0) or np.any(b <= 0) or np.any(frequency <= 0):
+        raise BudgetError("the fit needs a positive frequency, conductance and susceptance at every point")
+    resistance = 1 / g
+    shape = 1 / (frequency ** 2 * capacitance(frequency, b))
+    ratio = shape / resistance
+    value = float(np.sum(ratio) / np.sum(ratio ** 2))
+    residual = float(np.sqrt(np.mean((value * ratio - 1) ** 2)))
+    return value, residual
+
+
+# Fine array
+
+def slope_ratio(tune, values, share=0.8):
+    """Largest over smallest slope of C against VTUNE over the middle share of the range."""
+    tune = np.asarray(tune, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(tune) < 3 or len(tune) != len(values) or np.any(np.diff(tune) <= 0):
+        raise BudgetError("a C-V curve needs at least three rising VTUNE steps")
+    span = tune[-1] - tune[0]
+    edge = (1 - share) / 2 * span
+    inside = (tune[:-1] >= tune[0] + edge - 1e-9) & (tune[1:] <= tune[-1] - edge + 1e-9)
+    if inside.sum() < 2:
+        raise BudgetError("the middle of the VTUNE range holds fewer than two steps")
+    slope = np.abs(np.diff(values) / np.diff(tune))[inside]
+    if slope.min() <= 0:
+        return math.inf
+    return float(slope.max() / slope.min())
+
+
+def fine_figures(fine, count, at=10e9):
+    """Largest and smallest capacitance, their step and the slope ratio of the fine array."""
+    index = int(np.argmin(np.abs(fine["frequency"] - at)))
+    if abs(fine["frequency"][index] - at) > 1e6:
+        raise BudgetError(f"the fine sweep has no point at {at / 1e9:g} GHz")
+    values = capacitance(at, fine["b"][:, index]) * count
+    return {"c_max": float(values.max()), "c_min": float(values.min()),
+            "step": float(values.max() - values.min()), "slope_ratio": slope_ratio(fine["tune"], values)}
+
+
+# Tank
+
+class Tank:
+    """The parts on the tank at one corner and supply, as differential admittances."""
+
+    def __init__(self, unit, fine, pair, reference_ratio, unit_scale=1.0, fine_count=1, fixed=0.0):
+        self.unit = unit
+        self.fine = fine
+        self.pair = pair
+        self.reference_ratio = reference_ratio
+        self.unit_scale = unit_scale
+        self.fine_count = fine_count
+        self.fixed = fixed
+        at_ten = capacitance(10e9, fine["b"][:, np.searchsorted(fine["frequency"], 10e9)])
+        self.high = int(np.argmax(at_ten))
+        self.low = int(np.argmin(at_ten))
+        if {self.high, self.low} != {0, len(fine["tune"]) - 1}:
+            raise BudgetError("the fine element's capacitance is not monotonic at the ends of VTUNE")
+        self.middle = len(fine["tune"]) // 2
+
+    def fine_admittance(self, frequency, index):
+        sweep = {"g": self.fine["g"][index], "b": self.fine["b"][index]}
+        grid = self.fine["frequency"]
+        return self.fine_count * (interpolate(grid, sweep, "g", frequency)
+                                  + 1j * interpolate(grid, sweep, "b", frequency))
+
+    def unit_admittance(self, frequency, state):
+        sweep = self.unit[state]
+        return self.unit_scale * (interpolate(sweep["frequency"], sweep, "g", frequency)
+                                  + 1j * interpolate(sweep["frequency"], sweep, "b", frequency))
+
+    def pair_admittance(self, frequency):
+        """The pair's susceptance and its losses, without the negative conductance."""
+        sweep = self.pair
+        loss = interpolate(sweep["frequency"], sweep, "g", frequency) + sweep["gm"] / 2
+        return loss + 1j * interpolate(sweep["frequency"], sweep, "b", frequency)
+
+    def parts(self, frequency, code, index):
+        fixed = 1j * omega(frequency) * (DRIVER_CAPACITANCE + self.fixed * self.reference_ratio)
+        return {
+            "inductor": inductor_admittance(frequency),
+            "bank": code * self.unit_admittance(frequency, "on") + (UNITS - code) * self.unit_admittance(frequency, "off"),
+            "fine": self.fine_admittance(frequency, index),
+            "pair": self.pair_admittance(frequency),
+            "fixed": fixed,
+        }
+
+    def admittance(self, frequency, code, index):
+        return sum(self.parts(frequency, code, index).values())
+
+    def resonance(self, code, index):
+        """Frequency where the tank's susceptance crosses zero."""
+        low, high = 2.5e9, 19.5e9
+        function = lambda frequency: float(np.imag(self.admittance(frequency, code, index)))  # noqa: E731
+        if function(low) * function(high) > 0:
+            raise BudgetError(f"code {code}: no resonance between {low / 1e9} and {high / 1e9} GHz")
+        return brentq(function, low, high, xtol=1e3)
+
+
+def evaluate(tank, tail):
+    """The four cases of the budget at one corner and supply."""
+    result = {}
+    result["top_hz"] = tank.resonance(0, tank.low)
+    result["bottom_hz"] = tank.resonance(UNITS, tank.high)
+
+    # Bands of every code
+    low = [tank.resonance(code, tank.high) for code in range(UNITS + 1)]
+    high = [tank.resonance(code, tank.low) for code in range(UNITS + 1)]
+    result["overlap_pct"] = overlap_percent(low, high)
+
+    # Steps of the fine array and the bank
+    middle = tank.resonance(4, tank.middle)
+    fine_step = float(capacitance(middle, np.imag(tank.fine_admittance(middle, tank.high) - tank.fine_admittance(middle, tank.low))))
+    unit_step = float(capacitance(middle, np.imag(tank.unit_admittance(middle, "on") - tank.unit_admittance(middle, "off"))))
+    if unit_step <= 0 or fine_step <= 0:
+        raise BudgetError("the unit's or the fine array's capacitance does not step up")
+    result["fine_step_f"] = fine_step
+    result["unit_step_f"] = unit_step
+    result["ratio"] = fine_step / unit_step
+
+    # Start-up at the highest capacitance
+    frequency = tank.resonance(UNITS, tank.high)
+    parts = tank.parts(frequency, UNITS, tank.high)
+    conductance = {name: float(np.real(value)) for name, value in parts.items()}
+    total = sum(conductance.values())
+    result["startup_hz"] = frequency
+    result["startup_parts_ohm"] = {name: (1 / value if value > 0 else math.inf) for name, value in conductance.items() if name != "fixed"}
+    result["tank_ohm"] = 1 / total
+    result["loop_gain"] = tank.pair["gm"] / 2 / total
+    result["swing_vpp"] = 4 / math.pi * tail / total
+    return result
+
+
+def overlap_percent(low, high):
+    """Least overlap of adjacent code bands as a share of the step between their centres."""
+    if len(low) != len(high) or len(low) < 2:
+        raise BudgetError("bands need a low and a high edge for at least two codes")
+    least = math.inf
+    for code in range(len(low) - 1):
+        overlap = high[code + 1] - low[code]
+        step = (low[code] + high[code]) / 2 - (low[code + 1] + high[code + 1]) / 2
+        share = 100 * overlap / step if step > 0 else -100.0
+        least = min(least, share)
+    return least
+
+
+# Worst points and margins
+
+def worst(values, sense):
+    """The key of the least ('min') or greatest ('max') value."""
+    if not values:
+        raise BudgetError("no values to pick a worst from")
+    if sense == "min":
+        return min(values, key=lambda key: values[key])
+    if sense == "max":
+        return max(values, key=lambda key: values[key])
+    raise BudgetError(f"unknown sense '{sense}'")
+
+
+def overlap_status(ratio):
+    """Met at the target, short of it above the overlap limit, and failing below the limit."""
+    if ratio >= RATIO_TARGET:
+        return "met"
+    if ratio >= RATIO_LIMIT:
+        return f"unmet, short of the {RATIO_TARGET} target"
+    return f"fails, below {RATIO_LIMIT} (overlap under 25 %)"
+
+
+def cases(results):
+    """Each case at its worst point, with its margin and status."""
+    summary = []
+
+    def pick(name, key, sense, requirement, margin, met, text):
+        values = {point: result[key] for point, result in results.items()}
+        point = worst(values, sense)
+        value = values[point]
+        summary.append({"case": name, "point": point, "value": value, "requirement": requirement,
+                        "margin": margin(value), "status": met(value), "text": text(value)})
+
+    top_floor = TOP_LIMIT * (1 + FREQUENCY_MARGIN / 100)
+    pick("top of band", "top_hz", "min", f">= {top_floor / 1e9:.3f} GHz",
+         lambda value: 100 * (value / TOP_LIMIT - 1) - FREQUENCY_MARGIN,
+         lambda value: "met" if value >= top_floor else "unmet",
+         lambda value: f"{value / 1e9:.3f} GHz")
+    bottom_ceiling = BOTTOM_LIMIT * (1 - FREQUENCY_MARGIN / 100)
+    pick("bottom of band", "bottom_hz", "max", f"<= {bottom_ceiling / 1e9:.3f} GHz",
+         lambda value: 100 * (1 - value / BOTTOM_LIMIT) - FREQUENCY_MARGIN,
+         lambda value: "met" if value <= bottom_ceiling else "unmet",
+         lambda value: f"{value / 1e9:.3f} GHz")
+    pick("overlap", "ratio", "min", f">= {RATIO_TARGET}",
+         lambda value: 100 * (value / RATIO_TARGET - 1),
+         overlap_status,
+         lambda value: f"{value:.3f}")
+    pick("start-up loop gain", "loop_gain", "min", f">= {LOOP_GAIN_TARGET}",
+         lambda value: 100 * (value / LOOP_GAIN_TARGET - 1),
+         lambda value: "met" if value >= LOOP_GAIN_TARGET else "unmet",
+         lambda value: f"{value:.2f}")
+    pick("start-up swing", "swing_vpp", "min", f">= {SWING_TARGET} Vpp",
+         lambda value: 100 * (value / SWING_TARGET - 1),
+         lambda value: "met" if value >= SWING_TARGET else "unmet",
+         lambda value: f"{value:.3f} Vpp")
+    binding = min(summary, key=lambda entry: entry["margin"])
+    for entry in summary:
+        entry["binds"] = entry is binding
+    return summary
+
+
+# Sizes
+
+def read_sizes(path):
+    """The size dictionary of layout/sizes.tcl, read by tclsh."""
+    script = ("namespace eval quelt {variable sizes [dict create]}\n"
+              f"source {{{Path(path).resolve()}}}\n"
+              "dict for {cell values} $quelt::sizes {dict for {key value} $values {puts \"$cell $key $value\"}}\n")
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BudgetError(f"{path}: {result.stderr.strip()}")
+    sizes = {}
+    for line in result.stdout.splitlines():
+        words = line.split(maxsplit=2)
+        if len(words) != 3:
+            raise BudgetError(f"{path}: unparsed size '{line}'")
+        sizes.setdefault(words[0], {})[words[1]] = words[2]
+    for cell in ("quelt_capunit", "quelt_ccpair", "quelt_finecap", "quelt_vco_core"):
+        if cell not in sizes:
+            raise BudgetError(f"{path}: no sizes for {cell}")
+    return sizes
+
+
+# Proposal
+
+def unit_model(unit, grid):
+    """MIM capacitance, ON series resistance and switch-node impedance of a measured unit."""
+    on = interpolate(unit["on"]["frequency"], unit["on"], "g", grid) + 1j * interpolate(unit["on"]["frequency"], unit["on"], "b", grid)
+    off = interpolate(unit["off"]["frequency"], unit["off"], "g", grid) + 1j * interpolate(unit["off"]["frequency"], unit["off"], "b", grid)
+    impedance = 1 / on
+    mim = -2 / (omega(grid) * np.imag(impedance))
+    series = np.real(impedance)
+    node = 1 / off - 2 / (1j * omega(grid) * mim)
+    return mim, series, node
+
+
+def scaled_unit(model, grid, mim_scale, switch_scale):
+    """ON and OFF admittance with the MIM area and the switch scaled apart."""
+    mim, series, node = model
+    plates = 2 / (1j * omega(grid) * mim * mim_scale)
+    return 1 / (plates + series / switch_scale), 1 / (plates + node / switch_scale)
+
+
+def sample(values, grid, frequency):
+    """Values on a frequency grid, broadcast to the designs and read at each design's frequency."""
+    values = np.broadcast_to(values, frequency.shape + grid.shape)
+    index = np.clip(np.searchsorted(grid, frequency), 1, len(grid) - 1)
+    share = (frequency - grid[index - 1]) / (grid[index] - grid[index - 1])
+    lower = np.take_along_axis(values, index[..., None] - 1, -1)[..., 0]
+    upper = np.take_along_axis(values, index[..., None], -1)[..., 0]
+    return lower + (upper - lower) * share
+
+
+def propose(data, tail, pair_width, ceiling=RATIO_CEILING, view="extracted"):
+    """Search the unit's MIM and switch, the fine elements, the pair width and the fixed MIM for the largest least margin."""
+    grid = np.linspace(2.5e9, 19.5e9, 171)
+    mim_scales = np.round(np.arange(0.6, 1.601, 0.1), 3)
+    switch_scales = np.round(np.arange(0.5, 1.501, 0.1), 3)
+    counts = np.arange(1, 7)
+    fixed = np.arange(0, 60.1e-15, 5e-15)
+    widths = [row["width"] for row in data[simulate.points()[0]]["pair_sweep"]]
+    a = mim_scales.reshape(-1, 1, 1, 1, 1)
+    s = switch_scales.reshape(1, -1, 1, 1, 1)
+    n = counts.reshape(1, 1, -1, 1, 1)
+    c = fixed.reshape(1, 1, 1, -1, 1)
+    best = None
+    for width_index, width in enumerate(widths):
+        margins = None
+        for point in simulate.points():
+            entry = data[point]
+            unit = entry[view]["unit"]
+            fine = entry["schematic"]["fine"]
+            row = entry["pair_sweep"][width_index]
+            if row["width"] != width:
+                raise BudgetError("pair sweeps differ in width between points")
+            ratio = unit["reference_f"] / data[("tt", 1.2)][view]["unit"]["reference_f"]
+            tank = Tank(unit, fine, {**row}, ratio)
+
+            # Add the drawn cell's extra capacitance and loss to the sweep of single devices
+            cell = entry[view]["pair"]
+            chosen = interpolate(cell["frequency"], cell, "b", grid)
+            swept = [interpolate(sweep["frequency"], sweep, "b", grid) for sweep in entry["pair_sweep"]]
+            offset = chosen - np.array([np.interp(pair_width, widths, column) for column in np.array(swept).T])
+            extra_loss = interpolate(cell["frequency"], cell, "g", grid) + cell["gm"] / 2 - cell["gds"] / 2
+            pair = row["gds"] / 2 + extra_loss + 1j * (interpolate(row["frequency"], row, "b", grid) + offset)
+
+            # Tank at both ends of the band
+            on, off = scaled_unit(unit_model(unit, grid), grid, a, s)
+            high = tank.fine_admittance(grid, tank.high)
+            low = tank.fine_admittance(grid, tank.low)
+            base = inductor_admittance(grid) + pair + 1j * omega(grid) * (DRIVER_CAPACITANCE + c * ratio)
+            top_tank = base + UNITS * off + n * low
+            bottom_tank = base + UNITS * on + n * high
+
+            def crossing(admittance):
+                """First zero crossing of the susceptance on the grid, by linear interpolation."""
+                susceptance = np.imag(admittance)
+                above = susceptance > 0
+                index = np.argmax(above, axis=-1)
+                if np.any(~above.any(axis=-1)) or np.any(index == 0):
+                    return None, None
+                lower = np.take_along_axis(susceptance, index[..., None] - 1, -1)[..., 0]
+                upper = np.take_along_axis(susceptance, index[..., None], -1)[..., 0]
+                share = -lower / (upper - lower)
+                frequency = grid[index - 1] + (grid[index] - grid[index - 1]) * share
+                conductance = np.real(admittance)
+                low_g = np.take_along_axis(conductance, index[..., None] - 1, -1)[..., 0]
+                high_g = np.take_along_axis(conductance, index[..., None], -1)[..., 0]
+                return frequency, low_g + (high_g - low_g) * share
+
+            shape = np.broadcast_shapes(top_tank.shape, bottom_tank.shape)
+            top, _ = crossing(np.broadcast_to(top_tank, shape))
+            bottom, loss = crossing(np.broadcast_to(bottom_tank, shape))
+            if top is None or bottom is None:
+                raise BudgetError("the proposal grid holds a tank with no resonance")
+            step_unit = sample(np.imag(on - off), grid, bottom)
+            step_fine = n[..., 0] * sample(np.imag(high - low), grid, bottom)
+            ratio_value = step_fine / step_unit
+            gain = row["gm"] / 2 / loss
+            swing = 4 / math.pi * tail / loss
+            point_margin = np.minimum.reduce([
+                100 * (top / TOP_LIMIT - 1) - FREQUENCY_MARGIN,
+                100 * (1 - bottom / BOTTOM_LIMIT) - FREQUENCY_MARGIN,
+                100 * (ratio_value / RATIO_TARGET - 1),
+                100 * (gain / LOOP_GAIN_TARGET - 1),
+                100 * (swing / SWING_TARGET - 1),
+            ])
+
+            # Drop a fine array far above the target, because it raises Kvco and the noise it converts
+            point_margin = np.where(ratio_value > ceiling, -np.inf, point_margin)
+            margins = point_margin if margins is None else np.minimum(margins, point_margin)
+        index = np.unravel_index(np.argmax(margins), margins.shape)
+        value = float(margins[index])
+        if not np.isfinite(value):
+            continue
+        if best is None or value > best["margin"]:
+            best = {"margin": value, "width": width, "mim_scale": float(mim_scales[index[0]]),
+                    "switch_scale": float(switch_scales[index[1]]), "fine_count": int(counts[index[2]]),
+                    "fixed_f": float(fixed[index[3]])}
+    if best is None:
+        raise BudgetError("no design of the proposal grid keeps the fine array below its ceiling")
+    return best
+
+
+# Report
+
+def table(headers, rows):
+    """An RST simple table, which also reads as plain text."""
+    widths = [max(len(str(item)) for item in column) for column in zip(headers, *rows)]
+    line = "  ".join("=" * width for width in widths)
+    text = [line, "  ".join(str(item).ljust(width) for item, width in zip(headers, widths)), line]
+    text += ["  ".join(str(item).ljust(width) for item, width in zip(row, widths)) for row in rows]
+    text.append(line)
+    return "\n".join(text)
+
+
+def point_name(point):
+    corner, supply = point
+    return f"{corner} {supply:.2f} V"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Size the tank and write its report")
+    parser.add_argument("--build", default="build/sizing")
+    parser.add_argument("--sizes", default="layout/sizes.tcl")
+    parser.add_argument("--unit", nargs=2, metavar=("SCHEMATIC", "EXTRACTED"), required=True)
+    parser.add_argument("--pair", nargs=2, metavar=("SCHEMATIC", "EXTRACTED"), required=True)
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--report", default="doc/sizing.rst")
+    parser.add_argument("--run", default="make sizing")
+    options = parser.parse_args(arguments)
+
+    sizes = read_sizes(options.sizes)
+    tail = float(sizes["quelt_vco_core"]["tail"]) * 1e-3
+    fixed = float(sizes["quelt_vco_core"]["fixed"]) * 1e-15
+    fine_count = int(sizes["quelt_finecap"]["elements"])
+    pair_width = float(sizes["quelt_ccpair"]["width"])
+    views = {
+        "schematic": {"unit": options.unit[0], "pair": options.pair[0]},
+        "extracted": {"unit": options.unit[1], "pair": options.pair[1]},
+    }
+    print("sizing: simulating the unit, the fine element and the pair at every corner and supply")
+    data = simulate.characterise(options.build, views, sizes["quelt_finecap"], sizes["quelt_ccpair"], tail)
+    sections = []
+
+    def emit(title, headers=None, rows=None, note=None):
+        """Print a titled table or note and keep it for the report."""
+        print(title)
+        text = table(headers, rows) if headers else note
+        print(text)
+        print()
+        sections.append((title, text))
+
+    # Equation 1 and equation 2
+    unit_rows = []
+    fit_rows = []
+    for point in simulate.points():
+        for view in views:
+            unit = data[point][view]["unit"]
+            figures = unit_figures(unit)
+            least, greatest = m_range(unit)
+            unit_rows.append([point_name(point), view, f"{figures['c_on'] * 1e15:.2f}", f"{figures['c_off'] * 1e15:.2f}",
+                              f"{figures['m']:.3f}", f"{least:.3f} to {greatest:.3f}", f"{figures['q_on']:.1f}",
+                              f"{figures['merit']:.1f}"])
+            on = unit["on"]
+            value, residual = fit_parallel_resistance(on["frequency"], on["g"], on["b"])
+            fit_rows.append([point_name(point), view, f"{value / 1e9:.1f}", f"{PAPER_A / 1e9:.0f}", f"{100 * residual:.1f}"])
+    emit("Unit (equation 1), differential, at 10 GHz",
+         ["Point", "View", "C_on (fF)", "C_off (fF)", "m", "m, 9.2 to 10.8 GHz", "Q_on", "Q_on (m - 1)"], unit_rows)
+    emit("ON-state parallel resistance fitted to A / (f^2 C) from 2 to 20 GHz (equation 2)",
+         ["Point", "View", "A (GHz)", "Paper, 130 nm (GHz)", "rms residual (%)"], fit_rows)
+
+    # Fine element and pair
+    fine_rows = []
+    pair_rows = []
+    for point in simulate.points():
+        figures = fine_figures(data[point]["schematic"]["fine"], fine_count)
+        fine_rows.append([point_name(point), f"{figures['c_max'] * 1e15:.1f}", f"{figures['c_min'] * 1e15:.1f}",
+                          f"{figures['step'] * 1e15:.1f}", f"{figures['slope_ratio']:.1f}"])
+        for view in views:
+            pair = data[point][view]["pair"]
+            c_pair = capacitance(10e9, interpolate(pair["frequency"], pair, "b", 10e9))
+            pair_rows.append([point_name(point), view, f"{pair['vgs']:.3f}", f"{pair['gm'] * 1e3:.1f}",
+                              f"{pair['gds'] * 1e3:.2f}", f"{pair['cgg'] * 1e15:.1f}", f"{float(c_pair) * 1e15:.1f}"])
+    emit(f"Fine array of {fine_count} element(s) a side, differential, at 10 GHz over VTUNE 0.15 V to VDD - 0.15 V",
+         ["Point", "C_max (fF)", "C_min (fF)", "Delta C_fine (fF)", "Slope ratio, middle 80 %"], fine_rows)
+    emit(f"Pair of 2 x {pair_width:g} um at {tail * 1e3:.1f} mA",
+         ["Point", "View", "V_GS (V)", "gm a device (mS)", "gds a device (mS)", "C_gg a device (fF)",
+          "C differential, .ac (fF)"], pair_rows)
+
+    # Off-state stress
+    stress_rows = []
+    stress = {}
+    for point in simulate.points():
+        values = data[point]["schematic"]["offstate"]
+        for name in ("peak_p_v", "peak_n_v", "least_p_v", "across_v"):
+            if name not in values:
+                raise BudgetError(f"off-state run at {point_name(point)} printed no {name}")
+        stress[point] = max(values["peak_p_v"], values["peak_n_v"])
+        stress_rows.append([point_name(point), f"{values['peak_p_v']:.3f}", f"{values['peak_n_v']:.3f}",
+                            f"{values['least_p_v']:.3f}", f"{values['across_v']:.3f}"])
+    emit(f"Off-state stress of the schematic unit, bias at {simulate.BIAS_SHARE} VDD, 0.475 V peak a tank node",
+         ["Point", "Peak SP (V)", "Peak SN (V)", "Least SP (V)", "Peak SP - SN (V)"], stress_rows)
+    stress_point = worst(stress, "max")
+
+    # Budget at every point
+    verdicts = {}
+    for view in views:
+        results = {}
+        rows = []
+        for point in simulate.points():
+            entry = data[point][view]
+            ratio = entry["unit"]["reference_f"] / data[("tt", 1.2)][view]["unit"]["reference_f"]
+            tank = Tank(entry["unit"], data[point]["schematic"]["fine"], entry["pair"], ratio,
+                        fine_count=fine_count, fixed=fixed)
+            result = evaluate(tank, tail)
+            results[point] = result
+            rows.append([point_name(point), f"{result['top_hz'] / 1e9:.3f}", f"{result['bottom_hz'] / 1e9:.3f}",
+                         f"{result['ratio']:.3f}", f"{result['overlap_pct']:.1f}", f"{result['startup_hz'] / 1e9:.3f}",
+                         f"{result['tank_ohm']:.0f}", f"{result['loop_gain']:.2f}", f"{result['swing_vpp']:.3f}"])
+        emit(f"Budget with the {view} unit and pair, every corner and supply" + REFERENCE.get(view, ""),
+             ["Point", "Top (GHz)", "Bottom (GHz)", "Fine/LSB", "Overlap (%)", "Start-up (GHz)",
+              "Tank (ohm)", "Loop gain", "Swing (Vpp)"], rows)
+        summary = cases(results)
+        verdicts[view] = summary
+        emit(f"Cases with the {view} unit and pair, each at its worst point" + REFERENCE.get(view, ""),
+             ["Case", "Worst point", "Value", "Requirement", "Margin (%)", "Status", "Binds"],
+             [[entry["case"], point_name(entry["point"]), entry["text"], entry["requirement"],
+               f"{entry['margin']:+.1f}", entry["status"], "yes" if entry["binds"] else ""] for entry in summary])
+        worst_point = worst({point: results[point]["loop_gain"] for point in results}, "min")
+        parts = results[worst_point]["startup_parts_ohm"]
+        emit(f"Start-up losses with the {view} unit and pair",
+             ["Point", "Frequency (GHz)", *[f"{name} (ohm)" for name in parts], "Tank (ohm)"],
+             [[point_name(worst_point), f"{results[worst_point]['startup_hz'] / 1e9:.3f}",
+               *[f"{value:.0f}" for value in parts.values()], f"{results[worst_point]['tank_ohm']:.0f}"]])
+
+    # Proposal
+    proposals = [propose(data, tail, pair_width), propose(data, tail, pair_width, ceiling=math.inf)]
+    unit = sizes["quelt_capunit"]
+    emit("Proposal from the extracted unit and pair, the unit's MIM and switch scaled apart",
+         ["Part", f"Proposed, fine array at most {RATIO_CEILING} LSB", "Proposed, fine array unbounded",
+          "Chosen in layout/sizes.tcl"], [
+        ["Bank unit", *[f"MIM {float(unit['mim']) * math.sqrt(entry['mim_scale']):.2f} um, "
+                        f"switch {float(unit['switch']) * entry['switch_scale']:.0f} um" for entry in proposals],
+         f"MIM {unit['mim']} um, switch {unit['switch']} um"],
+        ["Pair", *[f"2 x {entry['width']:g} um" for entry in proposals], f"2 x {pair_width:g} um"],
+        ["Fine array", *[f"{entry['fine_count']} element(s) a side" for entry in proposals], f"{fine_count} element(s) a side"],
+        ["Tail", *[f"{tail * 1e3:.1f} mA" for entry in proposals], f"{tail * 1e3:.1f} mA"],
+        ["Fixed MIM", *[f"{entry['fixed_f'] * 1e15:.1f} fF" for entry in proposals], f"{fixed * 1e15:.1f} fF"],
+        ["Least margin", *[f"{entry['margin']:+.1f} %" for entry in proposals], "see the extracted cases"],
+    ])
+
+    # Pending list
+    unmet = [entry for entry in verdicts["extracted"] if entry["status"] != "met"]
+    write_report(options, sections)
+    verdict, message = pending_verdict(unmet, options.pending)
+    print(f"sizing: {message}")
+    if stress[stress_point] > STRESS_LIMIT:
+        print(f"sizing: FAIL an off unit's switch node peaks at {stress[stress_point]:.3f} V at "
+              f"{point_name(stress_point)}, above {STRESS_LIMIT} V")
+        return 1
+    return verdict
+
+
+def pending_verdict(unmet, path):
+    """Fail where an unmet case is not pending, or a pending row has nothing unmet under it."""
+    path = Path(path)
+    if not path.is_file():
+        return 1, f"FAIL no pending list at {path}"
+    listed = any(line.split()[:1] == [PENDING_ROW] for line in path.read_text().splitlines())
+    if unmet and not listed:
+        return 1, f"FAIL {len(unmet)} case(s) unmet and {PENDING_ROW} is not pending"
+    if not unmet and listed:
+        return 1, f"FAIL every case is met, so {PENDING_ROW} must leave the pending list"
+    if unmet:
+        return 0, f"{len(unmet)} case(s) unmet, listed as pending"
+    return 0, "all cases met"
+
+
+def write_report(options, sections):
+    """Write the generated report."""
+    text = [
+        "Tank sizing",
+        "===========",
+        "",
+        f"This page is generated by ``sizing/tank.py`` through ``{options.run}`` on {date.today().isoformat()}.",
+        "Do not edit it. Change the sizes in ``layout/sizes.tcl`` and run the command again.",
+        "",
+        "The tank is the stated inductor model (0.5 nH, 1.57 ohm in series, 628 ohm across) with the pair,",
+        "seven bank units, the fine array, a fixed MIM and 50 fF for the driver input and wiring, which is",
+        "taken as lossless. Every part is the differential admittance that ngspice gives from 2 to 20 GHz",
+        "at each corner and supply, and each case is solved at its own resonance. The fixed MIM follows the",
+        "corner of a reference cap_cmim. The fine array is the candidate element of ``sizing/fine_element.spice``",
+        "until the fine array cell is built. Each case is judged at its worst corner and supply with the",
+        "extracted unit and pair, because the specification holds after extraction. The schematic figures",
+        "are printed beside them for reference.",
+        "",
+        "The proposal searches the unit's MIM area and switch width apart, with the unit's ON resistance and",
+        "switch-node impedance following the switch, over the pair widths of the width sweep, one to six fine",
+        "elements a side and a fixed MIM of 0 to 60 fF. It is run once with the fine array held to",
+        f"{RATIO_CEILING} LSB steps, to keep Kvco low, and once without that ceiling. The chosen sizes are",
+        "built and extracted before they are judged.",
+        "",
+    ]
+    for title, body in sections:
+        text += [title, "-" * len(title), "", body, ""]
+    Path(options.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(options.report).write_text("\n".join(text))
+    print(f"sizing: wrote {options.report}")
+
+
+def run_main():
+    """Print a failure line for an error that stops the sizing."""
+    try:
+        return main()
+    except (simulate.SimulationError, BudgetError) as error:
+        print(f"sizing: FAIL {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(run_main())

@@ -1,0 +1,2 @@
+# Sizes without the unit
+dict set quelt::sizes quelt_ccpair {width 150 length 0.13 fingers 40}

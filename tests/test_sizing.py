@@ -1,0 +1,259 @@
+# Sizing code tests
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "sizing"
+sys.path.insert(0, str(ROOT / "sizing"))
+
+import simulate  # noqa: E402
+import tank  # noqa: E402
+
+def kit_or_fail():
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    simulate.kit()
+
+
+# Simulated hand cases
+
+def test_equation_2_on_a_series_rc(tmp_path):
+    kit_or_fail()
+    print("sizing test: series 5 ohm and 50 fF against A = 1 / (4 pi^2 R C)")
+    simulate.run(CASES / "series_rc.sp", tmp_path / "run", "* no corner\n", {})
+    table = simulate.read_table(tmp_path / "run" / "series_rc.txt", ["g", "b"])[0]
+    value, residual = tank.fit_parallel_resistance(table["frequency"], table["g"], table["b"])
+    hand = 1 / (4 * math.pi ** 2 * 5 * 50e-15)
+    assert value == pytest.approx(hand, rel=0.01)
+    assert residual < 0.01
+
+
+def test_m_and_q_of_an_ideal_unit(tmp_path):
+    kit_or_fail()
+    print("sizing test: ideal unit, 40 fF on and 8 fF off, so m = 5")
+    simulate.run("unit_ac.sp", tmp_path / "run", simulate.header("tt", 1.2, 0.6),
+                 {"unit.inc": CASES / "ideal_unit.spice"})
+    unit = simulate.unit_admittance(tmp_path / "run" / "unit.txt")
+    figures = tank.unit_figures(unit)
+    assert figures["c_on"] == pytest.approx(40e-15, rel=0.01)
+    assert figures["c_off"] == pytest.approx(8e-15, rel=0.01)
+    assert figures["m"] == pytest.approx(5.0, rel=0.01)
+
+    # Two 1 ohm resistors in series with 40 fF
+    q_hand = 1 / (2 * math.pi * 10e9 * 40e-15 * 2.0008)
+    assert figures["q_on"] == pytest.approx(q_hand, rel=0.02)
+    assert figures["merit"] == pytest.approx(q_hand * 4, rel=0.03)
+
+
+def test_pair_admittance_agrees_with_its_operating_point(tmp_path):
+    kit_or_fail()
+    print("sizing test: pair conductance from .ac against (gds - gm) / 2 from .op")
+    inductor = ROOT / "benches" / "models" / "tank_inductor.spice"
+    simulate.run("pair_op.sp", tmp_path / "run", simulate.header("tt", 1.2, 0.6), {"inductor.inc": inductor})
+    for row in simulate.pair_sweep(tmp_path / "run" / "pair.txt"):
+        assert row["g"][0] == pytest.approx((row["gds"] - row["gm"]) / 2, rel=0.02)
+
+
+# Missing and garbled output
+
+def test_a_failing_deck_is_an_error(tmp_path):
+    kit_or_fail()
+    with pytest.raises(simulate.SimulationError):
+        simulate.run(CASES / "broken.sp", tmp_path / "run", "* no corner\n", {})
+
+
+def test_missing_output_is_an_error(tmp_path):
+    with pytest.raises(simulate.SimulationError, match="missing"):
+        simulate.unit_admittance(tmp_path / "unit.txt")
+
+
+@pytest.mark.parametrize("name", ["unit_garbled.txt", "unit_short_row.txt", "unit_one_state.txt", "unit_wrong_columns.txt"])
+def test_garbled_output_is_an_error(name):
+    with pytest.raises(simulate.SimulationError):
+        simulate.unit_admittance(CASES / name)
+
+
+def test_missing_input_is_an_error(tmp_path):
+    with pytest.raises(simulate.SimulationError, match="missing input"):
+        simulate.run("unit_ac.sp", tmp_path / "run", "* no corner\n", {"unit.inc": tmp_path / "absent.spice"})
+
+
+def test_unknown_corner_is_an_error():
+    with pytest.raises(simulate.SimulationError):
+        simulate.header("nokit", 1.2, 0.6)
+
+
+def test_figure_lines_must_parse():
+    assert simulate.read_figures("pair_vgs = 0.56\n", "pair_vgs") == [{"pair_vgs": 0.56}]
+    with pytest.raises(simulate.SimulationError):
+        simulate.read_figures("pair_vgs = nan0.5x\n", "pair_vgs")
+    with pytest.raises(simulate.SimulationError):
+        simulate.read_figures("nothing here\n", "pair_vgs")
+
+
+def test_fit_refuses_negative_conductance():
+    with pytest.raises(tank.BudgetError):
+        tank.fit_parallel_resistance([2e9, 3e9, 4e9], [1e-5, -1e-5, 1e-5], [1e-3, 1e-3, 1e-3])
+
+
+# Limits of the cases
+
+def results(**values):
+    """A result at one point with every figure comfortably met, then the given ones."""
+    base = {"top_hz": 11.5e9, "bottom_hz": 8.5e9, "ratio": 2.0, "loop_gain": 3.0, "swing_vpp": 1.0}
+    return {**base, **values}
+
+
+def status(summary, name):
+    return next(entry for entry in summary if entry["case"] == name)
+
+
+def test_overlap_ratio_just_past_its_limits():
+    print("sizing test: overlap ratio 1.24 fails, 1.26 passes the limit, 1.4 is the target")
+    assert tank.overlap_status(1.24).startswith("fails")
+    assert not tank.overlap_status(1.26).startswith("fails")
+    assert tank.overlap_status(1.39).startswith("unmet")
+    assert tank.overlap_status(1.41) == "met"
+    summary = tank.cases({("slow", 1.08): results(ratio=1.24)})
+    assert status(summary, "overlap")["status"].startswith("fails")
+    summary = tank.cases({("slow", 1.08): results(ratio=1.26)})
+    assert not status(summary, "overlap")["status"].startswith("fails")
+
+
+@pytest.mark.parametrize("name, key, limit, sense", [
+    ("top of band", "top_hz", 10.8e9 * 1.015, "min"),
+    ("bottom of band", "bottom_hz", 9.2e9 * 0.985, "max"),
+    ("start-up loop gain", "loop_gain", 2.0, "min"),
+    ("start-up swing", "swing_vpp", 0.75, "min"),
+])
+def test_cases_just_past_their_limits(name, key, limit, sense):
+    inside = limit * (1.0001 if sense == "min" else 0.9999)
+    outside = limit * (0.9999 if sense == "min" else 1.0001)
+    assert status(tank.cases({("tt", 1.2): results(**{key: inside})}), name)["status"] == "met"
+    assert status(tank.cases({("tt", 1.2): results(**{key: outside})}), name)["status"] == "unmet"
+
+
+@pytest.mark.parametrize("name, key, good, bad", [
+    ("top of band", "top_hz", 11.5e9, 10.9e9),
+    ("bottom of band", "bottom_hz", 8.5e9, 9.1e9),
+    ("overlap", "ratio", 2.0, 1.3),
+    ("start-up loop gain", "loop_gain", 3.0, 1.9),
+    ("start-up swing", "swing_vpp", 1.0, 0.7),
+])
+def test_worst_point_in_both_orders(name, key, good, bad):
+    first = {("tt", 1.2): results(**{key: good}), ("slow", 1.08): results(**{key: bad})}
+    second = {("tt", 1.2): results(**{key: bad}), ("slow", 1.08): results(**{key: good})}
+    assert status(tank.cases(first), name)["point"] == ("slow", 1.08)
+    assert status(tank.cases(second), name)["point"] == ("tt", 1.2)
+    assert status(tank.cases(first), name)["value"] == bad
+
+
+def test_binding_case_is_the_least_margin():
+    summary = tank.cases({("tt", 1.2): results(loop_gain=2.02, top_hz=11.5e9)})
+    assert [entry["case"] for entry in summary if entry["binds"]] == ["start-up loop gain"]
+    summary = tank.cases({("tt", 1.2): results(loop_gain=2.5, top_hz=10.97e9)})
+    assert [entry["case"] for entry in summary if entry["binds"]] == ["top of band"]
+
+
+def test_worst_in_both_orders():
+    assert tank.worst({"a": 1.0, "b": 2.0}, "min") == "a"
+    assert tank.worst({"a": 2.0, "b": 1.0}, "min") == "b"
+    assert tank.worst({"a": 1.0, "b": 2.0}, "max") == "b"
+    assert tank.worst({"a": 2.0, "b": 1.0}, "max") == "a"
+    with pytest.raises(tank.BudgetError):
+        tank.worst({}, "min")
+
+
+# Hand cases of the tank arithmetic
+
+def ideal_tank(capacitance, conductance=0.0, gm=0.02):
+    """A tank of the inductor model with one ideal part, in the form Tank expects."""
+    frequency = np.linspace(2e9, 20e9, 91)
+    on = {"frequency": frequency, "g": frequency * 0, "b": 2 * math.pi * frequency * 30e-15}
+    off = {"frequency": frequency, "g": frequency * 0, "b": 2 * math.pi * frequency * 10e-15}
+    part = {"frequency": frequency, "g": frequency * 0 + conductance, "b": 2 * math.pi * frequency * capacitance}
+    fine = {"tune": np.array([0.15, 0.6, 1.05]), "frequency": frequency,
+            "g": np.zeros((3, len(frequency))), "b": np.outer([3e-15, 2e-15, 1e-15], 2 * math.pi * frequency)}
+    pair = {**part, "g": part["g"] - gm / 2, "gm": gm, "gds": 0.0}
+    return tank.Tank({"on": on, "off": off}, fine, pair, 1.0)
+
+
+def test_resonance_against_hand_value():
+    tank_model = ideal_tank(300e-15)
+    frequency = tank_model.resonance(0, tank_model.low)
+    capacitance = 300e-15 + 7 * 10e-15 + 1e-15 + tank.DRIVER_CAPACITANCE
+    inductance = tank.INDUCTANCE
+    hand = math.sqrt(1 / (inductance * capacitance) - (tank.SERIES_RESISTANCE / inductance) ** 2) / (2 * math.pi)
+    assert frequency == pytest.approx(hand, rel=1e-4)
+
+
+def test_loop_gain_and_swing_against_hand_values():
+    tank_model = ideal_tank(300e-15, conductance=1 / 1000, gm=0.02)
+    result = tank.evaluate(tank_model, 4.6e-3)
+    frequency = result["startup_hz"]
+    inductor = np.real(tank.inductor_admittance(frequency))
+    resistance = 1 / (inductor + 1 / 1000)
+    assert result["tank_ohm"] == pytest.approx(resistance, rel=1e-6)
+    assert result["loop_gain"] == pytest.approx(0.02 * resistance / 2, rel=1e-6)
+    assert result["swing_vpp"] == pytest.approx(2 * 2 / math.pi * 4.6e-3 * resistance, rel=1e-6)
+
+
+def test_overlap_percent_against_hand_value():
+    # Centres 10.0 and 9.5 GHz, each band 0.6 GHz wide: 0.1 GHz overlap of a 0.5 GHz step
+    low = [9.7e9, 9.2e9]
+    high = [10.3e9, 9.8e9]
+    assert tank.overlap_percent(low, high) == pytest.approx(20.0)
+    assert tank.overlap_percent([9.7e9, 9.8e9], [10.3e9, 10.4e9]) < 0
+
+
+def test_slope_ratio_against_hand_value():
+    tune = np.linspace(0, 1, 11)
+    values = np.where(tune <= 0.5, 2 * tune, 1 + (tune - 0.5) * 6)
+    assert tank.slope_ratio(tune, values) == pytest.approx(3.0)
+    with pytest.raises(tank.BudgetError):
+        tank.slope_ratio([0, 1], [1, 2])
+
+
+# Pending list and sizes
+
+def test_unmet_case_must_be_pending():
+    unmet = [{"case": "overlap"}]
+    assert tank.pending_verdict(unmet, CASES / "pending_listed")[0] == 0
+    assert tank.pending_verdict(unmet, CASES / "pending_empty")[0] == 1
+    assert tank.pending_verdict([], CASES / "pending_listed")[0] == 1
+    assert tank.pending_verdict([], CASES / "pending_empty")[0] == 0
+    assert tank.pending_verdict([], CASES / "absent")[0] == 1
+
+
+def test_sizes_are_read_from_the_size_file():
+    sizes = tank.read_sizes(ROOT / "layout" / "sizes.tcl")
+    assert float(sizes["quelt_ccpair"]["width"]) > 0
+    assert int(sizes["quelt_finecap"]["elements"]) >= 1
+
+
+@pytest.mark.parametrize("name", ["sizes_missing.tcl", "sizes_garbled.tcl", "absent.tcl"])
+def test_broken_size_files_are_errors(name):
+    with pytest.raises(tank.BudgetError):
+        tank.read_sizes(CASES / name)
+
+
+def test_unit_model_scales_like_the_unit():
+    frequency = np.linspace(2e9, 20e9, 91)
+    on = 1 / (2 / (2j * np.pi * frequency * 80e-15) + 3.0)
+    off = 1 / (2 / (2j * np.pi * frequency * 80e-15) + 1 / (2j * np.pi * frequency * 20e-15 + 1e-5))
+    unit = {"on": {"frequency": frequency, "g": on.real, "b": on.imag},
+            "off": {"frequency": frequency, "g": off.real, "b": off.imag}}
+    model = tank.unit_model(unit, frequency)
+    assert np.allclose(model[0], 80e-15, rtol=1e-6)
+    same_on, same_off = tank.scaled_unit(model, frequency, 1.0, 1.0)
+    assert np.allclose(same_on, on) and np.allclose(same_off, off)
+    double_on, double_off = tank.scaled_unit(model, frequency, 2.0, 2.0)
+    assert np.allclose(double_on, 2 * on) and np.allclose(double_off, 2 * off)
+
+    # A larger MIM alone raises m towards 1 + C_mim / (2 X)
+    wide_on, wide_off = tank.scaled_unit(model, frequency, 2.0, 1.0)
+    assert wide_on.imag[45] / wide_off.imag[45] > on.imag[45] / off.imag[45]

@@ -9,10 +9,13 @@ Each primitive is one Tcl procedure. It draws its cell with kit devices placed b
 | Cell | Procedure | Ports | Contents |
 |---|---|---|---|
 | quelt_ring | `quelt::ring box width` | VSS | closed substrate guard ring (pSD Activ, contacts, Metal1) around a box |
-| quelt_ccpair | `quelt::ccpair width length fingers` | LP, LN, VSS | sg13_lv_nmos cross-coupled pair, 2 × 150 µm at L = 0.13 µm in 40 fingers of 3.75 µm, in a guard ring |
-| quelt_ccpair_small | `quelt::ccpair width length fingers` | LP, LN, VSS | the same procedure at 2 × 10 µm in 8 fingers of 2.5 µm |
+| quelt_ccpair | `quelt::ccpair width length fingers rows rail strap` | LP, LN, VSS | sg13_lv_nmos cross-coupled pair, 2 × 150 µm at L = 0.13 µm in 20 fingers of 7.5 µm on two rows, in a guard ring |
+| quelt_ccpair_small | the same | LP, LN, VSS | the same procedure at 2 × 10 µm in 8 fingers of 1.25 µm |
+| quelt_capunit | `quelt::capunit mim switch fingers pulldown resistor pmos` | LP, LN, EN, VB, VDD, VSS | switched MIM unit of the coarse bank: two 5.9 µm cap_cmim, a 28 µm lv NMOS switch in 8 fingers, 1 µm pull-downs, two 20 µm rppd pull-ups and a 1 µm lv PMOS pass device to VB |
 
-The pair places two-finger units of its two devices (A drives LP, B drives LN) in ABBA order over BAAB order, with a dummy at both ends of every row. A device's gate is the other device's drain, and every source is on VSS. The drain and gate rails are on Metal2 in the same order in every row, so LP and LN see the same wiring, and Metal3 straps bring them to the ports. The procedure needs an even number of units per row.
+The pair places two-finger units of its two devices (A drives LP, B drives LN) in ABBA order over BAAB order, with a dummy at both ends of every row. A device's gate is the other device's drain, and every source is on VSS. The drain rails (Metal2, `rail` µm high) lie at the two ends of the fingers, and the gate rails above the gate pads, so that LP and LN wiring never runs side by side. The rails swap nets from row to row, which keeps the LP and LN capacitance to VSS equal, and Metal3 straps (`strap` µm wide) bring them to the ports. The procedure needs an even number of units per row.
+
+The unit is drawn for a bank that abuts units in a row. Its MIM top plates are the tank side and carry the LP and LN labels on TopMetal1, and the bottom plates are the switch nodes SP and SN. When EN is high, the switch joins SP and SN and the pull-downs hold both at VSS. When EN is low, the PMOS pass device ties the rppd heads to VB, which holds the switch nodes at VB with no current drawn. Drive VB from a shared bias near 0.75 · VDD, not from VDD, because an off unit's switch nodes ride the tank swing above it. VB, VDD and EN are Metal3 rails. VB and VDD run to the cell edges, and EN stops inside the cell, so that units of different bits do not short. The switch is point-symmetric and the rest of the unit is mirrored about the centre line.
 
 To use the package in your own Magic script, put `tcl/` on `auto_path` and `package require quelt`, as `layout/setup.tcl` does. Call `quelt::start CELL`, draw with the primitives, and end with `quelt::finish`, which flattens the cell and writes `build/gds`, `build/mag` and `build/spice`.
 
@@ -23,9 +26,10 @@ You need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and `PYTHON_EXE` 
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and subcircuit from source into `build/`, then runs `signoff run signoff/quelt.toml` |
-| `make test` | runs the Tcl and Python unit tests, the ring check and the netlist check, then the whole sign-off |
+| `make test` | runs the Tcl and Python unit tests, the ring check, the netlist check and `make sizing`, then the whole sign-off |
 | `make check-rings` | proves that every MOS and npn device of every built cell lies inside a closed guard ring |
 | `make check-netlists` | compares each written subcircuit with a plain Magic extraction (ports, and fingers per device) |
+| `make sizing` | extracts the unit and the pair, sweeps them and the fine-array element at every corner and both supplies, prints the tank budget and writes `doc/sizing.rst` |
 | `make studies` | runs the review studies in `sizing/` and `benches/`, which print their figures beside hand values |
 | `bash .ci/run` | installs what CI needs, runs `make test` with an empty HOME, and prints the pending list |
 
@@ -41,19 +45,42 @@ The sign-off command `signoff` is part of the toolset the project needs. It chec
 | netgen, xschem, OpenVAF | sign-off LVS, schematics and the Verilog-A model of later blocks |
 | IHP SG13G2 kit under `$PDK_ROOT` | devices, rules and models |
 | `signoff` | the project's sign-off |
-| Python 3 with `requirements.txt` in `.venv` | unit tests |
+| Python 3 with `requirements.txt` in `.venv` (pytest, numpy, scipy) | unit tests and the tank budget |
 
 ## Results
 
-The figures below come from `make test` on 2026-12-22 with signoff 1.6c.
+The cell figures below come from `signoff run signoff/quelt.toml` on 2026-12-22 with signoff 1.6c.
 
 | Cell | DRC | LVS | Extraction | Area (µm²) | Wiring (fF) |
 |---|---|---|---|---|---|
 | quelt_ring | pass | open (see below) | pass | 131.33 | 0 |
-| quelt_ccpair | pass | pass, 40 devices | pass (RC) | 594.52 | 124.7 |
-| quelt_ccpair_small | pass | pass, 8 devices | pass (RC) | 159.33 | 24.1 |
+| quelt_ccpair | pass | pass | pass (RC) | 852.45 | 88.3 |
+| quelt_ccpair_small | pass | pass | pass (RC) | 251.59 | 20.0 |
+| quelt_capunit | pass | pass | pass (RC) | 628.47 | 40.0 |
 
-The ring_deleted fault is caught by `make check-rings`. The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, so `make check-netlists` checks the fingers of each device against the extraction.
+The ring_deleted fault is caught by `make check-rings`. The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, and it does not compare resistor bodies, so `make check-netlists` checks the fingers of each device and the sizes of MIMs and resistors against a plain extraction.
+
+## Tank sizing
+
+`make sizing` sizes the tank from simulation and writes `doc/sizing.rst`. It runs `.ac` sweeps of the unit's differential admittance from 2 to 20 GHz, on and off, on the written subcircuit and on the extraction of `signoff extract`, a C-V sweep of a candidate fine-array element, and `.op` and `.ac` runs of the pair, each at tt, slow and fast and at 1.08 V and 1.2 V. It then solves four cases of the tank at their own resonance, at every corner and supply, with the extracted unit and pair. The table gives the figures of `make sizing` on 2026-12-22.
+
+| Case | Worst point | Value | Requirement | Margin |
+|---|---|---|---|---|
+| top of band (code 0) | fast, 1.08 V | 10.986 GHz | ≥ 10.8 GHz + 1.5 % | +0.2 % |
+| bottom of band (code 7) | fast, 1.08 V | 8.996 GHz | ≤ 9.2 GHz − 1.5 % | +0.7 % |
+| overlap, ΔC_fine / ΔC_lsb | slow, 1.08 V | 5.38 | ≥ 1.4 | +284 % |
+| start-up loop gain | slow, 1.08 V | 2.04 | ≥ 2 | +2.0 % |
+| start-up swing | slow, 1.08 V | 1.015 Vpp | ≥ 0.75 Vpp | +35 % |
+
+| Unit figure at 10 GHz, tt, 1.2 V | Schematic | Extracted |
+|---|---|---|
+| C_on, C_off (fF) | 26.52, 6.59 | 27.12, 10.88 |
+| m (equation 1) | 4.02 | 2.49 |
+| Q_on | 26.7 | 23.1 |
+| Q_on · (m − 1) | 80.8 | 34.4 |
+| A of equation 2 (GHz), paper's 130 nm value 40 | 42.6 | 36.8 |
+
+The extracted unit loses most of its m to the switch's own source and drain strips, which couple SP to SN across the open switch by about 0.15 fF per µm of switch width. So the budget closes with a small bank unit and a large fine array, whose step is about five LSB steps at slow and 1.08 V. This keeps every case met, with thin margins at the top of the band, and it gives a steep Kvco around the middle of VTUNE. The fine array is still the candidate element of `sizing/fine_element.spice`, and the driver's input is the plan's 50 fF, so both cases at the band edges must be run again when those blocks are built.
 
 ## Layout of the repository
 
@@ -63,7 +90,7 @@ The ring_deleted fault is caught by `make check-rings`. The sign-off's LVS refus
 | `layout/` | `sizes.tcl` and one build script a cell |
 | `checks/` | ring check, netlist check, plain extraction script |
 | `benches/` | benches and `models/tank_inductor.spice` |
-| `sizing/` | unit studies and, later, the tank budget |
+| `sizing/` | unit, fine-element and pair decks, `simulate.py` (runs them), `tank.py` (equations 1 and 2, the budget and the report) and the review study |
 | `signoff/` | `quelt.toml`, the locked limits and the pending list |
-| `doc/` | the design review table and later reports |
+| `doc/` | the design review table and the generated sizing report |
 | `tests/` | unit tests, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` |
