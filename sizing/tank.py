@@ -566,6 +566,12 @@ def main(arguments=None):
               "Tank (ohm)", "Loop gain", "Swing (Vpp)"], rows)
         summary = cases(results)
         verdicts[view] = summary
+        rows = []
+        for point, result in results.items():
+            entry = next(entry for entry in cases({point: result}) if entry["binds"])
+            rows.append([point_name(point), entry["case"], entry["text"], f"{entry['margin']:+.1f}"])
+        emit(f"Binding case at each corner and supply with the {view} unit and pair" + REFERENCE.get(view, ""),
+             ["Point", "Binding case", "Value", "Margin (%)"], rows)
         emit(f"Cases with the {view} unit and pair, each at its worst point" + REFERENCE.get(view, ""),
              ["Case", "Worst point", "Value", "Requirement", "Margin (%)", "Status", "Binds"],
              [[entry["case"], point_name(entry["point"]), entry["text"], entry["requirement"],

@@ -257,3 +257,10 @@ def test_unit_model_scales_like_the_unit():
     # A larger MIM alone raises m towards 1 + C_mim / (2 X)
     wide_on, wide_off = tank.scaled_unit(model, frequency, 2.0, 1.0)
     assert wide_on.imag[45] / wide_off.imag[45] > on.imag[45] / off.imag[45]
+
+
+def test_binding_case_at_one_point_in_both_orders():
+    first = tank.cases({("fast", 1.08): results(top_hz=10.97e9, loop_gain=2.5)})
+    second = tank.cases({("fast", 1.08): results(top_hz=11.5e9, loop_gain=2.01)})
+    assert [entry["case"] for entry in first if entry["binds"]] == ["top of band"]
+    assert [entry["case"] for entry in second if entry["binds"]] == ["start-up loop gain"]
