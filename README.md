@@ -66,7 +66,7 @@ The ring_deleted fault is caught by `make check-rings`. The sign-off's LVS refus
 
 | Case | Worst point | Value | Requirement | Margin |
 |---|---|---|---|---|
-| top of band (code 0) | fast, 1.08 V | 10.985 GHz | ≥ 10.8 GHz + 1.5 % | +0.2 % |
+| top of band (code 0) | fast, 1.08 V | 10.986 GHz | ≥ 10.8 GHz + 1.5 % | +0.2 % |
 | bottom of band (code 7) | fast, 1.08 V | 8.996 GHz | ≤ 9.2 GHz − 1.5 % | +0.7 % |
 | overlap, ΔC_fine / ΔC_lsb | slow, 1.08 V | 5.38 | ≥ 1.4 | +284 % |
 | start-up loop gain | slow, 1.08 V | 2.04 | ≥ 2 | +2.0 % |
