@@ -140,12 +140,11 @@ def fine_figures(fine, count, at=10e9):
 class Tank:
     """The parts on the tank at one corner and supply, as differential admittances."""
 
-    def __init__(self, unit, fine, pair, reference_ratio, unit_scale=1.0, fine_count=1, fixed=0.0):
+    def __init__(self, unit, fine, pair, reference_ratio, fine_count=1, fixed=0.0):
         self.unit = unit
         self.fine = fine
         self.pair = pair
         self.reference_ratio = reference_ratio
-        self.unit_scale = unit_scale
         self.fine_count = fine_count
         self.fixed = fixed
         at_ten = capacitance(10e9, fine["b"][:, np.searchsorted(fine["frequency"], 10e9)])
@@ -163,8 +162,8 @@ class Tank:
 
     def unit_admittance(self, frequency, state):
         sweep = self.unit[state]
-        return self.unit_scale * (interpolate(sweep["frequency"], sweep, "g", frequency)
-                                  + 1j * interpolate(sweep["frequency"], sweep, "b", frequency))
+        return (interpolate(sweep["frequency"], sweep, "g", frequency)
+                + 1j * interpolate(sweep["frequency"], sweep, "b", frequency))
 
     def pair_admittance(self, frequency):
         """The pair's susceptance and its losses, without the negative conductance."""
