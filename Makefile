@@ -8,7 +8,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC_RC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 VENV := .venv
-CELLS := quelt_ring quelt_ccpair quelt_ccpair_small quelt_capunit
+CELLS := quelt_ring quelt_ccpair quelt_ccpair_small quelt_capunit quelt_capbank3
 PACKAGE := $(wildcard tcl/quelt/*.tcl) layout/setup.tcl layout/sizes.tcl
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
@@ -73,6 +73,7 @@ studies: build/spice/quelt_ccpair.spice
 
 build/spice/quelt_ccpair.spice: build/gds/quelt_ccpair.gds
 build/spice/quelt_capunit.spice: build/gds/quelt_capunit.gds
+build/spice/quelt_capbank3.spice: build/gds/quelt_capbank3.gds
 
 # Extract a cell as the sign-off simulates it
 build/extracted/%.spice: build/gds/%.gds signoff/quelt.toml
@@ -80,12 +81,13 @@ build/extracted/%.spice: build/gds/%.gds signoff/quelt.toml
 	@test -s $@ || { echo "extract: FAIL no $@"; exit 1; }
 
 # Size the tank from the unit, pair and fine-element sweeps, and write its report
-SIZING_INPUTS := $(foreach cell,quelt_capunit quelt_ccpair,build/spice/$(cell).spice build/extracted/$(cell).spice)
+SIZING_INPUTS := $(foreach cell,quelt_capunit quelt_ccpair quelt_capbank3,build/spice/$(cell).spice build/extracted/$(cell).spice)
 
 sizing: $(SIZING_INPUTS) $(VENV)/bin/python
 	$(VENV)/bin/python sizing/tank.py --build build/sizing \
 		--unit build/spice/quelt_capunit.spice build/extracted/quelt_capunit.spice \
-		--pair build/spice/quelt_ccpair.spice build/extracted/quelt_ccpair.spice
+		--pair build/spice/quelt_ccpair.spice build/extracted/quelt_ccpair.spice \
+		--bank build/spice/quelt_capbank3.spice build/extracted/quelt_capbank3.spice
 
 signoff: $(LAYOUTS)
 	signoff run signoff/quelt.toml

@@ -21,8 +21,8 @@ def terminals(model):
     return {"cap_cmim": ("top", "bottom"), "rppd": ("end", "end", "body")}.get(model)
 
 
-def read_subcircuit(path, cell):
-    """Ports and devices of one subcircuit; every line inside must parse."""
+def read_subcircuits(path):
+    """Ports and body lines of every subcircuit in a file; every line inside must parse."""
     lines = Path(path).read_text().splitlines()
     joined = []
     for line in lines:
@@ -30,34 +30,63 @@ def read_subcircuit(path, cell):
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
-    ports = None
-    devices = []
+    subcircuits = {}
+    name = None
     for line in joined:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
-        if head == ".subckt" and len(words) >= 2 and words[1] == cell:
-            ports = words[2:]
+        if head == ".subckt" and len(words) >= 2:
+            if name is not None:
+                raise ValueError(f"{path}: subcircuit {words[1]} begins inside {name}")
+            name = words[1]
+            subcircuits[name] = (words[2:], [])
+        elif name is None:
             continue
-        if ports is None:
-            continue
-        if head.startswith(".ends"):
-            return ports, devices
-        if head[0] == "x":
-            positional = [word for word in words[1:] if "=" not in word]
-            parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            roles = terminals(positional[-1]) if positional else None
-            if roles is None or len(positional) != len(roles) + 1:
-                raise ValueError(f"{path}: unparsed device line '{line}'")
-            devices.append((positional[-1], positional[:-1], parameters))
-        elif head[0] in "rc" or head.startswith(".") and head != ".ends":
+        elif head.startswith(".ends"):
+            name = None
+        elif head[0] == "x":
+            subcircuits[name][1].append((line, words))
+        elif head[0] in "rc" or head.startswith("."):
             continue
         else:
             raise ValueError(f"{path}: unparsed line '{line}'")
-    if ports is None:
+    if name is not None:
+        raise ValueError(f"{path}: subcircuit {name} has no .ends")
+    return subcircuits
+
+
+def flatten(path, subcircuits, cell, nodes=None, prefix="", depth=0):
+    """Devices of one subcircuit with the subcircuits of the same file expanded in place."""
+    if depth > 10:
+        raise ValueError(f"{path}: subcircuits nest deeper than 10 levels at {cell}")
+    ports, body = subcircuits[cell]
+    mapping = dict(zip(ports, nodes)) if nodes is not None else {}
+    devices = []
+    for line, words in body:
+        positional = [word for word in words[1:] if "=" not in word]
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        model = positional[-1] if positional else ""
+        pins = [mapping.get(node, prefix + node) for node in positional[:-1]]
+        if model in subcircuits:
+            if len(pins) != len(subcircuits[model][0]) or parameters:
+                raise ValueError(f"{path}: unparsed instance line '{line}'")
+            devices += flatten(path, subcircuits, model, pins, f"{prefix}{words[0]}/", depth + 1)
+            continue
+        roles = terminals(model)
+        if roles is None or len(pins) != len(roles):
+            raise ValueError(f"{path}: unparsed device line '{line}'")
+        devices.append((model, pins, parameters))
+    return devices
+
+
+def read_subcircuit(path, cell):
+    """Ports and flat devices of one subcircuit."""
+    subcircuits = read_subcircuits(path)
+    if cell not in subcircuits:
         raise ValueError(f"{path}: no subcircuit {cell}")
-    raise ValueError(f"{path}: subcircuit {cell} has no .ends")
+    return subcircuits[cell][0], flatten(path, subcircuits, cell)
 
 
 def is_dummy(nodes):

@@ -7,6 +7,9 @@ dict set quelt::sizes quelt_ccpair_small {width 10 length 0.13 fingers 8 rail 0.
 # Switched MIM unit: MIM side, switch width and fingers, pull-down, resistor length, pass device
 dict set quelt::sizes quelt_capunit {mim 5.9 switch 28 fingers 8 pulldown 1.0 resistor 20 pmos 1.0}
 
+# Coarse bank: binary bits of the unit above, ringed by dummy units
+dict set quelt::sizes quelt_capbank3 {bits 3 ring 0.7}
+
 # Guard ring alone: its inner box and width
 dict set quelt::sizes quelt_ring {box {0 0 10 10} width 0.7}
 

@@ -181,6 +181,24 @@ def fine_admittance(path):
     }
 
 
+def bank_admittance(path, codes=8):
+    """Admittance of the bank at every code, each code once and in order."""
+    tables = read_table(path, ["code_n", "g", "b"])
+    found = []
+    for table in tables:
+        level = set(table["code_n"])
+        if len(level) != 1:
+            raise SimulationError(f"{path}: a sweep mixes codes")
+        found.append(level.pop())
+    if found != [float(code) for code in range(codes)]:
+        raise SimulationError(f"{path}: codes {found}, expected 0 to {codes - 1} in order")
+    frequency = tables[0]["frequency"]
+    for table in tables:
+        if len(table["frequency"]) != len(frequency) or np.any(table["frequency"] != frequency):
+            raise SimulationError(f"{path}: codes differ in frequency")
+    return {code: {"frequency": frequency, "g": table["g"], "b": table["b"]} for code, table in enumerate(tables)}
+
+
 def pair_sweep(path):
     """Bias values and admittance of the pair at each width."""
     tables = read_table(path, ["width_um", "vgs_v", "gm_s", "gds_s", "cgg_f", "g", "b"])
@@ -242,8 +260,12 @@ def characterise(build, views, fine, pair, tail, workers=None):
         for view, files in views.items():
             jobs.append((point, view, "unit", files["unit"]))
             jobs.append((point, view, "pair", files["pair"]))
+            jobs.append((point, view, "bank", files["bank"]))
         jobs.append((point, "schematic", "fine", element))
         jobs.append((point, "schematic", "offstate", views["schematic"]["unit"]))
+
+    # Start the extracted banks first, because they are the longest runs
+    jobs.sort(key=lambda entry: entry[2] != "bank")
 
     def job(entry):
         (corner, supply), view, kind, source = entry
@@ -259,6 +281,9 @@ def characterise(build, views, fine, pair, tail, workers=None):
             result["gm"] = at_width((corner, supply), "gm")
             result["gds"] = at_width((corner, supply), "gds")
             result["cgg"] = at_width((corner, supply), "cgg")
+        elif kind == "bank":
+            run("bank_ac.sp", folder, text, {"bank.inc": source})
+            result = bank_admittance(folder / "bank.txt")
         elif kind == "offstate":
             output = run("unit_offstate.sp", folder, text, {"unit.inc": source})
             result = read_figures(output, "peak_p_v")[0]
@@ -268,7 +293,7 @@ def characterise(build, views, fine, pair, tail, workers=None):
         print(f"sizing: {kind} ({view}) at {corner}, {supply} V done")
         return result
 
-    print(f"sizing: {len(jobs)} unit, pair, fine and off-state runs on {workers} worker(s)")
+    print(f"sizing: {len(jobs)} unit, pair, bank, fine and off-state runs on {workers} worker(s)")
     with ThreadPoolExecutor(workers) as pool:
         results = list(pool.map(job, jobs))
 

@@ -135,13 +135,41 @@ def fine_figures(fine, count, at=10e9):
             "step": float(values.max() - values.min()), "slope_ratio": slope_ratio(fine["tune"], values)}
 
 
+# Bank
+
+def tank_bank(bank, frequency, code):
+    """Admittance of a measured bank at one code."""
+    if code not in bank:
+        raise BudgetError(f"the bank sweep has no code {code}")
+    sweep = bank[code]
+    return (interpolate(sweep["frequency"], sweep, "g", frequency)
+            + 1j * interpolate(sweep["frequency"], sweep, "b", frequency))
+
+
+def bank_figures(bank, at=10e9):
+    """Capacitance at the end codes, m, mean and largest step and Q of the bank at one frequency."""
+    codes = sorted(bank)
+    if codes != list(range(len(codes))) or len(codes) < 2:
+        raise BudgetError("the bank sweep needs every code from 0 up")
+    values = np.array([tank_bank(bank, at, code) for code in codes])
+    if np.any(values.real <= 0) or np.any(values.imag <= 0):
+        raise BudgetError("the bank is not a lossy capacitor at every code")
+    c = capacitance(at, values.imag)
+    steps = np.diff(c)
+    mean = (c[-1] - c[0]) / (len(c) - 1)
+    return {"c_low": float(c[0]), "c_high": float(c[-1]), "m": float(c[-1] / c[0]), "step": float(mean),
+            "step_ratio": float(steps.max() / mean), "q_low": float(values[0].imag / values[0].real),
+            "q_high": float(values[-1].imag / values[-1].real)}
+
+
 # Tank
 
 class Tank:
     """The parts on the tank at one corner and supply, as differential admittances."""
 
-    def __init__(self, unit, fine, pair, reference_ratio, fine_count=1, fixed=0.0):
+    def __init__(self, unit, fine, pair, reference_ratio, fine_count=1, fixed=0.0, bank=None):
         self.unit = unit
+        self.bank = bank
         self.fine = fine
         self.pair = pair
         self.reference_ratio = reference_ratio
@@ -165,6 +193,12 @@ class Tank:
         return (interpolate(sweep["frequency"], sweep, "g", frequency)
                 + 1j * interpolate(sweep["frequency"], sweep, "b", frequency))
 
+    def bank_admittance(self, frequency, code):
+        """The drawn bank at a code, or the unit repeated where no bank is given."""
+        if self.bank is None:
+            return code * self.unit_admittance(frequency, "on") + (UNITS - code) * self.unit_admittance(frequency, "off")
+        return tank_bank(self.bank, frequency, code)
+
     def pair_admittance(self, frequency):
         """The pair's susceptance and its losses, without the negative conductance."""
         sweep = self.pair
@@ -175,7 +209,7 @@ class Tank:
         fixed = 1j * omega(frequency) * (DRIVER_CAPACITANCE + self.fixed * self.reference_ratio)
         return {
             "inductor": inductor_admittance(frequency),
-            "bank": code * self.unit_admittance(frequency, "on") + (UNITS - code) * self.unit_admittance(frequency, "off"),
+            "bank": self.bank_admittance(frequency, code),
             "fine": self.fine_admittance(frequency, index),
             "pair": self.pair_admittance(frequency),
             "fixed": fixed,
@@ -207,7 +241,7 @@ def evaluate(tank, tail):
     # Steps of the fine array and the bank
     middle = tank.resonance(4, tank.middle)
     fine_step = float(capacitance(middle, np.imag(tank.fine_admittance(middle, tank.high) - tank.fine_admittance(middle, tank.low))))
-    unit_step = float(capacitance(middle, np.imag(tank.unit_admittance(middle, "on") - tank.unit_admittance(middle, "off"))))
+    unit_step = float(capacitance(middle, np.imag(tank.bank_admittance(middle, UNITS) - tank.bank_admittance(middle, 0)))) / UNITS
     if unit_step <= 0 or fine_step <= 0:
         raise BudgetError("the unit's or the fine array's capacitance does not step up")
     result["fine_step_f"] = fine_step
@@ -391,8 +425,13 @@ def propose(data, tail, pair_width, ceiling=RATIO_CEILING, view="extracted"):
             high = tank.fine_admittance(grid, tank.high)
             low = tank.fine_admittance(grid, tank.low)
             base = inductor_admittance(grid) + pair + 1j * omega(grid) * (DRIVER_CAPACITANCE + c * ratio)
-            top_tank = base + UNITS * off + n * low
-            bottom_tank = base + UNITS * on + n * high
+
+            # Add the drawn bank's wiring to the repeated unit
+            bank = entry[view]["bank"]
+            wiring_top = tank_bank(bank, grid, 0) - UNITS * tank.unit_admittance(grid, "off")
+            wiring_bottom = tank_bank(bank, grid, UNITS) - UNITS * tank.unit_admittance(grid, "on")
+            top_tank = base + UNITS * off + wiring_top + n * low
+            bottom_tank = base + UNITS * on + wiring_bottom + n * high
 
             def crossing(admittance):
                 """First zero crossing of the susceptance on the grid, by linear interpolation."""
@@ -467,6 +506,7 @@ def main(arguments=None):
     parser.add_argument("--sizes", default="layout/sizes.tcl")
     parser.add_argument("--unit", nargs=2, metavar=("SCHEMATIC", "EXTRACTED"), required=True)
     parser.add_argument("--pair", nargs=2, metavar=("SCHEMATIC", "EXTRACTED"), required=True)
+    parser.add_argument("--bank", nargs=2, metavar=("SCHEMATIC", "EXTRACTED"), required=True)
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--report", default="doc/sizing.rst")
     parser.add_argument("--run", default="make sizing")
@@ -478,10 +518,10 @@ def main(arguments=None):
     fine_count = int(sizes["quelt_finecap"]["elements"])
     pair_width = float(sizes["quelt_ccpair"]["width"])
     views = {
-        "schematic": {"unit": options.unit[0], "pair": options.pair[0]},
-        "extracted": {"unit": options.unit[1], "pair": options.pair[1]},
+        "schematic": {"unit": options.unit[0], "pair": options.pair[0], "bank": options.bank[0]},
+        "extracted": {"unit": options.unit[1], "pair": options.pair[1], "bank": options.bank[1]},
     }
-    print("sizing: simulating the unit, the fine element and the pair at every corner and supply")
+    print("sizing: simulating the unit, the bank, the fine element and the pair at every corner and supply")
     data = simulate.characterise(options.build, views, sizes["quelt_finecap"], sizes["quelt_ccpair"], tail)
     sections = []
 
@@ -511,6 +551,18 @@ def main(arguments=None):
          ["Point", "View", "C_on (fF)", "C_off (fF)", "m", "m, 9.2 to 10.8 GHz", "Q_on", "Q_on (m - 1)"], unit_rows)
     emit("ON-state parallel resistance fitted to A / (f^2 C) from 2 to 20 GHz (equation 2)",
          ["Point", "View", "A (GHz)", "Paper, 130 nm (GHz)", "rms residual (%)"], fit_rows)
+
+    # Bank by code
+    bank_rows = []
+    for point in simulate.points():
+        for view in views:
+            figures = bank_figures(data[point][view]["bank"])
+            bank_rows.append([point_name(point), view, f"{figures['c_low'] * 1e15:.1f}", f"{figures['c_high'] * 1e15:.1f}",
+                              f"{figures['m']:.3f}", f"{figures['step'] * 1e15:.2f}", f"{figures['step_ratio']:.3f}",
+                              f"{figures['q_low']:.1f}", f"{figures['q_high']:.1f}"])
+    emit("Bank, differential, at 10 GHz",
+         ["Point", "View", "C code 0 (fF)", "C code 7 (fF)", "m = C7 / C0", "Mean step (fF)",
+          "Largest / mean step", "Q code 0", "Q code 7"], bank_rows)
 
     # Fine element and pair
     fine_rows = []
@@ -554,13 +606,13 @@ def main(arguments=None):
             entry = data[point][view]
             ratio = entry["unit"]["reference_f"] / data[("tt", 1.2)][view]["unit"]["reference_f"]
             tank = Tank(entry["unit"], data[point]["schematic"]["fine"], entry["pair"], ratio,
-                        fine_count=fine_count, fixed=fixed)
+                        fine_count=fine_count, fixed=fixed, bank=entry["bank"])
             result = evaluate(tank, tail)
             results[point] = result
             rows.append([point_name(point), f"{result['top_hz'] / 1e9:.3f}", f"{result['bottom_hz'] / 1e9:.3f}",
                          f"{result['ratio']:.3f}", f"{result['overlap_pct']:.1f}", f"{result['startup_hz'] / 1e9:.3f}",
                          f"{result['tank_ohm']:.0f}", f"{result['loop_gain']:.2f}", f"{result['swing_vpp']:.3f}"])
-        emit(f"Budget with the {view} unit and pair, every corner and supply" + REFERENCE.get(view, ""),
+        emit(f"Budget with the {view} bank and pair, every corner and supply" + REFERENCE.get(view, ""),
              ["Point", "Top (GHz)", "Bottom (GHz)", "Fine/LSB", "Overlap (%)", "Start-up (GHz)",
               "Tank (ohm)", "Loop gain", "Swing (Vpp)"], rows)
         summary = cases(results)
@@ -569,15 +621,15 @@ def main(arguments=None):
         for point, result in results.items():
             entry = next(entry for entry in cases({point: result}) if entry["binds"])
             rows.append([point_name(point), entry["case"], entry["text"], f"{entry['margin']:+.1f}"])
-        emit(f"Binding case at each corner and supply with the {view} unit and pair" + REFERENCE.get(view, ""),
+        emit(f"Binding case at each corner and supply with the {view} bank and pair" + REFERENCE.get(view, ""),
              ["Point", "Binding case", "Value", "Margin (%)"], rows)
-        emit(f"Cases with the {view} unit and pair, each at its worst point" + REFERENCE.get(view, ""),
+        emit(f"Cases with the {view} bank and pair, each at its worst point" + REFERENCE.get(view, ""),
              ["Case", "Worst point", "Value", "Requirement", "Margin (%)", "Status", "Binds"],
              [[entry["case"], point_name(entry["point"]), entry["text"], entry["requirement"],
                f"{entry['margin']:+.1f}", entry["status"], "yes" if entry["binds"] else ""] for entry in summary])
         worst_point = worst({point: results[point]["loop_gain"] for point in results}, "min")
         parts = results[worst_point]["startup_parts_ohm"]
-        emit(f"Start-up losses with the {view} unit and pair",
+        emit(f"Start-up losses with the {view} bank and pair",
              ["Point", "Frequency (GHz)", *[f"{name} (ohm)" for name in parts], "Tank (ohm)"],
              [[point_name(worst_point), f"{results[worst_point]['startup_hz'] / 1e9:.3f}",
                *[f"{value:.0f}" for value in parts.values()], f"{results[worst_point]['tank_ohm']:.0f}"]])

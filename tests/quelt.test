@@ -138,6 +138,68 @@ test capunit-range "the sizes the bank may take are accepted" -body {
     set accepted
 } -result 4
 
+test capbank-pattern "three bits give the binary ruler order" -body {
+    quelt::capbank::pattern 3
+} -result {2 1 2 0 2 1 2}
+
+foreach bits {1 2 3 4} {
+    test capbank-counts-$bits "bit k holds 2^k units and sits on the middle unit with $bits bits" -body {
+        set order [quelt::capbank::pattern $bits]
+        set middle [expr {([llength $order] - 1) / 2.0}]
+        set result {}
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set positions [lsearch -all $order $bit]
+            set sum 0.0
+            foreach position $positions {
+                set sum [expr {$sum + $position}]
+            }
+            lappend result [expr {[llength $positions] == (1 << $bit) && $sum / [llength $positions] == $middle}]
+        }
+        lsort -unique $result
+    } -result 1
+}
+
+test capbank-bad-bits "a bit count out of range is refused" -body {
+    quelt::capbank::pattern 0
+} -returnCodes error -match glob -result "*bits must be 1 to 5*"
+
+test capbank-grid "the active row is ringed by dummies" -body {
+    set grid [quelt::capbank::grid 2]
+    list [llength $grid] [lindex $grid 0] [lindex $grid 1] [lindex $grid 2]
+} -result {3 {D D D D D} {D 1 0 1 D} {D D D D D}}
+
+test capbank-subcircuit "the bank repeats the unit, once a unit, with no m=" -body {
+    quelt::netlist::begin quelt_capbank3
+    quelt::capbank::subcircuit {mim 5.9 switch 28 fingers 8} 3
+    set text [quelt::netlist::text]
+    list [regexp -all -line {^X[UD][0-9]+ .* quelt_capunit$} $text] [regexp -all -line {^XU[0-9]+ LP LN B2 } $text] \
+        [regexp -all -line {^XU[0-9]+ LP LN B0 } $text] [regexp -all -line {^XD[0-9]+ } $text] \
+        [regexp -all {m=} $text] [regexp -all {\.subckt quelt_capunit } $text]
+} -result {27 4 1 20 0 1}
+
+test netlist-child "a child subcircuit comes first, once, and the parent keeps its ports" -body {
+    quelt::netlist::begin parent
+    quelt::netlist::port A
+    quelt::netlist::child leaf {
+        quelt::netlist::port P
+        quelt::netlist::device R1 rppd {P Q VSS} {w 0.5 l 2}
+    }
+    quelt::netlist::child leaf {
+        quelt::netlist::port P
+        quelt::netlist::device R1 rppd {P Q VSS} {w 0.5 l 2}
+    }
+    quelt::netlist::device U1 leaf {A} {}
+    quelt::netlist::text
+} -result "* parent, written by the quelt package from its layout parameters
+* leaf, written by the quelt package from its layout parameters
+.subckt leaf P
+XR1 P Q VSS rppd w=0.5u l=2u
+.ends leaf
+.subckt parent A
+XU1 A leaf
+.ends parent
+"
+
 test snap-grid "coordinates snap to 5 nm" -body {
     list [quelt::snap 1.0024] [quelt::snap 1.0026] [quelt::snap -0.0074]
 } -result {1.000 1.005 -0.005}

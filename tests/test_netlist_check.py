@@ -32,6 +32,10 @@ def run_check(schematic, extracted, cell):
     ("unit_schematic.spice", "unit_layout_no_resistor.spice", "unit", 1),
     ("unit_schematic.spice", "unit_layout_flipped.spice", "unit", 1),
     ("unit_schematic.spice", "unit_layout_garbled.spice", "unit", 2),
+    ("bank_schematic.spice", "bank_layout.spice", "bank", 0),
+    ("bank_schematic.spice", "bank_layout_swapped.spice", "bank", 1),
+    ("bank_schematic_pins.spice", "bank_layout.spice", "bank", 2),
+    ("bank_schematic_loop.spice", "bank_layout.spice", "bank", 2),
 ])
 def test_case(schematic, extracted, cell, code):
     assert run_check(schematic, extracted, cell).returncode == code

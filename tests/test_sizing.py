@@ -1,6 +1,7 @@
 # Sizing code tests
 import math
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -264,3 +265,72 @@ def test_binding_case_at_one_point_in_both_orders():
     second = tank.cases({("fast", 1.08): results(top_hz=11.5e9, loop_gain=2.01)})
     assert [entry["case"] for entry in first if entry["binds"]] == ["top of band"]
     assert [entry["case"] for entry in second if entry["binds"]] == ["start-up loop gain"]
+
+
+# Bank
+
+def written(cell, command):
+    """A subcircuit written by the quelt package, as the layout build writes it."""
+    script = (f"lappend auto_path {{{ROOT / 'tcl'}}}\npackage require quelt\n"
+              f"namespace eval quelt {{variable sizes [dict create]}}\nsource {{{ROOT / 'layout' / 'sizes.tcl'}}}\n"
+              f"quelt::netlist::begin {cell}\n{command}\nputs -nonewline [quelt::netlist::text]\n")
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def test_bank_against_the_repeated_unit(tmp_path):
+    kit_or_fail()
+    print("sizing test: written bank at every code against seven written units")
+    unit = tmp_path / "unit.spice"
+    unit.write_text(written("quelt_capunit", "quelt::capunit::subcircuit [dict get $quelt::sizes quelt_capunit]"))
+    bank = tmp_path / "bank.spice"
+    bank.write_text(written("quelt_capbank3", "quelt::capbank::subcircuit [dict get $quelt::sizes quelt_capunit] 3"))
+    text = simulate.header("tt", 1.2, 0.55)
+    simulate.run("unit_ac.sp", tmp_path / "unit", text, {"unit.inc": unit})
+    simulate.run("bank_ac.sp", tmp_path / "bank", text, {"bank.inc": bank})
+    single = tank.unit_figures(simulate.unit_admittance(tmp_path / "unit" / "unit.txt"))
+    figures = tank.bank_figures(simulate.bank_admittance(tmp_path / "bank" / "bank.txt"))
+    assert figures["c_low"] == pytest.approx(7 * single["c_off"], rel=0.01)
+    assert figures["c_high"] == pytest.approx(7 * single["c_on"], rel=0.01)
+    assert figures["step"] == pytest.approx(single["c_on"] - single["c_off"], rel=0.01)
+    assert figures["step_ratio"] == pytest.approx(1.0, abs=0.01)
+    assert figures["q_high"] == pytest.approx(single["q_on"], rel=0.02)
+
+
+def test_bank_figures_against_hand_values():
+    bank = simulate.bank_admittance(CASES / "bank_good.txt")
+    figures = tank.bank_figures(bank)
+    assert figures["c_low"] == pytest.approx(50e-15, rel=1e-6)
+    assert figures["c_high"] == pytest.approx(400e-15, rel=1e-6)
+    assert figures["m"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["step"] == pytest.approx(50e-15, rel=1e-6)
+    assert figures["q_low"] == pytest.approx(2 * math.pi * 10e9 * 50e-15 / 1e-4, rel=1e-6)
+
+
+def bank_with_steps(steps):
+    frequency = np.array([2e9, 20e9])
+    values = np.cumsum([40e-15, *steps])
+    return {code: {"frequency": frequency, "g": np.full(2, 1e-4), "b": 2 * math.pi * frequency * value}
+            for code, value in enumerate(values)}
+
+
+@pytest.mark.parametrize("steps", [[30e-15, 10e-15, 10e-15], [10e-15, 10e-15, 30e-15]])
+def test_largest_bank_step_in_both_orders(steps):
+    figures = tank.bank_figures(bank_with_steps(steps))
+    assert figures["step"] == pytest.approx(50e-15 / 3)
+    assert figures["step_ratio"] == pytest.approx(30 / (50 / 3))
+
+
+def test_bank_that_does_not_step_up_is_an_error():
+    bank = bank_with_steps([10e-15, -60e-15])
+    with pytest.raises(tank.BudgetError):
+        tank.bank_figures(bank)
+    with pytest.raises(tank.BudgetError):
+        tank.tank_bank(bank, 10e9, 5)
+
+
+@pytest.mark.parametrize("name", ["bank_missing_code.txt", "bank_out_of_order.txt", "bank_garbled.txt", "absent.txt"])
+def test_garbled_bank_output_is_an_error(name):
+    with pytest.raises(simulate.SimulationError):
+        simulate.bank_admittance(CASES / name)

@@ -1,8 +1,10 @@
 # Switched MIM unit
 
 namespace eval quelt::capunit {
-    variable defaults {mim 7.6 switch 60 fingers 12 pulldown 1.0 resistor 20 pmos 1.0 ring 0.7 x 0 y 0}
+    variable defaults {mim 7.6 switch 60 fingers 12 pulldown 1.0 resistor 20 pmos 1.0 ring 0.7 x 0 y 0
+        prefix "" part 0 dummy 0}
     variable length 0.13
+    variable last {}
 
     # Geometry of the kit's generators
     variable pitch 0.51
@@ -125,9 +127,10 @@ proc quelt::capunit::subcircuit {options} {
 
 # Place a kit device with the lower left corner of its box on a point
 proc quelt::capunit::place {model name parameters x y} {
+    upvar 1 prefix prefix
     box values 0 0 0 0
-    magic::gencell sg13g2::$model $name {*}$parameters
-    select cell $name
+    magic::gencell sg13g2::$model $prefix$name {*}$parameters
+    select cell $prefix$name
     move to [quelt::snap $x] [quelt::snap $y]
     select clear
 }
@@ -193,7 +196,11 @@ proc quelt::capunit {args} {
     }
     lassign $rail(EN) bottom top
     set en_reach [expr {$pulldown_x + 0.5}]
-    quelt::rect metal3 [expr {$center - $en_reach}] $bottom [expr {$center + $en_reach}] $top
+    set en_end $en_reach
+    if {$dummy} {
+        set en_end [expr {$pulldown_x + $pitch / 2.0 + $source_jog + 0.15}]
+    }
+    quelt::rect metal3 [expr {$center - $en_end}] $bottom [expr {$center + $en_end}] $top
 
     # Resistor heads at the bottom, tied by the PU line
     quelt::rect metal2 [expr {$center - $resistor_x - 0.18}] $pu_bottom \
@@ -207,8 +214,10 @@ proc quelt::capunit {args} {
         capunit::place cap_cmim cap_$suffix [list w $mim l $mim doports 0] $plate_left $plate_bottom
         set top_left [expr {$plate_left + $top_margin}]
         set top_right [expr {$plate_left + $plate - $top_margin}]
-        quelt::label [expr {$side < 0 ? "LP" : "LN"}] metal6 $top_left [expr {$plate_bottom + $top_margin}] \
-            $top_right [expr {$plate_top - $top_margin}]
+        if {!$part} {
+            quelt::label [expr {$side < 0 ? "LP" : "LN"}] metal6 $top_left [expr {$plate_bottom + $top_margin}] \
+                $top_right [expr {$plate_top - $top_margin}]
+        }
 
         # Resistor
         set resistor_center [expr {$center + $side * $resistor_x}]
@@ -252,6 +261,14 @@ proc quelt::capunit {args} {
             [expr {$source_wire + $side * 0.13}] [expr {$pulldown_y + 0.4}]
         quelt::rect metal1 [expr {$source_wire - 0.13}] [expr {$y - 0.1}] \
             [expr {$source_wire + 0.13}] [expr {$pulldown_y + 0.4}]
+
+        # Tie a dummy's EN rail down to the source wire
+        if {$dummy} {
+            quelt::via [expr {$source_wire - 0.1}] [expr {$en_y - 0.1}] \
+                [expr {$source_wire + 0.1}] [expr {$en_y + 0.1}] metal1 metal3
+            quelt::rect metal2 [expr {$source_wire - 0.2}] [expr {$en_y - 0.2}] \
+                [expr {$source_wire + 0.2}] [expr {$en_y + 0.2}]
+        }
 
         # Gate down to the EN rail
         set pad_y [expr {$pulldown_y - $pad_bottom - 0.25}]
@@ -367,13 +384,52 @@ proc quelt::capunit {args} {
     quelt::via [expr {$center - 0.1}] $pad_y [expr {$center + 0.1}] [expr {$pad_y + 0.2}] metal1 metal2
     quelt::rect metal2 [expr {$center - 0.13}] $pad_y [expr {$center + 0.13}] $en_y
 
-    # Ports
-    foreach net {EN VB VDD} {
-        lassign $rail($net) bottom top
-        set reach [expr {$net eq "EN" ? $en_reach : $core_half}]
-        quelt::label $net metal3 [expr {$center - $reach}] $bottom [expr {$center + $reach}] $top
+    # Tie a dummy's top plates to the ring above it
+    # Join both plates on TopMetal2 and drop to the ring's Metal1 on the centre line, because a
+    # floating plate leaves a node that only capacitors hold, which stalls the operating point.
+    if {$dummy} {
+        set tie_y [expr {$core_top + $ring / 2.0}]
+        quelt::via [expr {$center - 0.1}] [expr {$tie_y - 0.1}] [expr {$center + 0.1}] \
+            [expr {$tie_y + 0.1}] metal1 metal5
+        foreach layer {metal2 metal3 metal4} {
+            quelt::rect $layer [expr {$center - 0.2}] [expr {$tie_y - 0.2}] [expr {$center + 0.2}] \
+                [expr {$tie_y + 0.2}]
+        }
+        quelt::rect metal5 [expr {$center - 0.31}] [expr {$tie_y - 0.31}] [expr {$center + 0.31}] \
+            [expr {$tie_y + 0.31}]
+        box values [quelt::snap [expr {$center - 0.31}]] [quelt::snap [expr {$tie_y - 0.31}]] \
+            [quelt::snap [expr {$center + 0.31}]] [quelt::snap [expr {$tie_y + 0.31}]]
+        paint via5
+        quelt::rect metal6 [expr {$center - 1.0}] [expr {$tie_y - 1.0}] [expr {$center + 1.0}] \
+            [expr {$tie_y + 1.0}]
+        set tie_boxes [list [list [expr {$center - 0.95}] [expr {$tie_y - 0.95}] [expr {$center + 0.95}] \
+            [expr {$tie_y + 0.95}]]]
+        set via_top [expr {$plate_top - $top_margin}]
+        foreach left [list [expr {$center - $plate_outer + $top_margin}] [expr {$center + $plate_inner + $top_margin}]] {
+            lappend tie_boxes [list $left [expr {$via_top - 1.9}] [expr {$left + $plate - 2 * $top_margin}] $via_top]
+        }
+        foreach tie $tie_boxes {
+            box values {*}[lmap value $tie {quelt::snap $value}]
+            paint via6
+        }
+        quelt::rect metal7 [expr {$center - $plate_outer + $top_margin}] [expr {$via_top - 1.9}] \
+            [expr {$center + $plate_outer - $top_margin}] [expr {$tie_y + 1.0}]
     }
-    capunit::subcircuit $options
+
+    # Keep the geometry for a bank
+    set capunit::last [dict create center $center core_half $core_half core_top $core_top \
+        rails [array get rail] en_reach $en_reach plate_inner $plate_inner plate_outer $plate_outer \
+        plate_bottom $plate_bottom plate_top $plate_top band_center $band_center top_margin $top_margin]
+
+    # Ports
+    if {!$part} {
+        foreach net {EN VB VDD} {
+            lassign $rail($net) bottom top
+            set reach [expr {$net eq "EN" ? $en_reach : $core_half}]
+            quelt::label $net metal3 [expr {$center - $reach}] $bottom [expr {$center + $reach}] $top
+        }
+        capunit::subcircuit $options
+    }
 
     return [list $x $y [expr {$center + $core_half}] $core_top]
 }

@@ -4,13 +4,30 @@ namespace eval quelt::netlist {
     variable cell ""
     variable ports {}
     variable devices {}
+    variable children {}
 }
 
 # Start a subcircuit
 proc quelt::netlist::begin {cell} {
     variable ports {}
     variable devices {}
+    variable children {}
     set quelt::netlist::cell $cell
+}
+
+# Write another cell's subcircuit ahead of this one
+proc quelt::netlist::child {cell command} {
+    variable ports
+    variable devices
+    variable children
+    set saved [list $::quelt::netlist::cell $ports $devices $children]
+    begin $cell
+    uplevel 1 $command
+    set child [text]
+    lassign $saved ::quelt::netlist::cell ports devices children
+    if {$child ni $children} {
+        lappend children $child
+    }
 }
 
 # Add ports in order, once each
@@ -45,7 +62,11 @@ proc quelt::netlist::text {} {
     if {$cell eq ""} {
         error "no subcircuit begun"
     }
+    variable children
     set lines [list "* $cell, written by the quelt package from its layout parameters"]
+    foreach child $children {
+        lappend lines {*}[split [string trimright $child \n] \n]
+    }
     lappend lines ".subckt $cell [join $ports]"
     foreach device $devices {
         lassign $device name model nodes parameters

@@ -5,6 +5,6 @@ namespace eval quelt {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {netlist draw ring ccpair capunit} {
+foreach part {netlist draw ring ccpair capunit capbank} {
     source [file join $quelt::home $part.tcl]
 }

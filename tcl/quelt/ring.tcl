@@ -1,7 +1,7 @@
 # Substrate guard ring
 
 # Draw a closed pSD ring with contacts and Metal1 around a box
-proc quelt::ring {box {width 0.7}} {
+proc quelt::ring {box {width 0.7} {name VSS}} {
     lassign $box left bottom right top
 
     # Keep a 0.5 um contact band, because Magic places cuts on a fixed 0.34 um grid
@@ -30,6 +30,8 @@ proc quelt::ring {box {width 0.7}} {
     }
 
     # Label the bottom side
-    label VSS metal1 $outer_left $outer_bottom $outer_right $bottom
+    if {$name ne ""} {
+        label $name metal1 $outer_left $outer_bottom $outer_right $bottom
+    }
     return [list $outer_left $outer_bottom $outer_right $outer_top]
 }

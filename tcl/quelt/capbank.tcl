@@ -1,0 +1,196 @@
+# Binary bank of switched units
+
+namespace eval quelt::capbank {
+    variable defaults {bits 3 ring 0.7 x 0 y 0}
+
+    # Tank buses on TopMetal2
+    variable bus_width 3.0
+    variable bus_clear 0.65
+    variable via_height 1.9
+
+    # Bit lines on Metal4
+    variable track_width 0.4
+    variable track_gap 0.25
+    variable jog 2.0
+}
+
+# Bit of each active unit along the row
+# Give unit k the bit of its lowest set bit counted from the top, which puts every bit's
+# centroid on the middle unit.
+proc quelt::capbank::pattern {bits} {
+    if {![string is integer -strict $bits] || $bits < 1 || $bits > 5} {
+        error "capbank: bits must be 1 to 5, not $bits"
+    }
+    set order {}
+    for {set k 1} {$k < (1 << $bits)} {incr k} {
+        set zeros 0
+        while {!(($k >> $zeros) & 1)} {
+            incr zeros
+        }
+        lappend order [expr {$bits - 1 - $zeros}]
+    }
+    return $order
+}
+
+# Grid of the bank: one list per row, a bit number for an active unit and D for a dummy
+proc quelt::capbank::grid {bits} {
+    set order [pattern $bits]
+    set edge [lrepeat [expr {[llength $order] + 2}] D]
+    return [list $edge [list D {*}$order D] $edge]
+}
+
+# Write the bank's subcircuit from its grid
+proc quelt::capbank::subcircuit {unit bits} {
+    quelt::netlist::child quelt_capunit [list quelt::capunit::subcircuit $unit]
+    quelt::netlist::port LP LN
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        quelt::netlist::port B$bit
+    }
+    quelt::netlist::port VB VDD VSS
+
+    # Repeat the unit, since a subcircuit of our own never takes m=
+    set active 0
+    set dummies 0
+    foreach row [grid $bits] {
+        foreach entry $row {
+            if {$entry eq "D"} {
+                incr dummies
+                quelt::netlist::device D$dummies quelt_capunit [list VSS VSS VSS VB VDD VSS] {}
+            } else {
+                incr active
+                quelt::netlist::device U$active quelt_capunit [list LP LN B$entry VB VDD VSS] {}
+            }
+        }
+    }
+}
+
+# Draw the bank and return its box for the outer guard ring
+proc quelt::capbank {unit args} {
+    set options [dict merge $capbank::defaults $args]
+    dict with options {}
+    namespace upvar ::quelt::capbank bus_width bus_width bus_clear bus_clear via_height via_height \
+        track_width track_width track_gap track_gap jog jog
+    set grid [capbank::grid $bits]
+    set columns [llength [lindex $grid 0]]
+
+    # Units, each in its own ring, sharing ring sides with their neighbours
+    set pitch_x ""
+    set row_y $y
+    set index 0
+    foreach row $grid {
+        set column_x $x
+        foreach entry $row {
+            incr index
+            set box [quelt::capunit {*}$unit ring $ring x $column_x y $row_y prefix u${index}_ \
+                part 1 dummy [expr {$entry eq "D"}]]
+            quelt::ring $box $ring ""
+            if {$pitch_x eq ""} {
+                set geometry $capunit::last
+                lassign $box left bottom right top
+                set pitch_x [expr {$right - $left + $ring}]
+                set pitch_y [expr {$top - $bottom + $ring}]
+            }
+            set column_x [expr {$column_x + $pitch_x}]
+        }
+        set row_y [expr {$row_y + $pitch_y}]
+    }
+    set right [expr {$x + $columns * $pitch_x - $ring}]
+    set top [expr {$y + [llength $grid] * $pitch_y - $ring}]
+    set middle [expr {($x + $right) / 2.0}]
+    dict with geometry {}
+    array set rail $rails
+
+    # Tank buses above and below the plates of the middle row
+    # Keep LP and LN far apart, because two thick TopMetal2 lines 2 um apart couple by about
+    # 0.08 fF per um of run, which adds straight to the tank. Tabs reach down or up to the plates.
+    set active_y [expr {$y + $pitch_y}]
+    set bus_center [expr {$active_y + $band_center - $y}]
+    set plate [expr {$plate_outer - $plate_inner}]
+    set reach [expr {$plate / 2.0 + $bus_clear}]
+    set bus(LP) [list [expr {$bus_center + $reach}] [expr {$bus_center + $reach + $bus_width}]]
+    set bus(LN) [list [expr {$bus_center - $reach - $bus_width}] [expr {$bus_center - $reach}]]
+    set first [expr {$x + $pitch_x}]
+    set last [expr {$x + ($columns - 1) * $pitch_x - $ring}]
+    foreach net {LP LN} {
+        lassign $bus($net) bottom top
+        quelt::rect metal7 $first $bottom $last $top
+        quelt::label $net metal7 [expr {$middle - 1}] $bottom [expr {$middle + 1}] $top
+    }
+    set metal_half [expr {$plate / 2.0 - $top_margin}]
+    for {set column 0} {$column < $columns} {incr column} {
+        if {[lindex $grid 1 $column] eq "D"} {
+            continue
+        }
+        set unit_center [expr {$column * $pitch_x + $center}]
+        foreach side {-1 1} {
+            set plate_left [expr {$side < 0 ? $unit_center - $plate_outer : $unit_center + $plate_inner}]
+            set metal_left [expr {$plate_left + $top_margin}]
+            set metal_right [expr {$plate_left + $plate - $top_margin}]
+            if {$side < 0} {
+                set via_top [expr {$bus_center + $metal_half}]
+                set via_bottom [expr {$via_top - $via_height}]
+                quelt::rect metal7 $metal_left $via_bottom $metal_right [lindex $bus(LP) 0]
+            } else {
+                set via_bottom [expr {$bus_center - $metal_half}]
+                set via_top [expr {$via_bottom + $via_height}]
+                quelt::rect metal7 $metal_left [lindex $bus(LN) 1] $metal_right $via_top
+            }
+            box values [quelt::snap $metal_left] [quelt::snap $via_bottom] [quelt::snap $metal_right] [quelt::snap $via_top]
+            paint via6
+        }
+    }
+
+    # Bit lines under the middle row's EN rails
+    set band_bottom [expr {$active_y + [lindex $rail(VDD) 0] - $y}]
+    set en_y [expr {$active_y + ([lindex $rail(EN) 0] + [lindex $rail(EN) 1]) / 2.0 - $y}]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set track_bottom [expr {$band_bottom + $bit * ($track_width + $track_gap)}]
+        set track($bit) [expr {$track_bottom + $track_width / 2.0}]
+        quelt::rect metal4 [expr {$x + 0.3}] $track_bottom [expr {$right - 0.3}] \
+            [expr {$track_bottom + $track_width}]
+        quelt::label B$bit metal4 [expr {$x + 0.3}] $track_bottom [expr {$x + 1.3}] \
+            [expr {$track_bottom + $track_width}]
+    }
+    if {$track([expr {$bits - 1}]) + $track_width / 2.0 + $track_gap > $en_y - 0.15} {
+        error "capbank: $bits bit lines do not fit below the EN rail"
+    }
+
+    # Jog each EN rail down to its bit line on Metal5
+    for {set column 0} {$column < $columns} {incr column} {
+        set entry [lindex $grid 1 $column]
+        if {$entry eq "D"} {
+            continue
+        }
+        set jog_x [expr {$x + $column * $pitch_x + $center - $x + $jog}]
+        quelt::via [expr {$jog_x - 0.1}] [expr {$en_y - 0.1}] [expr {$jog_x + 0.1}] [expr {$en_y + 0.1}] metal3 metal5
+
+        # Stretch the Metal4 pad along the rail to its minimum area, since the bit line below leaves no room to grow it down
+        quelt::rect metal4 [expr {$jog_x - 0.25}] [expr {$en_y - 0.15}] [expr {$jog_x + 0.25}] [expr {$en_y + 0.15}]
+        quelt::rect metal5 [expr {$jog_x - 0.15}] [expr {$track($entry) - 0.15}] \
+            [expr {$jog_x + 0.15}] [expr {$en_y + 0.15}]
+        quelt::via [expr {$jog_x - 0.1}] [expr {$track($entry) - 0.1}] [expr {$jog_x + 0.1}] \
+            [expr {$track($entry) + 0.1}] metal4 metal5
+    }
+
+    # Join the rows' VB rails on the right edge and VDD rails on the left edge
+    foreach {net strap_x} [list VB [expr {$right + $ring / 2.0}] VDD [expr {$x - $ring / 2.0}]] {
+        set rail_y {}
+        for {set row 0} {$row < [llength $grid]} {incr row} {
+            lappend rail_y [expr {$y + $row * $pitch_y + ([lindex $rail($net) 0] + [lindex $rail($net) 1]) / 2.0 - $y}]
+        }
+        foreach level $rail_y {
+            quelt::via [expr {$strap_x - 0.1}] [expr {$level - 0.1}] [expr {$strap_x + 0.1}] \
+                [expr {$level + 0.1}] metal3 metal5
+            quelt::rect metal4 [expr {$strap_x - 0.15}] [expr {$level - 0.25}] [expr {$strap_x + 0.15}] [expr {$level + 0.25}]
+        }
+        quelt::rect metal5 [expr {$strap_x - 0.3}] [expr {[lindex $rail_y 0] - 0.3}] \
+            [expr {$strap_x + 0.3}] [expr {[lindex $rail_y end] + 0.3}]
+        quelt::label $net metal5 [expr {$strap_x - 0.3}] [expr {[lindex $rail_y 0] - 0.3}] \
+            [expr {$strap_x + 0.3}] [expr {[lindex $rail_y end] + 0.3}]
+    }
+
+    # Label the outer ring
+    quelt::label VSS metal1 [expr {$x - $ring}] [expr {$y - $ring}] [expr {$right + $ring}] $y
+    capbank::subcircuit $unit $bits
+    return [list $x $y $right $top]
+}
