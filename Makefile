@@ -8,14 +8,14 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC_RC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 VENV := .venv
-CELLS := quelt_ring quelt_ccpair quelt_ccpair_small quelt_capunit quelt_capbank3
+CELLS := quelt_ring quelt_ccpair quelt_ccpair_small quelt_capunit quelt_capbank3 quelt_pmirror
 PACKAGE := $(wildcard tcl/quelt/*.tcl) layout/setup.tcl layout/sizes.tcl
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 
 export PYTHON_EXE := $(KLAYOUT_PYTHON)
 
-.PHONY: all layouts check-rings check-netlists test-tcl test-python studies sizing signoff test clean
+.PHONY: all layouts check-rings check-netlists test-tcl test-python studies sizing mirror signoff test clean
 
 all: signoff
 
@@ -74,6 +74,7 @@ studies: build/spice/quelt_ccpair.spice
 build/spice/quelt_ccpair.spice: build/gds/quelt_ccpair.gds
 build/spice/quelt_capunit.spice: build/gds/quelt_capunit.gds
 build/spice/quelt_capbank3.spice: build/gds/quelt_capbank3.gds
+build/spice/quelt_pmirror.spice: build/gds/quelt_pmirror.gds
 
 # Extract a cell as the sign-off simulates it
 build/extracted/%.spice: build/gds/%.gds signoff/quelt.toml
@@ -89,10 +90,15 @@ sizing: $(SIZING_INPUTS) $(VENV)/bin/python
 		--pair build/spice/quelt_ccpair.spice build/extracted/quelt_ccpair.spice \
 		--bank build/spice/quelt_capbank3.spice build/extracted/quelt_capbank3.spice
 
+# Size the top mirror on its written and extracted netlists, with a Monte Carlo of its ratio
+mirror: build/spice/quelt_pmirror.spice build/extracted/quelt_pmirror.spice $(VENV)/bin/python
+	$(VENV)/bin/python sizing/mirror.py --build build/mirror \
+		--schematic build/spice/quelt_pmirror.spice --extracted build/extracted/quelt_pmirror.spice
+
 signoff: $(LAYOUTS)
 	signoff run signoff/quelt.toml
 
-test: test-tcl test-python check-rings check-netlists sizing
+test: test-tcl test-python check-rings check-netlists sizing mirror
 	$(MAKE) signoff
 
 clean:

@@ -199,6 +199,96 @@ XR1 P Q VSS rppd w=0.5u l=2u
 XU1 A leaf
 .ends parent
 "
+# Subcircuit of a mirror, one line a device after the header lines
+proc mirror_lines {args} {
+    quelt::netlist::begin mirror
+    quelt::pmirror::subcircuit $args
+    return [lrange [split [string trim [quelt::netlist::text]] \n] 2 end-1]
+}
+
+# Mean place of one kind of unit in a row
+proc row_centroid {order kind} {
+    set sum 0.0
+    set count 0
+    for {set k 0} {$k < [llength $order]} {incr k} {
+        if {[lindex $order $k] eq $kind} {
+            set sum [expr {$sum + $k}]
+            incr count
+        }
+    }
+    return [expr {$sum / $count}]
+}
+
+test pmirror-pattern "a row holds dummies at its ends and the reference at its centre" -body {
+    quelt::pmirror::pattern 4
+} -result {D O O R O O D}
+
+foreach ratio {2 10 46 80} {
+    test pmirror-centroid-$ratio "the reference lies at the centroid of $ratio outputs" -body {
+        set order [quelt::pmirror::pattern $ratio]
+        list [llength [lsearch -all $order O]] [expr {[row_centroid $order R] == [row_centroid $order O]}]
+    } -result [list $ratio 1]
+}
+
+test pmirror-ports "the mirror's ports come in the order of the core" -body {
+    quelt::netlist::begin mirror
+    quelt::pmirror::subcircuit {}
+    lindex [split [quelt::netlist::text] \n] 1
+} -result ".subckt mirror VDD IBIAS OUT VSS"
+
+test pmirror-units "2 reference and 92 output units of the same size give 46 to 1" -body {
+    set lines [mirror_lines ratio 46 reference 2 finger 6 length 0.3 fingers 2]
+    list [llength [lsearch -all $lines {XR* IBIAS IBIAS VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2}]] \
+        [llength [lsearch -all $lines {XO* OUT IBIAS VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2}]] [llength $lines]
+} -result {2 92 94}
+
+test pmirror-one-reference "one reference unit gives one row of outputs" -body {
+    set lines [mirror_lines ratio 10 reference 1 finger 4 length 0.5 fingers 4]
+    list [lsearch -all -inline $lines XR*] [llength [lsearch -all $lines XO*]]
+} -result {{{XR1 IBIAS IBIAS VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4}} 10}
+
+test pmirror-no-multiplier "no device of the mirror carries m=" -body {
+    lsearch -all [mirror_lines] *m=*
+} -result {}
+
+foreach {name size pattern} {
+    odd-ratio {ratio 45} "*ratio 45 must be even*"
+    zero-ratio {ratio 0} "*ratio 0 must be even and at least 2*"
+    fraction-ratio {ratio 46.5} "*ratio 46.5 must be a whole number*"
+    three-references {reference 3} "*reference 3 must be 1 or 2*"
+    no-reference {reference 0} "*reference 0 must be 1 or 2*"
+    odd-fingers {fingers 3} "*fingers 3 must be even*"
+    wide-finger {finger 10.005} "*finger 10.005 um is outside 2.0 to 10.0 um*"
+    narrow-finger {finger 1.995} "*finger 1.995 um is outside 2.0 to 10.0 um*"
+    short-length {length 0.125} "*length 0.125 um is outside 0.13 to 10.0 um*"
+    off-grid-length {length 0.302} "*length 0.302 um is off the 5 nm grid*"
+    off-grid-finger {finger 6.001} "*finger 6.001 um is off the 5 nm grid*"
+    text-finger {finger wide} "*finger wide is not a number*"
+    narrow-strap {strap 0.995} "*strap 0.995 um is outside 1.0 to 10.0 um*"
+} {
+    test pmirror-refuses-$name "a mirror with $size is refused" -body {
+        quelt::pmirror::derive $size
+    } -returnCodes error -match glob -result $pattern
+}
+
+test pmirror-range "sizes at the limits are accepted" -body {
+    set accepted 0
+    foreach size {
+        {ratio 2 reference 1 finger 2.0 length 0.13 fingers 2}
+        {ratio 46 reference 2 finger 10.0 length 10.0 fingers 8}
+        {ratio 46 reference 2 finger 6 length 0.3 fingers 2}
+    } {
+        quelt::pmirror::derive $size
+        incr accepted
+    }
+    set accepted
+} -result 3
+
+test pmirror-derived "the derived sizes follow the kit's finger pitch" -body {
+    set options [quelt::pmirror::derive {ratio 46 reference 2 finger 6 length 0.3 fingers 2}]
+    list [expr {[dict get $options pitch] == 0.68}] [dict get $options columns] [dict get $options outputs] \
+        [expr {[dict get $options rail] == 2.63}]
+} -result {1 49 92 1}
 
 test snap-grid "coordinates snap to 5 nm" -body {
     list [quelt::snap 1.0024] [quelt::snap 1.0026] [quelt::snap -0.0074]

@@ -5,6 +5,6 @@ namespace eval quelt {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {netlist draw ring ccpair capunit capbank} {
+foreach part {netlist draw ring ccpair capunit capbank pmirror} {
     source [file join $quelt::home $part.tcl]
 }

@@ -12,10 +12,13 @@ Each primitive is one Tcl procedure. It draws its cell with kit devices placed b
 | quelt_ccpair | `quelt::ccpair width length fingers rows rail strap` | LP, LN, VSS | sg13_lv_nmos cross-coupled pair, 2 × 150 µm at L = 0.13 µm in 20 fingers of 7.5 µm on two rows, in a guard ring |
 | quelt_ccpair_small | the same | LP, LN, VSS | the same procedure at 2 × 10 µm in 8 fingers of 1.25 µm |
 | quelt_capunit | `quelt::capunit mim switch fingers pulldown resistor pmos` | LP, LN, EN, VB, VDD, VSS | switched MIM unit of the coarse bank: two 5.9 µm cap_cmim, a 28 µm lv NMOS switch in 8 fingers, 1 µm pull-downs, two 20 µm rppd pull-ups and a 1 µm lv PMOS pass device to VB |
+| quelt_pmirror | `quelt::pmirror ratio reference finger length fingers strap` | VDD, IBIAS, OUT, VSS | lv PMOS top mirror of the tail, 46 : 1 from 2 reference and 92 output units of 12 µm at L = 0.3 µm in two fingers, on two rows in an n-well tap ring |
 
 The pair places two-finger units of its two devices (A drives LP, B drives LN) in ABBA order over BAAB order, with a dummy at both ends of every row. A device's gate is the other device's drain, and every source is on VSS. The drain rails (Metal2, `rail` µm high) lie at the two ends of the fingers, and the gate rails above the gate pads, so that LP and LN wiring never runs side by side. The rails swap nets from row to row, which keeps the LP and LN capacitance to VSS equal, and Metal3 straps (`strap` µm wide) bring them to the ports. The procedure needs an even number of units per row.
 
 The unit is drawn for a bank that abuts units in a row. Its MIM top plates are the tank side and carry the LP and LN labels on TopMetal1, and the bottom plates are the switch nodes SP and SN. When EN is high, the switch joins SP and SN and the pull-downs hold both at VSS. When EN is low, the PMOS pass device ties the rppd heads to VB, which holds the switch nodes at VB with no current drawn. Drive VB from a shared bias near 0.75 · VDD, not from VDD, because an off unit's switch nodes ride the tank swing above it. VB, VDD and EN are Metal3 rails. VB and VDD run to the cell edges, and EN stops inside the cell, so that units of different bits do not short. The switch is point-symmetric and the rest of the unit is mirrored about the centre line.
+
+The mirror takes 100 µA out of IBIAS (the pin is sunk to VSS off the block) and gives 46 times that at OUT, which feeds the inductor's centre tap. Every unit is the same two-finger device, so the ratio comes from the unit count alone. Each row places half of the outputs on each side of one diode-connected reference unit, so the reference lies at the centroid of the outputs, and a dummy unit with its gate on VDD ends each row. The units abut on their sources, so a row is one diffusion. The second row is the mirror image of the first, and their gates meet in a Metal1 band between the rows. IBIAS enters that band at the reference through a Metal3 strap, so no bias current flows along the band. The OUT and VDD rails run over the rows on Metal2 to Metal3 straps at both ends of the cell. The labels sit on the left straps. Connect VDD to the straps at both ends if you can, so that each half of a row is fed from its own end. An n+ tap ring on VDD lines the n-well, and the substrate guard ring lies outside it.
 
 To use the package in your own Magic script, put `tcl/` on `auto_path` and `package require quelt`, as `layout/setup.tcl` does. Call `quelt::start CELL`, draw with the primitives, and end with `quelt::finish`, which flattens the cell and writes `build/gds`, `build/mag` and `build/spice`.
 
@@ -26,9 +29,10 @@ You need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and `PYTHON_EXE` 
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and subcircuit from source into `build/`, then runs `signoff run signoff/quelt.toml` |
-| `make test` | runs the Tcl and Python unit tests, the ring check, the netlist check and `make sizing`, then the whole sign-off |
+| `make test` | runs the Tcl and Python unit tests, the ring check, the netlist check, `make sizing` and `make mirror`, then the whole sign-off |
 | `make check-rings` | proves that every MOS and npn device of every built cell lies inside a closed guard ring |
 | `make check-netlists` | compares each written subcircuit with a plain Magic extraction (ports, and fingers per device) |
+| `make mirror` | extracts the top mirror, simulates it at every corner and both supplies, written and extracted, and runs a Monte Carlo of its ratio |
 | `make sizing` | extracts the unit and the pair, sweeps them and the fine-array element at every corner and both supplies, prints the tank budget and writes `doc/sizing.rst` |
 | `make studies` | runs the review studies in `sizing/` and `benches/`, which print their figures beside hand values |
 | `bash .ci/run` | installs what CI needs, runs `make test` with an empty HOME, and prints the pending list |
@@ -49,7 +53,7 @@ The sign-off command `signoff` is part of the toolset the project needs. It chec
 
 ## Results
 
-The cell figures below come from `signoff run signoff/quelt.toml` on 2026-12-22 with signoff 1.6c.
+The cell figures below come from `signoff run signoff/quelt.toml` on 2026-12-22 with signoff 1.6c. The quelt_pmirror row comes from `signoff run signoff/quelt.toml --only drawn` on the same day.
 
 | Cell | DRC | LVS | Extraction | Area (µm²) | Wiring (fF) |
 |---|---|---|---|---|---|
@@ -57,6 +61,7 @@ The cell figures below come from `signoff run signoff/quelt.toml` on 2026-12-22 
 | quelt_ccpair | pass | pass | pass (RC) | 852.45 | 88.3 |
 | quelt_ccpair_small | pass | pass | pass (RC) | 251.59 | 20.0 |
 | quelt_capunit | pass | pass | pass (RC) | 628.47 | 40.0 |
+| quelt_pmirror | pass | pass | pass (RC) | 1578.37 | 240.4 |
 
 The ring_deleted fault is caught by `make check-rings`. The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, and it does not compare resistor bodies, so `make check-netlists` checks the fingers of each device and the sizes of MIMs and resistors against a plain extraction.
 
@@ -82,6 +87,31 @@ The ring_deleted fault is caught by `make check-rings`. The sign-off's LVS refus
 
 The extracted unit loses most of its m to the switch's own source and drain strips, which couple SP to SN across the open switch by about 0.15 fF per µm of switch width. So the budget closes with a small bank unit and a large fine array, whose step is about five LSB steps at slow and 1.08 V. This keeps every case met, with thin margins at the top of the band, and it gives a steep Kvco around the middle of VTUNE. The fine array is still the candidate element of `sizing/fine_element.spice`, and the driver's input is the plan's 50 fF, so both cases at the band edges must be run again when those blocks are built.
 
+## Top mirror sizing
+
+`make mirror` runs `sizing/mirror_dc.sp` at tt, slow and fast, each at 1.08 V and 1.2 V, on the written subcircuit and on the extraction of `signoff extract`, and `sizing/mirror_mc.sp` on the written subcircuit with the kit's mismatch library (100 samples, seed 11). IBIAS sinks 100 µA. It fails when the output leaves saturation with 0.45 V across it at any point. The tables give the figures of `make mirror` on 2026-12-22, written subcircuit unless marked.
+
+| Point | V_SG (V) | Ratio at V_OUT = VDD − 0.5 V | Ratio over V_OUT 0.45 to 0.75 V | Margin at 0.45 V across (V) | Margin at V_OUT = 0.75 V (V) | g_out (mS) |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V | 0.548 | 45.54 | 45.01 to 47.63 | 0.260 | 0.260 | 1.006 |
+| tt, 1.08 V | 0.548 | 45.54 | 43.46 to 46.72 | 0.260 | 0.140 | 1.006 |
+| slow, 1.2 V | 0.554 | 45.56 | 45.10 to 47.34 | 0.221 | 0.221 | 0.870 |
+| slow, 1.08 V | 0.554 | 45.56 | 43.68 to 46.56 | 0.221 | 0.101 | 0.870 |
+| fast, 1.2 V | 0.517 | 45.81 | 45.20 to 48.24 | 0.287 | 0.287 | 1.157 |
+| fast, 1.08 V | 0.517 | 45.81 | 43.45 to 47.17 | 0.287 | 0.167 | 1.157 |
+| tt, 1.2 V, extracted | 0.553 | 45.60 | 45.06 to 47.72 | 0.257 | 0.257 | 1.020 |
+| slow, 1.08 V, extracted | 0.558 | 45.61 | 43.69 to 46.63 | 0.218 | 0.099 | 0.884 |
+
+The margin is the voltage across the output less the model's saturation voltage of one unit at that bias. The ratio sits 1 % below 46 at VDD − 0.5 V because the reference has its V_SG (about 0.55 V) across it and the outputs have 0.5 V. The extraction raises the ratio by 0.11 to 0.14 % and V_SG at the pins by 4.7 mV. IBIAS sits at VDD − V_SG, which is 0.53 V at slow and 1.08 V, so the off-block sink must work down to that.
+
+| Monte Carlo, 100 samples, seed 11 | Mean ratio | Sigma | Sigma (%) |
+|---|---|---|---|
+| tt, 1.2 V | 45.46 | 0.399 | 0.88 |
+| slow, 1.08 V | 45.48 | 0.353 | 0.78 |
+| fast, 1.2 V | 45.72 | 0.444 | 0.97 |
+
+A Pelgrom estimate from the kit's mismatch coefficients gives 0.96 % at tt and 1.2 V. About three quarters of the variance comes from the threshold of the two reference units, and most of the rest from their drawn length, which the kit varies by 2 nm a device whatever its area.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -90,7 +120,7 @@ The extracted unit loses most of its m to the switch's own source and drain stri
 | `layout/` | `sizes.tcl` and one build script a cell |
 | `checks/` | ring check, netlist check, plain extraction script |
 | `benches/` | benches and `models/tank_inductor.spice` |
-| `sizing/` | unit, fine-element and pair decks, `simulate.py` (runs them), `tank.py` (equations 1 and 2, the budget and the report) and the review study |
+| `sizing/` | unit, fine-element, pair and mirror decks, `simulate.py` (runs them), `tank.py` (equations 1 and 2, the budget and the report), `mirror.py` (the mirror's figures and Monte Carlo) and the review study |
 | `signoff/` | `quelt.toml`, the locked limits and the pending list |
 | `doc/` | the design review table and the generated sizing report |
 | `tests/` | unit tests, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` |
