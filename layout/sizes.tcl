@@ -17,7 +17,7 @@ dict set quelt::sizes quelt_ring {box {0 0 10 10} width 0.7}
 dict set quelt::sizes quelt_finecap {elements 4 mim 16 width 2 length 3 fingers 1 resistor 20}
 
 # Core: tail current in mA and fixed MIM in fF across the tank
-dict set quelt::sizes quelt_vco_core {tail 4.6 fixed 0}
+dict set quelt::sizes quelt_vco_core {tail 4.8 fixed 0}
 
 # Top mirror: output units for each reference unit, reference units, finger width, length and fingers of a unit
-dict set quelt::sizes quelt_pmirror {ratio 46 reference 2 finger 6 length 0.3 fingers 2}
+dict set quelt::sizes quelt_pmirror {ratio 48 reference 2 finger 6 length 0.3 fingers 2}

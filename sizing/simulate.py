@@ -18,7 +18,6 @@ CORNERS = {
 }
 SUPPLIES = (1.08, 1.2)
 BIAS_SHARE = 0.75
-FINE_PARAMETERS = ("mim", "width", "length", "fingers", "resistor")
 
 
 class SimulationError(RuntimeError):
@@ -30,7 +29,7 @@ def points():
     return [(corner, supply) for corner in CORNERS for supply in SUPPLIES]
 
 
-def header(corner, supply, vtank, fine=None, pair_fingers=40, tail=4.6e-3):
+def header(corner, supply, vtank, pair_fingers=40, tail=4.6e-3):
     """Corner libraries, temperature and bias parameters of one run."""
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner '{corner}'")
@@ -43,8 +42,6 @@ def header(corner, supply, vtank, fine=None, pair_fingers=40, tail=4.6e-3):
         f".temp {values['temp']}",
         f".param vdd={supply} vb={BIAS_SHARE * supply:.4f} vtank={vtank:.6f} tail={tail} pair_fingers={pair_fingers}",
     ]
-    if fine:
-        lines.append(".param " + " ".join(f"fine_{name}={fine[name]}" for name in FINE_PARAMETERS))
     return "\n".join(lines) + "\n"
 
 
@@ -163,7 +160,7 @@ def unit_admittance(path):
 
 
 def fine_admittance(path):
-    """Admittance of the element pair at each VTUNE step."""
+    """Admittance of the fine array at each VTUNE step."""
     tables = read_table(path, ["tune_v", "g", "b"])
     frequency = tables[0]["frequency"]
     tune = []
@@ -223,17 +220,13 @@ def pair_cell(path):
     return {"vgs": float(table["vgs_v"][0]), "frequency": table["frequency"], "g": table["g"], "b": table["b"]}
 
 
-def characterise(build, views, fine, pair, tail, workers=None):
+def characterise(build, views, pair, tail, workers=None):
     """Run every sizing deck at every point and return the data by point."""
     build = Path(build)
     inductor = ROOT / "benches" / "models" / "tank_inductor.spice"
-    element = SIZING / "fine_element.spice"
     workers = workers or os.cpu_count() or 1
     pair_width = float(pair["width"])
     pair_fingers = int(pair["fingers"])
-    missing = [name for name in FINE_PARAMETERS if name not in fine]
-    if missing:
-        raise SimulationError(f"fine element sizes lack {', '.join(missing)}")
 
     # Bias the pair first, because the other decks hold the tank at its voltage
     def pair_job(point):
@@ -261,7 +254,7 @@ def characterise(build, views, fine, pair, tail, workers=None):
             jobs.append((point, view, "unit", files["unit"]))
             jobs.append((point, view, "pair", files["pair"]))
             jobs.append((point, view, "bank", files["bank"]))
-        jobs.append((point, "schematic", "fine", element))
+            jobs.append((point, view, "fine", files["fine"]))
         jobs.append((point, "schematic", "offstate", views["schematic"]["unit"]))
 
     # Start the extracted banks first, because they are the longest runs
@@ -270,7 +263,7 @@ def characterise(build, views, fine, pair, tail, workers=None):
     def job(entry):
         (corner, supply), view, kind, source = entry
         folder = build / f"{corner}_{supply}" / f"{kind}_{view}"
-        text = header(corner, supply, at_width((corner, supply), "vgs"), fine, pair_fingers, tail)
+        text = header(corner, supply, at_width((corner, supply), "vgs"), pair_fingers, tail)
         if kind == "unit":
             run("unit_ac.sp", folder, text, {"unit.inc": source})
             result = unit_admittance(folder / "unit.txt")
@@ -288,7 +281,7 @@ def characterise(build, views, fine, pair, tail, workers=None):
             output = run("unit_offstate.sp", folder, text, {"unit.inc": source})
             result = read_figures(output, "peak_p_v")[0]
         else:
-            run("fine_cv.sp", folder, text, {"element.inc": source})
+            run("finecap_cv.sp", folder, text, {"finecap.inc": source})
             result = fine_admittance(folder / "fine.txt")
         print(f"sizing: {kind} ({view}) at {corner}, {supply} V done")
         return result

@@ -125,12 +125,12 @@ def slope_ratio(tune, values, share=0.8):
     return float(slope.max() / slope.min())
 
 
-def fine_figures(fine, count, at=10e9):
+def fine_figures(fine, at=10e9):
     """Largest and smallest capacitance, their step and the slope ratio of the fine array."""
     index = int(np.argmin(np.abs(fine["frequency"] - at)))
     if abs(fine["frequency"][index] - at) > 1e6:
         raise BudgetError(f"the fine sweep has no point at {at / 1e9:g} GHz")
-    values = capacitance(at, fine["b"][:, index]) * count
+    values = capacitance(at, fine["b"][:, index])
     return {"c_max": float(values.max()), "c_min": float(values.min()),
             "step": float(values.max() - values.min()), "slope_ratio": slope_ratio(fine["tune"], values)}
 
@@ -167,13 +167,13 @@ def bank_figures(bank, at=10e9):
 class Tank:
     """The parts on the tank at one corner and supply, as differential admittances."""
 
-    def __init__(self, unit, fine, pair, reference_ratio, fine_count=1, fixed=0.0, bank=None):
+    def __init__(self, unit, fine, pair, reference_ratio, fine_scale=1.0, fixed=0.0, bank=None):
         self.unit = unit
         self.bank = bank
         self.fine = fine
         self.pair = pair
         self.reference_ratio = reference_ratio
-        self.fine_count = fine_count
+        self.fine_scale = fine_scale
         self.fixed = fixed
         at_ten = capacitance(10e9, fine["b"][:, np.searchsorted(fine["frequency"], 10e9)])
         self.high = int(np.argmax(at_ten))
@@ -185,7 +185,7 @@ class Tank:
     def fine_admittance(self, frequency, index):
         sweep = {"g": self.fine["g"][index], "b": self.fine["b"][index]}
         grid = self.fine["frequency"]
-        return self.fine_count * (interpolate(grid, sweep, "g", frequency)
+        return self.fine_scale * (interpolate(grid, sweep, "g", frequency)
                                   + 1j * interpolate(grid, sweep, "b", frequency))
 
     def unit_admittance(self, frequency, state):
@@ -388,16 +388,16 @@ def sample(values, grid, frequency):
 
 
 def propose(data, tail, pair_width, ceiling=RATIO_CEILING, view="extracted"):
-    """Search the unit's MIM and switch, the fine elements, the pair width and the fixed MIM for the largest least margin."""
+    """Search the unit's MIM and switch, the fine array's scale, the pair width and the fixed MIM for the largest least margin."""
     grid = np.linspace(2.5e9, 19.5e9, 171)
     mim_scales = np.round(np.arange(0.6, 1.601, 0.1), 3)
     switch_scales = np.round(np.arange(0.5, 1.501, 0.1), 3)
-    counts = np.arange(1, 7)
+    fine_scales = np.round(np.arange(0.5, 1.501, 0.25), 3)
     fixed = np.arange(0, 60.1e-15, 5e-15)
     widths = [row["width"] for row in data[simulate.points()[0]]["pair_sweep"]]
     a = mim_scales.reshape(-1, 1, 1, 1, 1)
     s = switch_scales.reshape(1, -1, 1, 1, 1)
-    n = counts.reshape(1, 1, -1, 1, 1)
+    n = fine_scales.reshape(1, 1, -1, 1, 1)
     c = fixed.reshape(1, 1, 1, -1, 1)
     best = None
     for width_index, width in enumerate(widths):
@@ -405,7 +405,7 @@ def propose(data, tail, pair_width, ceiling=RATIO_CEILING, view="extracted"):
         for point in simulate.points():
             entry = data[point]
             unit = entry[view]["unit"]
-            fine = entry["schematic"]["fine"]
+            fine = entry[view]["fine"]
             row = entry["pair_sweep"][width_index]
             if row["width"] != width:
                 raise BudgetError("pair sweeps differ in width between points")
@@ -476,7 +476,7 @@ def propose(data, tail, pair_width, ceiling=RATIO_CEILING, view="extracted"):
             continue
         if best is None or value > best["margin"]:
             best = {"margin": value, "width": width, "mim_scale": float(mim_scales[index[0]]),
-                    "switch_scale": float(switch_scales[index[1]]), "fine_count": int(counts[index[2]]),
+                    "switch_scale": float(switch_scales[index[1]]), "fine_scale": float(fine_scales[index[2]]),
                     "fixed_f": float(fixed[index[3]])}
     if best is None:
         raise BudgetError("no design of the proposal grid keeps the fine array below its ceiling")
@@ -507,6 +507,7 @@ def main(arguments=None):
     parser.add_argument("--unit", nargs=2, metavar=("SCHEMATIC", "EXTRACTED"), required=True)
     parser.add_argument("--pair", nargs=2, metavar=("SCHEMATIC", "EXTRACTED"), required=True)
     parser.add_argument("--bank", nargs=2, metavar=("SCHEMATIC", "EXTRACTED"), required=True)
+    parser.add_argument("--fine", nargs=2, metavar=("SCHEMATIC", "EXTRACTED"), required=True)
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--report", default="doc/sizing.rst")
     parser.add_argument("--run", default="make sizing")
@@ -515,14 +516,15 @@ def main(arguments=None):
     sizes = read_sizes(options.sizes)
     tail = float(sizes["quelt_vco_core"]["tail"]) * 1e-3
     fixed = float(sizes["quelt_vco_core"]["fixed"]) * 1e-15
-    fine_count = int(sizes["quelt_finecap"]["elements"])
     pair_width = float(sizes["quelt_ccpair"]["width"])
     views = {
-        "schematic": {"unit": options.unit[0], "pair": options.pair[0], "bank": options.bank[0]},
-        "extracted": {"unit": options.unit[1], "pair": options.pair[1], "bank": options.bank[1]},
+        "schematic": {"unit": options.unit[0], "pair": options.pair[0], "bank": options.bank[0],
+                      "fine": options.fine[0]},
+        "extracted": {"unit": options.unit[1], "pair": options.pair[1], "bank": options.bank[1],
+                      "fine": options.fine[1]},
     }
-    print("sizing: simulating the unit, the bank, the fine element and the pair at every corner and supply")
-    data = simulate.characterise(options.build, views, sizes["quelt_finecap"], sizes["quelt_ccpair"], tail)
+    print("sizing: simulating the unit, the bank, the fine array and the pair at every corner and supply")
+    data = simulate.characterise(options.build, views, sizes["quelt_ccpair"], tail)
     sections = []
 
     def emit(title, headers=None, rows=None, note=None):
@@ -568,16 +570,17 @@ def main(arguments=None):
     fine_rows = []
     pair_rows = []
     for point in simulate.points():
-        figures = fine_figures(data[point]["schematic"]["fine"], fine_count)
-        fine_rows.append([point_name(point), f"{figures['c_max'] * 1e15:.1f}", f"{figures['c_min'] * 1e15:.1f}",
-                          f"{figures['step'] * 1e15:.1f}", f"{figures['slope_ratio']:.1f}"])
+        for view in views:
+            figures = fine_figures(data[point][view]["fine"])
+            fine_rows.append([point_name(point), view, f"{figures['c_max'] * 1e15:.1f}", f"{figures['c_min'] * 1e15:.1f}",
+                              f"{figures['step'] * 1e15:.1f}", f"{figures['slope_ratio']:.1f}"])
         for view in views:
             pair = data[point][view]["pair"]
             c_pair = capacitance(10e9, interpolate(pair["frequency"], pair, "b", 10e9))
             pair_rows.append([point_name(point), view, f"{pair['vgs']:.3f}", f"{pair['gm'] * 1e3:.1f}",
                               f"{pair['gds'] * 1e3:.2f}", f"{pair['cgg'] * 1e15:.1f}", f"{float(c_pair) * 1e15:.1f}"])
-    emit(f"Fine array of {fine_count} element(s) a side, differential, at 10 GHz over VTUNE 0.15 V to VDD - 0.15 V",
-         ["Point", "C_max (fF)", "C_min (fF)", "Delta C_fine (fF)", "Slope ratio, middle 80 %"], fine_rows)
+    emit("Fine array, differential, at 10 GHz over VTUNE 0.15 V to VDD - 0.15 V",
+         ["Point", "View", "C_max (fF)", "C_min (fF)", "Delta C_fine (fF)", "Slope ratio, middle 80 %"], fine_rows)
     emit(f"Pair of 2 x {pair_width:g} um at {tail * 1e3:.1f} mA",
          ["Point", "View", "V_GS (V)", "gm a device (mS)", "gds a device (mS)", "C_gg a device (fF)",
           "C differential, .ac (fF)"], pair_rows)
@@ -605,8 +608,7 @@ def main(arguments=None):
         for point in simulate.points():
             entry = data[point][view]
             ratio = entry["unit"]["reference_f"] / data[("tt", 1.2)][view]["unit"]["reference_f"]
-            tank = Tank(entry["unit"], data[point]["schematic"]["fine"], entry["pair"], ratio,
-                        fine_count=fine_count, fixed=fixed, bank=entry["bank"])
+            tank = Tank(entry["unit"], entry["fine"], entry["pair"], ratio, fixed=fixed, bank=entry["bank"])
             result = evaluate(tank, tail)
             results[point] = result
             rows.append([point_name(point), f"{result['top_hz'] / 1e9:.3f}", f"{result['bottom_hz'] / 1e9:.3f}",
@@ -644,7 +646,7 @@ def main(arguments=None):
                         f"switch {float(unit['switch']) * entry['switch_scale']:.0f} um" for entry in proposals],
          f"MIM {unit['mim']} um, switch {unit['switch']} um"],
         ["Pair", *[f"2 x {entry['width']:g} um" for entry in proposals], f"2 x {pair_width:g} um"],
-        ["Fine array", *[f"{entry['fine_count']} element(s) a side" for entry in proposals], f"{fine_count} element(s) a side"],
+        ["Fine array", *[f"{entry['fine_scale']:g} times the cell" for entry in proposals], "the cell"],
         ["Tail", *[f"{tail * 1e3:.1f} mA" for entry in proposals], f"{tail * 1e3:.1f} mA"],
         ["Fixed MIM", *[f"{entry['fixed_f'] * 1e15:.1f} fF" for entry in proposals], f"{fixed * 1e15:.1f} fF"],
         ["Least margin", *[f"{entry['margin']:+.1f} %" for entry in proposals], "see the extracted cases"],
@@ -687,18 +689,19 @@ def write_report(options, sections):
         "Do not edit it. Change the sizes in ``layout/sizes.tcl`` and run the command again.",
         "",
         "The tank is the stated inductor model (0.5 nH, 1.57 ohm in series, 628 ohm across) with the pair,",
-        "seven bank units, the fine array, a fixed MIM and 50 fF for the driver input and wiring, which is",
-        "taken as lossless. Every part is the differential admittance that ngspice gives from 2 to 20 GHz",
-        "at each corner and supply, and each case is solved at its own resonance. The fixed MIM follows the",
-        "corner of a reference cap_cmim. The fine array is the candidate element of ``sizing/fine_element.spice``",
-        "until the fine array cell is built. Each case is judged at its worst corner and supply with the",
-        "extracted unit and pair, because the specification holds after extraction. The schematic figures",
-        "are printed beside them for reference.",
+        "the coarse bank quelt_capbank3, the fine array quelt_finecap, a fixed MIM and 50 fF for the driver",
+        "input and wiring, which is taken as lossless. Every part is the differential admittance that ngspice",
+        "gives from 2 to 20 GHz at each corner and supply, the bank at each code and the fine array at each",
+        "VTUNE step, and each case is solved at its own resonance. The fixed MIM follows the corner of a",
+        "reference cap_cmim. Each case is judged at its worst corner and supply with the extracted cells,",
+        "because the specification holds after extraction. The schematic figures are printed beside them",
+        "for reference.",
         "",
         "The proposal searches the unit's MIM area and switch width apart, with the unit's ON resistance and",
-        "switch-node impedance following the switch, over the pair widths of the width sweep, one to six fine",
-        "elements a side and a fixed MIM of 0 to 60 fF. It is run once with the fine array held to",
-        f"{RATIO_CEILING} LSB steps, to keep Kvco low, and once without that ceiling. The chosen sizes are",
+        "switch-node impedance following the switch and the bank's wiring held as extracted, over the pair",
+        "widths of the width sweep, the fine array scaled from 0.5 to 1.5 times and a fixed MIM of 0 to 60 fF.",
+        f"It is run once with the fine array held to {RATIO_CEILING} LSB steps, to keep Kvco low, and once",
+        "without that ceiling. The chosen sizes are",
         "built and extracted before they are judged.",
         "",
     ]
