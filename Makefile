@@ -8,7 +8,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC_RC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 VENV := .venv
-CELLS := quelt_ring quelt_ccpair quelt_ccpair_small quelt_capunit quelt_capbank3 quelt_pmirror
+CELLS := quelt_ring quelt_ccpair quelt_ccpair_small quelt_capunit quelt_capbank3 quelt_finecap quelt_pmirror
 PACKAGE := $(wildcard tcl/quelt/*.tcl) layout/setup.tcl layout/sizes.tcl
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)

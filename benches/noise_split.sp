@@ -13,6 +13,8 @@ rstatic lp ln 50
 vsense sense 0 dc 0 ac 1
 
 .control
+* Hold ngspice to one thread, because the runs share the cores
+set num_threads=1
 set noaskquit
 echo "noise split: typical corner, static point"
 op

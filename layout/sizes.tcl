@@ -1,11 +1,11 @@
 # Primitive sizes
 
 # Cross-coupled pair: width and fingers of one device
-dict set quelt::sizes quelt_ccpair {width 150 length 0.13 fingers 20 rows 2 rail 1.2 strap 2.0}
+dict set quelt::sizes quelt_ccpair {width 122.5 length 0.13 fingers 20 rows 2 rail 1.2 strap 2.0}
 dict set quelt::sizes quelt_ccpair_small {width 10 length 0.13 fingers 8 rail 0.35}
 
 # Switched MIM unit: MIM side, switch width and fingers, pull-down, resistor length, pass device
-dict set quelt::sizes quelt_capunit {mim 5.9 switch 28 fingers 8 pulldown 1.0 resistor 20 pmos 1.0}
+dict set quelt::sizes quelt_capunit {mim 4.9 switch 19.6 fingers 8 pulldown 1.0 resistor 20 pmos 1.0}
 
 # Coarse bank: binary bits of the unit above, ringed by dummy units
 dict set quelt::sizes quelt_capbank3 {bits 3 ring 0.7}
@@ -13,8 +13,8 @@ dict set quelt::sizes quelt_capbank3 {bits 3 ring 0.7}
 # Guard ring alone: its inner box and width
 dict set quelt::sizes quelt_ring {box {0 0 10 10} width 0.7}
 
-# Fine array: elements a side and one element's sizes
-dict set quelt::sizes quelt_finecap {elements 4 mim 16 width 2 length 3 fingers 1 resistor 20}
+# Fine array: elements a side, one element's sizes, the ladder junction of each row's tap, ladder units and their length
+dict set quelt::sizes quelt_finecap {elements 6 mim 16 width 1.9 length 3 fingers 1 resistor 60 taps {19 19 17 15 13 9} ladder 20 unit 8}
 
 # Core: tail current in mA and fixed MIM in fF across the tank
 dict set quelt::sizes quelt_vco_core {tail 4.8 fixed 0}

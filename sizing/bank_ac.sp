@@ -17,6 +17,8 @@ xbank lp ln b0 b1 b2 vb vdd 0 quelt_capbank3
 .options rshunt=1e12
 
 .control
+* Hold ngspice to one thread, because the runs share the cores
+set num_threads=1
 set noaskquit
 set wr_singlescale
 set wr_vecnames

@@ -13,6 +13,8 @@ xelementp lp tune vb 0 fine_element mim={fine_mim} width={fine_width} length={fi
 xelementn ln tune vb 0 fine_element mim={fine_mim} width={fine_width} length={fine_length} fingers={fine_fingers} resistor={fine_resistor}
 
 .control
+* Hold ngspice to one thread, because the runs share the cores
+set num_threads=1
 set noaskquit
 set wr_singlescale
 set wr_vecnames

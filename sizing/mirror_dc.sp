@@ -19,6 +19,8 @@ idiode diode 0 {iref / references}
 xdiode diode diode vdd vdd sg13_lv_pmos w={unit_w * 1u} l={unit_l * 1u} ng={unit_ng}
 
 .control
+* Hold ngspice to one thread, because the runs share the cores
+set num_threads=1
 set noaskquit
 echo "mirror: bias, output conductance, saturation and output sweep"
 let supply = @vsupply[dc]

@@ -10,6 +10,8 @@ vout out 0 {vdd - 0.5}
 xmirror vdd ibias out 0 quelt_pmirror
 
 .control
+* Hold ngspice to one thread, because the runs share the cores
+set num_threads=1
 set noaskquit
 echo "mirror: ratio over mismatch samples"
 let samples = 100

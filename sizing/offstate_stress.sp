@@ -24,6 +24,8 @@ xupp sp bias 0 rppd w=0.5u l=20u
 xupn sn bias 0 rppd w=0.5u l=20u
 
 .control
+* Hold ngspice to one thread, because the runs share the cores
+set num_threads=1
 set noaskquit
 echo "offstate: fast corner, 10 GHz, 0.475 V peak a tank node"
 foreach width 10u 40u 80u 120u

@@ -16,6 +16,8 @@ vln lna 0 dc 0.6 ac -0.5
 xcopy lpa lna 0 quelt_ccpair
 
 .control
+* Hold ngspice to one thread, because the runs share the cores
+set num_threads=1
 set noaskquit
 set wr_singlescale
 set wr_vecnames

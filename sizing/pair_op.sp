@@ -19,6 +19,8 @@ xc lpa lna 0 0 sg13_lv_nmos w={width * 1u} l=0.13u ng={pair_fingers}
 xd lna lpa 0 0 sg13_lv_nmos w={width * 1u} l=0.13u ng={pair_fingers}
 
 .control
+* Hold ngspice to one thread, because the runs share the cores
+set num_threads=1
 set noaskquit
 set wr_singlescale
 set wr_vecnames

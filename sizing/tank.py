@@ -479,7 +479,7 @@ def propose(data, tail, pair_width, ceiling=RATIO_CEILING, view="extracted"):
                     "switch_scale": float(switch_scales[index[1]]), "fine_scale": float(fine_scales[index[2]]),
                     "fixed_f": float(fixed[index[3]])}
     if best is None:
-        raise BudgetError("no design of the proposal grid keeps the fine array below its ceiling")
+        return None
     return best
 
 
@@ -638,18 +638,25 @@ def main(arguments=None):
 
     # Proposal
     proposals = [propose(data, tail, pair_width), propose(data, tail, pair_width, ceiling=math.inf)]
+    if proposals[1] is None:
+        raise BudgetError("the proposal grid holds no design at all")
     unit = sizes["quelt_capunit"]
-    emit("Proposal from the extracted unit and pair, the unit's MIM and switch scaled apart",
+
+    def cells(text):
+        """One cell a proposal, or a note where the ceiling leaves no design."""
+        return [text(entry) if entry else "none at or below the ceiling" for entry in proposals]
+
+    emit("Proposal from the extracted cells, the unit's MIM and switch scaled apart",
          ["Part", f"Proposed, fine array at most {RATIO_CEILING} LSB", "Proposed, fine array unbounded",
           "Chosen in layout/sizes.tcl"], [
-        ["Bank unit", *[f"MIM {float(unit['mim']) * math.sqrt(entry['mim_scale']):.2f} um, "
-                        f"switch {float(unit['switch']) * entry['switch_scale']:.0f} um" for entry in proposals],
+        ["Bank unit", *cells(lambda entry: f"MIM {float(unit['mim']) * math.sqrt(entry['mim_scale']):.2f} um, "
+                                           f"switch {float(unit['switch']) * entry['switch_scale']:.1f} um"),
          f"MIM {unit['mim']} um, switch {unit['switch']} um"],
-        ["Pair", *[f"2 x {entry['width']:g} um" for entry in proposals], f"2 x {pair_width:g} um"],
-        ["Fine array", *[f"{entry['fine_scale']:g} times the cell" for entry in proposals], "the cell"],
-        ["Tail", *[f"{tail * 1e3:.1f} mA" for entry in proposals], f"{tail * 1e3:.1f} mA"],
-        ["Fixed MIM", *[f"{entry['fixed_f'] * 1e15:.1f} fF" for entry in proposals], f"{fixed * 1e15:.1f} fF"],
-        ["Least margin", *[f"{entry['margin']:+.1f} %" for entry in proposals], "see the extracted cases"],
+        ["Pair", *cells(lambda entry: f"2 x {entry['width']:g} um"), f"2 x {pair_width:g} um"],
+        ["Fine array", *cells(lambda entry: f"{entry['fine_scale']:g} times the cell"), "the cell"],
+        ["Tail", *cells(lambda entry: f"{tail * 1e3:.1f} mA"), f"{tail * 1e3:.1f} mA"],
+        ["Fixed MIM", *cells(lambda entry: f"{entry['fixed_f'] * 1e15:.1f} fF"), f"{fixed * 1e15:.1f} fF"],
+        ["Least margin", *cells(lambda entry: f"{entry['margin']:+.1f} %"), "see the extracted cases"],
     ])
 
     # Pending list

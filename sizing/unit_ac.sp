@@ -16,6 +16,8 @@ vreference reference 0 dc {vtank} ac 1
 xreference reference 0 cap_cmim w=10u l=10u
 
 .control
+* Hold ngspice to one thread, because the runs share the cores
+set num_threads=1
 set noaskquit
 set wr_singlescale
 set wr_vecnames

@@ -12,6 +12,8 @@ vln ln 0 dc {vtank} sin({vtank} -0.475 10g)
 xunit lp ln en vb vdd 0 quelt_capunit
 
 .control
+* Hold ngspice to one thread, because the runs share the cores
+set num_threads=1
 set noaskquit
 echo "offstate: switch nodes of an off unit"
 tran 1p 3n 2n

@@ -289,6 +289,96 @@ test pmirror-derived "the derived sizes follow the kit's finger pitch" -body {
     list [expr {[dict get $options pitch] == 0.68}] [dict get $options columns] [dict get $options outputs] \
         [expr {[dict get $options rail] == 2.63}]
 } -result {1 49 92 1}
+# Subcircuit of the fine array, one line a device after the header lines
+proc finecap_lines {args} {
+    quelt::netlist::begin finecap
+    quelt::finecap::subcircuit $args
+    return [lrange [split [string trim [quelt::netlist::text]] \n] 2 end-1]
+}
+
+test finecap-ports "the fine array's ports come in block order" -body {
+    quelt::netlist::begin finecap
+    quelt::finecap::subcircuit {}
+    lindex [split [quelt::netlist::text] \n] 1
+} -result ".subckt finecap LP LN VTUNE VDD VSS"
+
+test finecap-devices "four elements a side and a ladder of 20 give 44 devices" -body {
+    set models {}
+    foreach line [finecap_lines] {
+        lappend models [lindex [regexp -inline {^X\S+ (?:\S+ )+?(cap_cmim|rppd|sg13_lv_nmos) } $line] 1]
+    }
+    list [llength [lsearch -all $models cap_cmim]] [llength [lsearch -all $models rppd]] \
+        [llength [lsearch -all $models sg13_lv_nmos]]
+} -result {8 28 8}
+
+test finecap-ladder "the ladder runs from VSS to VDD through every junction" -body {
+    set lines [finecap_lines ladder 4 unit 40 taps {1 2 3 3}]
+    lsearch -all -inline $lines XL*
+} -result {{XL1 VSS T1 VSS rppd w=0.5u l=40u b=0} {XL2 T1 T2 VSS rppd w=0.5u l=40u b=0} {XL3 T2 T3 VSS rppd w=0.5u l=40u b=0} {XL4 T3 VDD VSS rppd w=0.5u l=40u b=0}}
+
+test finecap-taps "each element's resistor meets its own junction, the same on both sides" -body {
+    set lines [finecap_lines]
+    list [lsearch -all -inline $lines XRP*] [lsearch -all -inline $lines XRN4*]
+} -result {{{XRP1 GP1 T19 VSS rppd w=0.5u l=20u b=0} {XRP2 GP2 T19 VSS rppd w=0.5u l=20u b=0} {XRP3 GP3 T14 VSS rppd w=0.5u l=20u b=0} {XRP4 GP4 T12 VSS rppd w=0.5u l=20u b=0}} {{XRN4 GN4 T12 VSS rppd w=0.5u l=20u b=0}}}
+
+test finecap-element "the MIM's top plate is on the tank and the varactor's gate on its bottom plate" -body {
+    set lines [finecap_lines]
+    list [lsearch -inline $lines XCN2*] [lsearch -inline $lines XMN2*]
+} -result {{XCN2 LN GN2 cap_cmim w=16u l=16u} {XMN2 VTUNE GN2 VTUNE VSS sg13_lv_nmos w=2u l=3u ng=1}}
+
+test finecap-no-multiplier "no device of the fine array carries m=" -body {
+    lsearch -all [finecap_lines] *m=*
+} -result {}
+
+test finecap-chosen "the chosen sizes are accepted and draw 14.4 uA by the sheet resistance" -body {
+    namespace eval ::quelt {variable sizes [dict create]}
+    source [file join [file dirname [file dirname [file normalize [info script]]]] layout sizes.tcl]
+    set options [quelt::finecap::derive [dict get $quelt::sizes quelt_finecap]]
+    format %.2f [expr {[dict get $options current] * 1e6}]
+} -result 14.42
+
+foreach {name options pattern} {
+    elements-zero {elements 0 taps {}} "*elements '0' is not a positive count*"
+    elements-text {elements four} "*elements 'four' is not a positive count*"
+    fingers-fraction {fingers 1.5} "*fingers '1.5' is not a positive count*"
+    ladder-one {ladder 1 taps {1 1 1 1}} "*ladder of 1 units gives no tap*"
+    taps-short {taps {19 19 14}} "*3 taps for 4 elements a side*"
+    tap-at-vdd {taps {19 19 14 20}} "*tap '20' is no junction of a ladder of 20 units*"
+    tap-at-vss {taps {0 19 14 12}} "*tap '0' is no junction of a ladder of 20 units*"
+    tap-text {taps {19 19 14 top}} "*tap 'top' is no junction*"
+    mim-off-grid {mim 16.002} "*mim 16.002 um is off the 5 nm grid*"
+    unit-off-grid {unit 8.001} "*unit 8.001 um is off the 5 nm grid*"
+    finger-off-grid {width 2 fingers 3} "*varactor finger 0.666* um is off the 5 nm grid*"
+    finger-narrow {width 0.2 fingers 2} "*varactor finger 0.1 um is below the kit's 0.15 um*"
+    mim-small {mim 1.995} "*mim 1.995 um is outside the kit's 2 to 30 um*"
+    mim-large {mim 30.005} "*mim 30.005 um is outside the kit's 2 to 30 um*"
+    resistor-short {resistor 0.495} "*resistor 0.495 um or ladder unit 8 um is below the kit's 0.5 um*"
+    length-short {length 0.495} "*varactor length 0.495 um leaves no room*"
+    ladder-current {unit 5.765} "*ladder draws 20.0 uA at 1.2 V, above 20 uA*"
+    taps-crowded {elements 5 ladder 40 unit 4 taps {10 15 20 25 30}} "*5 distinct taps do not fit across a ladder unit of 4 um*"
+} {
+    test finecap-refuse-$name "the fine array refuses $name" -body {
+        quelt::finecap::derive $options
+    } -returnCodes error -match glob -result $pattern
+}
+
+test finecap-range "sizes just inside each limit are accepted" -body {
+    set accepted 0
+    foreach size {
+        {unit 5.77}
+        {mim 2}
+        {mim 30}
+        {resistor 0.5 length 0.5}
+        {elements 4 ladder 40 unit 4 taps {10 15 20 25}}
+        {elements 1 ladder 2 unit 60 taps {1}}
+        {width 0.3 fingers 2}
+        {ladder 60 unit 3 taps {59 59 30 30}}
+    } {
+        quelt::finecap::derive $size
+        incr accepted
+    }
+    set accepted
+} -result 8
 
 test snap-grid "coordinates snap to 5 nm" -body {
     list [quelt::snap 1.0024] [quelt::snap 1.0026] [quelt::snap -0.0074]
