@@ -16,12 +16,12 @@ This table follows the findings of the design review of the Quelt plan and of it
      - At slow and 1.08 V the LSB step grows and the fine array shrinks, so code overlap falls to 20 to 23 %.
      - high
      - Budget the overlap at slow and 1.08 V with ΔC_fine ≥ 1.4 · ΔC_lsb.
-     - The overlap case of ``make sizing`` (``sizing/tank.py``) at every corner and supply, judged at its worst point, and ``tests/test_sizing.py`` (a ratio of 1.24 fails the 25 % limit, 1.26 passes it, 1.4 meets the target, the worst point found in both orders). The ``code_overlap`` row of the freq bench is not built yet.
+     - The overlap case of ``make sizing`` (``sizing/tank.py``) at every corner and supply with the extracted bank and fine array, judged at its worst point, and ``tests/test_sizing.py`` (a ratio of 1.24 fails the 25 % limit, 1.26 passes it, 1.4 meets the target, the worst point found in both orders). The ``code_overlap`` row of the freq bench is not built yet.
    * - 2
      - At slow, code 7, the tank falls to 122 to 152 Ω and the planned pair gives a loop gain of 0.7 to 1.1.
      - high
      - Q = 10 inductor model, pair of about 2 × 150 µm, tail of 4.6 mA, switches sized at slow, loop gain ≥ 2 budgeted at the start-up case.
-     - Partly built. ``tests/test_tank_inductor.py`` checks the inductor model against the plan's Q and R_p table. The start-up case of ``make sizing`` takes R_p of every part at the code-7 resonance with the extracted unit and pair, gm from ``.op``, and prints loop gain and predicted swing at every corner and supply. ``tests/test_sizing.py`` checks loop gain and swing against hand values and each limit just past it. The startup bench is not built yet.
+     - Partly built. ``tests/test_tank_inductor.py`` checks the inductor model against the plan's Q and R_p table. The start-up case of ``make sizing`` takes R_p of every part at the code-7 resonance with the extracted bank, fine array and pair, gm from ``.op``, and prints loop gain and predicted swing at every corner and supply. ``tests/test_sizing.py`` checks loop gain and swing against hand values and each limit just past it. The startup bench is not built yet.
    * - 3
      - A planted fault that drives a bench to an error is not counted as caught.
      - high
@@ -46,7 +46,7 @@ This table follows the findings of the design review of the Quelt plan and of it
      - The fine array's C-V step lies between 0.15 V and 0.45 V of VTUNE and moves with V_GS.
      - medium
      - Centre the step in the VTUNE range, for example with MIM-coupled gates biased through rppd.
-     - Partly built. ``make sizing`` sweeps a candidate element (lv NMOS gate coupled through a MIM and biased from VB through rppd) against VTUNE at every corner and supply with the tank at the pair's V_GS, and prints ΔC_fine and the slope ratio. quelt_finecap is not built yet.
+     - quelt_finecap biases its MIM-coupled varactor gates from ladder taps between 0.45 and 0.95 · VDD. ``make sizing`` sweeps the cell, written and extracted, against VTUNE at every corner and supply with the tank at the pair's V_GS, and prints ΔC_fine and the slope ratio. ``tests/test_finecap.py`` checks the cell deck against hand values and the single-element deck, and that the chosen taps keep both ends of the curve while cutting the slope ratio. The C-V midpoint at tt lies at 0.543 V (1.08 V) and 0.622 V (1.2 V).
    * - 8
      - The driver rows need a reason for VDD, because the driver has no VDD pin.
      - medium

@@ -89,8 +89,11 @@ def test_staggered_taps_flatten_the_slope(tmp_path):
     kit_or_fail()
     print("finecap test: the chosen taps keep both ends of the curve and cut the slope ratio at tt, 1.2 V")
     header = element_header()
-    today = write_cell(tmp_path / "today.spice", "taps {15 15 15 15}")
-    chosen = write_cell(tmp_path / "chosen.spice", "taps {19 19 14 12}")
+    sizes = tank.read_sizes(ROOT / "layout" / "sizes.tcl")["quelt_finecap"]
+    options = " ".join(f"{key} {{{value}}}" for key, value in sizes.items() if key != "taps")
+    flat = " ".join(["15"] * int(sizes["elements"]))
+    today = write_cell(tmp_path / "today.spice", f"{options} taps {{{flat}}}")
+    chosen = write_cell(tmp_path / "chosen.spice", f"{options} taps {{{sizes['taps']}}}")
     figures = {}
     for name, cell in (("today", today), ("chosen", chosen)):
         simulate.run("finecap_cv.sp", tmp_path / name, header, {"finecap.inc": cell})
