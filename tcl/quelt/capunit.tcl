@@ -125,16 +125,6 @@ proc quelt::capunit::subcircuit {options} {
     quelt::netlist::device PB sg13_lv_pmos {PU EN VB VDD} [list w $pmos l $length ng 2]
 }
 
-# Place a kit device with the lower left corner of its box on a point
-proc quelt::capunit::place {model name parameters x y} {
-    upvar 1 prefix prefix
-    box values 0 0 0 0
-    magic::gencell sg13g2::$model $prefix$name {*}$parameters
-    select cell $prefix$name
-    move to [quelt::snap $x] [quelt::snap $y]
-    select clear
-}
-
 # Draw the unit and return its box for the guard ring
 proc quelt::capunit {args} {
     set options [capunit::derive $args]
@@ -211,7 +201,7 @@ proc quelt::capunit {args} {
 
         # Capacitor
         set plate_left [expr {$side < 0 ? $center - $plate_outer : $center + $plate_inner}]
-        capunit::place cap_cmim cap_$suffix [list w $mim l $mim doports 0] $plate_left $plate_bottom
+        quelt::place cap_cmim ${prefix}cap_$suffix [list w $mim l $mim doports 0] $plate_left $plate_bottom
         set top_left [expr {$plate_left + $top_margin}]
         set top_right [expr {$plate_left + $plate - $top_margin}]
         if {!$part} {
@@ -221,7 +211,7 @@ proc quelt::capunit {args} {
 
         # Resistor
         set resistor_center [expr {$center + $side * $resistor_x}]
-        capunit::place rppd resistor_$suffix [list w 0.5 l $resistor bar 0 guard 0 doports 0] \
+        quelt::place rppd ${prefix}resistor_$suffix [list w 0.5 l $resistor bar 0 guard 0 doports 0] \
             [expr {$resistor_center - 0.25}] $resistor_bottom
 
         # Top head up to Metal5 and across to the plate
@@ -238,7 +228,7 @@ proc quelt::capunit {args} {
 
         # Pull-down just below the plate, drain on the inner strip
         set device_center [expr {$center + $side * $pulldown_x}]
-        capunit::place sg13_lv_nmos pulldown_$suffix [list w $pulldown nf 1 topc 0 botc 1 {*}$mos] \
+        quelt::place sg13_lv_nmos ${prefix}pulldown_$suffix [list w $pulldown nf 1 topc 0 botc 1 {*}$mos] \
             [expr {$device_center - 0.405}] [expr {$pulldown_y - $gate_pad}]
         set device_top [expr {$pulldown_y + $pulldown}]
         set drain_x [expr {$device_center - $side * $pitch / 2.0}]
@@ -289,7 +279,7 @@ proc quelt::capunit {args} {
     foreach side {-1 1} {
         set suffix [expr {$side < 0 ? "p" : "n"}]
         set left [expr {$side < 0 ? $center - $switch_edge : $center + $half_gap}]
-        capunit::place sg13_lv_nmos switch_$suffix \
+        quelt::place sg13_lv_nmos ${prefix}switch_$suffix \
             [list w $finger nf $half_units topc 1 botc 1 {*}$mos] $left [expr {$switch_bottom - $gate_pad}]
 
         # Take SP strips up through the top gate bar and SN strips down through the bottom one
@@ -337,7 +327,7 @@ proc quelt::capunit {args} {
 
     # Pass device and its n-well taps
     set pass_top [expr {$device_y + $pass_finger}]
-    capunit::place sg13_lv_pmos pass [list w $pass_finger nf 2 topc 1 botc 0 {*}$mos] \
+    quelt::place sg13_lv_pmos ${prefix}pass [list w $pass_finger nf 2 topc 1 botc 0 {*}$mos] \
         [expr {$center - 0.97}] [expr {$device_y - $well_margin}]
     set well_left [expr {$center - 0.66 - $tap_gap - $tap - $well_margin}]
     set well_top [expr {max($pass_top, $device_y + $tap) + $well_margin}]

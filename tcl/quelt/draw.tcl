@@ -81,6 +81,15 @@ proc quelt::mos {model name x y parameters} {
     return [list $width $height]
 }
 
+# Place a kit device with the lower left corner of its box on a point
+proc quelt::place {model name parameters x y} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$model $name {*}$parameters
+    select cell $name
+    move to [snap $x] [snap $y]
+    select clear
+}
+
 # Flatten and write the layout and the subcircuit
 proc quelt::finish {} {
     variable cell

@@ -211,15 +211,6 @@ proc quelt::finecap::subcircuit {options} {
     }
 }
 
-# Place a kit device with the lower left corner of its box on a point
-proc quelt::finecap::place {model name parameters x y} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$model $name {*}$parameters
-    select cell $name
-    move to [quelt::snap $x] [quelt::snap $y]
-    select clear
-}
-
 # Draw the array and return its box for the guard ring
 proc quelt::finecap {args} {
     set options [finecap::derive $args]
@@ -258,7 +249,7 @@ proc quelt::finecap {args} {
     # Ladder units side by side, the VSS end at the left
     for {set k 1} {$k <= $ladder} {incr k} {
         set unit_x($k) [expr {$center + ($k - ($ladder + 1) / 2.0) * $ladder_pitch}]
-        finecap::place rppd ladder_$k [list w 0.5 l $unit bar 0 guard 0 doports 0] \
+        quelt::place rppd ladder_$k [list w 0.5 l $unit bar 0 guard 0 doports 0] \
             [expr {$unit_x($k) - $resistor_width / 2.0}] $start
     }
     set head_low [expr {$start + $head_via}]
@@ -330,11 +321,11 @@ proc quelt::finecap {args} {
             set plate_bottom [expr {$top - $plate}]
 
             # Capacitor, top plate on the tank
-            finecap::place cap_cmim cap_$suffix$index [list w $mim l $mim doports 0] $plate_left $plate_bottom
+            quelt::place cap_cmim cap_$suffix$index [list w $mim l $mim doports 0] $plate_left $plate_bottom
 
             # Bias resistor from its lane up to the plate
             set bottom_head [dict get $entry bottom_head]
-            finecap::place rppd resistor_$suffix$index [list w 0.5 l $resistor bar 0 guard 0 doports 0] \
+            quelt::place rppd resistor_$suffix$index [list w 0.5 l $resistor bar 0 guard 0 doports 0] \
                 [expr {$resistor_x - $resistor_width / 2.0}] [expr {$bottom_head - $head_via}]
             set lane_x [expr {$center + $side * $lane($tap)}]
             quelt::rect metal2 [expr {$resistor_x - $side * 0.2}] [expr {$bottom_head - 0.2}] \
@@ -366,7 +357,7 @@ proc quelt::finecap {args} {
         set top [dict get $entry top]
         set device_bottom [expr {$top - $pair_inset - $pair_height}]
         set pair_top [expr {$device_bottom + $pair_height}]
-        finecap::place sg13_lv_nmos varactor_$index $mos $pair_left $device_bottom
+        quelt::place sg13_lv_nmos varactor_$index $mos $pair_left $device_bottom
 
         # Gate pads above the device, contacted and stacked up to Metal5 over their whole area
         # Add them, because one row of contacts and vias on each gate left 11 ohm in series with it.
