@@ -334,3 +334,21 @@ def test_bank_that_does_not_step_up_is_an_error():
 def test_garbled_bank_output_is_an_error(name):
     with pytest.raises(simulate.SimulationError):
         simulate.bank_admittance(CASES / name)
+
+
+def test_tank_takes_the_drawn_bank_over_the_repeated_unit():
+    print("sizing test: a drawn bank with 12 fF of wiring moves code 0 down by the hand value")
+    repeated = ideal_tank(300e-15)
+    frequency = repeated.unit["on"]["frequency"]
+    bank = {code: {"frequency": frequency, "g": frequency * 0,
+                   "b": 2 * math.pi * frequency * (12e-15 + code * 30e-15 + (7 - code) * 10e-15)} for code in range(8)}
+    drawn = tank.Tank(repeated.unit, repeated.fine, repeated.pair, 1.0, bank=bank)
+    for code in (0, 7):
+        wiring = np.imag(drawn.bank_admittance(10e9, code) - repeated.bank_admittance(10e9, code))
+        assert wiring == pytest.approx(2 * math.pi * 10e9 * 12e-15, rel=1e-6)
+    capacitance = 300e-15 + 12e-15 + 7 * 10e-15 + 1e-15 + tank.DRIVER_CAPACITANCE
+    hand = math.sqrt(1 / (tank.INDUCTANCE * capacitance) - (tank.SERIES_RESISTANCE / tank.INDUCTANCE) ** 2) / (2 * math.pi)
+    assert drawn.resonance(0, drawn.low) == pytest.approx(hand, rel=1e-4)
+
+    # The LSB step is the bank's mean step, so wiring at every code leaves it alone
+    assert tank.evaluate(drawn, 4.6e-3)["unit_step_f"] == pytest.approx(20e-15, rel=1e-3)
