@@ -1,7 +1,4 @@
 # Fine array cell deck tests
-import math
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,27 +10,15 @@ CASES = ROOT / "tests" / "cases" / "sizing"
 sys.path.insert(0, str(ROOT / "sizing"))
 
 import simulate  # noqa: E402
+from helpers import kit_or_fail, written  # noqa: E402
 import tank  # noqa: E402
 
 ELEMENT = {"mim": 16, "width": 2, "length": 3, "fingers": 1, "resistor": 20}
 
 
-def kit_or_fail():
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    assert shutil.which("tclsh"), "tclsh is not on PATH"
-    simulate.kit()
-
-
 def write_cell(path, options):
     """The cell's subcircuit as the quelt package writes it, for the given sizes."""
-    script = (f"lappend auto_path {{{ROOT / 'tcl'}}}\n"
-              "package require quelt\n"
-              "quelt::netlist::begin quelt_finecap\n"
-              f"quelt::finecap::subcircuit {{{options}}}\n"
-              "puts -nonewline [quelt::netlist::text]\n")
-    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stderr
-    path.write_text(result.stdout)
+    path.write_text(written("quelt_finecap", f"quelt::finecap::subcircuit {{{options}}}"))
     return path
 
 

@@ -1,6 +1,5 @@
 # Top mirror sizing tests
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -12,14 +11,10 @@ sys.path.insert(0, str(ROOT / "sizing"))
 
 import mirror  # noqa: E402
 import simulate  # noqa: E402
+from helpers import kit_or_fail  # noqa: E402
 
 SMALL = {"ratio": "2", "reference": "1", "finger": "6", "length": "0.3", "fingers": "2"}
 COEFFICIENTS = {"delvto_mm": 0.0022, "factuo_mm": 0.0033, "dw_mm": 4e-9, "dl_mm": 2e-9}
-
-
-def kit_or_fail():
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    simulate.kit()
 
 
 # Simulated hand cases

@@ -1,7 +1,5 @@
 # Sizing code tests
 import math
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,12 +11,8 @@ CASES = ROOT / "tests" / "cases" / "sizing"
 sys.path.insert(0, str(ROOT / "sizing"))
 
 import simulate  # noqa: E402
+from helpers import kit_or_fail, written  # noqa: E402
 import tank  # noqa: E402
-
-def kit_or_fail():
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    simulate.kit()
-
 
 # Simulated hand cases
 
@@ -268,16 +262,6 @@ def test_binding_case_at_one_point_in_both_orders():
 
 
 # Bank
-
-def written(cell, command):
-    """A subcircuit written by the quelt package, as the layout build writes it."""
-    script = (f"lappend auto_path {{{ROOT / 'tcl'}}}\npackage require quelt\n"
-              f"namespace eval quelt {{variable sizes [dict create]}}\nsource {{{ROOT / 'layout' / 'sizes.tcl'}}}\n"
-              f"quelt::netlist::begin {cell}\n{command}\nputs -nonewline [quelt::netlist::text]\n")
-    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return result.stdout
-
 
 def test_bank_against_the_repeated_unit(tmp_path):
     kit_or_fail()

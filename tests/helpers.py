@@ -1,0 +1,27 @@
+# Shared test helpers
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "sizing"))
+
+import simulate  # noqa: E402
+
+
+def kit_or_fail():
+    """Fail, never skip, where a tool or the kit's ngspice setup is missing."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    assert shutil.which("tclsh"), "tclsh is not on PATH"
+    simulate.kit()
+
+
+def written(cell, command):
+    """A subcircuit written by the quelt package, as the layout build writes it."""
+    script = (f"lappend auto_path {{{ROOT / 'tcl'}}}\npackage require quelt\n"
+              f"namespace eval quelt {{variable sizes [dict create]}}\nsource {{{ROOT / 'layout' / 'sizes.tcl'}}}\n"
+              f"quelt::netlist::begin {cell}\n{command}\nputs -nonewline [quelt::netlist::text]\n")
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
