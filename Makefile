@@ -8,7 +8,8 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC_RC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 VENV := .venv
-CELLS := quelt_ring quelt_ccpair quelt_ccpair_small quelt_capunit quelt_capbank3 quelt_finecap quelt_pmirror
+CELLS := quelt_ring quelt_ccpair quelt_ccpair_small quelt_capunit quelt_capbank3 quelt_finecap quelt_pmirror \
+	quelt_npnpair quelt_npnpair_small
 PACKAGE := $(wildcard tcl/quelt/*.tcl) layout/setup.tcl layout/sizes.tcl
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
@@ -76,6 +77,9 @@ build/spice/quelt_capunit.spice: build/gds/quelt_capunit.gds
 build/spice/quelt_capbank3.spice: build/gds/quelt_capbank3.gds
 build/spice/quelt_finecap.spice: build/gds/quelt_finecap.gds
 build/spice/quelt_pmirror.spice: build/gds/quelt_pmirror.gds
+
+# Draw the npn pairs' devices with the kit's PCell
+build/gds/quelt_npnpair.gds build/gds/quelt_npnpair_small.gds: layout/npn_pcell.py
 
 # Extract a cell as the sign-off simulates it
 build/extracted/%.spice: build/gds/%.gds signoff/quelt.toml

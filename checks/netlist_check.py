@@ -18,6 +18,8 @@ def terminals(model):
     """Terminal roles of a device model, or None for a model the check does not know."""
     if model.startswith("sg13_") and model.endswith(("nmos", "pmos")):
         return ("channel", "gate", "channel", "bulk")
+    if model.lower() == "npn13g2":
+        return ("collector", "base", "emitter", "substrate")
     return {"cap_cmim": ("top", "bottom"), "rppd": ("end", "end", "body")}.get(model)
 
 
@@ -93,6 +95,14 @@ def is_dummy(nodes):
     return len(set(nodes)) == 1
 
 
+def compared(roles):
+    """Indices of the pins that the check compares.
+
+    Magic alone finds one emitter in an npn13G2, on a net of its own, so emitters are left
+    to the sign-off LVS, which mends them."""
+    return [index for index, role in enumerate(roles) if role != "emitter"]
+
+
 def net_classes(ports, netlists):
     """Class of every net in both netlists, refined from the port names by the devices around it.
 
@@ -111,10 +121,11 @@ def net_classes(ports, netlists):
                 if is_dummy(nodes):
                     continue
                 roles = terminals(model)
-                for index, node in enumerate(nodes):
+                pins = compared(roles)
+                for index in pins:
                     others = tuple(sorted((roles[other], classes[(side, nodes[other])])
-                                          for other in range(len(nodes)) if other != index))
-                    touching[(side, node)].add((model, roles[index], others))
+                                          for other in pins if other != index))
+                    touching[(side, nodes[index])].add((model.lower(), roles[index], others))
         signatures = {net: (classes[net], tuple(sorted(touching[net]))) for net in classes}
         order = {signature: f"#{index}" for index, signature in enumerate(sorted(set(signatures.values())))}
         refined = {net: net[1] if net[1] in ports else order[signatures[net]] for net in classes}
@@ -149,6 +160,11 @@ def tally(devices, side, classes, names):
             drain, gate, source, bulk = net
             key = (model, "mos", nanometres(parameters, "l"), tuple(sorted((drain, source))), gate, bulk)
             count[key] += int(number(parameters.get("ng", "1")))
+        elif roles[0] == "collector":
+            # Take the longer side as the emitter's length, because Magic exchanges le and we
+            collector, base, emitter, substrate = net
+            length = max(nanometres(parameters, "le"), nanometres(parameters, "we"))
+            count[(model.lower(), "bipolar", length, collector, base, substrate)] += 1
         else:
             ends = tuple(sorted(node for node, role in zip(net, roles) if role == "end"))
             others = tuple(node for node, role in zip(net, roles) if role != "end")
@@ -161,6 +177,9 @@ def describe(key):
     if key[1] == "mos":
         model, kind, length, (first, second), gate, bulk = key
         return f"{model} L={length} nm between {first} and {second}, gate {gate}", "fingers"
+    if key[1] == "bipolar":
+        model, kind, length, collector, base, substrate = key
+        return f"{model} LE={length} nm, collector {collector}, base {base}, substrate {substrate}", "devices"
     model, kind, (width, length), nodes = key
     return f"{model} W={width} nm L={length} nm on {' '.join(nodes)}", "devices"
 
@@ -182,7 +201,8 @@ def compare(schematic, extracted, cell):
             text, unit = describe(key)
             problems.append(f"{text}: {wanted[key]} {unit} in the subcircuit, {drawn[key]} in the layout")
     total = sum(value for key, value in wanted.items() if key[1] == "mos")
-    return len(schematic_devices), total, problems
+    bipolar = sum(value for key, value in wanted.items() if key[1] == "bipolar")
+    return len(schematic_devices), total, bipolar, problems
 
 
 def main(arguments):
@@ -191,10 +211,13 @@ def main(arguments):
         return 2
     schematic, extracted, cell = arguments
     try:
-        devices, total, problems = compare(schematic, extracted, cell)
+        devices, total, bipolar, problems = compare(schematic, extracted, cell)
     except (OSError, ValueError) as error:
         print(f"netlist check: ERROR {cell}: {error}")
         return 2
+    if bipolar:
+        print(f"netlist check: {cell}: note: the emitter nets and emitter counts of {bipolar} npn13G2 are not compared, "
+              "because Magic alone finds one emitter in each, unconnected; the sign-off LVS compares them")
     for problem in problems:
         print(f"netlist check: {cell}: {problem}")
     if problems:

@@ -21,3 +21,9 @@ dict set quelt::sizes quelt_vco_core {tail 4.8 fixed 0}
 
 # Top mirror: output units for each reference unit, reference units, finger width, length and fingers of a unit
 dict set quelt::sizes quelt_pmirror {ratio 48 reference 2 finger 6 length 0.3 fingers 2}
+
+# Driver's npn pair: emitters a device, emitter length and the peak current in mA that the wiring carries
+dict set quelt::sizes quelt_npnpair {Nx 10 le 0.9 current 7}
+
+# Small npn pair: one emitter a device, at its Ic,max for V_CE 0.5 V
+dict set quelt::sizes quelt_npnpair_small {Nx 1 le 0.9 current 1.5}

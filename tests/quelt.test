@@ -380,6 +380,93 @@ test finecap-range "sizes just inside each limit are accepted" -body {
     set accepted
 } -result 8
 
+# Subcircuit of an npn pair, one line a device after the header lines
+proc npnpair_lines {args} {
+    quelt::netlist::begin npnpair
+    quelt::npnpair::subcircuit $args
+    return [lrange [split [string trim [quelt::netlist::text]] \n] 2 end-1]
+}
+
+test npnpair-subcircuit "the pair writes two kit npn13G2 on their own collectors and bases, with one emitter net" -body {
+    quelt::netlist::begin quelt_npnpair
+    quelt::npnpair::subcircuit {Nx 5 le 0.9 current 7}
+    quelt::netlist::text
+} -result "* quelt_npnpair, written by the quelt package from its layout parameters
+.subckt quelt_npnpair C1 C2 B1 B2 E VSS
+XQ1 C1 B1 E VSS npn13G2 Nx=5 le=0.9u
+XQ2 C2 B2 E VSS npn13G2 Nx=5 le=0.9u
+.ends quelt_npnpair
+"
+
+test npnpair-one-emitter "one emitter a device is written as Nx=1" -body {
+    npnpair_lines Nx 1 current 1.5
+} -result {{XQ1 C1 B1 E VSS npn13G2 Nx=1 le=0.9u} {XQ2 C2 B2 E VSS npn13G2 Nx=1 le=0.9u}}
+
+test npnpair-no-multiplier "no device of the pair carries m=" -body {
+    lsearch -all [npnpair_lines Nx 10 current 15] *m=*
+} -result {}
+
+test netlist-emitter-microns "le and we are written in microns" -body {
+    quelt::netlist::begin cell_c
+    quelt::netlist::device Q1 npn13G2 {C B E VSS} {Nx 2 le 0.9 we 0.07}
+    lindex [split [quelt::netlist::text] \n] 2
+} -result "XQ1 C B E VSS npn13G2 Nx=2 le=0.9u we=0.07u"
+
+foreach {name size pattern} {
+    no-emitter {Nx 0} "*Nx 0 is outside the PCell's 1 to 10 emitters*"
+    eleven-emitters {Nx 11} "*Nx 11 is outside the PCell's 1 to 10 emitters*"
+    fraction-emitters {Nx 2.5} "*Nx 2.5 must be a whole number*"
+    text-emitters {Nx five} "*Nx five must be a whole number*"
+    hex-emitters {Nx 0x5} "*Nx 0x5 must be a whole number*"
+    negative-emitters {Nx -1} "*Nx -1 must be a whole number*"
+    long-emitter {le 0.905} "*le 0.905 um is not the 0.9 um emitter*"
+    short-emitter {le 0.895} "*le 0.895 um is not the 0.9 um emitter*"
+    off-grid-emitter {le 0.9001} "*le 0.9001 um is off the 5 nm grid*"
+    text-emitter {le long} "*le long is not a number*"
+    high-current {Nx 5 current 7.55} "*current 7.55 mA is outside 0 to 7.5 mA, which 5 emitters carry at V_CE 0.5 V*"
+    high-current-small {Nx 1 current 1.55} "*current 1.55 mA is outside 0 to 1.5 mA*"
+    no-current {current 0} "*current 0 mA is outside 0 to 7.5 mA*"
+    text-current {current 7mA} "*current 7mA is not a number*"
+    text-ring {ring wide} "*ring wide is not a number*"
+    unknown-option {nx 5} "*unknown option nx*"
+} {
+    test npnpair-refuses-$name "a pair with $size is refused" -body {
+        quelt::npnpair::derive $size
+    } -returnCodes error -match glob -result $pattern
+}
+
+test npnpair-decimal "a count with a leading zero is read as decimal" -body {
+    npnpair_lines Nx 010 current 15
+} -result {{XQ1 C1 B1 E VSS npn13G2 Nx=10 le=0.9u} {XQ2 C2 B2 E VSS npn13G2 Nx=10 le=0.9u}}
+
+test npnpair-range "sizes at the limits are accepted" -body {
+    set accepted 0
+    foreach size {
+        {Nx 1 le 0.9 current 1.5}
+        {Nx 10 le 0.9 current 15}
+        {Nx 5 le 0.9 current 7.5}
+        {Nx 5 le 0.9 current 0.05}
+    } {
+        quelt::npnpair::derive $size
+        incr accepted
+    }
+    set accepted
+} -result 4
+
+test npnpair-derived "7 mA gives a 3.5 um wire, and the collector straps span their strips" -body {
+    set options [quelt::npnpair::derive {Nx 5 le 0.9 current 7}]
+    set small [quelt::npnpair::derive {Nx 1 le 0.9 current 1.5}]
+    list [dict get $options wire] [dict get $options collector_width] [dict get $options base_width] \
+        [expr {[dict get $options device_width] == 14.1}] [dict get $small wire] [dict get $small collector_width]
+} -result {3.500 9.250 9.350 1 0.750 1.850}
+
+test npnpair-chosen "the chosen sizes are accepted" -body {
+    namespace eval ::quelt {variable sizes [dict create]}
+    source [file join [file dirname [file dirname [file normalize [info script]]]] layout sizes.tcl]
+    list [dict get [quelt::npnpair::derive [dict get $quelt::sizes quelt_npnpair]] wire] \
+        [dict get [quelt::npnpair::derive [dict get $quelt::sizes quelt_npnpair_small]] wire]
+} -result {3.500 0.750}
+
 test snap-grid "coordinates snap to 5 nm" -body {
     list [quelt::snap 1.0024] [quelt::snap 1.0026] [quelt::snap -0.0074]
 } -result {1.000 1.005 -0.005}

@@ -36,6 +36,13 @@ def run_check(schematic, extracted, cell):
     ("bank_schematic.spice", "bank_layout_swapped.spice", "bank", 1),
     ("bank_schematic_pins.spice", "bank_layout.spice", "bank", 2),
     ("bank_schematic_loop.spice", "bank_layout.spice", "bank", 2),
+    ("npn_schematic.spice", "npn_layout.spice", "npnpair", 0),
+    ("npn_schematic.spice", "npn_layout_kit_order.spice", "npnpair", 0),
+    ("npn_schematic.spice", "npn_layout_swapped.spice", "npnpair", 1),
+    ("npn_schematic.spice", "npn_layout_long.spice", "npnpair", 1),
+    ("npn_schematic.spice", "npn_layout_long_kit_order.spice", "npnpair", 1),
+    ("npn_schematic.spice", "npn_layout_missing.spice", "npnpair", 1),
+    ("npn_schematic.spice", "npn_layout_substrate.spice", "npnpair", 1),
 ])
 def test_case(schematic, extracted, cell, code):
     assert run_check(schematic, extracted, cell).returncode == code
@@ -70,3 +77,19 @@ def test_no_arguments():
     result = subprocess.run([sys.executable, str(ROOT / "checks" / "netlist_check.py")],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 2
+
+
+def test_npn_pair_notes_the_emitters():
+    result = run_check("npn_schematic.spice", "npn_layout.spice", "npnpair")
+    assert "emitter nets and emitter counts of 2 npn13G2 are not compared" in result.stdout
+    assert "PASS npnpair: ports agree, 2 devices" in result.stdout
+
+
+def test_swapped_npn_names_the_device():
+    result = run_check("npn_schematic.spice", "npn_layout_swapped.spice", "npnpair")
+    assert "npn13g2 LE=900 nm, collector C2, base B2, substrate VSS: 1 devices in the subcircuit, 0 in the layout" in result.stdout
+
+
+def test_long_npn_names_its_length():
+    result = run_check("npn_schematic.spice", "npn_layout_long.spice", "npnpair")
+    assert "npn13g2 LE=1000 nm, collector C1, base B1, substrate VSS: 0 devices in the subcircuit, 1 in the layout" in result.stdout

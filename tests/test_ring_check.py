@@ -91,3 +91,43 @@ def test_truncated_gds(cases, tmp_path):
 
 def test_no_input():
     assert run_check().returncode == 2
+
+
+def pcell_npn(folder, emitters):
+    """One npn13G2 drawn by the kit's PCell, alone and inside a closed ring."""
+    bare = folder / f"npn_{emitters}.gds"
+    ringed = folder / f"npn_{emitters}_ringed.gds"
+    subprocess.run([KLAYOUT_PYTHON, str(ROOT / "layout" / "npn_pcell.py"), str(bare), str(emitters), "0.9",
+                    f"npn_{emitters}"], check=True, timeout=120)
+    subprocess.run([KLAYOUT_PYTHON, str(ROOT / "tests" / "cases" / "npn_ring_case.py"), str(bare), str(ringed)],
+                   check=True, timeout=120)
+    return bare, ringed
+
+
+@pytest.fixture(scope="module")
+def pcell_npn_5(tmp_path_factory):
+    return pcell_npn(tmp_path_factory.mktemp("npn_pcell"), 5)
+
+
+def test_pcell_npn_without_ring(pcell_npn_5):
+    """The PCell's own p+ ring has no contacts or Metal1, so it is no guard ring."""
+    bare, _ = pcell_npn_5
+    result = run_check(bare)
+    assert result.returncode == 1
+    assert "no closed guard ring around npn emitter" in result.stdout
+    assert "5 of 5 devices without a closed guard ring" in result.stdout
+
+
+def test_pcell_npn_in_ring(pcell_npn_5):
+    _, ringed = pcell_npn_5
+    result = run_check(ringed)
+    assert result.returncode == 0
+    assert "PASS npn_5_ringed: 5 devices, each inside a closed guard ring" in result.stdout
+
+
+@pytest.mark.parametrize("emitters", [1, 2, 10])
+def test_pcell_npn_counts_each_emitter(tmp_path, emitters):
+    _, ringed = pcell_npn(tmp_path, emitters)
+    result = run_check(ringed)
+    assert result.returncode == 0
+    assert f": {emitters} devices, each inside" in result.stdout

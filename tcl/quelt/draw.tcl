@@ -96,8 +96,11 @@ proc quelt::finish {} {
     variable build
     load ${cell}_draw
     select top cell
-    flatten $cell
+
+    # Keep cells read with gds readonly as they are, because flattening redraws them from Magic's layers
+    flatten -novendor $cell
     load $cell
+    set children [cellname list children $cell]
     foreach folder {mag gds spice} {
         file mkdir [file join $build $folder]
     }
@@ -105,6 +108,12 @@ proc quelt::finish {} {
     # Write GDS first, because a save to another folder renames the cell
     gds write [file join $build gds $cell.gds]
     save [file join $build mag $cell]
+
+    # Save the subcells that stay, so that the saved cell loads whole
+    foreach child $children {
+        load $child
+        save [file join $build mag $child]
+    }
     quelt::netlist::write [file join $build spice $cell.spice]
     puts "quelt: wrote $cell"
 }

@@ -72,7 +72,7 @@ proc quelt::netlist::text {} {
         lassign $device name model nodes parameters
         set words [list X$name {*}$nodes $model]
         dict for {key value} $parameters {
-            if {$key in {w l}} {
+            if {$key in {w l le we}} {
                 set value [microns $value]
             }
             lappend words "$key=$value"

@@ -2,7 +2,7 @@
 
 Quelt is a Tcl library of Magic layout primitives for the IHP SG13G2 process, and the 10 GHz LC-VCO with output driver that is built from them. The VCO is a top-biased cross-coupled NMOS LC oscillator with a switched MIM bank for coarse tuning, after *Impact of technology scaling on the tuning range and phase noise of mm-wave CMOS LC-VCOs*, sections 2.1.1 and 2.1.2.
 
-Each primitive is one Tcl procedure. It draws its cell with kit devices placed by `magic::gencell` and writes the cell's SPICE subcircuit from the same parameters, so the schematic is never extracted from the layout. Sizes live in `layout/sizes.tcl`, and each cell has a build script of its own in `layout/`.
+Each primitive is one Tcl procedure. It draws its cell with kit devices placed by `magic::gencell` (the npn pair takes its devices from the kit's KLayout PCell) and writes the cell's SPICE subcircuit from the same parameters, so the schematic is never extracted from the layout. Sizes live in `layout/sizes.tcl`, and each cell has a build script of its own in `layout/`.
 
 ## Primitives
 
@@ -15,6 +15,8 @@ Each primitive is one Tcl procedure. It draws its cell with kit devices placed b
 | quelt_capbank3 | `quelt::capbank unit bits ring` | LP, LN, B0, B1, B2, VB, VDD, VSS | 3-bit binary bank: 1, 2 and 4 repeated units for B0, B1 and B2 in one row, ringed by 20 dummy units |
 | quelt_pmirror | `quelt::pmirror ratio reference finger length fingers strap` | VDD, IBIAS, OUT, VSS | lv PMOS top mirror of the tail, 48 : 1 from 2 reference and 96 output units of 12 µm at L = 0.3 µm in two fingers, on two rows in an n-well tap ring |
 | quelt_finecap | `quelt::finecap elements mim width length fingers resistor taps ladder unit` | LP, LN, VTUNE, VDD, VSS | MOS fine-tuning array: six elements a side, each a 16 µm cap_cmim from the tank to a gate node, a 1.9 µm by 3 µm lv NMOS varactor from that node to VTUNE and a 60 µm rppd to one tap of a ladder of twenty 8 µm rppd units between VDD and VSS |
+| quelt_npnpair | `quelt::npnpair Nx le current ring` | C1, C2, B1, B2, E, VSS | npn13G2 differential pair for the driver, two devices of ten 0.9 µm emitters mirrored about the centre line, emitters joined, wired for 7 mA a device, in a guard ring |
+| quelt_npnpair_small | the same | C1, C2, B1, B2, E, VSS | the same procedure at one emitter a device, wired for 1.5 mA |
 
 The pair places two-finger units of its two devices (A drives LP, B drives LN) in ABBA order over BAAB order, with a dummy at both ends of every row. A device's gate is the other device's drain, and every source is on VSS. The drain rails (Metal2, `rail` µm high) lie at the two ends of the fingers, and the gate rails above the gate pads, so that LP and LN wiring never runs side by side. The rails swap nets from row to row, which keeps the LP and LN capacitance to VSS equal, and Metal3 straps (`strap` µm wide) bring them to the ports. The procedure needs an even number of units per row.
 
@@ -28,7 +30,18 @@ The fine array spreads the C-V step of its varactors over the VTUNE range by bia
 
 The two varactors of a row are drawn as one two-finger device on the centre line, the LP gate left of the LN gate, and they share their middle diffusion. The tank current then passes from one channel to the other without running through the VTUNE wiring, which would otherwise sit in series with every element. Each gate is contacted and stacked up to its MIM's Metal5 bottom plate over a pad above the device. An inner guard ring around the varactor column keeps a substrate tie within 1 µm of every varactor. The MIM columns lie beside it, the bias resistors and the tap lanes outside them, and the ladder runs across the bottom of the cell, centred on the centre line. LP and LN are labelled on the TopMetal1 straps over the plates, VTUNE and VDD on Metal3 rails at the top and bottom, and VSS on the guard rings.
 
-To use the package in your own Magic script, put `tcl/` on `auto_path` and `package require quelt`, as `layout/setup.tcl` does. Call `quelt::start CELL`, draw with the primitives, and end with `quelt::finish`, which flattens the cell and writes `build/gds`, `build/mag` and `build/spice`.
+The npn pair draws each npn13G2 with the kit's KLayout PCell (library SG13_dev) at build time. The procedure runs `layout/npn_pcell.py` with `PYTHON_EXE`, which writes one device of the given Nx and le into the cell's folder under `build/work`, and reads it into Magic after `gds readonly true`, so that the PCell's layers reach the GDS unchanged. Magic's own npn generator draws devices that the kit's DRC deck refuses. Device 1 (C1, B1) lies left of the centre line and device 2 (C2, B2) is its mirror image on the right. Both emitters are joined on E, and the substrate (VSS) is tied by the guard ring, because the PCell's own p+ ring has no contacts.
+
+| Port | Layer | Where |
+|---|---|---|
+| C1, C2 | Metal2 | straps over each device's collector, up to the top edge |
+| B1, B2 | Metal2 | straps under each device's base, down to the bottom edge |
+| E | Metal3 | strap on the centre line, down to the bottom edge |
+| VSS | Metal1 | bottom side of the guard ring |
+
+The wiring carries `current` (the peak collector current in mA) at 0.5 µm of Metal2 or Metal3 for each mA, so 7 mA gives a 3.5 µm emitter strap. The collector straps are as wide as the collector strips. The procedure refuses a count outside the PCell's 1 to 10 emitters, an emitter length other than the 0.9 µm that the kit's LVS deck and model know, and a current above 1.5 mA an emitter, the Ic,max of npn13G2 at V_CE 0.5 V (half of its 3 mA at 2 V).
+
+To use the package in your own Magic script, put `tcl/` on `auto_path` and `package require quelt`, as `layout/setup.tcl` does. Call `quelt::start CELL`, draw with the primitives, and end with `quelt::finish`, which flattens the cell (cells read with `gds readonly true` stay subcells) and writes `build/gds`, `build/mag` and `build/spice`.
 
 ## Commands
 
@@ -39,7 +52,7 @@ You need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and `PYTHON_EXE` 
 | `make` | builds every layout and subcircuit from source into `build/`, then runs `signoff run signoff/quelt.toml` |
 | `make test` | runs the Tcl and Python unit tests, the ring check, the netlist check, `make sizing` and `make mirror`, then the whole sign-off |
 | `make check-rings` | proves that every MOS and npn device of every built cell lies inside a closed guard ring |
-| `make check-netlists` | compares each written subcircuit with a plain Magic extraction (ports, and fingers per device) |
+| `make check-netlists` | compares each written subcircuit with a plain Magic extraction (ports, fingers per device, and the collector, base and substrate of each npn13G2, whose emitters Magic alone does not find) |
 | `make mirror` | extracts the top mirror, simulates it at every corner and both supplies, written and extracted, and runs a Monte Carlo of its ratio |
 | `make sizing` | extracts the unit, the bank, the fine array and the pair, sweeps them at every corner and both supplies, prints the tank budget and writes `doc/sizing.rst` |
 | `make studies` | runs the review studies in `sizing/` and `benches/`, which print their figures beside hand values |
@@ -52,7 +65,7 @@ The sign-off command `signoff` is part of the toolset the project needs. It chec
 | Tool | Used for |
 |---|---|
 | Magic | drawing the cells, GDS, plain extraction |
-| KLayout (its Python as `PYTHON_EXE`) | the ring check |
+| KLayout (its Python as `PYTHON_EXE`) | the ring check, the npn13G2 PCell |
 | ngspice | studies and benches |
 | netgen, xschem, OpenVAF | sign-off LVS, schematics and the Verilog-A model of later blocks |
 | IHP SG13G2 kit under `$PDK_ROOT` | devices, rules and models |
