@@ -13,10 +13,11 @@ CELLS := quelt_ring quelt_ccpair quelt_ccpair_small quelt_capunit quelt_capbank3
 PACKAGE := $(wildcard tcl/quelt/*.tcl) layout/setup.tcl layout/sizes.tcl
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
+XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc
 
 export PYTHON_EXE := $(KLAYOUT_PYTHON)
 
-.PHONY: all layouts check-rings check-netlists test-tcl test-python studies sizing mirror signoff test clean
+.PHONY: all layouts benches check-rings check-netlists test-tcl test-python studies sizing mirror signoff test clean
 
 all: signoff
 
@@ -81,6 +82,25 @@ build/spice/quelt_pmirror.spice: build/gds/quelt_pmirror.gds
 # Draw the npn pairs' devices with the kit's PCell
 build/gds/quelt_npnpair.gds build/gds/quelt_npnpair_small.gds: layout/npn_pcell.py
 
+# Netlist a block schematic into its LVS schematic
+# xschem exits 0 with a missing symbol and writes "IS MISSING" in its place, so the rule looks for that.
+build/spice/quelt_vco_drv.spice: xschem/quelt_vco_drv.sch
+	@mkdir -p build/spice
+	@$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/spice $< > build/spice/quelt_vco_drv.xschem.log 2>&1 || { cat build/spice/quelt_vco_drv.xschem.log; echo "xschem: FAIL $<"; rm -f $@; exit 1; }
+	@if [ ! -s $@ ] || grep -q "IS MISSING" $@ || ! grep -q "^\.subckt quelt_vco_drv " $@; then \
+		grep "IS MISSING" $@; echo "xschem: FAIL $<"; rm -f $@; exit 1; fi
+	@echo "xschem: wrote $@"
+
+# Netlist the drive bench into the deck that the sign-off runs
+build/benches/drive.spice: benches/drive.sch xschem/quelt_vco_drv.sym xschem/quelt_vco_drv.sch
+	@mkdir -p build/benches
+	@$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/benches $< > build/benches/drive.xschem.log 2>&1 || { cat build/benches/drive.xschem.log; echo "xschem: FAIL $<"; rm -f $@; exit 1; }
+	@if [ ! -s $@ ] || grep -q "IS MISSING" $@ || ! grep -q "^xdut .* quelt_vco_drv$$" $@; then \
+		grep "IS MISSING" $@; echo "xschem: FAIL $<"; rm -f $@; exit 1; fi
+	@echo "xschem: wrote $@"
+
+benches: build/benches/drive.spice build/spice/quelt_vco_drv.spice
+
 # Extract a cell as the sign-off simulates it
 build/extracted/%.spice: build/gds/%.gds signoff/quelt.toml
 	signoff extract signoff/quelt.toml $*
@@ -101,7 +121,7 @@ mirror: build/spice/quelt_pmirror.spice build/extracted/quelt_pmirror.spice $(VE
 	$(VENV)/bin/python sizing/mirror.py --build build/mirror \
 		--schematic build/spice/quelt_pmirror.spice --extracted build/extracted/quelt_pmirror.spice
 
-signoff: $(LAYOUTS)
+signoff: $(LAYOUTS) benches
 	signoff run signoff/quelt.toml
 
 test: test-tcl test-python check-rings check-netlists sizing mirror
