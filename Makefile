@@ -83,20 +83,22 @@ build/spice/quelt_pmirror.spice: build/gds/quelt_pmirror.gds
 build/gds/quelt_npnpair.gds build/gds/quelt_npnpair_small.gds: layout/npn_pcell.py
 
 # Netlist a block schematic into its LVS schematic
-# xschem exits 0 with a missing symbol and writes "IS MISSING" in its place, so the rule looks for that.
-build/spice/quelt_vco_drv.spice: xschem/quelt_vco_drv.sch
+# Device sizes come from layout/sizes.tcl through xschem/sizes.tcl.
+# xschem exits 0 with a missing symbol or a failed size lookup, and writes "IS MISSING", the raw
+# tcleval or a "?" value in its place, so the rule looks for those.
+build/spice/quelt_vco_drv.spice: xschem/quelt_vco_drv.sch xschem/sizes.tcl layout/sizes.tcl
 	@mkdir -p build/spice
-	@$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/spice $< > build/spice/quelt_vco_drv.xschem.log 2>&1 || { cat build/spice/quelt_vco_drv.xschem.log; echo "xschem: FAIL $<"; rm -f $@; exit 1; }
-	@if [ ! -s $@ ] || grep -q "IS MISSING" $@ || ! grep -q "^\.subckt quelt_vco_drv " $@; then \
-		grep "IS MISSING" $@; echo "xschem: FAIL $<"; rm -f $@; exit 1; fi
+	@$(XSCHEM) --tcl 'source xschem/sizes.tcl; set top_is_subckt 1; set undo_type memory' -o build/spice $< > build/spice/quelt_vco_drv.xschem.log 2>&1 || { cat build/spice/quelt_vco_drv.xschem.log; echo "xschem: FAIL $<"; rm -f $@; exit 1; }
+	@if [ ! -s $@ ] || grep -qE 'IS MISSING|tcleval|=\?( |$$)' $@ || ! grep -q "^\.subckt quelt_vco_drv " $@; then \
+		grep -E 'IS MISSING|tcleval|=\?( |$$)' $@; echo "xschem: FAIL $<"; rm -f $@; exit 1; fi
 	@echo "xschem: wrote $@"
 
 # Netlist the drive bench into the deck that the sign-off runs
-build/benches/drive.spice: benches/drive.sch xschem/quelt_vco_drv.sym xschem/quelt_vco_drv.sch
+build/benches/drive.spice: benches/drive.sch xschem/quelt_vco_drv.sym xschem/quelt_vco_drv.sch xschem/sizes.tcl layout/sizes.tcl
 	@mkdir -p build/benches
-	@$(XSCHEM) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/benches $< > build/benches/drive.xschem.log 2>&1 || { cat build/benches/drive.xschem.log; echo "xschem: FAIL $<"; rm -f $@; exit 1; }
-	@if [ ! -s $@ ] || grep -q "IS MISSING" $@ || ! grep -q "^xdut .* quelt_vco_drv$$" $@; then \
-		grep "IS MISSING" $@; echo "xschem: FAIL $<"; rm -f $@; exit 1; fi
+	@$(XSCHEM) --tcl 'source xschem/sizes.tcl; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/benches $< > build/benches/drive.xschem.log 2>&1 || { cat build/benches/drive.xschem.log; echo "xschem: FAIL $<"; rm -f $@; exit 1; }
+	@if [ ! -s $@ ] || grep -qE 'IS MISSING|tcleval|=\?( |$$)' $@ || ! grep -q "^xdut .* quelt_vco_drv$$" $@; then \
+		grep -E 'IS MISSING|tcleval|=\?( |$$)' $@; echo "xschem: FAIL $<"; rm -f $@; exit 1; fi
 	@echo "xschem: wrote $@"
 
 benches: build/benches/drive.spice build/spice/quelt_vco_drv.spice
