@@ -9,7 +9,8 @@ MAGIC_RC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 VENV := .venv
 CELLS := quelt_ring quelt_ccpair quelt_ccpair_small quelt_capunit quelt_capbank3 quelt_finecap quelt_pmirror \
-	quelt_npnpair quelt_npnpair_small
+	quelt_npnpair quelt_npnpair_small quelt_vco_drv
+XSCHEM_CELLS := quelt_vco_drv
 PACKAGE := $(wildcard tcl/quelt/*.tcl) layout/setup.tcl layout/sizes.tcl
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
@@ -26,13 +27,15 @@ layouts: $(LAYOUTS)
 # Draw one cell in its own folder
 # Magic exits 0 after a script error, so the rule checks that the cell was written.
 # Magic writes rppd without EXTBlock, which both the deck and Magic's own GDS reader need, so a KLayout step adds it.
+# A block in XSCHEM_CELLS takes its subcircuit from xschem, so the rule neither removes nor requires build/spice for it.
 build/gds/%.gds: layout/%.tcl $(PACKAGE) layout/extblock.py
 	@echo "build: $*"
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "build: set PYTHON_EXE to KLayout's Python"; exit 1; }
-	@rm -rf build/work/$* $@ build/spice/$*.spice
+	@rm -rf build/work/$* $@ $(if $(filter $*,$(XSCHEM_CELLS)),,build/spice/$*.spice)
 	@mkdir -p build/work/$*
 	@cd build/work/$* && $(MAGIC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1 || true
-	@if grep -q "^Error" build/work/$*/magic.log || [ ! -s $@ ] || [ ! -s build/spice/$*.spice ]; then \
+	@if grep -q "^Error" build/work/$*/magic.log || [ ! -s $@ ] || \
+		$(if $(filter $*,$(XSCHEM_CELLS)),false,[ ! -s build/spice/$*.spice ]); then \
 		grep -B2 -A8 "^Error" build/work/$*/magic.log; echo "build: FAIL $*"; rm -f $@; exit 1; fi
 	@$(KLAYOUT_PYTHON) layout/extblock.py $@ || { echo "build: FAIL $*"; rm -f $@; exit 1; }
 
@@ -50,7 +53,7 @@ build/check/%.spice: build/gds/%.gds checks/extract.tcl
 	@test -s build/check/$*/$*.spice || { tail -20 build/check/$*/magic.log; echo "extract: FAIL $*"; exit 1; }
 	@cp build/check/$*/$*.spice $@
 
-check-netlists: $(CELLS:%=build/check/%.spice) $(VENV)/bin/python
+check-netlists: $(CELLS:%=build/check/%.spice) $(XSCHEM_CELLS:%=build/spice/%.spice) $(VENV)/bin/python
 	@status=0; for cell in $(CELLS); do \
 		$(VENV)/bin/python checks/netlist_check.py build/spice/$$cell.spice build/check/$$cell.spice $$cell || status=1; \
 	done; exit $$status
@@ -80,7 +83,7 @@ build/spice/quelt_finecap.spice: build/gds/quelt_finecap.gds
 build/spice/quelt_pmirror.spice: build/gds/quelt_pmirror.gds
 
 # Draw the npn pairs' devices with the kit's PCell
-build/gds/quelt_npnpair.gds build/gds/quelt_npnpair_small.gds: layout/npn_pcell.py
+build/gds/quelt_npnpair.gds build/gds/quelt_npnpair_small.gds build/gds/quelt_vco_drv.gds: layout/npn_pcell.py
 
 # Netlist a block schematic into its LVS schematic
 # Device sizes come from layout/sizes.tcl through xschem/sizes.tcl.

@@ -51,7 +51,7 @@ set measured = 0
 foreach amplitude 0.6 2.0
   alterparam amplitude = $amplitude
   reset
-  tran 1p 10n 0 1p
+  tran 2p 10n 0 2p
   let differential = v(outp) - v(outn)
   let vce_p = v(outn) - v(xdut.tail)
   let vce_n = v(outp) - v(xdut.tail)

@@ -428,6 +428,8 @@ foreach {name size pattern} {
     no-current {current 0} "*current 0 mA is outside 0 to 7.5 mA*"
     text-current {current 7mA} "*current 7mA is not a number*"
     text-ring {ring wide} "*ring wide is not a number*"
+    text-part {part yes} "*part yes must be 0 or 1*"
+    two-part {part 2} "*part 2 must be 0 or 1*"
     unknown-option {nx 5} "*unknown option nx*"
 } {
     test npnpair-refuses-$name "a pair with $size is refused" -body {

@@ -90,8 +90,8 @@ proc quelt::place {model name parameters x y} {
     select clear
 }
 
-# Flatten and write the layout and the subcircuit
-proc quelt::finish {} {
+# Flatten and write the layout and, unless a schematic gives it, the subcircuit
+proc quelt::finish {{subcircuit 1}} {
     variable cell
     variable build
     load ${cell}_draw
@@ -114,6 +114,8 @@ proc quelt::finish {} {
         load $child
         save [file join $build mag $child]
     }
-    quelt::netlist::write [file join $build spice $cell.spice]
+    if {$subcircuit} {
+        quelt::netlist::write [file join $build spice $cell.spice]
+    }
     puts "quelt: wrote $cell"
 }

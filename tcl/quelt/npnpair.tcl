@@ -1,7 +1,8 @@
 # npn13G2 differential pair
 
 namespace eval quelt::npnpair {
-    variable defaults {Nx 5 le 0.9 current 7 ring 0.7 x 0 y 0}
+    variable defaults {Nx 5 le 0.9 current 7 ring 0.7 x 0 y 0 part 0}
+    variable last {}
 
     # Geometry of the kit's npn13G2 PCell, from the first emitter's centre
     variable emitter_step 1.85
@@ -53,6 +54,11 @@ proc quelt::npnpair::derive {options} {
     lassign $emitter_limits least most
     if {$Nx < $least || $Nx > $most} {
         error "npnpair: Nx $Nx is outside the PCell's $least to $most emitters"
+    }
+
+    # Whole cell or part of a block
+    if {$part ni {0 1}} {
+        error "npnpair: part $part must be 0 or 1"
     }
 
     # Plain numbers
@@ -108,6 +114,11 @@ proc quelt::npnpair::generate {options} {
 
     # Name the device after its size, so that it never shadows the kit's npn13G2 subcircuit
     set name npn13G2_nx$Nx
+
+    # Reuse a device that an earlier pair of the same block has read
+    if {$name in [cellname list allcells]} {
+        return $name
+    }
     set path [file join [pwd] $name.gds]
     set script [file normalize [file join $quelt::home .. .. layout npn_pcell.py]]
     if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
@@ -137,8 +148,11 @@ proc quelt::npnpair {args} {
         base_strip base_strip emitter_strip emitter_strip \
         ring_space ring_space gap gap pad pad
     lassign $outline - outline_bottom - outline_top
-    npnpair::subcircuit $args
+    if {!$part} {
+        npnpair::subcircuit $args
+    }
     set name [npnpair::generate $options]
+    set geometry [dict create]
 
     # Device centres, mirrored about the centre line
     set pitch [expr {$device_width + $gap}]
@@ -185,7 +199,10 @@ proc quelt::npnpair {args} {
         set strap_left [expr {$middle - $collector_width / 2.0}]
         set strap_right [expr {$middle + $collector_width / 2.0}]
         quelt::rect metal2 $strap_left $pad_bottom $strap_right $outer_top
-        quelt::label C$device metal2 $strap_left $core_top $strap_right $outer_top
+        if {!$part} {
+            quelt::label C$device metal2 $strap_left $core_top $strap_right $outer_top
+        }
+        dict set geometry collector$device [list $strap_left $pad_bottom $strap_right $outer_top]
 
         # Base pad on Metal1 and strap on Metal2 to the bottom edge
         set pad_top [expr {$origin_y + $base_top}]
@@ -194,7 +211,10 @@ proc quelt::npnpair {args} {
         quelt::rect via1 [expr {$base_left + 0.06}] [expr {$pad_bottom + 0.06}] \
             [expr {$base_right - 0.06}] [expr {$pad_top - 0.06}]
         quelt::rect metal2 $base_left $outer_bottom $base_right $pad_top
-        quelt::label B$device metal2 $base_left $outer_bottom $base_right $y
+        if {!$part} {
+            quelt::label B$device metal2 $base_left $outer_bottom $base_right $y
+        }
+        dict set geometry base$device [list $base_left $outer_bottom $base_right $pad_top]
 
         # Emitter strip onto the Metal3 plate
         quelt::rect via2 [expr {$collector_left + 0.06}] [expr {$origin_y + $emitter_bottom + 0.06}] \
@@ -211,8 +231,16 @@ proc quelt::npnpair {args} {
     quelt::rect metal3 $plate_left $plate_bottom $plate_right $plate_top
     set half_wire [expr {$wire / 2.0}]
     quelt::rect metal3 [expr {$center_x - $half_wire}] $outer_bottom [expr {$center_x + $half_wire}] $plate_top
-    quelt::label E metal3 [expr {$center_x - $half_wire}] $outer_bottom [expr {$center_x + $half_wire}] $y
+    if {!$part} {
+        quelt::label E metal3 [expr {$center_x - $half_wire}] $outer_bottom [expr {$center_x + $half_wire}] $y
+    }
+
+    # Keep the geometry for a block
+    dict set geometry center $center_x
+    dict set geometry plate [list $plate_left $plate_bottom $plate_right $plate_top]
+    dict set geometry emitter [list [expr {$center_x - $half_wire}] $outer_bottom [expr {$center_x + $half_wire}] $plate_top]
+    set npnpair::last $geometry
 
     # Guard ring, which is also the devices' substrate tie
-    return [quelt::ring [list $x $y $core_right $core_top] $ring]
+    return [quelt::ring [list $x $y $core_right $core_top] $ring [expr {$part ? "" : "VSS"}]]
 }

@@ -1,0 +1,450 @@
+# Output driver block
+source [file join [file dirname [info script]] setup.tcl]
+
+set sizes [dict get $quelt::sizes quelt_vco_drv]
+dict with sizes {}
+set mos [list l $length conn_gates 1 gate_ring 0 full_metal 1 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]
+set ring 0.7
+set pitch [expr {$length + 0.38}]
+
+# Join a Metal5 pad to TopMetal1 through TopVia1
+proc topvia {x y width height} {
+    set x1 [expr {$x - $width / 2.0}]
+    set y1 [expr {$y - $height / 2.0}]
+    set x2 [expr {$x + $width / 2.0}]
+    set y2 [expr {$y + $height / 2.0}]
+    quelt::rect metal5 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    quelt::rect via5 $x1 $y1 $x2 $y2
+    quelt::rect metal6 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+}
+
+# Place an rppd with its poly's lower left corner on a point, and return the centres of its heads
+proc resistor {name width resistor x y} {
+    quelt::place rppd $name [list w $width l $resistor bar 0 guard 0 doports 0] $x $y
+    return [list [expr {$y + 0.19}] [expr {$y + $resistor + 0.67}]]
+}
+
+# Refuse a reference that is not one tail finger, because it is drawn in the tail's diffusion
+if {$reference != $finger} {
+    error "quelt_vco_drv: reference $reference um must equal the tail finger $finger um"
+}
+
+# Size the output straps and the VCC rail at 0.5 um for each mA
+set out_half [expr {$collector_current * 0.25}]
+set rail_height [expr {max(5.0, $supply_current * 0.5)}]
+
+quelt::start quelt_vco_drv
+
+# Rows from the bottom up
+set bus_top 1.9
+set row_bottom 2.5
+set channel_bp {14.8 15.4}
+set channel_replica {16.2 16.8}
+set channel_ibd {17.4 18.0}
+set ibd_exit {33.0 33.6}
+set channel_bias {19.1 19.7}
+set tail_bottom 19.9
+set tail_inner [expr {$tail_bottom + $ring}]
+set tail_origin [expr {$tail_inner + 0.8}]
+set tail_top [expr {$tail_origin + 5.6 + 0.6}]
+set pair_y [expr {$tail_top + $ring}]
+
+# Pair, its emitters on the tail
+set pair_sizes [dict merge [dict get $quelt::sizes quelt_npnpair] [list current $tail_current]]
+set pair_options [quelt::npnpair::derive $pair_sizes]
+set pair_half [expr {$quelt::npnpair::ring_space + [dict get $pair_options device_width] + $quelt::npnpair::gap / 2.0}]
+set pair_ring [quelt::npnpair {*}$pair_sizes x [expr {-$pair_half}] y $pair_y part 1]
+set pair [set quelt::npnpair::last]
+lassign $pair_ring - - pair_right pair_top
+
+# Top region rows
+set well_bottom [expr {$pair_top + 0.6}]
+set tap_bottom [expr {$well_bottom + 0.31 + 1.0}]
+set bleed_active [expr {$tap_bottom + 0.6}]
+set bleed_top [expr {$bleed_active + $bleed_finger}]
+set gate_bar [list [expr {$bleed_top + 0.14}] [expr {$bleed_top + 0.30}]]
+set tap_top [expr {$bleed_top + 0.37 + 0.6}]
+set top_inner [expr {$tap_top + 1.0 + 0.31 + 0.6}]
+set rail_bottom [expr {$top_inner + $ring + 0.5}]
+set rail_top [expr {$rail_bottom + $rail_height}]
+set outer_top $rail_top
+set outer_inner_top [expr {$outer_top - $ring}]
+
+# Columns from the centre line out
+set bleed_width [expr {$bleed * $pitch + 0.3}]
+set diode_width [expr {$pitch + 0.3}]
+set bleed_inner [expr {$diode_width / 2.0 + 0.8}]
+set bleed_outer [expr {$bleed_inner + $bleed_width}]
+set tap_inner [expr {$bleed_outer + 0.6}]
+set well_outer [expr {$tap_inner + 1.0 + 0.31}]
+set load_inner [expr {$well_outer + 0.6 + 0.18 + 0.03}]
+set load_outer [expr {$load_inner + $load_width}]
+set top_half [expr {$load_outer + 0.18 + 0.6}]
+set gutter_strap {27.0 29.0}
+set gutter_resistor 29.2
+set column_inner 30.5
+set coupling_box [expr {$coupling + 1.2}]
+set divider_box [expr {$divider + 1.2}]
+set column_center [expr {$column_inner + $coupling_box / 2.0}]
+set outer_half [expr {$column_inner + $coupling_box + 0.6}]
+
+# Pair's bases up to TopMetal1 and out to the divider plates
+set divider_bottom 22.5
+set coupling_bottom 1.3
+set base_wire [list [expr {$pair_y - 1.0}] [expr {$pair_y + 1.0}]]
+foreach side {-1 1} device {1 2} {
+    lassign [dict get $pair base$device] left - right -
+    set outer [expr {$side < 0 ? $left : $right}]
+    set near [expr {$outer - $side * 2.1}]
+    quelt::via [expr {min($outer, $near) + 0.05}] [expr {$pair_y - 0.6}] [expr {max($outer, $near) - 0.05}] \
+        [expr {$pair_y + 0.7}] metal2 metal5
+    set via_x [expr {($outer + $near) / 2.0}]
+    topvia $via_x [expr {$pair_y + 0.05}] 1.6 0.64
+    set plate_edge [expr {$side * ($column_center - $divider_box / 2.0 + 1.0)}]
+    quelt::rect metal6 $plate_edge [lindex $base_wire 0] [expr {$via_x - $side * 1.3}] [lindex $base_wire 1]
+}
+
+# Coupling and divider MIMs with their top plates joined
+foreach side {-1 1} suffix {p n} {
+    set coupling_left [expr {$side < 0 ? -$column_center - $coupling_box / 2.0 : $column_center - $coupling_box / 2.0}]
+    set divider_left [expr {$side < 0 ? -$column_center - $divider_box / 2.0 : $column_center - $divider_box / 2.0}]
+    quelt::place cap_cmim coupling_$suffix [list w $coupling l $coupling doports 0] $coupling_left $coupling_bottom
+    quelt::place cap_cmim divider_$suffix [list w $divider l $divider doports 0] $divider_left $divider_bottom
+    set center [expr {$side * $column_center}]
+    quelt::rect metal6 [expr {$center - 1.0}] [expr {$coupling_bottom + $coupling_box - 1.0}] \
+        [expr {$center + 1.0}] [expr {$divider_bottom + 1.0}]
+
+    # Input strap to the bottom edge
+    quelt::rect metal5 [expr {$center - 2.0}] 0 [expr {$center + 2.0}] [expr {$coupling_bottom + 0.5}]
+
+    # Divider's bottom plate out to the VSS strap at the edge
+    set edge [expr {$side * $outer_half}]
+    set strap [expr {$side * ($outer_half + $ring)}]
+    set plate_outer [expr {$side * ($column_center + $divider_box / 2.0)}]
+    quelt::rect metal5 $plate_outer [expr {$divider_bottom + 1.0}] $strap [expr {$divider_bottom + $divider_box - 1.0}]
+    quelt::via [expr {min($edge, $strap) + 0.1}] [expr {$divider_bottom + 1.1}] [expr {max($edge, $strap) - 0.1}] \
+        [expr {$divider_bottom + $divider_box - 1.1}] metal3 metal5
+    quelt::rect metal3 $edge 0 $strap [expr {$divider_bottom + $divider_box - 1.0}]
+
+    # Base bias resistor between the MIMs, its lower head on the base
+    set resistor_x [expr {$center - $bias_width / 2.0}]
+    lassign [resistor base_$suffix $bias_width $base_resistor $resistor_x 14.9] low high
+    quelt::via [expr {$center - 0.3}] [expr {$low - 0.1}] [expr {$center + 0.3}] [expr {$low + 0.1}] metal2 metal5
+    topvia $center $low 0.62 0.62
+    quelt::via [expr {$center - 0.3}] [expr {$high - 0.1}] [expr {$center + 0.3}] [expr {$high + 0.1}] metal2 metal4
+}
+
+# Tail row: reference, 72 tail fingers and bleed bias on one diffusion
+set tail_nf [expr {$tail + 2}]
+set tail_width [expr {$tail_nf * $pitch + 0.3}]
+set tail_left [expr {-$tail_width / 2.0}]
+quelt::place sg13_lv_nmos tail [list w $finger nf $tail_nf topc 0 botc 1 {*}$mos] $tail_left $tail_origin
+set body_bottom [expr {$tail_origin + 0.37}]
+set body_top [expr {$body_bottom + $finger}]
+set strip_top [expr {$body_top + 1.0}]
+set tail_strap [list [expr {$body_top + 0.23}] [expr {$body_top + 2.23}]]
+set vss_rail [list [expr {$body_bottom + 0.13}] [expr {$body_top - 0.47}]]
+set gate_wire [list [expr {$tail_origin - 0.4}] [expr {$tail_origin - 0.05}]]
+for {set k 0} {$k <= $tail_nf} {incr k} {
+    set strip($k) [expr {$tail_left + 0.15 + $k * $pitch}]
+}
+
+# Sources onto the VSS rail
+for {set k 1} {$k < $tail_nf} {incr k 2} {
+    quelt::rect via1 [expr {$strip($k) - 0.1}] [expr {[lindex $vss_rail 0] + 0.1}] \
+        [expr {$strip($k) + 0.1}] [expr {[lindex $vss_rail 1] - 0.1}]
+}
+lassign $vss_rail low high
+quelt::rect metal2 [expr {$strip(1) - 0.2}] $low [expr {$strip([expr {$tail_nf - 1}]) + 0.2}] $high
+quelt::rect via2 [expr {$strip(1) - 0.1}] [expr {$low + 0.1}] [expr {$strip([expr {$tail_nf - 1}]) + 0.1}] [expr {$high - 0.1}]
+quelt::rect metal3 [expr {-[lindex $gutter_strap 1]}] $low [lindex $gutter_strap 1] $high
+
+# VSS rail onto the ring sides and down the gutters to the bus
+foreach side {-1 1} {
+    set ring_x [expr {$side * ($pair_half + $ring / 2.0)}]
+    quelt::via [expr {$ring_x - 0.2}] [expr {$low + 0.1}] [expr {$ring_x + 0.2}] [expr {$high - 0.1}] metal1 metal3
+    quelt::rect metal3 [expr {$side * [lindex $gutter_strap 0]}] 0 [expr {$side * [lindex $gutter_strap 1]}] $high
+}
+
+# Drains up to the TAIL strap, and the ends to their own stubs
+lassign $tail_strap low high
+for {set k 0} {$k <= $tail_nf} {incr k 2} {
+    quelt::rect metal1 [expr {$strip($k) - 0.13}] [expr {$body_top - 0.1}] [expr {$strip($k) + 0.13}] $strip_top
+    quelt::rect via1 [expr {$strip($k) - 0.1}] [expr {$low + 0.15}] [expr {$strip($k) + 0.1}] [expr {$strip_top - 0.1}]
+}
+quelt::rect metal2 [expr {$strip(2) - 0.15}] $low [expr {$strip($tail) + 0.15}] $high
+quelt::rect via2 [expr {$strip(2) - 0.05}] [expr {$low + 0.1}] [expr {$strip($tail) + 0.05}] [expr {$high - 0.1}]
+quelt::rect metal3 [expr {$strip(2) - 0.15}] $low [expr {$strip($tail) + 0.15}] $high
+lassign [dict get $pair emitter] left - right -
+quelt::rect metal3 $left [expr {$high - 0.1}] $right [expr {$tail_top + 0.05}]
+set stub [list [expr {$low + 0.1}] [expr {$strip_top + 0.05}]]
+
+# Gate pads below the gate bar onto the GATE wire
+lassign $gate_wire low high
+for {set k 1} {$k < $tail_nf} {incr k 8} {
+    set x [expr {($strip($k) + $strip([expr {$k + 1}])) / 2.0}]
+    quelt::rect metal1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] [expr {$tail_origin + 0.23}]
+    quelt::via [expr {$x - 0.1}] [expr {$low + 0.05}] [expr {$x + 0.1}] [expr {$high - 0.05}] metal1 metal2
+}
+set gate_x {23.7 24.3}
+quelt::rect metal2 [expr {$strip(1) - 0.1}] $low [lindex $gate_x 1] $high
+
+# Match resistor at the left end, from the reference drain to the replica
+set match_x [expr {-$pair_half + 0.65}]
+lassign $stub low high
+set match_bottom [expr {($low + $high) / 2.0 - $match_resistor - 0.67}]
+lassign [resistor match $bias_width $match_resistor $match_x $match_bottom] match_low match_high
+quelt::rect metal2 [expr {$match_x + 0.2}] $low [expr {$strip(0) + 0.13}] $high
+set replica_x [expr {$match_x + $bias_width / 2.0}]
+quelt::rect metal2 [expr {$replica_x - 0.3}] [lindex $channel_replica 0] [expr {$replica_x + 0.3}] [expr {$match_low + 0.18}]
+
+# Bleed bias drain out to the right gutter and up
+set pbias_x {26.0 26.8}
+quelt::rect metal2 [expr {$strip($tail_nf) - 0.13}] $low [lindex $pbias_x 1] $high
+quelt::via [expr {[lindex $pbias_x 0] + 0.15}] [expr {$low + 0.05}] [expr {[lindex $pbias_x 1] - 0.15}] \
+    [expr {$high - 0.05}] metal2 metal4
+
+# Tail ring, which shares its top side with the pair's
+quelt::ring [list [expr {-$pair_half}] $tail_inner $pair_half $tail_top] $ring ""
+
+# Replica pair below the tail, bases on BP and BN, collectors on IBD
+set small [dict get $quelt::sizes quelt_npnpair_small]
+set small_options [quelt::npnpair::derive $small]
+set small_half [expr {$quelt::npnpair::ring_space + [dict get $small_options device_width] + $quelt::npnpair::gap / 2.0}]
+set small_y [expr {$row_bottom + $ring}]
+quelt::npnpair {*}$small x [expr {-$small_half}] y $small_y part 1
+set replica [set quelt::npnpair::last]
+
+# Replica bases up over the devices and out to the base resistors
+lassign $channel_bp low high
+foreach side {-1 1} device {1 2} {
+    lassign [dict get $replica base$device] left bottom right -
+    set x [expr {($left + $right) / 2.0}]
+    quelt::via [expr {$x - 0.4}] [expr {$bottom + 0.1}] [expr {$x + 0.4}] [expr {$bottom + 0.6}] metal2 metal4
+    quelt::rect metal4 [expr {$x - 0.3}] [expr {$bottom + 0.05}] [expr {$x + 0.3}] $high
+    quelt::rect metal4 [expr {$x - $side * 0.3}] $low [expr {$side * ($column_center + 0.35)}] $high
+}
+
+# Replica collectors up to the IBD track
+lassign $channel_ibd low high
+foreach device {1 2} {
+    lassign [dict get $replica collector$device] left - right top
+    quelt::rect metal2 $left $top $right $high
+}
+quelt::rect metal2 [lindex [dict get $replica collector1] 0] $low 22.8 $high
+
+# Replica emitters up to REPLICA and across to the match resistor
+lassign [dict get $replica plate] - - - plate_top
+lassign $channel_replica low high
+quelt::rect metal3 -0.4 [expr {$plate_top - 0.1}] 0.4 $high
+quelt::rect metal3 [expr {$replica_x - 0.3}] $low 0.4 $high
+quelt::via [expr {$replica_x - 0.2}] [expr {$low + 0.1}] [expr {$replica_x + 0.2}] [expr {$high - 0.1}] metal2 metal3
+
+# Bias diodes left of the replica, collectors and bases on BIAS
+set diode_center -17.0
+quelt::npnpair {*}$small x [expr {$diode_center - $small_half}] y $small_y part 1
+set diodes [set quelt::npnpair::last]
+lassign $channel_bias low high
+foreach device {1 2} {
+    lassign [dict get $diodes base$device] left bottom right -
+    lassign [dict get $diodes collector$device] collector_left - collector_right top
+    set x [expr {($left + $right) / 2.0}]
+    quelt::via [expr {$x - 0.4}] [expr {$bottom + 0.1}] [expr {$x + 0.4}] [expr {$bottom + 0.6}] metal2 metal4
+    quelt::via [expr {$x - 0.4}] [expr {$top - 0.6}] [expr {$x + 0.4}] [expr {$top - 0.1}] metal2 metal4
+    quelt::rect metal4 [expr {$x - 0.45}] [expr {$bottom + 0.05}] [expr {$x + 0.45}] [expr {$top - 0.05}]
+    quelt::rect metal2 $collector_left $top $collector_right $high
+    quelt::via [expr {$x - 0.4}] [expr {$low + 0.1}] [expr {$x + 0.4}] [expr {$high - 0.1}] metal2 metal4
+}
+quelt::rect metal4 [expr {-$column_center - 0.35}] $low [expr {$column_center + 0.35}] $high
+
+# Diodes' emitters on SHIFT to the shift resistor in the left gutter
+lassign [dict get $diodes emitter] left bottom right -
+set shift_x [expr {-$gutter_resistor - $bias_width}]
+lassign [resistor shift $bias_width $shift_resistor $shift_x $row_bottom] shift_low shift_high
+quelt::via [expr {$left + 0.05}] [expr {$bottom + 0.1}] [expr {$right - 0.05}] [expr {$bottom + 0.6}] metal3 metal5
+set shift_center [expr {$shift_x + $bias_width / 2.0}]
+quelt::via [expr {$shift_center - 0.3}] [expr {$shift_low - 0.1}] [expr {$shift_center + 0.3}] [expr {$shift_low + 0.1}] metal2 metal5
+quelt::rect metal5 [expr {$shift_center - 0.35}] [expr {$shift_low - 0.35}] $right [expr {$shift_low + 0.35}]
+quelt::via [expr {$shift_center - 0.3}] [expr {$shift_high - 0.1}] [expr {$shift_center + 0.3}] [expr {$shift_high + 0.1}] metal2 metal3
+quelt::rect metal3 [expr {$shift_center - 0.35}] [expr {$shift_high - 0.3}] [expr {-[lindex $gutter_strap 0]}] [expr {$shift_high + 0.3}]
+
+# Follower and decoupling MOS right of the replica
+set group_left [expr {$small_half + $ring}]
+set group_right [expr {$pair_half + 0.35}]
+set decap_x [expr {$group_left + 0.6}]
+set decap_y [expr {$small_y + 0.6}]
+quelt::place sg13_lv_nmos decap [list w $decap l $decap nf 1 topc 1 botc 0 {*}[lreplace $mos 1 1 $decap]] $decap_x $decap_y
+set decap_height [expr {$decap + 0.55}]
+set group_top [expr {$decap_y + $decap_height + 0.6}]
+foreach x [list [expr {$decap_x + 0.15}] [expr {$decap_x + $decap + 0.53}]] {
+    quelt::rect metal1 [expr {$x - 0.13}] [expr {$small_y - 0.05}] [expr {$x + 0.13}] [expr {$decap_y + 0.5}]
+}
+set decap_gate [expr {$decap_x + ($decap + 0.68) / 2.0}]
+lassign $channel_ibd low high
+set bar [expr {$decap_y + $decap + 0.32}]
+quelt::rect metal1 [expr {$decap_gate - 0.3}] $bar [expr {$decap_gate + 0.3}] [expr {$bar + 0.55}]
+quelt::via [expr {$decap_gate - 0.1}] [expr {$bar + 0.2}] [expr {$decap_gate + 0.1}] [expr {$bar + 0.45}] metal1 metal2
+quelt::rect metal2 [expr {$decap_gate - 0.2}] [expr {$bar + 0.15}] [expr {$decap_gate + 0.2}] $high
+
+set follower_x 22.0
+set follower_y [expr {$group_top - 0.6 - 2.55 - 0.3}]
+quelt::place sg13_lv_nmos follower [list w $follower nf 1 topc 1 botc 0 {*}$mos] $follower_x $follower_y
+set source [expr {$follower_x + 0.15}]
+set drain [expr {$follower_x + 0.73}]
+set follower_bar [expr {$follower_y + $follower + 0.32}]
+set gate [expr {$follower_x + 0.44}]
+quelt::rect metal1 [expr {$gate - 0.15}] $follower_bar [expr {$gate + 0.15}] [expr {$follower_bar + 0.5}]
+quelt::via [expr {$gate - 0.1}] [expr {$follower_bar + 0.2}] [expr {$gate + 0.1}] [expr {$follower_bar + 0.4}] metal1 metal2
+quelt::rect metal2 [expr {$gate - 0.2}] [expr {$follower_bar + 0.15}] [expr {$gate + 0.2}] $high
+
+# Follower source onto GATE, which runs down to the source resistor
+set source_y [expr {$follower_y + 0.5}]
+quelt::via [expr {$source - 0.1}] $source_y [expr {$source + 0.1}] [expr {$source_y + 0.4}] metal1 metal2
+quelt::rect metal2 [expr {$source - 0.15}] [expr {$source_y - 0.05}] [lindex $gate_x 1] [expr {$source_y + 0.45}]
+quelt::rect metal2 [lindex $gate_x 0] [expr {$row_bottom - 0.05}] [lindex $gate_x 1] [lindex $gate_wire 1]
+lassign [resistor source $bias_width $source_resistor $gutter_resistor $row_bottom] source_low source_high
+quelt::rect metal2 [lindex $gate_x 0] [expr {$source_low - 0.2}] [expr {$gutter_resistor + 0.9}] [expr {$source_low + 0.2}]
+
+# Follower drain up to the VCC rail on Metal5
+set drain_y [expr {$follower_y + 1.4}]
+quelt::via [expr {$drain - 0.1}] $drain_y [expr {$drain + 0.1}] [expr {$drain_y + 0.6}] metal1 metal5
+quelt::rect metal5 [expr {$drain - 0.5}] $drain_y [expr {$drain + 0.5}] [expr {$rail_bottom + 1.0}]
+quelt::via [expr {$drain - 0.4}] [expr {$rail_bottom + 0.1}] [expr {$drain + 0.4}] [expr {$rail_bottom + 0.9}] metal3 metal5
+
+# IBD out past the base resistors to the right edge
+# Run it up the gutter on Metal5 and out above the divider MIM, because a track through the
+# column between the MIMs would couple IBD to BN alone and unbalance the two bases.
+lassign $channel_ibd low high
+set ibd_x {25.0 25.6}
+quelt::via 22.4 [expr {$low + 0.1}] 22.7 [expr {$high - 0.1}] metal2 metal4
+quelt::rect metal4 22.3 $low [lindex $ibd_x 1] $high
+quelt::via [expr {[lindex $ibd_x 0] + 0.05}] [expr {$low + 0.05}] [expr {[lindex $ibd_x 1] - 0.05}] \
+    [expr {$high - 0.05}] metal4 metal5
+quelt::rect metal5 [lindex $ibd_x 0] $low [lindex $ibd_x 1] [lindex $ibd_exit 1]
+quelt::rect metal5 [lindex $ibd_x 0] [lindex $ibd_exit 0] [expr {$outer_half + $ring}] [lindex $ibd_exit 1]
+
+# Lower rings, sharing sides, tied down to the outer ring
+quelt::ring [list $group_left $small_y $group_right $group_top] $ring ""
+foreach x [list -20.0 -10.0 10.0 20.0] {
+    quelt::rect metal1 [expr {$x - 0.5}] 0.5 [expr {$x + 0.5}] [expr {$row_bottom + 0.1}]
+}
+
+# Source resistor's top head tied to the top ring
+quelt::rect metal1 [expr {$top_half}] [expr {$source_high - 0.2}] [expr {$gutter_resistor + 0.95}] [expr {$source_high + 0.2}]
+
+# Upper bias resistor in the left gutter, its top head on the VCC rail
+set upper_bottom [expr {$rail_bottom - $upper_resistor - 0.86 - 0.5}]
+set upper_x [expr {-$gutter_resistor - $bias_width}]
+lassign [resistor upper $bias_width $upper_resistor $upper_x $upper_bottom] upper_low upper_high
+set upper_center [expr {$upper_x + $bias_width / 2.0}]
+quelt::via [expr {$upper_center - 0.3}] [expr {$upper_high - 0.1}] [expr {$upper_center + 0.3}] [expr {$upper_high + 0.1}] metal2 metal3
+quelt::rect metal3 [expr {$upper_center - 0.35}] [expr {$upper_high - 0.15}] [expr {$upper_center + 0.35}] [expr {$rail_bottom + 0.5}]
+quelt::via [expr {$upper_center - 0.3}] [expr {$upper_low - 0.1}] [expr {$upper_center + 0.3}] [expr {$upper_low + 0.1}] metal2 metal4
+quelt::rect metal4 [expr {$upper_center - 0.3}] [lindex $channel_bias 0] [expr {$upper_center + 0.3}] [expr {$upper_low + 0.15}]
+
+# Bleed PMOS in their n-well, the diode between the two outputs
+set bleed_origin [expr {$bleed_active - 0.31}]
+set bleed_parameters [list w $bleed_finger nf $bleed topc 1 botc 0 {*}$mos]
+quelt::place sg13_lv_pmos bleed_n $bleed_parameters [expr {-$bleed_outer - 0.31}] $bleed_origin
+quelt::place sg13_lv_pmos bleed_p $bleed_parameters [expr {$bleed_inner - 0.31}] $bleed_origin
+quelt::place sg13_lv_pmos diode [list w $bleed_finger nf 1 topc 1 botc 0 {*}$mos] [expr {-$diode_width / 2.0 - 0.31}] $bleed_origin
+quelt::welltap [list [expr {-$tap_inner}] $tap_bottom $tap_inner $tap_top]
+
+# Gate bars joined, diode drain onto them
+lassign $gate_bar low high
+set first_strip [expr {-$bleed_outer + 0.15}]
+quelt::rect metal1 $first_strip $low [expr {-$first_strip}] $high
+set diode_drain [expr {-$diode_width / 2.0 + 0.15 + $pitch}]
+quelt::rect metal1 [expr {$diode_drain - 0.13}] [expr {$bleed_top - 0.1}] [expr {$diode_drain + 0.13}] $high
+
+# Rails over the bleed bodies: outputs low, VCC high
+set rail [expr {floor(($bleed_finger - 0.14 - 0.6) / 2.0 / 0.005) * 0.005}]
+set out_rail [list [expr {$bleed_active + 0.07}] [expr {$bleed_active + 0.07 + $rail}]]
+set vcc_rail [list [expr {$bleed_top - 0.07 - $rail}] [expr {$bleed_top - 0.07}]]
+lassign $out_rail out_low out_high
+lassign $vcc_rail vcc_low vcc_high
+quelt::rect metal2 [expr {-$tap_inner - 1.0}] $vcc_low [expr {$tap_inner + 1.0}] $vcc_high
+foreach side {-1 1} {
+    set tap_x [expr {$side * ($tap_inner + 0.5)}]
+    quelt::rect via1 [expr {$tap_x - 0.35}] [expr {$vcc_low + 0.1}] [expr {$tap_x + 0.35}] [expr {$vcc_high - 0.1}]
+    quelt::rect metal2 [expr {$side * $bleed_inner}] $out_low [expr {$side * $bleed_outer}] $out_high
+    for {set k 0} {$k <= $bleed} {incr k} {
+        set x [expr {$side * ($bleed_outer - 0.15 - $k * $pitch)}]
+        if {$k % 2} {
+            lassign $out_rail low high
+        } else {
+            lassign $vcc_rail low high
+        }
+        quelt::rect via1 [expr {$x - 0.1}] [expr {$low + 0.1}] [expr {$x + 0.1}] [expr {$high - 0.1}]
+    }
+}
+set diode_source [expr {-$diode_width / 2.0 + 0.15}]
+quelt::rect via1 [expr {$diode_source - 0.1}] [expr {$vcc_low + 0.1}] [expr {$diode_source + 0.1}] [expr {$vcc_high - 0.1}]
+
+# VCC rail, with the bleed sources and the loads' top heads under it
+quelt::rect metal3 [expr {-$outer_half - $ring}] $rail_bottom [expr {$outer_half + $ring}] $rail_top
+foreach x [list [expr {-$bleed_outer + 3.0}] 0 [expr {$bleed_outer - 3.0}]] {
+    quelt::rect via2 [expr {$x - 0.9}] [expr {$vcc_low + 0.1}] [expr {$x + 0.9}] [expr {$vcc_high - 0.1}]
+    quelt::rect metal3 [expr {$x - 1.0}] $vcc_low [expr {$x + 1.0}] [expr {$rail_bottom + 0.5}]
+}
+
+# PBIAS from the gutter into the gate bars
+lassign $gate_bar low high
+set pad_x [expr {$bleed_outer - 0.6}]
+quelt::rect metal1 [expr {$pad_x - 0.5}] $low [expr {$pad_x + 0.5}] [expr {$high + 0.4}]
+quelt::via [expr {$pad_x - 0.2}] [expr {$high + 0.05}] [expr {$pad_x + 0.2}] [expr {$high + 0.3}] metal1 metal4
+set pbias_y [list [expr {$high}] [expr {$high + 0.5}]]
+quelt::rect metal4 [expr {$pad_x - 0.25}] [lindex $pbias_y 0] [lindex $pbias_x 1] [lindex $pbias_y 1]
+quelt::rect metal4 [lindex $pbias_x 0] [expr {$tail_origin + 3.6}] [lindex $pbias_x 1] [lindex $pbias_y 1]
+
+# Loads beside the bleed PMOS over each collector
+set load_y [expr {$pair_top + 0.6 + 0.18}]
+foreach side {-1 1} device {1 2} suffix {n p} {
+    set left [expr {$side < 0 ? -$load_outer : $load_inner}]
+    lassign [resistor load_$suffix $load_width $load_length $left $load_y] low high
+    quelt::rect via2 [expr {$left + 0.2}] [expr {$high - 0.1}] [expr {$left + $load_width - 0.2}] [expr {$high + 0.1}]
+    quelt::rect metal3 [expr {$left + 0.05}] [expr {$high - 0.2}] [expr {$left + $load_width - 0.05}] [expr {$rail_bottom + 0.5}]
+
+    # Collector up to the load's lower head and the bleed drains
+    lassign [dict get $pair collector$device] collector_left - collector_right collector_top
+    set inner_edge [expr {$side < 0 ? $collector_right : $collector_left}]
+    set outer_edge [expr {$side < 0 ? $collector_left : $collector_right}]
+    quelt::rect metal2 $collector_left $collector_top $collector_right [expr {$collector_top + 0.7}]
+    quelt::rect metal2 $outer_edge $collector_top [expr {$side * ($load_inner + 0.07)}] [expr {$low + 0.185}]
+    set strap_x [expr {$side * ($bleed_inner + $bleed_outer) / 2.0}]
+    quelt::rect metal2 [expr {$strap_x - 1.5}] $collector_top [expr {$strap_x + 1.5}] $out_high
+
+    # Output strap on Metal5 to the top edge
+    set out_x [expr {$side * ($tap_inner + 0.2)}]
+    quelt::via [expr {$out_x - $out_half + 0.05}] [expr {$collector_top + 0.1}] [expr {$out_x + $out_half - 0.05}] \
+        [expr {$collector_top + 0.6}] metal2 metal5
+    quelt::rect metal5 [expr {$out_x - $out_half}] [expr {$collector_top + 0.05}] [expr {$out_x + $out_half}] $outer_top
+}
+
+# Top ring, which shares its bottom side with the pair's
+quelt::ring [list [expr {-$top_half}] $pair_top $top_half $top_inner] $ring ""
+
+# Outer ring and VSS bus
+quelt::ring [list [expr {-$outer_half}] $ring $outer_half $outer_inner_top] $ring ""
+quelt::via [expr {-$outer_half - $ring + 0.1}] 0.1 [expr {$outer_half + $ring - 0.1}] [expr {$ring - 0.1}] metal1 metal3
+
+# Double the bus on Metal4, because the whole tail current may leave at one end
+quelt::rect metal3 [expr {-$outer_half - $ring}] 0 [expr {$outer_half + $ring}] $bus_top
+quelt::rect via3 [expr {-$outer_half - $ring + 0.1}] 0.1 [expr {$outer_half + $ring - 0.1}] [expr {$bus_top - 0.1}]
+quelt::rect metal4 [expr {-$outer_half - $ring}] 0 [expr {$outer_half + $ring}] $bus_top
+
+# Ports in the schematic's order
+set in_x [expr {$column_center}]
+quelt::label INP metal5 [expr {-$in_x - 2.0}] 0 [expr {-$in_x + 2.0}] $ring
+quelt::label INN metal5 [expr {$in_x - 2.0}] 0 [expr {$in_x + 2.0}] $ring
+set out_x [expr {$tap_inner + 0.2}]
+quelt::label OUTP metal5 [expr {$out_x - $out_half}] [expr {$outer_top - $ring}] [expr {$out_x + $out_half}] $outer_top
+quelt::label OUTN metal5 [expr {-$out_x - $out_half}] [expr {$outer_top - $ring}] [expr {-$out_x + $out_half}] $outer_top
+quelt::label VCC metal3 [expr {-$outer_half - $ring}] $rail_bottom [expr {$outer_half + $ring}] $rail_top
+lassign $ibd_exit low high
+quelt::label IBD metal5 $outer_half $low [expr {$outer_half + $ring}] $high
+quelt::label VSS metal3 [expr {-$outer_half - $ring}] 0 [expr {$outer_half + $ring}] $bus_top
+
+# Take the block's schematic from xschem, so write no subcircuit here
+quelt::finish 0
+quit -noprompt

@@ -41,7 +41,23 @@ The npn pair draws each npn13G2 with the kit's KLayout PCell (library SG13_dev) 
 
 The wiring carries `current` (the peak collector current in mA) at 0.5 µm of Metal2 or Metal3 for each mA, so 7 mA gives a 3.5 µm emitter strap. The collector straps are as wide as the collector strips. The procedure refuses a count outside the PCell's 1 to 10 emitters, an emitter length other than the 0.9 µm that the kit's LVS deck and model know, and a current above 1.5 mA an emitter, the Ic,max of npn13G2 at V_CE 0.5 V (half of its 3 mA at 2 V).
 
-To use the package in your own Magic script, put `tcl/` on `auto_path` and `package require quelt`, as `layout/setup.tcl` does. Call `quelt::start CELL`, draw with the primitives, and end with `quelt::finish`, which flattens the cell (cells read with `gds readonly true` stay subcells) and writes `build/gds`, `build/mag` and `build/spice`.
+## Blocks
+
+The output driver quelt_vco_drv is drawn by `layout/quelt_vco_drv.tcl` from the package's procedures and the sizes under quelt_vco_drv in `layout/sizes.tcl`. Its schematic is the xschem netlist `build/spice/quelt_vco_drv.spice`, which another part of the build writes, so the build script writes no subcircuit (`quelt::finish 0`) and the layout rule neither removes nor requires that file for the cells in `XSCHEM_CELLS`.
+
+The block is mirrored about a vertical centre line, with the INP side on the left. The npn pair (`quelt::npnpair`, Nx 10, with `part 1` so that it labels nothing and writes no subcircuit) sits at the centre. The left device has its base on BP and its collector on OUTN, so OUTN leaves on the left and OUTP on the right. The tail row lies straight below the pair: one diffusion of 76 fingers of 3 µm, with the reference NMOS at its left end, the 74 tail fingers in the middle and the bleed-bias NMOS at its right end. Its drains meet a 2 µm Metal2 and Metal3 TAIL strap that joins the pair's emitter strap on the centre line. The loads sit above the collectors beside the bleed PMOS, which share one n-well and tap ring with their diode between them, under a 5 µm Metal3 VCC rail. The divider MIMs lie in the side columns at the level of the bases, which reach them on TopMetal1, and the coupling MIMs lie below them with their bottom plates running down to INP and INN. The replica pair, the bias diodes and the follower with its MOS decoupling capacitor sit in a row below the tail, the resistors in the gutters and between the MIMs. Every MOS and npn device lies in a guard ring, the rings share sides, and an outer ring surrounds the block.
+
+| Port | Layer | Where |
+|---|---|---|
+| INP, INN | Metal5 | bottom edge, under the coupling MIMs |
+| OUTP, OUTN | Metal5 | top edge, 3.5 µm straps from the collectors |
+| VCC | Metal3 | rail along the top edge |
+| IBD | Metal5 | right edge, above the right divider MIM |
+| VSS | Metal3 and Metal4 | bus along the bottom edge |
+
+The wiring keeps at least 0.5 µm of Metal2 to Metal5 for each mA it carries (7.5 mA in the tail and emitter straps, 7 mA in each collector and load, 8 mA in the VCC rail). The tail's sources leave on Metal2 and Metal3 to both gutters and down to the VSS bus. `make check-netlists` and the sign-off compare the layout with the xschem netlist, and both fail while that file is missing.
+
+To use the package in your own Magic script, put `tcl/` on `auto_path` and `package require quelt`, as `layout/setup.tcl` does. Call `quelt::start CELL`, draw with the primitives, and end with `quelt::finish`, which flattens the cell (cells read with `gds readonly true` stay subcells) and writes `build/gds`, `build/mag` and `build/spice` (`quelt::finish 0` leaves out `build/spice`). Inside a block, `quelt::npnpair ... part 1` draws the pair without labels or subcircuit and leaves its strap positions in `quelt::npnpair::last`, and `quelt::welltap box` draws an n-well with a closed n+ tap ring around a box, for a PMOS group that then needs its own substrate ring outside.
 
 ## Commands
 
