@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Output driver: npn13G2 pair with rppd loads and PMOS bleed sources, capacitive base divider, replica-biased tail} -100 -520 0 0 0.4 0.4 {}
-T {Sizes come from layout/sizes.tcl through xschem/sizes.tcl} -100 -480 0 0 0.25 0.25 {}
+T {Sizes come from layout/sizes.tcl through xschem/sizes.tcl. The npn13G2 symbol writes no emitter length, so Nx carries le too.} -100 -480 0 0 0.25 0.25 {}
 T {Ports} -560 -420 0 0 0.3 0.3 {}
 C {ipin.sym} -520 -360 0 0 {name=p1 lab=INP}
 C {ipin.sym} -520 -320 0 0 {name=p2 lab=INN}
@@ -42,12 +42,12 @@ C {lab_pin.sym} 900 -300 0 0 {name=l18 lab=GATE}
 C {lab_pin.sym} 940 -270 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 940 -300 0 1 {name=l20 lab=VSS}
 T {Pair} -100 -170 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 -60 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx="tcleval([quelt::size quelt_npnpair Nx])"}
+C {sg13g2_pr/npn13G2.sym} 0 -60 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx="tcleval([quelt::size quelt_npnpair Nx] le=[quelt::size quelt_npnpair le]u)"}
 C {lab_pin.sym} 20 -90 0 1 {name=l21 lab=OUTN}
 C {lab_pin.sym} -20 -60 0 0 {name=l22 lab=BP}
 C {lab_pin.sym} 20 -30 0 1 {name=l23 lab=TAIL}
 C {lab_pin.sym} 20 -60 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 -60 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx="tcleval([quelt::size quelt_npnpair Nx])"}
+C {sg13g2_pr/npn13G2.sym} 200 -60 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx="tcleval([quelt::size quelt_npnpair Nx] le=[quelt::size quelt_npnpair le]u)"}
 C {lab_pin.sym} 220 -90 0 1 {name=l25 lab=OUTP}
 C {lab_pin.sym} 180 -60 0 0 {name=l26 lab=BN}
 C {lab_pin.sym} 220 -30 0 1 {name=l27 lab=TAIL}
@@ -75,12 +75,12 @@ T {Base bias divider} -100 300 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RU w="tcleval([quelt::size quelt_vco_drv bias_width]e-6)" l="tcleval([quelt::size quelt_vco_drv upper_resistor]e-6)" model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l41 lab=VCC}
 C {lab_pin.sym} 0 430 0 0 {name=l42 lab=BIAS}
-C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=Q4A model=npn13G2 spiceprefix=X Nx="tcleval([quelt::size quelt_npnpair_small Nx])"}
+C {sg13g2_pr/npn13G2.sym} 200 400 0 0 {name=Q4A model=npn13G2 spiceprefix=X Nx="tcleval([quelt::size quelt_npnpair_small Nx] le=[quelt::size quelt_npnpair_small le]u)"}
 C {lab_pin.sym} 220 370 0 1 {name=l43 lab=BIAS}
 C {lab_pin.sym} 180 400 0 0 {name=l44 lab=BIAS}
 C {lab_pin.sym} 220 430 0 1 {name=l45 lab=SHIFT}
 C {lab_pin.sym} 220 400 0 1 {name=l46 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 400 0 0 {name=Q4B model=npn13G2 spiceprefix=X Nx="tcleval([quelt::size quelt_npnpair_small Nx])"}
+C {sg13g2_pr/npn13G2.sym} 400 400 0 0 {name=Q4B model=npn13G2 spiceprefix=X Nx="tcleval([quelt::size quelt_npnpair_small Nx] le=[quelt::size quelt_npnpair_small le]u)"}
 C {lab_pin.sym} 420 370 0 1 {name=l47 lab=BIAS}
 C {lab_pin.sym} 380 400 0 0 {name=l48 lab=BIAS}
 C {lab_pin.sym} 420 430 0 1 {name=l49 lab=SHIFT}
@@ -89,12 +89,12 @@ C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RZ w="tcleval([quelt::size quelt_vco_dr
 C {lab_pin.sym} 600 370 0 0 {name=l51 lab=SHIFT}
 C {lab_pin.sym} 600 430 0 0 {name=l52 lab=VSS}
 T {Replica of the pair, reference and tail} -100 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 620 0 0 {name=Q3A model=npn13G2 spiceprefix=X Nx="tcleval([quelt::size quelt_npnpair_small Nx])"}
+C {sg13g2_pr/npn13G2.sym} 0 620 0 0 {name=Q3A model=npn13G2 spiceprefix=X Nx="tcleval([quelt::size quelt_npnpair_small Nx] le=[quelt::size quelt_npnpair_small le]u)"}
 C {lab_pin.sym} 20 590 0 1 {name=l53 lab=IBD}
 C {lab_pin.sym} -20 620 0 0 {name=l54 lab=BP}
 C {lab_pin.sym} 20 650 0 1 {name=l55 lab=REPLICA}
 C {lab_pin.sym} 20 620 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 620 0 0 {name=Q3B model=npn13G2 spiceprefix=X Nx="tcleval([quelt::size quelt_npnpair_small Nx])"}
+C {sg13g2_pr/npn13G2.sym} 200 620 0 0 {name=Q3B model=npn13G2 spiceprefix=X Nx="tcleval([quelt::size quelt_npnpair_small Nx] le=[quelt::size quelt_npnpair_small le]u)"}
 C {lab_pin.sym} 220 590 0 1 {name=l57 lab=IBD}
 C {lab_pin.sym} 180 620 0 0 {name=l58 lab=BN}
 C {lab_pin.sym} 220 650 0 1 {name=l59 lab=REPLICA}
