@@ -36,7 +36,7 @@ This table follows the findings of the design review of the Quelt plan and of it
      - The driver's resistor tail has about 0.14 V across it, so its current follows VCC, V_BE and tank swing from 1 to 12 mA.
      - high
      - Mirror tail fed from IBD with at least 0.15 V across it, capacitive divider at the bases.
-     - The drive bench (``benches/drive.sch``, the ``drive`` bench of ``signoff/quelt.toml``) on the extracted quelt_vco_drv at every corner and both VCC values, at 0.6 and 2.0 Vpp in. It prints the least swing, the largest VCC current, V_CE and the base-collector forward bias, and the least tail voltage (``tail_min_v``). The tail is a replica-biased NMOS mirror from IBD, so its current holds within 1 % between the two amplitudes. ``tests/test_drive_bench.py`` checks the bench against hand values on a stand-in driver. The output bench of the assembled VCO is not built yet.
+     - The drive bench (``benches/drive.sch``, the ``drive`` bench of ``signoff/quelt.toml``) on the extracted quelt_vco_drv at every corner and both VCC values, at 0.6 and 2.0 Vpp in. It prints the least swing, the largest VCC current, V_CE and the base-collector forward bias, and the least tail voltage (``tail_min_v``). The tail is a replica-biased NMOS mirror from IBD, so its current holds within 1.4 % between the two amplitudes. ``tests/test_drive_bench.py`` checks the bench against hand values on a stand-in driver. The driver_swing row stays on the pending list at 0.373 Vpp (slow, VCC 1.35 V, 0.6 Vpp in), against 0.4 Vpp. The output bench of the assembled VCO is not built yet.
    * - 6
      - The extracted pair oscillates in the noise bench, so there is no static point, and one periodogram bin is flaky.
      - high

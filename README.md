@@ -71,6 +71,7 @@ You need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and `PYTHON_EXE` 
 | `make check-netlists` | compares each written subcircuit with a plain Magic extraction (ports, fingers per device, and the collector, base and substrate of each npn13G2, whose emitters Magic alone does not find) |
 | `make mirror` | extracts the top mirror, simulates it at every corner and both supplies, written and extracted, and runs a Monte Carlo of its ratio |
 | `make sizing` | extracts the unit, the bank, the fine array and the pair, sweeps them at every corner and both supplies, prints the tank budget and writes `doc/sizing.rst` |
+| `make benches` | netlists the block schematic `xschem/quelt_vco_drv.sch` into its LVS schematic and the drive bench `benches/drive.sch` into the deck that the sign-off runs |
 | `make studies` | runs the review studies in `sizing/` and `benches/`, which print their figures beside hand values |
 | `bash .ci/run` | installs what CI needs, runs `make test` with an empty HOME, and prints the pending list |
 
@@ -83,14 +84,15 @@ The sign-off command `signoff` is part of the toolset the project needs. It chec
 | Magic | drawing the cells, GDS, plain extraction |
 | KLayout (its Python as `PYTHON_EXE`) | the ring check, the npn13G2 PCell |
 | ngspice | studies and benches |
-| netgen, xschem, OpenVAF | sign-off LVS, schematics and the Verilog-A model of later blocks |
+| xschem | the driver's schematic and symbol, and the drive bench |
+| netgen, OpenVAF | sign-off LVS and the Verilog-A model of later blocks |
 | IHP SG13G2 kit under `$PDK_ROOT` | devices, rules and models |
 | `signoff` | the project's sign-off |
 | Python 3 with `requirements.txt` in `.venv` (pytest, numpy, scipy) | unit tests and the tank budget |
 
 ## Results
 
-The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/run` on a fresh clone on 2026-12-22, with signoff 1.6c.
+The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/run` on a fresh clone on 2026-12-23, with signoff 1.6c.
 
 | Cell | DRC | LVS | Extraction | Area (µm²) | Wiring (fF) |
 |---|---|---|---|---|---|
@@ -101,8 +103,24 @@ The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/r
 | quelt_capbank3 | pass | pass | pass (RC) | 15064.67 | 1022.6 |
 | quelt_finecap | pass | pass | pass (RC) | 23502.17 | 549.4 |
 | quelt_pmirror | pass | pass | pass (RC) | 1629.72 | 249.9 |
+| quelt_npnpair | pass | pass | pass (C) | 492.02 | 46.5 |
+| quelt_npnpair_small | pass | pass | pass (C) | 166.68 | 6.8 |
+| quelt_vco_drv | pass | pass | pass (RC) | 4642.47 | 297.6 |
 
 The ring_deleted fault is caught by `make check-rings`, and the cmim_spacing fault, which draws the bank's middle unit 5.5 µm to the left, by the kit's DRC. The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, and it does not compare resistor bodies, so `make check-netlists` checks the fingers of each device and the sizes of MIMs and resistors against a plain extraction.
+
+## Output driver
+
+quelt_vco_drv is an npn13G2 pair with rppd loads, PMOS bleed sources beside them, a capacitive divider at each base and a tail that a replica of the pair biases from IBD. `doc/driver.rst` gives the schematic, the sizes and their reasons, the figures by corner and VCC, the hand check and the attempts. The drive bench runs in the sign-off on the extracted block. The figures below come from the fresh-clone CI run on 2026-12-23.
+
+| Row | Limit | Worst, extracted | Where | Margin |
+|---|---|---|---|---|
+| driver_swing | ≥ 0.4 Vpp | 0.373 Vpp | slow, VCC 1.35 V, 0.6 Vpp in | −6.7 %, on the pending list |
+| driver_current | ≤ 8 mA | 7.75 mA | fast, VCC 1.5 V | +3.1 % |
+| driver_vce_peak | ≤ 1.5 V | 1.139 V | fast, VCC 1.5 V | +24 % |
+| driver_vbc_forward (the project's row) | ≤ 0.4 V | 0.389 V | fast, VCC 1.35 V, 2.0 Vpp in | +2.6 % |
+
+The swing row meets its limit on the schematic (0.421 Vpp) and misses it after extraction. The base divider that holds the base-collector forward bias under 0.4 V at 2.0 Vpp in, cold, leaves too little base drive at 0.6 Vpp in, hot.
 
 ## Tank sizing
 
@@ -129,7 +147,7 @@ The ring_deleted fault is caught by `make check-rings`, and the cmim_spacing fau
 
 The extraction takes most of the tuning range away from the bank. The unit's switch strips couple SP to SN across the open switch, and the bank's TopMetal2 buses add about 13 fF across the tank at every code (fringe to the substrate and LP to LN coupling). The fine array's MIM bottom plates add about 6 fF each to the gate nodes. The budget therefore closes with a small bank unit (4.9 µm MIMs, 19.6 µm switch), a fine array of six elements a side that spans about ten LSB steps, a pair of 2 × 122.5 µm and a tail of 4.8 mA. The margins at the top and bottom of the band are thin (+0.3 % and +0.8 %). Kvco is high, because the fine array does most of the tuning. No design of the proposal grid keeps the fine array at or below 2.5 LSB steps.
 
-The budget uses the kit's quasi-static MOS model. Under its RF model (`rfmode = 1`), one 3 µm varactor pair keeps only 13.4 fF of its 31.1 fF at VTUNE = 0.15 V and 10 GHz, because the long channel can't follow. This is a listed miss in `tests/test_finecap.py`. The tail in the budget is the ideal 4.8 mA, and the mirror gives 4.75 mA at tt. The driver's input is the plan's lossless 50 fF.
+The budget uses the kit's quasi-static MOS model. Under its RF model (`rfmode = 1`), one 3 µm varactor pair keeps only 13.4 fF of its 31.1 fF at VTUNE = 0.15 V and 10 GHz, because the long channel can't follow. This is a listed miss in `tests/test_finecap.py`. The tail in the budget is the ideal 4.8 mA, and the mirror gives 4.75 mA at tt. The driver's input is the plan's lossless 50 fF. The drawn driver gives 50.0 fF and 4.37 kΩ across the tank at 10 GHz and tt (`make studies`, schematic), and that loss is not in the budget yet.
 
 ## Top mirror sizing
 
