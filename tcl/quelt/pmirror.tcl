@@ -175,25 +175,7 @@ proc quelt::pmirror {args} {
     set core_top [expr {$tap_inner_top + $tap + $well_margin + $ring_space}]
 
     # N-well and its tap ring
-    # Draw the well as one rectangle on VDD, because the deck grows a buried layer 1 um inside
-    # any n-well wider than 3 um, and one rectangle gives one buried-layer rectangle that
-    # meets its width, notch and spacing rules with no other well or diffusion near it.
-    quelt::rect nwell [expr {$tap_inner_left - $tap - $well_margin}] [expr {$tap_inner_bottom - $tap - $well_margin}] \
-        [expr {$tap_inner_right + $tap + $well_margin}] [expr {$tap_inner_top + $tap + $well_margin}]
-    foreach {layer inset} {nsd 0 nsc 0.07 metal1 0} {
-        set x1 [expr {$tap_inner_left - $tap + $inset}]
-        set x2 [expr {$tap_inner_left - $inset}]
-        set x3 [expr {$tap_inner_right + $inset}]
-        set x4 [expr {$tap_inner_right + $tap - $inset}]
-        set y1 [expr {$tap_inner_bottom - $tap + $inset}]
-        set y2 [expr {$tap_inner_bottom - $inset}]
-        set y3 [expr {$tap_inner_top + $inset}]
-        set y4 [expr {$tap_inner_top + $tap - $inset}]
-        quelt::rect $layer $x1 $y1 $x4 $y2
-        quelt::rect $layer $x1 $y3 $x4 $y4
-        quelt::rect $layer $x1 $y2 $x2 $y3
-        quelt::rect $layer $x3 $y2 $x4 $y3
-    }
+    quelt::welltap [list $tap_inner_left $tap_inner_bottom $tap_inner_right $tap_inner_top] $tap $well_margin
 
     # Straps: VDD over the tap ring, OUT outside it
     set strap_x(VDD) [list [expr {$tap_inner_left - $strap}] $tap_inner_left \
