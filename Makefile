@@ -112,15 +112,17 @@ build/extracted/%.spice: build/gds/%.gds signoff/quelt.toml
 	signoff extract signoff/quelt.toml $*
 	@test -s $@ || { echo "extract: FAIL no $@"; exit 1; }
 
-# Size the tank from the unit, pair and fine-element sweeps, and write its report
-SIZING_INPUTS := $(foreach cell,quelt_capunit quelt_ccpair quelt_capbank3 quelt_finecap,build/spice/$(cell).spice build/extracted/$(cell).spice)
+# Size the tank from the unit, pair, bank, fine-array, driver and mirror runs under both MOS models, and write its report
+SIZING_INPUTS := $(foreach cell,quelt_capunit quelt_ccpair quelt_capbank3 quelt_finecap quelt_pmirror quelt_vco_drv,build/spice/$(cell).spice build/extracted/$(cell).spice)
 
 sizing: $(SIZING_INPUTS) $(VENV)/bin/python
 	$(VENV)/bin/python sizing/tank.py --build build/sizing \
 		--unit build/spice/quelt_capunit.spice build/extracted/quelt_capunit.spice \
 		--pair build/spice/quelt_ccpair.spice build/extracted/quelt_ccpair.spice \
 		--bank build/spice/quelt_capbank3.spice build/extracted/quelt_capbank3.spice \
-		--fine build/spice/quelt_finecap.spice build/extracted/quelt_finecap.spice
+		--fine build/spice/quelt_finecap.spice build/extracted/quelt_finecap.spice \
+		--mirror build/spice/quelt_pmirror.spice build/extracted/quelt_pmirror.spice \
+		--driver build/spice/quelt_vco_drv.spice build/extracted/quelt_vco_drv.spice
 
 # Size the top mirror on its written and extracted netlists, with a Monte Carlo of its ratio
 mirror: build/spice/quelt_pmirror.spice build/extracted/quelt_pmirror.spice $(VENV)/bin/python

@@ -20,6 +20,12 @@ set appendwrite
 set num_threads=1
 echo "fine: cell capacitance against VTUNE"
 
+* Read the ladder's supply current
+op
+let supply = -i(vsupply)
+echo "fine_supply_a = $&supply"
+destroy all
+
 * Step VTUNE over its range
 let level = 0.15
 let last = @vsupply[dc] - 0.15 + 1e-6

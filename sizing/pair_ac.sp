@@ -1,11 +1,13 @@
 * Drawn pair at its bias
-* The pair cell on the tank inductor model with the tail current into the centre tap gives
+* The pair cell on the tank inductor model with the top mirror feeding the centre tap gives
 * the gate-source voltage; a copy held at that voltage gives the differential admittance.
 .include header.inc
 .include inductor.inc
+.include mirror.inc
 .include pair.inc
 
-itail vdd lct {tail}
+ibias ibias 0 100u
+xmirror vdd ibias lct 0 quelt_pmirror
 vsupply vdd 0 {vdd}
 xinductor lp ln lct tank_inductor
 xpair lp ln 0 quelt_ccpair
@@ -24,8 +26,9 @@ set wr_vecnames
 echo "pair: operating point and admittance of the pair cell"
 op
 let vgs = v(lp)
+let supply = -i(vsupply)
 set vgs_text = "$&vgs"
-echo "pair_vgs = $vgs_text"
+echo "pair_vgs = $vgs_text pair_supply_a = $&supply"
 
 * Hold the copy at that voltage
 alter vlp dc = $vgs_text

@@ -1,12 +1,14 @@
 * Cross-coupled pair at its bias
-* The pair of one device width on the tank inductor model with the tail current into the
+* The pair of one device width on the tank inductor model with the top mirror feeding the
 * centre tap gives the gate-source voltage and each device's small-signal values; a copy
 * held at that voltage gives the differential admittance from 2 to 20 GHz.
 .include header.inc
 .include inductor.inc
+.include mirror.inc
 .param width=150
 
-itail vdd lct {tail}
+ibias ibias 0 100u
+xmirror vdd ibias lct 0 quelt_pmirror
 vsupply vdd 0 {vdd}
 xinductor lp ln lct tank_inductor
 xa lp ln 0 0 sg13_lv_nmos w={width * 1u} l=0.13u ng={pair_fingers}
@@ -38,6 +40,8 @@ foreach size 100 125 150 175 200 225 250
   let cgg = @n.xa.nsg13_lv_nmos[cgg]
   let cdd = @n.xa.nsg13_lv_nmos[cdd]
   let id = @n.xa.nsg13_lv_nmos[ids]
+  let supply = -i(vsupply)
+  set supply_text = "$&supply"
   set vgs_text = "$&vgs"
   set gm_text = "$&gm"
   set gds_text = "$&gds"
@@ -53,9 +57,10 @@ foreach size 100 125 150 175 200 225 250
   let gm_s = real(frequency) * 0 + $gm_text
   let gds_s = real(frequency) * 0 + $gds_text
   let cgg_f = real(frequency) * 0 + $cgg_text
+  let supply_a = real(frequency) * 0 + $supply_text
   let g = real(i(vln) - i(vlp)) / 2
   let b = imag(i(vln) - i(vlp)) / 2
-  wrdata pair.txt width_um vgs_v gm_s gds_s cgg_f g b
+  wrdata pair.txt width_um vgs_v gm_s gds_s cgg_f supply_a g b
   destroy all
 end
 echo "sizing: done"

@@ -7,14 +7,16 @@ from pathlib import Path
 
 import numpy as np
 
+import forms
+
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "sizing"
 
 # Corners of the specification, each also run at the other supply
 CORNERS = {
-    "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "temp": 27},
-    "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "temp": 125},
-    "fast": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "temp": -40},
+    "tt": {"mos": "mos_tt", "res": "res_typ", "cap": "cap_typ", "hbt": "hbt_typ", "temp": 27, "vcc": 1.5},
+    "slow": {"mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "hbt": "hbt_wcs", "temp": 125, "vcc": 1.35},
+    "fast": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "hbt": "hbt_bcs", "temp": -40, "vcc": 1.5},
 }
 SUPPLIES = (1.08, 1.2)
 BIAS_SHARE = 0.75
@@ -29,7 +31,7 @@ def points():
     return [(corner, supply) for corner in CORNERS for supply in SUPPLIES]
 
 
-def header(corner, supply, vtank, pair_fingers=40, tail=4.6e-3):
+def header(corner, supply, vtank, pair_fingers=40):
     """Corner libraries, temperature and bias parameters of one run."""
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner '{corner}'")
@@ -39,8 +41,10 @@ def header(corner, supply, vtank, pair_fingers=40, tail=4.6e-3):
         f".lib cornerMOSlv.lib {values['mos']}",
         f".lib cornerCAP.lib {values['cap']}",
         f".lib cornerRES.lib {values['res']}",
+        f".lib cornerHBT.lib {values['hbt']}",
         f".temp {values['temp']}",
-        f".param vdd={supply} vb={BIAS_SHARE * supply:.4f} vtank={vtank:.6f} tail={tail} pair_fingers={pair_fingers}",
+        f".param vdd={supply} vcc={values['vcc']} vb={BIAS_SHARE * supply:.4f} vtank={vtank:.6f}"
+        f" pair_fingers={pair_fingers}",
     ]
     return "\n".join(lines) + "\n"
 
@@ -85,18 +89,18 @@ def run(deck, folder, header_text, includes):
     return output
 
 
-def read_table(path, columns):
+def read_table(path, columns, scale="frequency"):
     """Blocks of a wrdata file; every line must hold exactly the named columns."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"missing simulator output {path}")
     blocks = []
-    expected = ["frequency", *columns]
+    expected = [scale, *columns]
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words:
             continue
-        if words[0] == "frequency":
+        if words[0] == scale:
             if words != expected:
                 raise SimulationError(f"{path}:{number}: columns {words}, expected {expected}")
             blocks.append([])
@@ -198,7 +202,7 @@ def bank_admittance(path, codes=8):
 
 def pair_sweep(path):
     """Bias values and admittance of the pair at each width."""
-    tables = read_table(path, ["width_um", "vgs_v", "gm_s", "gds_s", "cgg_f", "g", "b"])
+    tables = read_table(path, ["width_um", "vgs_v", "gm_s", "gds_s", "cgg_f", "supply_a", "g", "b"])
     rows = []
     for table in tables:
         rows.append({
@@ -207,6 +211,7 @@ def pair_sweep(path):
             "gm": float(table["gm_s"][0]),
             "gds": float(table["gds_s"][0]),
             "cgg": float(table["cgg_f"][0]),
+            "supply": float(table["supply_a"][0]),
             "frequency": table["frequency"],
             "g": table["g"],
             "b": table["b"],
@@ -220,26 +225,94 @@ def pair_cell(path):
     return {"vgs": float(table["vgs_v"][0]), "frequency": table["frequency"], "g": table["g"], "b": table["b"]}
 
 
-def characterise(build, views, pair, tail, workers=None):
-    """Run every sizing deck at every point and return the data by point."""
+def two_port(path, name):
+    """A differential admittance sweep of one block."""
+    table = read_table(path, ["g", "b"])
+    if len(table) != 1:
+        raise SimulationError(f"{path}: {len(table)} sweeps of the {name}, expected one")
+    return {"frequency": table[0]["frequency"], "g": table[0]["g"], "b": table[0]["b"]}
+
+
+def tail_sweep(path):
+    """Mirror output and supply current against the centre tap's level."""
+    table = read_table(path, ["tail_a", "supply_a"], scale="v-sweep")
+    if len(table) != 1:
+        raise SimulationError(f"{path}: {len(table)} sweeps of the mirror, expected one")
+    values = table[0]
+    if np.any(np.diff(values["v-sweep"]) <= 0) or np.any(values["tail_a"] <= 0):
+        raise SimulationError(f"{path}: the mirror sweep is not a rising tap with a positive tail")
+    return {"tap": values["v-sweep"], "tail": values["tail_a"], "supply": values["supply_a"]}
+
+
+# Tank parts, their cells, and the gates whose devices the RF form rewrites
+KINDS = ("unit", "pair", "bank", "fine")
+CELLS = {"unit": "quelt_capunit", "pair": "quelt_ccpair", "bank": "quelt_capbank3", "fine": "quelt_finecap"}
+LIVE = {"bank": {"B0", "B1", "B2"}}
+MODELS = ("quasi-static", "rf")
+
+
+def view_name(view, model):
+    return view if model == "quasi-static" else f"{view} rf"
+
+
+def rf_include(build, view, kind, source):
+    """The part's netlist in the kit's RF form, written into the build, and its count of rewritten devices."""
+    source = Path(source)
+    if not source.is_file():
+        raise SimulationError(f"missing netlist {source}")
+    try:
+        text, count = forms.rf_rewrite(source.read_text(), CELLS[kind], LIVE.get(kind))
+    except forms.FormError as error:
+        raise SimulationError(f"{source}: {error}") from None
+    folder = Path(build) / "forms"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{kind}_{view}_rf.spice"
+    path.write_text(text)
+    return path, count
+
+
+def pool_map(function, jobs, workers=None):
+    """Run the jobs on the cores, one ngspice thread each."""
+    workers = workers or os.cpu_count() or 1
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(function, jobs))
+
+
+def characterise(build, views, pair, rf_views=("schematic",), workers=None):
+    """Run every sizing deck at every point and return the data by point and view.
+
+    views gives the netlists of each view (unit, pair, bank, fine, mirror, driver). Every view runs
+    under the quasi-static model, and the views in rf_views also run with the tank's live devices
+    in the kit's RF form. The driver and the mirror stay quasi-static in every view.
+    """
     build = Path(build)
     inductor = ROOT / "benches" / "models" / "tank_inductor.spice"
-    workers = workers or os.cpu_count() or 1
     pair_width = float(pair["width"])
     pair_fingers = int(pair["fingers"])
+
+    # Write the RF forms once
+    includes = {}
+    counts = {}
+    for view, files in views.items():
+        for kind in KINDS:
+            includes[(view, "quasi-static", kind)] = files[kind]
+            if view in rf_views:
+                path, count = rf_include(build, view, kind, files[kind])
+                includes[(view, "rf", kind)] = path
+                counts[(view, kind)] = count
+                print(f"sizing: RF form of the {view} {kind}: {count} MOS devices rewritten")
 
     # Bias the pair first, because the other decks hold the tank at its voltage
     def pair_job(point):
         corner, supply = point
         folder = build / f"{corner}_{supply}" / "pair_op"
-        output = run("pair_op.sp", folder, header(corner, supply, 0.6, pair_fingers=pair_fingers, tail=tail),
-                     {"inductor.inc": inductor})
+        output = run("pair_op.sp", folder, header(corner, supply, 0.6, pair_fingers=pair_fingers),
+                     {"inductor.inc": inductor, "mirror.inc": views["extracted"]["mirror"]})
         read_figures(output, "pair_width")
         return pair_sweep(folder / "pair.txt")
 
     print(f"sizing: pair width sweeps at {len(points())} points")
-    with ThreadPoolExecutor(workers) as pool:
-        sweeps = dict(zip(points(), pool.map(pair_job, points())))
+    sweeps = dict(zip(points(), pool_map(pair_job, points(), workers)))
 
     def at_width(point, key):
         rows = sweeps[point]
@@ -250,47 +323,167 @@ def characterise(build, views, pair, tail, workers=None):
 
     jobs = []
     for point in points():
-        for view, files in views.items():
-            jobs.append((point, view, "unit", files["unit"]))
-            jobs.append((point, view, "pair", files["pair"]))
-            jobs.append((point, view, "bank", files["bank"]))
-            jobs.append((point, view, "fine", files["fine"]))
-        jobs.append((point, "schematic", "offstate", views["schematic"]["unit"]))
+        for view in views:
+            for model in MODELS:
+                if model == "rf" and view not in rf_views:
+                    continue
+                for kind in KINDS:
+                    jobs.append((point, view, model, kind, includes[(view, model, kind)]))
+            jobs.append((point, view, "quasi-static", "driver", views[view]["driver"]))
+            jobs.append((point, view, "quasi-static", "tail", views[view]["mirror"]))
+        jobs.append((point, "schematic", "quasi-static", "offstate", views["schematic"]["unit"]))
 
     # Start the extracted banks first, because they are the longest runs
-    jobs.sort(key=lambda entry: entry[2] != "bank")
+    jobs.sort(key=lambda entry: (entry[3] != "bank", entry[1] != "extracted"))
 
     def job(entry):
-        (corner, supply), view, kind, source = entry
-        folder = build / f"{corner}_{supply}" / f"{kind}_{view}"
-        text = header(corner, supply, at_width((corner, supply), "vgs"), pair_fingers, tail)
+        (corner, supply), view, model, kind, source = entry
+        name = view_name(view, model).replace(" ", "_")
+        folder = build / f"{corner}_{supply}" / f"{kind}_{name}"
+        text = header(corner, supply, at_width((corner, supply), "vgs"), pair_fingers)
         if kind == "unit":
             run("unit_ac.sp", folder, text, {"unit.inc": source})
             result = unit_admittance(folder / "unit.txt")
         elif kind == "pair":
-            output = run("pair_ac.sp", folder, text, {"inductor.inc": inductor, "pair.inc": source})
-            read_figures(output, "pair_vgs")
+            output = run("pair_ac.sp", folder, text, {"inductor.inc": inductor, "pair.inc": source,
+                                                      "mirror.inc": views[view]["mirror"]})
+            figures = read_figures(output, "pair_vgs")[0]
             result = pair_cell(folder / "pair_cell.txt")
-            result["gm"] = at_width((corner, supply), "gm")
-            result["gds"] = at_width((corner, supply), "gds")
-            result["cgg"] = at_width((corner, supply), "cgg")
+            result["supply"] = figures["pair_supply_a"]
+            for key in ("gm", "gds", "cgg"):
+                result[key] = at_width((corner, supply), key)
         elif kind == "bank":
             run("bank_ac.sp", folder, text, {"bank.inc": source})
             result = bank_admittance(folder / "bank.txt")
-        elif kind == "offstate":
+        elif kind == "fine":
+            output = run("finecap_cv.sp", folder, text, {"finecap.inc": source})
+            result = fine_admittance(folder / "fine.txt")
+            result["supply"] = read_figures(output, "fine_supply_a")[0]["fine_supply_a"]
+        elif kind == "driver":
+            run("driver_ac.sp", folder, text, {"driver.inc": source})
+            result = two_port(folder / "driver.txt", "driver")
+        elif kind == "tail":
+            run("tail_dc.sp", folder, text, {"mirror.inc": source})
+            result = tail_sweep(folder / "tail.txt")
+        else:
             output = run("unit_offstate.sp", folder, text, {"unit.inc": source})
             result = read_figures(output, "peak_p_v")[0]
-        else:
-            run("finecap_cv.sp", folder, text, {"finecap.inc": source})
-            result = fine_admittance(folder / "fine.txt")
-        print(f"sizing: {kind} ({view}) at {corner}, {supply} V done")
+        print(f"sizing: {kind} ({view_name(view, model)}) at {corner}, {supply} V done")
         return result
 
-    print(f"sizing: {len(jobs)} unit, pair, bank, fine and off-state runs on {workers} worker(s)")
-    with ThreadPoolExecutor(workers) as pool:
-        results = list(pool.map(job, jobs))
+    print(f"sizing: {len(jobs)} unit, pair, bank, fine, driver, tail and off-state runs")
+    results = pool_map(job, jobs, workers)
 
     data = {point: {"pair_sweep": sweeps[point]} for point in points()}
-    for (point, view, kind, _), result in zip(jobs, results):
-        data[point].setdefault(view, {})[kind] = result
-    return data
+    for (point, view, model, kind, _), result in zip(jobs, results):
+        data[point].setdefault(view_name(view, model), {})[kind] = result
+    for point in points():
+        for view in rf_views:
+            for kind in ("driver", "tail"):
+                data[point][view_name(view, "rf")][kind] = data[point][view][kind]
+    return data, counts
+
+
+# Form study of the RF model
+STUDY_POINTS = (("tt", 1.2), ("slow", 1.08), ("fast", 1.2))
+FORMS = ("written", "one instance a finger")
+
+
+def form_netlist(build, kind, source, form, model):
+    """One part's netlist in a netlist form and a model, written into the build."""
+    source = Path(source)
+    if not source.is_file():
+        raise SimulationError(f"missing netlist {source}")
+    text = source.read_text()
+    try:
+        if form == "one instance a finger":
+            text, _ = forms.split_fingers(text)
+        if model == "rf":
+            text, _ = forms.rf_rewrite(text, CELLS[kind], LIVE.get(kind))
+    except forms.FormError as error:
+        raise SimulationError(f"{source}: {error}") from None
+    folder = Path(build) / "forms"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"study_{kind}_{form.replace(' ', '_')}_{model}.spice"
+    path.write_text(text)
+    return path
+
+
+def form_study(build, netlists, pair_fingers, vtank=0.575, workers=None):
+    """The pair, one unit and one fine element in both netlist forms under both models.
+
+    netlists gives the written pair, unit and fine element, and the mirror that biases the pair.
+    """
+    build = Path(build) / "form_study"
+    inductor = ROOT / "benches" / "models" / "tank_inductor.spice"
+    jobs = [(point, kind, form, model) for point in STUDY_POINTS for kind in ("pair", "unit", "fine")
+            for form in FORMS for model in MODELS]
+
+    def job(entry):
+        (corner, supply), kind, form, model = entry
+        source = form_netlist(build, kind, netlists[kind], form, model)
+        folder = build / f"{corner}_{supply}" / f"{kind}_{form.replace(' ', '_')}_{model}"
+        text = header(corner, supply, vtank, pair_fingers)
+        if kind == "pair":
+            run("pair_ac.sp", folder, text, {"inductor.inc": inductor, "pair.inc": source,
+                                             "mirror.inc": netlists["mirror"]})
+            return pair_cell(folder / "pair_cell.txt")
+        if kind == "unit":
+            run("unit_ac.sp", folder, text, {"unit.inc": source})
+            return unit_admittance(folder / "unit.txt")
+        run("finecap_cv.sp", folder, text, {"finecap.inc": source})
+        return fine_admittance(folder / "fine.txt")
+
+    print(f"sizing: form study, {len(jobs)} runs of the pair, a unit and a fine element")
+    results = pool_map(job, jobs, workers)
+    return dict(zip(jobs, results))
+
+
+def oscillate(build, cases, views, pair_fingers, workers=None):
+    """The pair and the mirror in steady oscillation with the rest of each case's tank.
+
+    cases maps (point, view, name) to the rest of the tank ({"c", "r"}) and the tank's DC level.
+    """
+    build = Path(build)
+    inductor = ROOT / "benches" / "models" / "tank_inductor.spice"
+
+    def job(entry):
+        ((corner, supply), view, name), rest = entry
+        folder = build / f"{corner}_{supply}" / f"oscillation_{view.replace(' ', '_')}_{name.replace(' ', '_')}"
+        folder.mkdir(parents=True, exist_ok=True)
+        tank = folder.parent / f"tank_{view.replace(' ', '_')}_{name.replace(' ', '_')}.inc"
+        tank.write_text(f"* Rest of the tank\n.param rest_c={rest['c']:.6e} rest_r={rest['r']:.6e}\n")
+        output = run("tank_osc.sp", folder, header(corner, supply, rest["vtank"], pair_fingers),
+                     {"inductor.inc": inductor, "mirror.inc": views[view]["mirror"], "pair.inc": views[view]["pair"],
+                      "tank.inc": tank})
+        figures = read_figures(output, "oscillation_tap_v")[0]
+        print(f"sizing: oscillation ({view}, {name}) at {corner}, {supply} V done")
+        return {"tap": figures["oscillation_tap_v"], "supply": figures["oscillation_supply_a"],
+                "swing": figures["oscillation_swing_vpp"], "early": figures["oscillation_early_vpp"],
+                "frequency": figures["oscillation_frequency_hz"]}
+
+    entries = list(cases.items())
+    print(f"sizing: {len(entries)} runs of the tank in steady oscillation")
+    return dict(zip(cases, pool_map(job, entries, workers)))
+
+
+def fine_lengths(build, netlists, vtank, pair_fingers, workers=None):
+    """The written fine array at each element length under both models, at every point.
+
+    netlists maps a length to its written netlist; vtank gives the tank's DC level at each point.
+    """
+    build = Path(build) / "fine_lengths"
+    jobs = [(point, length, model) for point in points() for length in netlists for model in MODELS]
+
+    def job(entry):
+        (corner, supply), length, model = entry
+        source = netlists[length]
+        if model == "rf":
+            source, _ = rf_include(build, f"length_{length}", "fine", source)
+        folder = build / f"{corner}_{supply}" / f"fine_{length}_{model}"
+        run("finecap_cv.sp", folder, header(corner, supply, vtank[(corner, supply)], pair_fingers),
+            {"finecap.inc": source})
+        return fine_admittance(folder / "fine.txt")
+
+    print(f"sizing: fine array at {len(netlists)} element lengths, {len(jobs)} runs")
+    return dict(zip(jobs, pool_map(job, jobs, workers)))

@@ -10,6 +10,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import forms  # noqa: E402
 import simulate  # noqa: E402
 
 # Inductor model of the benches
@@ -18,7 +19,13 @@ SERIES_RESISTANCE = 1.57
 PARALLEL_RESISTANCE = 628.0
 
 # Fixed parts and requirements of the budget
-DRIVER_CAPACITANCE = 50e-15
+WIRING_CAPACITANCE = 10e-15
+REFERENCE_CURRENT = 100e-6
+DIVIDER_CURRENT = 20e-6
+CORE_CURRENT_LIMIT = 4.9e-3
+CURRENT_POINT = ("tt", 1.2)
+FORM_AGREEMENT = 5e-15
+FINE_LENGTHS = (0.13, 0.15, 0.2)
 PAPER_A = 40e9
 TOP_LIMIT = 10.8e9
 BOTTOM_LIMIT = 9.2e9
@@ -31,8 +38,9 @@ SWING_TARGET = 0.75
 UNITS = 7
 STRESS_LIMIT = 1.5
 BAND = (9.2e9, 10.8e9)
-PENDING_ROW = "unbuilt:sizing:tank_budget"
-REFERENCE = {"schematic": ", for reference only"}
+PENDING_ROWS = {"quasi-static": "unbuilt:sizing:tank_budget", "rf": "rf:tank_budget"}
+JUDGED = {"quasi-static": "extracted", "rf": "extracted rf"}
+REFERENCE = {"schematic": ", for reference only", "schematic rf": ", for reference only"}
 
 
 class BudgetError(RuntimeError):
@@ -167,18 +175,21 @@ def bank_figures(bank, at=10e9):
 class Tank:
     """The parts on the tank at one corner and supply, as differential admittances."""
 
-    def __init__(self, unit, fine, pair, reference_ratio, fine_scale=1.0, fixed=0.0, bank=None):
+    def __init__(self, unit, fine, pair, reference_ratio, fine_scale=1.0, fixed=0.0, bank=None, driver=None, strict=True):
         self.unit = unit
         self.bank = bank
         self.fine = fine
         self.pair = pair
+        self.driver = driver
         self.reference_ratio = reference_ratio
         self.fine_scale = fine_scale
         self.fixed = fixed
+        if driver is None:
+            raise BudgetError("the tank needs the driver's input admittance")
         at_ten = capacitance(10e9, fine["b"][:, np.searchsorted(fine["frequency"], 10e9)])
         self.high = int(np.argmax(at_ten))
         self.low = int(np.argmin(at_ten))
-        if {self.high, self.low} != {0, len(fine["tune"]) - 1}:
+        if strict and {self.high, self.low} != {0, len(fine["tune"]) - 1}:
             raise BudgetError("the fine element's capacitance is not monotonic at the ends of VTUNE")
         self.middle = len(fine["tune"]) // 2
 
@@ -205,13 +216,19 @@ class Tank:
         loss = interpolate(sweep["frequency"], sweep, "g", frequency) + sweep["gm"] / 2
         return loss + 1j * interpolate(sweep["frequency"], sweep, "b", frequency)
 
+    def driver_admittance(self, frequency):
+        sweep = self.driver
+        return (interpolate(sweep["frequency"], sweep, "g", frequency)
+                + 1j * interpolate(sweep["frequency"], sweep, "b", frequency))
+
     def parts(self, frequency, code, index):
-        fixed = 1j * omega(frequency) * (DRIVER_CAPACITANCE + self.fixed * self.reference_ratio)
+        fixed = 1j * omega(frequency) * (WIRING_CAPACITANCE + self.fixed * self.reference_ratio)
         return {
             "inductor": inductor_admittance(frequency),
             "bank": self.bank_admittance(frequency, code),
             "fine": self.fine_admittance(frequency, index),
             "pair": self.pair_admittance(frequency),
+            "driver": self.driver_admittance(frequency),
             "fixed": fixed,
         }
 
@@ -226,9 +243,16 @@ class Tank:
             raise BudgetError(f"code {code}: no resonance between {low / 1e9} and {high / 1e9} GHz")
         return brentq(function, low, high, xtol=1e3)
 
+    def rest(self, code, index):
+        """The tank without the inductor and the pair, as one capacitance and one resistance at resonance."""
+        frequency = self.resonance(code, index)
+        parts = self.parts(frequency, code, index)
+        value = sum(admittance for name, admittance in parts.items() if name not in ("inductor", "pair"))
+        return {"frequency": frequency, "c": float(capacitance(frequency, np.imag(value))), "r": float(1 / np.real(value))}
+
 
 def evaluate(tank, tail):
-    """The four cases of the budget at one corner and supply."""
+    """The cases of the budget at one corner and supply, with the tail that sets the swing."""
     result = {}
     result["top_hz"] = tank.resonance(0, tank.low)
     result["bottom_hz"] = tank.resonance(UNITS, tank.high)
@@ -248,6 +272,12 @@ def evaluate(tank, tail):
     result["unit_step_f"] = unit_step
     result["ratio"] = fine_step / unit_step
 
+    # Slope of frequency against VTUNE at the middle of its range
+    tune = tank.fine["tune"]
+    before, after = max(tank.middle - 1, 0), min(tank.middle + 1, len(tune) - 1)
+    result["kvco_hz_v"] = {code: (tank.resonance(code, after) - tank.resonance(code, before)) / (tune[after] - tune[before])
+                           for code in (0, 4, UNITS)}
+
     # Start-up at the highest capacitance
     frequency = tank.resonance(UNITS, tank.high)
     parts = tank.parts(frequency, UNITS, tank.high)
@@ -257,6 +287,7 @@ def evaluate(tank, tail):
     result["startup_parts_ohm"] = {name: (1 / value if value > 0 else math.inf) for name, value in conductance.items() if name != "fixed"}
     result["tank_ohm"] = 1 / total
     result["loop_gain"] = tank.pair["gm"] / 2 / total
+    result["tail_a"] = tail
     result["swing_vpp"] = 4 / math.pi * tail / total
     return result
 
@@ -296,7 +327,7 @@ def overlap_status(ratio):
     return f"fails, below {RATIO_LIMIT} (overlap under 25 %)"
 
 
-def cases(results):
+def cases(results, model="quasi-static"):
     """Each case at its worst point, with its margin and status."""
     summary = []
 
@@ -321,6 +352,11 @@ def cases(results):
          lambda value: 100 * (value / RATIO_TARGET - 1),
          overlap_status,
          lambda value: f"{value:.3f}")
+    if model == "quasi-static":
+        pick("fine span", "ratio", "max", f"<= {RATIO_CEILING} LSB",
+             lambda value: 100 * (RATIO_CEILING / value - 1),
+             lambda value: "met" if value <= RATIO_CEILING else "unmet",
+             lambda value: f"{value:.3f}")
     pick("start-up loop gain", "loop_gain", "min", f">= {LOOP_GAIN_TARGET}",
          lambda value: 100 * (value / LOOP_GAIN_TARGET - 1),
          lambda value: "met" if value >= LOOP_GAIN_TARGET else "unmet",
@@ -387,8 +423,11 @@ def sample(values, grid, frequency):
     return lower + (upper - lower) * share
 
 
-def propose(data, tail, pair_width, ceiling=RATIO_CEILING, view="extracted"):
-    """Search the unit's MIM and switch, the fine array's scale, the pair width and the fixed MIM for the largest least margin."""
+def propose(data, tails, pair_width, ceiling=RATIO_CEILING, views=("extracted",)):
+    """Search the unit's MIM and switch, the fine array's scale, the pair width and the fixed MIM for the largest least margin.
+
+    The least margin is taken over every point and every view given, and tails gives the swing's tail current at each point.
+    """
     grid = np.linspace(2.5e9, 19.5e9, 171)
     mim_scales = np.round(np.arange(0.6, 1.601, 0.1), 3)
     switch_scales = np.round(np.arange(0.5, 1.501, 0.1), 3)
@@ -402,15 +441,16 @@ def propose(data, tail, pair_width, ceiling=RATIO_CEILING, view="extracted"):
     best = None
     for width_index, width in enumerate(widths):
         margins = None
-        for point in simulate.points():
+        for point, view in [(point, view) for point in simulate.points() for view in views]:
             entry = data[point]
+            tail = tails[point]
             unit = entry[view]["unit"]
             fine = entry[view]["fine"]
             row = entry["pair_sweep"][width_index]
             if row["width"] != width:
                 raise BudgetError("pair sweeps differ in width between points")
             ratio = unit["reference_f"] / data[("tt", 1.2)][view]["unit"]["reference_f"]
-            tank = Tank(unit, fine, {**row}, ratio)
+            tank = Tank(unit, fine, {**row}, ratio, driver=entry[view]["driver"])
 
             # Add the drawn cell's extra capacitance and loss to the sweep of single devices
             cell = entry[view]["pair"]
@@ -424,7 +464,8 @@ def propose(data, tail, pair_width, ceiling=RATIO_CEILING, view="extracted"):
             on, off = scaled_unit(unit_model(unit, grid), grid, a, s)
             high = tank.fine_admittance(grid, tank.high)
             low = tank.fine_admittance(grid, tank.low)
-            base = inductor_admittance(grid) + pair + 1j * omega(grid) * (DRIVER_CAPACITANCE + c * ratio)
+            base = (inductor_admittance(grid) + pair + tank.driver_admittance(grid)
+                    + 1j * omega(grid) * (WIRING_CAPACITANCE + c * ratio))
 
             # Add the drawn bank's wiring to the repeated unit
             bank = entry[view]["bank"]
@@ -483,6 +524,159 @@ def propose(data, tail, pair_width, ceiling=RATIO_CEILING, view="extracted"):
     return best
 
 
+# Netlist form of the RF model
+
+def at_frequency(sweep, at=10e9):
+    """Capacitance and conductance of a sweep at one frequency."""
+    g = float(interpolate(sweep["frequency"], sweep, "g", at))
+    b = float(interpolate(sweep["frequency"], sweep, "b", at))
+    return float(capacitance(at, b)), g
+
+
+def study_parts(result, kind):
+    """The named admittances of one form-study run: the pair, the unit on and off, the element at both VTUNE ends."""
+    if kind == "pair":
+        return {"pair": result}
+    if kind == "unit":
+        return {"unit on": result["on"], "unit off": result["off"]}
+    if kind == "fine":
+        grid = result["frequency"]
+        ends = {"fine element, VTUNE low": 0, "fine element, VTUNE high": len(result["tune"]) - 1}
+        return {name: {"frequency": grid, "g": result["g"][index], "b": result["b"][index]} for name, index in ends.items()}
+    raise BudgetError(f"unknown form-study part '{kind}'")
+
+
+def form_table(study):
+    """C and G of every part at 10 GHz, by point, form and model."""
+    values = {}
+    for (point, kind, form, model), result in study.items():
+        for name, sweep in study_parts(result, kind).items():
+            values[(point, name, form, model)] = at_frequency(sweep)
+    return values
+
+
+def form_agreement(values, points):
+    """The pair's RF capacitance in each form less its written quasi-static one, at each point."""
+    differences = {}
+    for form in simulate.FORMS:
+        differences[form] = {}
+        for point in points:
+            try:
+                reference = values[(point, "pair", "written", "quasi-static")][0]
+                differences[form][point] = values[(point, "pair", form, "rf")][0] - reference
+            except KeyError as missing:
+                raise BudgetError(f"the form study has no run {missing}") from None
+    return differences
+
+
+def choose_method(differences, limit=FORM_AGREEMENT):
+    """Direct RF form on the extracted netlist where one instance a finger agrees, else the written correction."""
+    agree = {}
+    for form, by_point in differences.items():
+        if not by_point:
+            raise BudgetError(f"the form study has no point for the {form} form")
+        agree[form] = all(abs(value) <= limit for value in by_point.values())
+    worst_text = {form: max(abs(value) for value in by_point.values()) * 1e15 for form, by_point in differences.items()}
+    if agree.get("one instance a finger"):
+        return "direct", (f"one instance a finger agrees within {limit * 1e15:g} fF at every point, so the RF form "
+                          "is written onto the extracted netlist itself")
+    if agree.get("written"):
+        return "correction", (f"only the written form agrees within {limit * 1e15:g} fF, so each extracted part takes "
+                              "its written RF-minus-quasi-static difference")
+    text = ", ".join(f"{form} by up to {value:.1f} fF" for form, value in worst_text.items())
+    return "correction", (f"no form agrees within {limit * 1e15:g} fF ({text}), so each extracted part takes its "
+                          "written RF-minus-quasi-static difference")
+
+
+def shifted(extracted, written, written_rf, name):
+    """An extracted sweep plus the written RF-minus-quasi-static difference."""
+    for other in (written, written_rf):
+        if len(other["frequency"]) != len(extracted["frequency"]) or np.any(other["frequency"] != extracted["frequency"]):
+            raise BudgetError(f"{name}: the views differ in frequency, so the RF difference can't be added")
+    result = dict(extracted)
+    result["g"] = extracted["g"] + written_rf["g"] - written["g"]
+    result["b"] = extracted["b"] + written_rf["b"] - written["b"]
+    return result
+
+
+def corrected_view(extracted, written, written_rf):
+    """The extracted parts under the RF model by the written correction."""
+    view = {key: value for key, value in extracted.items() if key not in ("unit", "pair", "bank", "fine")}
+    view["unit"] = {**extracted["unit"], **{state: shifted(extracted["unit"][state], written["unit"][state],
+                                                            written_rf["unit"][state], f"unit {state}")
+                                            for state in ("on", "off")}}
+    if set(extracted["bank"]) != set(written["bank"]) or set(written["bank"]) != set(written_rf["bank"]):
+        raise BudgetError("the bank views differ in their codes")
+    view["bank"] = {code: shifted(extracted["bank"][code], written["bank"][code], written_rf["bank"][code], f"bank code {code}")
+                    for code in extracted["bank"]}
+    view["pair"] = shifted(extracted["pair"], written["pair"], written_rf["pair"], "pair")
+    fine = extracted["fine"]
+    for other in (written["fine"], written_rf["fine"]):
+        if other["g"].shape != fine["g"].shape or np.any(np.abs(other["tune"] - fine["tune"]) > 1e-9):
+            raise BudgetError("fine array: the views differ in VTUNE steps")
+    view["fine"] = shifted(fine, written["fine"], written_rf["fine"], "fine array")
+    return view
+
+
+# Tail at the centre tap
+
+def tail_at(sweep, tap):
+    """Mirror output current at a tap level, inside the sweep only."""
+    if not sweep["tap"][0] <= tap <= sweep["tap"][-1]:
+        raise BudgetError(f"tap level {tap:.3f} V lies outside the mirror sweep")
+    return float(np.interp(tap, sweep["tap"], sweep["tail"]))
+
+
+def core_current(oscillation, ladder, divider=DIVIDER_CURRENT):
+    """The core's supply current in steady oscillation: mirror with its reference, fine-array ladder and VB divider."""
+    return oscillation["supply"] + ladder + divider
+
+
+# Bank m against the fine element's length
+
+def needed_m(entries, reference=("tt", 1.2)):
+    """The bank m (code 7 over code 0) that closes the band, and the m that the drawn bank reaches.
+
+    entries maps a point to the room left for the bank at the top of the band (room), the bank
+    capacitance needed at the bottom (need), and the drawn bank's code-0 and code-7 capacitance there
+    (low, high). The bank scales as drawn, with its own corner spread.
+    """
+    if reference not in entries:
+        raise BudgetError(f"no entry at the reference point {reference}")
+    low_reference = entries[reference]["low"]
+    high_reference = entries[reference]["high"]
+    if low_reference <= 0 or high_reference <= 0:
+        raise BudgetError("the drawn bank has no positive capacitance at the reference point")
+    most_low = min(entry["room"] * low_reference / entry["low"] for entry in entries.values())
+    least_high = max(entry["need"] * high_reference / entry["high"] for entry in entries.values())
+    needed = least_high / most_low if most_low > 0 else math.inf
+    return needed, high_reference / low_reference
+
+
+def band_room(tank, code_low, code_high):
+    """Capacitance left for the bank at the top of the band and needed from it at the bottom."""
+    result = {}
+    for name, frequency, code, index in (("room", TOP_LIMIT * (1 + FREQUENCY_MARGIN / 100), code_low, tank.low),
+                                         ("need", BOTTOM_LIMIT * (1 - FREQUENCY_MARGIN / 100), code_high, tank.high)):
+        parts = tank.parts(frequency, code, index)
+        others = sum(value for part, value in parts.items() if part not in ("inductor", "bank"))
+        result[name] = float(capacitance(frequency, -np.imag(parts["inductor"] + others)))
+        result["low" if name == "room" else "high"] = float(capacitance(frequency, np.imag(parts["bank"])))
+    return result
+
+
+def written_subcircuit(cell, command, sizes_path):
+    """A subcircuit written by the quelt package, as the layout build writes it."""
+    root = Path(__file__).resolve().parents[1]
+    script = (f"lappend auto_path {{{root / 'tcl'}}}\npackage require quelt\n"
+              f"namespace eval quelt {{variable sizes [dict create]}}\nsource {{{Path(sizes_path).resolve()}}}\n"
+              f"quelt::netlist::begin {cell}\n{command}\nputs -nonewline [quelt::netlist::text]\n")
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
+    if result.returncode != 0 or ".subckt" not in result.stdout:
+        raise BudgetError(f"the quelt package did not write {cell}: {result.stderr.strip()}")
+    return result.stdout
+
+
 # Report
 
 def table(headers, rows):
@@ -500,31 +694,57 @@ def point_name(point):
     return f"{corner} {supply:.2f} V"
 
 
+def length_netlist(text, length):
+    """The written fine array with every varactor at another length."""
+    lines = []
+    count = 0
+    for line in text.splitlines():
+        if forms.is_mos(line):
+            instance, nodes, model, parameters = forms.split_words(line)
+            parameters["l"] = f"{length:g}u"
+            line = forms.join_words(instance, nodes, model, parameters)
+            count += 1
+        lines.append(line)
+    if count == 0:
+        raise BudgetError("the fine array holds no varactor")
+    return "\n".join(lines) + "\n"
+
+
+def element_options(sizes):
+    """The fine array's sizes with one element a side, on the ladder's middle tap."""
+    options = dict(sizes)
+    ladder = int(options["ladder"])
+    options["elements"] = "1"
+    options["taps"] = str(ladder * 3 // 4)
+    return " ".join(f"{key} {{{value}}}" for key, value in options.items())
+
+
+def current_case(value):
+    """The core current at the typical corner and 1.2 V against its limit."""
+    return {"case": "core current", "point": CURRENT_POINT, "value": value,
+            "requirement": f"<= {CORE_CURRENT_LIMIT * 1e3:.1f} mA", "margin": 100 * (CORE_CURRENT_LIMIT / value - 1),
+            "status": "met" if value <= CORE_CURRENT_LIMIT else "unmet", "text": f"{value * 1e3:.3f} mA"}
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Size the tank and write its report")
     parser.add_argument("--build", default="build/sizing")
     parser.add_argument("--sizes", default="layout/sizes.tcl")
-    parser.add_argument("--unit", nargs=2, metavar=("SCHEMATIC", "EXTRACTED"), required=True)
-    parser.add_argument("--pair", nargs=2, metavar=("SCHEMATIC", "EXTRACTED"), required=True)
-    parser.add_argument("--bank", nargs=2, metavar=("SCHEMATIC", "EXTRACTED"), required=True)
-    parser.add_argument("--fine", nargs=2, metavar=("SCHEMATIC", "EXTRACTED"), required=True)
+    for part in ("unit", "pair", "bank", "fine", "mirror", "driver"):
+        parser.add_argument(f"--{part}", nargs=2, metavar=("SCHEMATIC", "EXTRACTED"), required=True)
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--report", default="doc/sizing.rst")
     parser.add_argument("--run", default="make sizing")
     options = parser.parse_args(arguments)
+    build = Path(options.build)
 
     sizes = read_sizes(options.sizes)
-    tail = float(sizes["quelt_vco_core"]["tail"]) * 1e-3
     fixed = float(sizes["quelt_vco_core"]["fixed"]) * 1e-15
     pair_width = float(sizes["quelt_ccpair"]["width"])
-    views = {
-        "schematic": {"unit": options.unit[0], "pair": options.pair[0], "bank": options.bank[0],
-                      "fine": options.fine[0]},
-        "extracted": {"unit": options.unit[1], "pair": options.pair[1], "bank": options.bank[1],
-                      "fine": options.fine[1]},
-    }
-    print("sizing: simulating the unit, the bank, the fine array and the pair at every corner and supply")
-    data = simulate.characterise(options.build, views, sizes["quelt_ccpair"], tail)
+    pair_fingers = int(sizes["quelt_ccpair"]["fingers"])
+    parts = ("unit", "pair", "bank", "fine", "mirror", "driver")
+    views = {view: {part: getattr(options, part)[index] for part in parts}
+             for index, view in enumerate(("schematic", "extracted"))}
     sections = []
 
     def emit(title, headers=None, rows=None, note=None):
@@ -535,11 +755,51 @@ def main(arguments=None):
         print()
         sections.append((title, text))
 
+    # Form study
+    element = build / "forms" / "element.spice"
+    element.parent.mkdir(parents=True, exist_ok=True)
+    element.write_text(written_subcircuit("quelt_finecap", f"quelt::finecap::subcircuit {{{element_options(sizes['quelt_finecap'])}}}",
+                                          options.sizes))
+    study = simulate.form_study(build, {"pair": views["schematic"]["pair"], "unit": views["schematic"]["unit"],
+                                        "fine": element, "mirror": views["schematic"]["mirror"]}, pair_fingers)
+    values = form_table(study)
+    names = list(dict.fromkeys(name for (_, name, _, _) in values))
+    rows = []
+    for point in simulate.STUDY_POINTS:
+        for name in names:
+            row = [point_name(point), name]
+            for form in simulate.FORMS:
+                for model in simulate.MODELS:
+                    c, g = values[(point, name, form, model)]
+                    row += [f"{c * 1e15:.1f}", f"{g * 1e6:.1f}"]
+            rows.append(row)
+    emit("Form study: C (fF) and G (uS) at 10 GHz, written with ng and one instance a finger, under both models",
+         ["Point", "Part", "Written QS C", "G", "Written RF C", "G", "Finger QS C", "G", "Finger RF C", "G"], rows)
+    differences = form_agreement(values, simulate.STUDY_POINTS)
+    method, reason = choose_method(differences)
+    emit("Pair's RF capacitance against its written quasi-static one",
+         ["Point", *[f"{form} (fF)" for form in simulate.FORMS]],
+         [[point_name(point), *[f"{differences[form][point] * 1e15:+.1f}" for form in simulate.FORMS]]
+          for point in simulate.STUDY_POINTS])
+    emit("RF method", note=f"Method: {method}. The {reason}.")
+
+    # Characterise every part
+    print("sizing: simulating the unit, the bank, the fine array, the pair, the driver and the mirror")
+    rf_views = ("schematic", "extracted") if method == "direct" else ("schematic",)
+    data, counts = simulate.characterise(build, views, sizes["quelt_ccpair"], rf_views)
+    if method == "correction":
+        for point in simulate.points():
+            data[point]["extracted rf"] = corrected_view(data[point]["extracted"], data[point]["schematic"],
+                                                         data[point]["schematic rf"])
+    emit("MOS devices in the kit's RF form",
+         ["View", *simulate.KINDS], [[view, *[str(counts[(view, kind)]) for kind in simulate.KINDS]] for view in rf_views])
+    all_views = ("schematic", "extracted", "schematic rf", "extracted rf")
+
     # Equation 1 and equation 2
     unit_rows = []
     fit_rows = []
     for point in simulate.points():
-        for view in views:
+        for view in all_views:
             unit = data[point][view]["unit"]
             figures = unit_figures(unit)
             least, greatest = m_range(unit)
@@ -557,7 +817,7 @@ def main(arguments=None):
     # Bank by code
     bank_rows = []
     for point in simulate.points():
-        for view in views:
+        for view in all_views:
             figures = bank_figures(data[point][view]["bank"])
             bank_rows.append([point_name(point), view, f"{figures['c_low'] * 1e15:.1f}", f"{figures['c_high'] * 1e15:.1f}",
                               f"{figures['m']:.3f}", f"{figures['step'] * 1e15:.2f}", f"{figures['step_ratio']:.3f}",
@@ -566,78 +826,203 @@ def main(arguments=None):
          ["Point", "View", "C code 0 (fF)", "C code 7 (fF)", "m = C7 / C0", "Mean step (fF)",
           "Largest / mean step", "Q code 0", "Q code 7"], bank_rows)
 
-    # Fine element and pair
+    # Fine array, pair and driver
     fine_rows = []
     pair_rows = []
+    driver_rows = []
     for point in simulate.points():
-        for view in views:
+        for view in all_views:
             figures = fine_figures(data[point][view]["fine"])
             fine_rows.append([point_name(point), view, f"{figures['c_max'] * 1e15:.1f}", f"{figures['c_min'] * 1e15:.1f}",
                               f"{figures['step'] * 1e15:.1f}", f"{figures['slope_ratio']:.1f}"])
-        for view in views:
             pair = data[point][view]["pair"]
-            c_pair = capacitance(10e9, interpolate(pair["frequency"], pair, "b", 10e9))
+            c_pair, g_pair = at_frequency(pair)
             pair_rows.append([point_name(point), view, f"{pair['vgs']:.3f}", f"{pair['gm'] * 1e3:.1f}",
-                              f"{pair['gds'] * 1e3:.2f}", f"{pair['cgg'] * 1e15:.1f}", f"{float(c_pair) * 1e15:.1f}"])
+                              f"{pair['gds'] * 1e3:.2f}", f"{c_pair * 1e15:.1f}", f"{(g_pair + pair['gm'] / 2) * 1e3:.2f}",
+                              f"{(pair['supply'] - REFERENCE_CURRENT) * 1e3:.3f}"])
+        for view in ("schematic", "extracted"):
+            c_driver, g_driver = at_frequency(data[point][view]["driver"])
+            driver_rows.append([point_name(point), view, f"{c_driver * 1e15:.1f}", f"{1 / g_driver / 1e3:.2f}"])
     emit("Fine array, differential, at 10 GHz over VTUNE 0.15 V to VDD - 0.15 V",
          ["Point", "View", "C_max (fF)", "C_min (fF)", "Delta C_fine (fF)", "Slope ratio, middle 80 %"], fine_rows)
-    emit(f"Pair of 2 x {pair_width:g} um at {tail * 1e3:.1f} mA",
-         ["Point", "View", "V_GS (V)", "gm a device (mS)", "gds a device (mS)", "C_gg a device (fF)",
-          "C differential, .ac (fF)"], pair_rows)
+    emit(f"Pair of 2 x {pair_width:g} um on the top mirror, before it oscillates",
+         ["Point", "View", "V_GS (V)", "gm a device (mS)", "gds a device (mS)", "C differential, .ac (fF)",
+          "Loss, .ac (mS)", "Tail (mA)"], pair_rows)
+    emit("Driver input across the tank at 10 GHz (quasi-static in every view)",
+         ["Point", "View", "C (fF)", "R parallel (kohm)"], driver_rows)
 
     # Off-state stress
     stress_rows = []
     stress = {}
     for point in simulate.points():
-        values = data[point]["schematic"]["offstate"]
+        values_stress = data[point]["schematic"]["offstate"]
         for name in ("peak_p_v", "peak_n_v", "least_p_v", "across_v"):
-            if name not in values:
+            if name not in values_stress:
                 raise BudgetError(f"off-state run at {point_name(point)} printed no {name}")
-        stress[point] = max(values["peak_p_v"], values["peak_n_v"])
-        stress_rows.append([point_name(point), f"{values['peak_p_v']:.3f}", f"{values['peak_n_v']:.3f}",
-                            f"{values['least_p_v']:.3f}", f"{values['across_v']:.3f}"])
+        stress[point] = max(values_stress["peak_p_v"], values_stress["peak_n_v"])
+        stress_rows.append([point_name(point), f"{values_stress['peak_p_v']:.3f}", f"{values_stress['peak_n_v']:.3f}",
+                            f"{values_stress['least_p_v']:.3f}", f"{values_stress['across_v']:.3f}"])
     emit(f"Off-state stress of the schematic unit, bias at {simulate.BIAS_SHARE} VDD, 0.475 V peak a tank node",
          ["Point", "Peak SP (V)", "Peak SN (V)", "Least SP (V)", "Peak SP - SN (V)"], stress_rows)
     stress_point = worst(stress, "max")
 
-    # Budget at every point
+    # Tanks at every point, first with the static tail
+    tanks = {}
+    static_tail = {}
+    for point in simulate.points():
+        for view in all_views:
+            entry = data[point][view]
+            ratio = entry["unit"]["reference_f"] / data[("tt", 1.2)][view]["unit"]["reference_f"]
+            tanks[(view, point)] = Tank(entry["unit"], entry["fine"], entry["pair"], ratio, fixed=fixed,
+                                        bank=entry["bank"], driver=entry["driver"])
+            static_tail[(view, point)] = entry["pair"]["supply"] - REFERENCE_CURRENT
+
+    # Tail in steady oscillation at both ends of the band
+    cases_oscillation = {}
+    for point in simulate.points():
+        for view in ("schematic", "extracted"):
+            tank_model = tanks[(view, point)]
+            vtank = data[point][view]["pair"]["vgs"]
+            for name, code, index in (("code 0", 0, tank_model.low), ("code 7", UNITS, tank_model.high)):
+                cases_oscillation[(point, view, name)] = {**tank_model.rest(code, index), "vtank": vtank}
+    oscillation = simulate.oscillate(build, cases_oscillation, views, pair_fingers)
+    tail_rows = []
+    currents = {}
+    for point in simulate.points():
+        for view in ("schematic", "extracted"):
+            ladder = data[point][view]["fine"]["supply"]
+            low, high = oscillation[(point, view, "code 0")], oscillation[(point, view, "code 7")]
+            currents[(view, point)] = max(core_current(low, ladder), core_current(high, ladder))
+            swept_tail = tail_at(data[point][view]["tail"], high["tap"])
+            tail_rows.append([point_name(point), view, f"{data[point][view]['pair']['vgs']:.3f}",
+                              f"{static_tail[(view, point)] * 1e3:.3f}", f"{low['tap']:.3f}", f"{high['tap']:.3f}",
+                              f"{(high['supply'] - REFERENCE_CURRENT) * 1e3:.3f}", f"{swept_tail * 1e3:.3f}",
+                              f"{ladder * 1e6:.1f}", f"{currents[(view, point)] * 1e3:.3f}"])
+    emit("Tail at the centre tap's level, quasi-static, with the extracted mirror where the view is extracted",
+         ["Point", "View", "Static tap (V)", "Static tail (mA)", "Tap, code 0 (V)", "Tap, code 7 (V)",
+          "Tail, code 7 (mA)", "Mirror sweep at that tap (mA)", "Ladder (uA)", "Core current (mA)"], tail_rows)
+    emit("Core current", note=(f"The core current is the mean VDD current of the mirror with its reference in steady "
+                               f"oscillation, the larger of codes 0 and 7, plus the fine array's ladder and "
+                               f"{DIVIDER_CURRENT * 1e6:.0f} uA for the VB divider. At {point_name(CURRENT_POINT)} with the "
+                               f"extracted cells it is {currents[('extracted', CURRENT_POINT)] * 1e3:.3f} mA, against "
+                               f"{CORE_CURRENT_LIMIT * 1e3:.1f} mA."))
+
+    # Budget at every point under both models
     verdicts = {}
-    for view in views:
+    results_by_view = {}
+    for view in all_views:
+        model = "rf" if view.endswith("rf") else "quasi-static"
+        base = view.replace(" rf", "")
         results = {}
         rows = []
         for point in simulate.points():
-            entry = data[point][view]
-            ratio = entry["unit"]["reference_f"] / data[("tt", 1.2)][view]["unit"]["reference_f"]
-            tank = Tank(entry["unit"], entry["fine"], entry["pair"], ratio, fixed=fixed, bank=entry["bank"])
-            result = evaluate(tank, tail)
+            tail = oscillation[(point, base, "code 7")]["supply"] - REFERENCE_CURRENT
+            result = evaluate(tanks[(view, point)], tail)
             results[point] = result
             rows.append([point_name(point), f"{result['top_hz'] / 1e9:.3f}", f"{result['bottom_hz'] / 1e9:.3f}",
                          f"{result['ratio']:.3f}", f"{result['overlap_pct']:.1f}", f"{result['startup_hz'] / 1e9:.3f}",
                          f"{result['tank_ohm']:.0f}", f"{result['loop_gain']:.2f}", f"{result['swing_vpp']:.3f}"])
-        emit(f"Budget with the {view} bank and pair, every corner and supply" + REFERENCE.get(view, ""),
+        results_by_view[view] = results
+        emit(f"Budget with the {view} cells, every corner and supply" + REFERENCE.get(view, ""),
              ["Point", "Top (GHz)", "Bottom (GHz)", "Fine/LSB", "Overlap (%)", "Start-up (GHz)",
               "Tank (ohm)", "Loop gain", "Swing (Vpp)"], rows)
-        summary = cases(results)
+        summary = cases(results, model)
+        if model == "quasi-static":
+            summary.append(current_case(currents[(base, CURRENT_POINT)]))
+            binding = min(summary, key=lambda entry: entry["margin"])
+            for entry in summary:
+                entry["binds"] = entry is binding
         verdicts[view] = summary
         rows = []
         for point, result in results.items():
-            entry = next(entry for entry in cases({point: result}) if entry["binds"])
+            entry = next(entry for entry in cases({point: result}, model) if entry["binds"])
             rows.append([point_name(point), entry["case"], entry["text"], f"{entry['margin']:+.1f}"])
-        emit(f"Binding case at each corner and supply with the {view} bank and pair" + REFERENCE.get(view, ""),
+        emit(f"Binding case at each corner and supply with the {view} cells" + REFERENCE.get(view, ""),
              ["Point", "Binding case", "Value", "Margin (%)"], rows)
-        emit(f"Cases with the {view} bank and pair, each at its worst point" + REFERENCE.get(view, ""),
+        emit(f"Cases with the {view} cells, each at its worst point" + REFERENCE.get(view, ""),
              ["Case", "Worst point", "Value", "Requirement", "Margin (%)", "Status", "Binds"],
              [[entry["case"], point_name(entry["point"]), entry["text"], entry["requirement"],
                f"{entry['margin']:+.1f}", entry["status"], "yes" if entry["binds"] else ""] for entry in summary])
         worst_point = worst({point: results[point]["loop_gain"] for point in results}, "min")
-        parts = results[worst_point]["startup_parts_ohm"]
-        emit(f"Start-up losses with the {view} bank and pair",
-             ["Point", "Frequency (GHz)", *[f"{name} (ohm)" for name in parts], "Tank (ohm)"],
+        losses = results[worst_point]["startup_parts_ohm"]
+        emit(f"Start-up losses with the {view} cells",
+             ["Point", "Frequency (GHz)", *[f"{name} (ohm)" for name in losses], "Tank (ohm)"],
              [[point_name(worst_point), f"{results[worst_point]['startup_hz'] / 1e9:.3f}",
-               *[f"{value:.0f}" for value in parts.values()], f"{results[worst_point]['tank_ohm']:.0f}"]])
+               *[f"{value:.0f}" for value in losses.values()], f"{results[worst_point]['tank_ohm']:.0f}"]])
+
+    # Budget against the transients of the same tanks
+    check_rows = []
+    for point in simulate.points():
+        for view in ("schematic", "extracted"):
+            result = results_by_view[view][point]
+            for name, key in (("code 0", "top_hz"), ("code 7", "bottom_hz")):
+                run = oscillation[(point, view, name)]
+                row = [point_name(point), view, name, f"{result[key] / 1e9:.3f}", f"{run['frequency'] / 1e9:.3f}"]
+                row += [f"{result['swing_vpp']:.3f}", f"{run['swing']:.3f}"] if name == "code 7" else ["", ""]
+                check_rows.append(row)
+    emit("Budget against a transient of the pair and mirror with the rest of the same tank",
+         ["Point", "View", "Case", "Budget f (GHz)", "Transient f (GHz)", "Predicted swing (Vpp)",
+          "Transient swing (Vpp)"], check_rows)
+
+    # Kvco at mid-VTUNE
+    emit("Kvco at mid-VTUNE with the extracted cells (GHz/V)",
+         ["Point", *[f"{model}, code {code}" for model in ("quasi-static", "RF") for code in (0, 4, UNITS)]],
+         [[point_name(point), *[f"{results_by_view[view][point]['kvco_hz_v'][code] / 1e9:.3f}"
+                                for view in ("extracted", "extracted rf") for code in (0, 4, UNITS)]]
+          for point in simulate.points()])
+
+    # Bank m against the fine element's length
+    drawn_length = float(sizes["quelt_finecap"]["length"])
+    lengths = sorted(set(FINE_LENGTHS) | {drawn_length})
+    written_fine = Path(views["schematic"]["fine"]).read_text()
+    netlists = {}
+    for length_value in lengths:
+        path = build / "forms" / f"fine_length_{length_value:g}.spice"
+        path.write_text(length_netlist(written_fine, length_value))
+        netlists[length_value] = path
+    vtank = {point: data[point]["extracted"]["pair"]["vgs"] for point in simulate.points()}
+    swept = simulate.fine_lengths(build, netlists, vtank, pair_fingers)
+    m_rows = []
+    reference_step = fine_figures(swept[(("tt", 1.2), drawn_length, "quasi-static")])["step"]
+    for length_value in lengths:
+        row = [f"{length_value:g}" + (" (drawn)" if length_value == drawn_length else "")]
+
+        # Scale the array at this length to the drawn array's quasi-static range at tt, 1.2 V
+        scale = reference_step / fine_figures(swept[(("tt", 1.2), length_value, "quasi-static")])["step"]
+        row.append(f"{scale:.2f}")
+        for view, model in (("extracted", "quasi-static"), ("extracted rf", "rf")):
+            entries = {}
+            spans = []
+            for point in simulate.points():
+                entry = data[point][view]
+                fine = swept[(point, length_value, model)]
+
+                # Carry the drawn array's extraction over to the other lengths
+                drawn = data[point]["extracted"]["fine"]
+                written_drawn = swept[(point, drawn_length, "quasi-static")]
+                fine = {**fine, "g": scale * fine["g"] + drawn["g"] - written_drawn["g"],
+                        "b": scale * fine["b"] + drawn["b"] - written_drawn["b"]}
+                ratio = entry["unit"]["reference_f"] / data[("tt", 1.2)][view]["unit"]["reference_f"]
+                candidate = Tank(entry["unit"], fine, entry["pair"], ratio, fixed=fixed, bank=entry["bank"],
+                                 driver=entry["driver"], strict=False)
+                entries[point] = band_room(candidate, 0, UNITS)
+                spans.append(evaluate(candidate, static_tail[(view, point)])["ratio"])
+            needed, reached = needed_m(entries)
+            row += [f"{needed:.2f}", f"{reached:.2f}", f"{min(spans):.2f} to {max(spans):.2f}"]
+        m_rows.append(row)
+    emit("Bank m (code 7 over code 0 at tt, 1.20 V) that closes the band with the plan's margins, against the drawn bank",
+         ["Fine element L (um)", "Array scale", "Needed, QS", "Drawn, QS", "Fine span (LSB), QS", "Needed, RF",
+          "Drawn, RF", "Fine span (LSB), RF"], m_rows)
+    emit("How the lengths are compared", note=(
+        "Each length takes the drawn array's written netlist with every varactor at that length, scaled so that "
+        "its quasi-static range at tt, 1.20 V equals the drawn array's, plus the drawn array's extracted wiring. "
+        "Needed is the least m of a bank of the drawn bank's shape, scaled in size, that meets the top and the "
+        "bottom of the band with their margins at every corner and supply."))
 
     # Proposal
-    proposals = [propose(data, tail, pair_width), propose(data, tail, pair_width, ceiling=math.inf)]
+    tails = {point: static_tail[("extracted", point)] for point in simulate.points()}
+    proposals = [propose(data, tails, pair_width, views=("extracted", "extracted rf")),
+                 propose(data, tails, pair_width, ceiling=math.inf, views=("extracted", "extracted rf"))]
     if proposals[1] is None:
         raise BudgetError("the proposal grid holds no design at all")
     unit = sizes["quelt_capunit"]
@@ -646,7 +1031,7 @@ def main(arguments=None):
         """One cell a proposal, or a note where the ceiling leaves no design."""
         return [text(entry) if entry else "none at or below the ceiling" for entry in proposals]
 
-    emit("Proposal from the extracted cells, the unit's MIM and switch scaled apart",
+    emit("Proposal from the extracted cells under both models, the unit's MIM and switch scaled apart",
          ["Part", f"Proposed, fine array at most {RATIO_CEILING} LSB", "Proposed, fine array unbounded",
           "Chosen in layout/sizes.tcl"], [
         ["Bank unit", *cells(lambda entry: f"MIM {float(unit['mim']) * math.sqrt(entry['mim_scale']):.2f} um, "
@@ -654,39 +1039,41 @@ def main(arguments=None):
          f"MIM {unit['mim']} um, switch {unit['switch']} um"],
         ["Pair", *cells(lambda entry: f"2 x {entry['width']:g} um"), f"2 x {pair_width:g} um"],
         ["Fine array", *cells(lambda entry: f"{entry['fine_scale']:g} times the cell"), "the cell"],
-        ["Tail", *cells(lambda entry: f"{tail * 1e3:.1f} mA"), f"{tail * 1e3:.1f} mA"],
         ["Fixed MIM", *cells(lambda entry: f"{entry['fixed_f'] * 1e15:.1f} fF"), f"{fixed * 1e15:.1f} fF"],
         ["Least margin", *cells(lambda entry: f"{entry['margin']:+.1f} %"), "see the extracted cases"],
     ])
 
     # Pending list
-    unmet = [entry for entry in verdicts["extracted"] if entry["status"] != "met"]
-    write_report(options, sections)
-    verdict, message = pending_verdict(unmet, options.pending)
-    print(f"sizing: {message}")
+    write_report(options, sections, method)
+    status = 0
+    for model, view in JUDGED.items():
+        unmet = [entry for entry in verdicts[view] if entry["status"] != "met"]
+        verdict, message = pending_verdict(unmet, options.pending, PENDING_ROWS[model])
+        print(f"sizing: {model} model, {message}")
+        status = max(status, verdict)
     if stress[stress_point] > STRESS_LIMIT:
         print(f"sizing: FAIL an off unit's switch node peaks at {stress[stress_point]:.3f} V at "
               f"{point_name(stress_point)}, above {STRESS_LIMIT} V")
         return 1
-    return verdict
+    return status
 
 
-def pending_verdict(unmet, path):
+def pending_verdict(unmet, path, row):
     """Fail where an unmet case is not pending, or a pending row has nothing unmet under it."""
     path = Path(path)
     if not path.is_file():
         return 1, f"FAIL no pending list at {path}"
-    listed = any(line.split()[:1] == [PENDING_ROW] for line in path.read_text().splitlines())
+    listed = any(line.split()[:1] == [row] for line in path.read_text().splitlines())
     if unmet and not listed:
-        return 1, f"FAIL {len(unmet)} case(s) unmet and {PENDING_ROW} is not pending"
+        return 1, f"FAIL {len(unmet)} case(s) unmet ({', '.join(entry['case'] for entry in unmet)}) and {row} is not pending"
     if not unmet and listed:
-        return 1, f"FAIL every case is met, so {PENDING_ROW} must leave the pending list"
+        return 1, f"FAIL every case is met, so {row} must leave the pending list"
     if unmet:
-        return 0, f"{len(unmet)} case(s) unmet, listed as pending"
+        return 0, f"{len(unmet)} case(s) unmet ({', '.join(entry['case'] for entry in unmet)}), listed as pending under {row}"
     return 0, "all cases met"
 
 
-def write_report(options, sections):
+def write_report(options, sections, method):
     """Write the generated report."""
     text = [
         "Tank sizing",
@@ -696,20 +1083,25 @@ def write_report(options, sections):
         "Do not edit it. Change the sizes in ``layout/sizes.tcl`` and run the command again.",
         "",
         "The tank is the stated inductor model (0.5 nH, 1.57 ohm in series, 628 ohm across) with the pair,",
-        "the coarse bank quelt_capbank3, the fine array quelt_finecap, a fixed MIM and 50 fF for the driver",
-        "input and wiring, which is taken as lossless. Every part is the differential admittance that ngspice",
+        "the coarse bank quelt_capbank3, the fine array quelt_finecap, the driver's input, a fixed MIM and",
+        f"{WIRING_CAPACITANCE * 1e15:g} fF of lossless wiring. Every part is the differential admittance that ngspice",
         "gives from 2 to 20 GHz at each corner and supply, the bank at each code and the fine array at each",
         "VTUNE step, and each case is solved at its own resonance. The fixed MIM follows the corner of a",
-        "reference cap_cmim. Each case is judged at its worst corner and supply with the extracted cells,",
-        "because the specification holds after extraction. The schematic figures are printed beside them",
-        "for reference.",
+        "reference cap_cmim. The pair is biased by the top mirror, and the swing takes the tail at the centre",
+        "tap's level in steady oscillation. Each case is judged at its worst corner and supply with the",
+        "extracted cells, under the kit's quasi-static MOS model and under its RF model, because the",
+        "specification holds after extraction. The schematic figures are printed beside them for reference.",
+        "",
+        "Under the RF model only the tank's live MOS devices take rfmode = 1: the pair, the fine array and the",
+        "units of the bank whose gates are on B0, B1 or B2. The mirror, the driver and the dummy units stay",
+        f"quasi-static. The extracted RF view is made by the {method} method of the form study below.",
         "",
         "The proposal searches the unit's MIM area and switch width apart, with the unit's ON resistance and",
         "switch-node impedance following the switch and the bank's wiring held as extracted, over the pair",
-        "widths of the width sweep, the fine array scaled from 0.5 to 1.5 times and a fixed MIM of 0 to 60 fF.",
+        "widths of the width sweep, the fine array scaled from 0.5 to 1.5 times and a fixed MIM of 0 to 60 fF,",
+        "each judged under both models. It takes the pair's tail before oscillation.",
         f"It is run once with the fine array held to {RATIO_CEILING} LSB steps, to keep Kvco low, and once",
-        "without that ceiling. The chosen sizes are",
-        "built and extracted before they are judged.",
+        "without that ceiling. The chosen sizes are built and extracted before they are judged.",
         "",
     ]
     for title, body in sections:

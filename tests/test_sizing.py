@@ -48,9 +48,13 @@ def test_pair_admittance_agrees_with_its_operating_point(tmp_path):
     kit_or_fail()
     print("sizing test: pair conductance from .ac against (gds - gm) / 2 from .op")
     inductor = ROOT / "benches" / "models" / "tank_inductor.spice"
-    simulate.run("pair_op.sp", tmp_path / "run", simulate.header("tt", 1.2, 0.6), {"inductor.inc": inductor})
+    simulate.run("pair_op.sp", tmp_path / "run", simulate.header("tt", 1.2, 0.6),
+                 {"inductor.inc": inductor, "mirror.inc": CASES / "ideal_mirror.spice"})
     for row in simulate.pair_sweep(tmp_path / "run" / "pair.txt"):
         assert row["g"][0] == pytest.approx((row["gds"] - row["gm"]) / 2, rel=0.02)
+
+        # The ideal mirror's 4.6 mA and the 100 uA reference reach the supply
+        assert row["supply"] == pytest.approx(4.7e-3, rel=1e-3)
 
 
 # Missing and garbled output
@@ -165,6 +169,8 @@ def test_worst_in_both_orders():
 
 # Hand cases of the tank arithmetic
 
+DRIVER = 50e-15
+
 def ideal_tank(capacitance, conductance=0.0, gm=0.02):
     """A tank of the inductor model with one ideal part, in the form Tank expects."""
     frequency = np.linspace(2e9, 20e9, 91)
@@ -174,13 +180,14 @@ def ideal_tank(capacitance, conductance=0.0, gm=0.02):
     fine = {"tune": np.array([0.15, 0.6, 1.05]), "frequency": frequency,
             "g": np.zeros((3, len(frequency))), "b": np.outer([3e-15, 2e-15, 1e-15], 2 * math.pi * frequency)}
     pair = {**part, "g": part["g"] - gm / 2, "gm": gm, "gds": 0.0}
-    return tank.Tank({"on": on, "off": off}, fine, pair, 1.0)
+    driver = {"frequency": frequency, "g": frequency * 0, "b": 2 * math.pi * frequency * DRIVER}
+    return tank.Tank({"on": on, "off": off}, fine, pair, 1.0, driver=driver)
 
 
 def test_resonance_against_hand_value():
     tank_model = ideal_tank(300e-15)
     frequency = tank_model.resonance(0, tank_model.low)
-    capacitance = 300e-15 + 7 * 10e-15 + 1e-15 + tank.DRIVER_CAPACITANCE
+    capacitance = 300e-15 + 7 * 10e-15 + 1e-15 + DRIVER + tank.WIRING_CAPACITANCE
     inductance = tank.INDUCTANCE
     hand = math.sqrt(1 / (inductance * capacitance) - (tank.SERIES_RESISTANCE / inductance) ** 2) / (2 * math.pi)
     assert frequency == pytest.approx(hand, rel=1e-4)
@@ -215,13 +222,15 @@ def test_slope_ratio_against_hand_value():
 
 # Pending list and sizes
 
-def test_unmet_case_must_be_pending():
+@pytest.mark.parametrize("model", ["quasi-static", "rf"])
+def test_unmet_case_must_be_pending(model):
+    row = tank.PENDING_ROWS[model]
     unmet = [{"case": "overlap"}]
-    assert tank.pending_verdict(unmet, CASES / "pending_listed")[0] == 0
-    assert tank.pending_verdict(unmet, CASES / "pending_empty")[0] == 1
-    assert tank.pending_verdict([], CASES / "pending_listed")[0] == 1
-    assert tank.pending_verdict([], CASES / "pending_empty")[0] == 0
-    assert tank.pending_verdict([], CASES / "absent")[0] == 1
+    assert tank.pending_verdict(unmet, CASES / "pending_listed", row)[0] == 0
+    assert tank.pending_verdict(unmet, CASES / "pending_empty", row)[0] == 1
+    assert tank.pending_verdict([], CASES / "pending_listed", row)[0] == 1
+    assert tank.pending_verdict([], CASES / "pending_empty", row)[0] == 0
+    assert tank.pending_verdict([], CASES / "absent", row)[0] == 1
 
 
 def test_sizes_are_read_from_the_size_file():
@@ -326,11 +335,11 @@ def test_tank_takes_the_drawn_bank_over_the_repeated_unit():
     frequency = repeated.unit["on"]["frequency"]
     bank = {code: {"frequency": frequency, "g": frequency * 0,
                    "b": 2 * math.pi * frequency * (12e-15 + code * 30e-15 + (7 - code) * 10e-15)} for code in range(8)}
-    drawn = tank.Tank(repeated.unit, repeated.fine, repeated.pair, 1.0, bank=bank)
+    drawn = tank.Tank(repeated.unit, repeated.fine, repeated.pair, 1.0, bank=bank, driver=repeated.driver)
     for code in (0, 7):
         wiring = np.imag(drawn.bank_admittance(10e9, code) - repeated.bank_admittance(10e9, code))
         assert wiring == pytest.approx(2 * math.pi * 10e9 * 12e-15, rel=1e-6)
-    capacitance = 300e-15 + 12e-15 + 7 * 10e-15 + 1e-15 + tank.DRIVER_CAPACITANCE
+    capacitance = 300e-15 + 12e-15 + 7 * 10e-15 + 1e-15 + DRIVER + tank.WIRING_CAPACITANCE
     hand = math.sqrt(1 / (tank.INDUCTANCE * capacitance) - (tank.SERIES_RESISTANCE / tank.INDUCTANCE) ** 2) / (2 * math.pi)
     assert drawn.resonance(0, drawn.low) == pytest.approx(hand, rel=1e-4)
 
