@@ -1,0 +1,7 @@
+* Stand-in instance lines with two gate-contact counts
+.subckt sg13_lv_nmos d g s b w=1u l=0.13u ng=1 rfmode=0
+Nsg13_lv_nmos d g s b sg13g2_lv_nmos_psp
++ w=w l=l nf='ng' ngcon=2
+Nsg13_lv_nmos d g s b sg13g2_lv_nmos_psp_rf
++ w=w l=l nf='ng' ngcon=1
+.ends
