@@ -340,11 +340,16 @@ def main(arguments=None):
     for point in POINTS:
         figures = measure(point, options.build)
         report(point, figures)
-        inside = ratio_within(figures["element_q_ratio"])
-        print(f"element_q: point {point} {'within' if inside else 'OUTSIDE'} a factor {TOLERANCE} "
-              f"(ratio {figures['element_q_ratio']:.4g})")
-        if not inside:
-            failed.append(point)
+
+        # Hold the loss without the gate resistance to the same factor
+        # The gate resistance is the same in both by construction and carries most of the loss
+        # well above threshold, where the Q ratio alone would pass a channel twice too lossy.
+        for name in ("element_q_ratio", "element_intrinsic_ratio"):
+            inside = ratio_within(figures[name])
+            print(f"element_q: point {point}, {name} = {figures[name]:.4g} "
+                  f"{'within' if inside else 'OUTSIDE'} a factor {TOLERANCE}")
+            if not inside:
+                failed.append(f"{point} ({name})")
     if failed:
         print(f"element_q: FAIL at {', '.join(failed)}")
         return 1

@@ -134,6 +134,13 @@ def test_rf_q_within_tolerance_of_the_line(measured, point):
 
 
 @pytest.mark.parametrize("point", list(element_q.POINTS))
+def test_rf_loss_without_gate_resistance_within_tolerance_of_the_line(measured, point):
+    figures = measured(point)
+    print(f"element_q test: point {point}, intrinsic loss ratio {figures['element_intrinsic_ratio']:.3f}")
+    assert element_q.ratio_within(figures["element_intrinsic_ratio"])
+
+
+@pytest.mark.parametrize("point", list(element_q.POINTS))
 def test_line_against_its_closed_form_at_the_point(measured, point):
     figures = measured(point)
     print(f"element_q test: point {point}, Q_line {figures['element_q_line']:.3f} against {figures['element_q_hand']:.3f}")
@@ -147,6 +154,7 @@ def test_doubled_or_halved_line_resistance_falls_outside(measured, point, scale)
     print(f"element_q test: point {point}, line resistance x {scale}, ratio {figures['element_q_ratio']:.3f}")
     assert figures["element_q_line"] == pytest.approx(figures["element_q_hand"], rel=0.01)
     assert not element_q.ratio_within(figures["element_q_ratio"])
+    assert not element_q.ratio_within(figures["element_intrinsic_ratio"])
 
 
 @pytest.mark.parametrize("ratio, inside", [
@@ -162,12 +170,13 @@ def test_a_point_outside_fails_the_study(monkeypatch, capsys):
 
     def fake(point, build):
         figures = dict(good, element_q_ratio=2.0 if point == "strong" else 1.0)
-        figures.update(element_r_gate_ohm=73.5625, element_q_hand=13.6, element_intrinsic_ratio=1.0)
+        figures.update(element_r_gate_ohm=73.5625, element_q_hand=13.6,
+                       element_intrinsic_ratio=0.5 if point == "step" else 1.0)
         return figures
 
     monkeypatch.setattr(element_q, "measure", fake)
     assert element_q.main(["--build", "unused"]) == 1
-    assert "element_q: FAIL at strong" in capsys.readouterr().out
+    assert "element_q: FAIL at step (element_intrinsic_ratio), strong (element_q_ratio)" in capsys.readouterr().out
 
 
 # Missing and garbled output
