@@ -242,7 +242,7 @@ def quality(impedance):
 
 
 def ratio_within(ratio, tolerance=TOLERANCE):
-    """Whether a Q ratio lies within a factor of tolerance of one, either way."""
+    """Whether a ratio lies within a factor of tolerance of one, either way."""
     if not math.isfinite(ratio) or ratio <= 0:
         return False
     return 1 / tolerance <= ratio <= tolerance
@@ -312,6 +312,8 @@ def measure(point, build, line_scale=1.0, sections=SECTIONS, kit_folder=None):
     figures["element_r_gate_ohm"] = gate_ohm
     omega = 2 * math.pi * FREQUENCY
     figures["element_q_hand"] = quality(element_impedance(figures, gate_ohm, omega, line_scale))
+
+    # Remove the gate resistance, which lies in series with the whole element in both
     intrinsic_rf = figures["element_r_rf_ohm"] - figures["element_r_gate_model_ohm"]
     intrinsic_line = figures["element_r_line_ohm"] - line_scale * gate_ohm
     figures["element_intrinsic_ratio"] = intrinsic_rf / intrinsic_line
