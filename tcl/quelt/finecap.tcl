@@ -1,8 +1,11 @@
 # Fine-tuning array
 
 namespace eval quelt::finecap {
-    variable defaults {elements 4 mim 16 width 2 length 3 fingers 1 resistor 20
+    variable defaults {elements 4 mim 10 width 2 length 0.2 fingers 2 devices 4 resistor 20
         taps {19 19 14 12} ladder 20 unit 8 x 0 y 0}
+
+    # Sizes the drawing accepts
+    variable limits {mim {3 16} length {0.13 0.5} finger {0.5 4} fingers {1 4} devices {1 8}}
 
     # Geometry of the kit's generators
     variable plate_margin 0.6
@@ -10,33 +13,38 @@ namespace eval quelt::finecap {
     variable head 0.43
     variable head_via 0.19
     variable resistor_width 0.5
-    variable gate_pitch 0.38
+
+    # Varactor geometry, from the kit's rules
+    variable gate_offset 0.19
     variable strip_edge 0.15
-    variable active_bottom 0.18
-    variable contact_rise 0.32
-    variable contact_height 0.16
-    variable box_extra 0.55
+    variable strip_half 0.13
+    variable contact_half 0.08
+    variable contact_inset 0.07
+    variable endcap 0.18
+    variable head_width 0.30
+    variable gate_contact 0.14
+    variable gate_metal 0.12
+    variable gate_band 0.95
 
     # Own spacings
     variable tie 0.7
-    variable tie_gap 0.8
+    variable tie_gap 0.9
     variable spine_gap 0.3
-    variable pair_inset 1.0
-    variable pad_rise 0.8
     variable plate_gap 0.6
     variable resistor_gap 1.0
+    variable column_pitch 1.3
     variable lane_gap 0.8
     variable lane_pitch 0.9
     variable ring_space 0.6
     variable ladder_pitch 1.3
     variable row_gap 1.0
-    variable top_inset 0.2
+    variable top_inset 0.5
     variable rail_width 0.6
     variable rail_gap 0.9
     variable wire 0.3
     variable wire_pitch 0.8
-    variable bar_gap 0.2
-    variable strap 4.0
+    variable gate_wire 0.4
+    variable strap 1.64
 
     # Ladder limit at the typical sheet resistance of rppd
     variable sheet 260.0
@@ -44,18 +52,76 @@ namespace eval quelt::finecap {
     variable supply 1.2
 }
 
-# Check the sizes and return them with the vertical plan
+# Round down to the 5 nm grid
+proc quelt::finecap::snap_down {value} {
+    return [quelt::snap [expr {floor($value / $quelt::grid + 1e-6) * $quelt::grid}]]
+}
+
+# Paint a contact or via region, refusing any edge off the 5 nm grid
+# Check before snapping, because a region edge that falls between grid points loses its cut in GDS output.
+proc quelt::finecap::cut {layer x1 y1 x2 y2 {to ""}} {
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {abs([quelt::snap $value] - $value) > 1e-6} {
+            error "finecap: $layer edge at $value um is off the 5 nm grid"
+        }
+    }
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]
+    set top [expr {max($y1, $y2)}]
+    if {$to eq ""} {
+        quelt::rect $layer $left $bottom $right $top
+    } else {
+        quelt::via $left $bottom $right $top $layer $to
+    }
+}
+
+# Vertical plan of one row's varactors, from the bottom of the stack
+# Pair the instances so that each pair's gates meet in one contacted band between them,
+# with a VTUNE bar below the lower instance and above the upper one.
+proc quelt::finecap::stack {finger devices} {
+    variable endcap
+    variable wire
+    variable gate_band
+    set instances {}
+    set bands {}
+    set bars [list [list 0 $wire]]
+    set level [expr {$wire + $endcap}]
+    for {set k 0} {$k < $devices} {incr k} {
+        set top [quelt::snap [expr {$level + $finger}]]
+        if {$k % 2 == 0} {
+            lappend instances [list $level $top up]
+            set level [quelt::snap [expr {$top + $gate_band}]]
+            lappend bands [list $top $level]
+        } else {
+            lappend instances [list $level $top down]
+            set bar [quelt::snap [expr {$top + $endcap}]]
+            set level [quelt::snap [expr {$bar + $wire}]]
+            lappend bars [list $bar $level]
+            if {$k < $devices - 1} {
+                set level [quelt::snap [expr {$level + $endcap}]]
+            }
+        }
+    }
+    return [dict create instances $instances bands $bands bars $bars height $level]
+}
+
+# Check the sizes and return them with the plan
 proc quelt::finecap::derive {options} {
     variable defaults
+    variable limits
     variable head
     variable head_via
     variable resistor_width
     variable plate_margin
-    variable gate_pitch
+    variable gate_offset
+    variable strip_edge
+    variable head_width
     variable tie
     variable tie_gap
     variable plate_gap
     variable resistor_gap
+    variable column_pitch
     variable lane_gap
     variable ladder_pitch
     variable row_gap
@@ -78,31 +144,30 @@ proc quelt::finecap::derive {options} {
             error "finecap: $name $value um is off the 5 nm grid"
         }
     }
-    foreach name {elements fingers ladder} {
+    foreach name {elements fingers devices ladder} {
         set value [dict get $options $name]
         if {![string is integer -strict $value] || $value < 1} {
             error "finecap: $name '$value' is not a positive count"
         }
     }
 
-    # Keep to the generator's limits, because it clamps a size without an error
-    if {$mim < 2 || $mim > 30} {
-        error "finecap: mim $mim um is outside the kit's 2 to 30 um"
+    # Keep every size within the range that the drawing was checked at
+    set finger [expr {double($width) / $fingers}]
+    if {abs([quelt::snap $finger] - $finger) > 1e-9} {
+        error "finecap: varactor finger [format %.4g $finger] um is off the 5 nm grid"
+    }
+    set finger [quelt::snap $finger]
+    dict for {name range} $limits {
+        set value [set $name]
+        lassign $range least most
+        if {$value < $least - 1e-9 || $value > $most + 1e-9} {
+            set unit [expr {$name in {fingers devices} ? "" : " um"}]
+            set label [expr {$name eq "finger" ? "varactor finger" : $name}]
+            error "finecap: $label $value$unit is outside $least to $most$unit"
+        }
     }
     if {$resistor < 0.5 || $unit < 0.5} {
         error "finecap: resistor $resistor um or ladder unit $unit um is below the kit's 0.5 um"
-    }
-    set finger [expr {double($width) / $fingers}]
-    if {$finger < 0.15} {
-        error "finecap: varactor finger $finger um is below the kit's 0.15 um"
-    }
-    if {abs([quelt::snap $finger] - $finger) > 1e-9} {
-        error "finecap: varactor finger $finger um is off the 5 nm grid"
-    }
-
-    # Keep room for a via over each gate's pad
-    if {$length < 0.5} {
-        error "finecap: varactor length $length um leaves no room for the vias over its gate pad"
     }
 
     # Check the ladder and its taps
@@ -124,16 +189,24 @@ proc quelt::finecap::derive {options} {
             above [format %.0f [expr {$current_limit * 1e6}]] uA; use more or longer units"
     }
 
-    # Columns from the centre line out, the lanes outside the ladder
-    set finger_pitch [expr {$length + $gate_pitch}]
-    set pair_width [expr {2 * $fingers * $finger_pitch + 0.3}]
-    set tie_inner [expr {$pair_width / 2.0 + $tie_gap}]
-    set plate [expr {$mim + 2 * $plate_margin}]
-    set plate_inner [expr {$tie_inner + $tie + $plate_gap}]
-    set plate_outer [expr {$plate_inner + $plate}]
-    set resistor_column [expr {$plate_outer + $resistor_gap + $resistor_width / 2.0}]
+    # Gate heads: widen each half's poly band past short gates so that it holds a contact
+    set finger_pitch [quelt::snap [expr {$length + 2 * $gate_offset}]]
+    set half [quelt::snap [expr {$fingers * $finger_pitch + $strip_edge}]]
+    set widen [quelt::snap [expr {max(0.0, $head_width - $length)}]]
+    set inner_widen [snap_down [expr {$widen / 2.0}]]
+    set outer_widen [quelt::snap [expr {$widen - $inner_widen}]]
+    set head_inner [quelt::snap [expr {$gate_offset - $inner_widen}]]
+    set head_outer [quelt::snap [expr {$half - $strip_edge - $gate_offset + $outer_widen}]]
+
+    # Columns from the centre line out, the lanes outside the resistors
+    set tie_inner [quelt::snap [expr {$half + $tie_gap}]]
+    set plate [quelt::snap [expr {$mim + 2 * $plate_margin}]]
+    set plate_inner [quelt::snap [expr {$tie_inner + $tie + $plate_gap}]]
+    set plate_outer [quelt::snap [expr {$plate_inner + $plate}]]
+    set column_first [quelt::snap [expr {$plate_outer + $resistor_gap + $resistor_width / 2.0}]]
+    set column_last [quelt::snap [expr {$column_first + ($elements - 1) * $column_pitch}]]
     set ladder_half [expr {$ladder * $ladder_pitch / 2.0}]
-    set lane_first [expr {max($resistor_column + $resistor_width / 2.0, $ladder_half) + $lane_gap}]
+    set lane_first [quelt::snap [expr {max($column_last + $resistor_width / 2.0, $ladder_half) + $lane_gap}]]
 
     # Ladder band above the VDD rail, one tap wire a distinct tap across it
     set start [expr {$y + $rail_gap + $rail_width + $rail_gap}]
@@ -149,34 +222,51 @@ proc quelt::finecap::derive {options} {
         error "finecap: [llength $distinct] distinct taps do not fit across a ladder unit of $unit um"
     }
 
-    # Rows above the inner ring's lower side
-    set tie_bottom [expr {$start + $band + $rail_gap}]
-    set rows_start [expr {$tie_bottom + $tie + $rail_gap}]
+    # Row content: the plate and the varactor stack, both centred
+    set stack [stack $finger $devices]
+    set content [quelt::snap [expr {max($plate, [dict get $stack height])}]]
+    set plate_offset [snap_down [expr {($content - $plate) / 2.0}]]
+    set stack_offset [snap_down [expr {($content - [dict get $stack height]) / 2.0}]]
+    set row_pitch [quelt::snap [expr {$content + $row_gap}]]
+
+    # Hang each bias resistor from its gate head beside its own plate, the lowest row innermost,
+    # so that no gate or tap wire crosses another resistor. Start the rows high enough that
+    # the lowest resistor clears the ladder band.
     set resistor_height [expr {$resistor + 2 * $head}]
-    set content [expr {max($plate, $resistor_height + $top_inset)}]
-    set row_pitch [expr {$content + $row_gap}]
+    set ladder_top [expr {$start + $band}]
+    set head_rise [quelt::snap [expr {$plate_offset + $plate - $top_inset}]]
+    set rows_start [quelt::snap [expr {max($ladder_top + 2 * $rail_gap + $tie,
+        $ladder_top + $rail_gap + $resistor_height - $head_via - $head_rise)}]]
+    set tie_bottom [quelt::snap [expr {$rows_start - $rail_gap - $tie}]]
     set rows {}
     for {set row 0} {$row < $elements} {incr row} {
-        set top [expr {$rows_start + $row * $row_pitch + $content}]
-        lappend rows [dict create top $top tap [lindex $taps $row] \
-            bottom_head [expr {$top - $top_inset - $resistor_height + $head_via}] \
-            top_head [expr {$top - $top_inset - $head_via}]]
+        set bottom [quelt::snap [expr {$rows_start + $row * $row_pitch}]]
+        set top_head [quelt::snap [expr {$bottom + $head_rise}]]
+        set resistor_bottom [quelt::snap [expr {$top_head + $head_via - $resistor_height}]]
+        lappend rows [dict create bottom $bottom top [quelt::snap [expr {$bottom + $content}]] \
+            tap [lindex $taps $row] plate_bottom [quelt::snap [expr {$bottom + $plate_offset}]] \
+            stack_bottom [quelt::snap [expr {$bottom + $stack_offset}]] top_head $top_head \
+            resistor_bottom $resistor_bottom bottom_head [quelt::snap [expr {$resistor_bottom + $head_via}]] \
+            column [quelt::snap [expr {$column_first + $row * $column_pitch}]]]
     }
 
     dict set options finger $finger
     dict set options finger_pitch $finger_pitch
-    dict set options pair_width $pair_width
+    dict set options half $half
+    dict set options head_inner $head_inner
+    dict set options head_outer $head_outer
     dict set options tie_inner $tie_inner
     dict set options plate $plate
     dict set options plate_inner $plate_inner
     dict set options plate_outer $plate_outer
-    dict set options resistor_column $resistor_column
     dict set options lane_first $lane_first
     dict set options ladder_half $ladder_half
     dict set options current $current
     dict set options start $start
     dict set options band $band
     dict set options wires $wires
+    dict set options stack $stack
+    dict set options content $content
     dict set options tie_bottom $tie_bottom
     dict set options rows $rows
     dict set options content_top [dict get [lindex $rows end] top]
@@ -197,7 +287,7 @@ proc quelt::finecap::subcircuit {options} {
         quelt::netlist::device L$k rppd [list $low $high VSS] [list w 0.5 l $unit b 0]
     }
 
-    # Elements, the LP half first
+    # Elements, the LP half first, each varactor as separate kit instances
     foreach side {P N} {
         set index 0
         foreach tap $taps {
@@ -205,8 +295,106 @@ proc quelt::finecap::subcircuit {options} {
             set gate G$side$index
             quelt::netlist::device C$side$index cap_cmim [list L$side $gate] [list w $mim l $mim]
             quelt::netlist::device R$side$index rppd [list $gate T$tap VSS] [list w 0.5 l $resistor b 0]
-            quelt::netlist::device M$side$index sg13_lv_nmos [list VTUNE $gate VTUNE VSS] \
-                [list w $width l $length ng $fingers]
+            for {set instance 1} {$instance <= $devices} {incr instance} {
+                quelt::netlist::device M$side${index}_$instance sg13_lv_nmos [list VTUNE $gate VTUNE VSS] \
+                    [list w $width l $length ng $fingers]
+            }
+        }
+    }
+}
+
+# Draw one row's varactor stack on the centre line and wire its gates to both plates
+# Each instance pairs an LP varactor with its LN partner: the left fingers are gated by GP and the
+# right ones by GN, and the two share their middle diffusion, so that the tank current passes
+# from one channel to the other without running through the VTUNE wiring.
+proc quelt::finecap::varactors {options center entry} {
+    dict with options {}
+    namespace upvar ::quelt::finecap gate_offset gate_offset strip_half strip_half \
+        contact_half contact_half contact_inset contact_inset endcap endcap \
+        gate_contact gate_contact gate_metal gate_metal wire wire gate_wire gate_wire spine_gap spine_gap
+    set base [dict get $entry stack_bottom]
+    set plate_bottom [dict get $entry plate_bottom]
+    set plate_top [quelt::snap [expr {$plate_bottom + $plate}]]
+    set spine_outer [quelt::snap [expr {$half + $spine_gap + $wire}]]
+    set strips [expr {2 * $fingers}]
+
+    # VTUNE bars across the stack out to both spines
+    foreach bar [dict get $stack bars] {
+        lassign $bar low high
+        quelt::rect metal1 [expr {$center - $spine_outer}] [expr {$base + $low}] \
+            [expr {$center + $spine_outer}] [expr {$base + $high}]
+    }
+
+    # Diffusion, contacts and strips of each instance
+    foreach instance [dict get $stack instances] {
+        lassign $instance low high heads
+        set bottom [quelt::snap [expr {$base + $low}]]
+        set top [quelt::snap [expr {$base + $high}]]
+        quelt::rect ndiff [expr {$center - $half}] $bottom [expr {$center + $half}] $top
+        if {$heads eq "up"} {
+            set metal_low [quelt::snap [expr {$bottom - $endcap - $wire}]]
+            set metal_high [quelt::snap [expr {$top - $contact_inset}]]
+        } else {
+            set metal_low [quelt::snap [expr {$bottom + $contact_inset}]]
+            set metal_high [quelt::snap [expr {$top + $endcap + $wire}]]
+        }
+        for {set k 0} {$k <= $strips} {incr k} {
+            set strip_x [quelt::snap [expr {$center + ($k - $fingers) * $finger_pitch}]]
+            cut ndiffc [expr {$strip_x - $contact_half}] [expr {$bottom + $contact_inset}] \
+                [expr {$strip_x + $contact_half}] [expr {$top - $contact_inset}]
+            quelt::rect metal1 [expr {$strip_x - $strip_half}] $metal_low [expr {$strip_x + $strip_half}] $metal_high
+        }
+    }
+
+    # Gates: one poly line through each pair, with its end caps
+    set instances [dict get $stack instances]
+    set bands [dict get $stack bands]
+    for {set pair 0} {$pair < [llength $bands]} {incr pair} {
+        lassign [lindex $instances [expr {2 * $pair}]] lower_low lower_high
+        lassign [lindex $bands $pair] band_low band_high
+        set poly_low [quelt::snap [expr {$base + $lower_low - $endcap}]]
+        if {2 * $pair + 1 < [llength $instances]} {
+            lassign [lindex $instances [expr {2 * $pair + 1}]] upper_low upper_high
+            set poly_high [quelt::snap [expr {$base + $upper_high + $endcap}]]
+        } else {
+            set poly_high [quelt::snap [expr {$base + $band_high - $contact_inset}]]
+        }
+        for {set k 0} {$k < $strips} {incr k} {
+            set gate_left [quelt::snap [expr {$center + ($k - $fingers) * $finger_pitch + $gate_offset}]]
+            set gate_right [quelt::snap [expr {$gate_left + $length}]]
+            quelt::rect poly $gate_left $poly_low $gate_right $poly_high
+            foreach instance [lrange $instances [expr {2 * $pair}] [expr {2 * $pair + 1}]] {
+                lassign $instance low high
+                quelt::rect nmos $gate_left [expr {$base + $low}] $gate_right [expr {$base + $high}]
+            }
+        }
+
+        # Gate bands of both halves: poly, two rows of contacts and vias up to Metal5
+        set low [quelt::snap [expr {$base + $band_low}]]
+        set high [quelt::snap [expr {$base + $band_high}]]
+        set middle [quelt::snap [expr {($low + $high) / 2.0}]]
+        foreach side {-1 1} {
+            set inner [expr {$center + $side * $head_inner}]
+            set outer [expr {$center + $side * $head_outer}]
+            quelt::rect poly $inner [expr {$low + $contact_inset}] $outer [expr {$high - $contact_inset}]
+            cut polycont [expr {$inner + $side * $contact_inset}] [expr {$low + $gate_contact}] \
+                [expr {$outer - $side * $contact_inset}] [expr {$high - $gate_contact}]
+            cut metal1 [expr {$inner + $side * $contact_inset}] [expr {$low + $gate_metal + 0.05}] \
+                [expr {$center + $side * ($half - 0.05)}] [expr {$high - $gate_metal - 0.05}] metal5
+
+            # Gate wire on Metal5 out to the plate, past the VTUNE spine and the inner ring
+            set plate_edge [expr {$center + $side * $plate_inner}]
+            quelt::rect metal5 [expr {$center + $side * ($half - 0.2)}] [expr {$middle - $gate_wire / 2.0}] \
+                [expr {$plate_edge + $side * 0.1}] [expr {$middle + $gate_wire / 2.0}]
+            set wire_low [expr {$middle - $gate_wire / 2.0}]
+            set wire_high [expr {$middle + $gate_wire / 2.0}]
+            if {$wire_low < $plate_bottom} {
+                quelt::rect metal5 [expr {$plate_edge - $side * $gate_wire}] $wire_low \
+                    [expr {$plate_edge + $side * 0.1}] [expr {$plate_bottom + $gate_wire}]
+            } elseif {$wire_high > $plate_top} {
+                quelt::rect metal5 [expr {$plate_edge - $side * $gate_wire}] [expr {$plate_top - $gate_wire}] \
+                    [expr {$plate_edge + $side * 0.1}] $wire_high
+            }
         }
     }
 }
@@ -217,22 +405,18 @@ proc quelt::finecap {args} {
     dict with options {}
     quelt::netlist::port LP LN VTUNE VDD VSS
     namespace upvar ::quelt::finecap plate_margin plate_margin top_margin top_margin \
-        head head head_via head_via resistor_width resistor_width gate_pitch gate_pitch \
-        strip_edge strip_edge active_bottom active_bottom contact_rise contact_rise \
-        contact_height contact_height box_extra box_extra tie tie tie_gap tie_gap \
-        plate_gap plate_gap resistor_gap resistor_gap lane_gap lane_gap lane_pitch lane_pitch \
-        ring_space ring_space ladder_pitch ladder_pitch top_inset top_inset \
-        rail_width rail_width rail_gap rail_gap wire wire bar_gap bar_gap strap strap \
-        spine_gap spine_gap pair_inset pair_inset pad_rise pad_rise
+        head head head_via head_via resistor_width resistor_width tie tie \
+        lane_pitch lane_pitch ring_space ring_space ladder_pitch ladder_pitch \
+        rail_width rail_width rail_gap rail_gap wire wire strap strap spine_gap spine_gap \
+        gate_wire gate_wire
 
     # Columns from the centre line out
-    set pair_height [expr {$finger + $box_extra}]
     set distinct [dict keys $wires]
     set lane_last [expr {$lane_first + ([llength $distinct] - 1) * $lane_pitch}]
-    set core_half [expr {max($lane_last + $wire / 2.0 + $ring_space, $ladder_half + $ring_space)}]
-    set center [expr {$x + $core_half}]
+    set core_half [quelt::snap [expr {max($lane_last + $wire / 2.0 + $ring_space, $ladder_half + $ring_space)}]]
+    set center [quelt::snap [expr {$x + $core_half}]]
     foreach tap $distinct {
-        set lane($tap) [expr {$lane_first + [lsearch $distinct $tap] * $lane_pitch}]
+        set lane($tap) [quelt::snap [expr {$lane_first + [lsearch $distinct $tap] * $lane_pitch}]]
     }
 
     # Rails below and above the rows
@@ -289,16 +473,15 @@ proc quelt::finecap {args} {
             [expr {$center + $lane($tap) + 0.15}] [expr {$level + $wire / 2.0}]
     }
 
-    # Inner guard ring around the varactors, which keeps a substrate tie near them
+    # Inner guard ring around the varactors, which ties their substrate
     quelt::ring [list [expr {$center - $tie_inner}] [expr {$tie_bottom + $tie}] \
         [expr {$center + $tie_inner}] $core_top] $tie
 
     foreach side {-1 1} {
         set suffix [expr {$side < 0 ? "p" : "n"}]
         set plate_left [expr {$side < 0 ? $center - $plate_outer : $center + $plate_inner}]
-        set resistor_x [expr {$center + $side * $resistor_column}]
 
-        # Lanes up the outer side from the tap wires to the highest row of each tap
+        # Lanes up the outer side from the tap wires to the highest resistor foot of each tap
         dict for {tap level} $wires {
             set lane_x [expr {$center + $side * $lane($tap)}]
             set highest $level
@@ -316,22 +499,24 @@ proc quelt::finecap {args} {
         set index 0
         foreach entry $rows {
             incr index
-            set top [dict get $entry top]
             set tap [dict get $entry tap]
-            set plate_bottom [expr {$top - $plate}]
 
             # Capacitor, top plate on the tank
-            quelt::place cap_cmim cap_$suffix$index [list w $mim l $mim doports 0] $plate_left $plate_bottom
+            quelt::place cap_cmim cap_$suffix$index [list w $mim l $mim doports 0] $plate_left \
+                [dict get $entry plate_bottom]
 
-            # Bias resistor from its lane up to the plate
+            # Bias resistor hanging from its gate head, its foot wired out to its lane
+            set resistor_x [expr {$center + $side * [dict get $entry column]}]
             set bottom_head [dict get $entry bottom_head]
             quelt::place rppd resistor_$suffix$index [list w 0.5 l $resistor bar 0 guard 0 doports 0] \
-                [expr {$resistor_x - $resistor_width / 2.0}] [expr {$bottom_head - $head_via}]
+                [expr {$resistor_x - $resistor_width / 2.0}] [dict get $entry resistor_bottom]
             set lane_x [expr {$center + $side * $lane($tap)}]
             quelt::rect metal2 [expr {$resistor_x - $side * 0.2}] [expr {$bottom_head - 0.2}] \
                 [expr {$lane_x + $side * 0.15}] [expr {$bottom_head + 0.2}]
             quelt::via [expr {$lane_x - 0.1}] [expr {$bottom_head - 0.1}] [expr {$lane_x + 0.1}] \
                 [expr {$bottom_head + 0.1}] metal2 metal3
+
+            # Gate head up to Metal5 and across to the plate
             set head_y [dict get $entry top_head]
             quelt::via [expr {$resistor_x - 0.1}] [expr {$head_y - 0.1}] [expr {$resistor_x + 0.1}] \
                 [expr {$head_y + 0.1}] metal2 metal5
@@ -339,87 +524,43 @@ proc quelt::finecap {args} {
                 quelt::rect $layer [expr {$resistor_x - 0.2}] [expr {$head_y - 0.2}] \
                     [expr {$resistor_x + 0.2}] [expr {$head_y + 0.2}]
             }
-            quelt::rect metal5 [expr {$resistor_x + $side * 0.2}] [expr {$head_y - 0.2}] \
-                [expr {$center + $side * ($plate_outer - 0.5)}] [expr {$head_y + 0.2}]
+            quelt::rect metal5 [expr {$resistor_x + $side * 0.2}] [expr {$head_y - $gate_wire / 2.0}] \
+                [expr {$center + $side * ($plate_outer - 0.5)}] [expr {$head_y + $gate_wire / 2.0}]
         }
     }
 
-    # Varactor pairs on the centre line, the LP gates left of the LN gates
-    # Let the two gates of a pair share their middle diffusion, because the tank current
-    # then passes from one channel to the other without running through the VTUNE wiring.
-    set mos [list w $finger l $length nf [expr {2 * $fingers}] conn_gates 0 gate_ring 0 full_metal 1 \
-        guard 0 doports 0 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0]
-    set pair_left [expr {$center - $pair_width / 2.0}]
-    set spine [expr {$pair_width / 2.0 + $spine_gap}]
-    set index 0
+    # Varactor stacks on the centre line
     foreach entry $rows {
-        incr index
-        set top [dict get $entry top]
-        set device_bottom [expr {$top - $pair_inset - $pair_height}]
-        set pair_top [expr {$device_bottom + $pair_height}]
-        quelt::place sg13_lv_nmos varactor_$index $mos $pair_left $device_bottom
-
-        # Gate pads above the device, contacted and stacked up to Metal5 over their whole area
-        # Add them, because one row of contacts and vias on each gate left 11 ohm in series with it.
-        set pad_bottom [expr {$device_bottom + $finger + $contact_rise + 0.05}]
-        set pad_top [expr {$pair_top + $pad_rise - 0.1}]
-        for {set k 0} {$k < 2 * $fingers} {incr k} {
-            set gate_x [expr {$pair_left + $strip_edge + ($k + 0.5) * $finger_pitch}]
-            set left [expr {$gate_x - $length / 2.0 + 0.1}]
-            set right [expr {$gate_x + $length / 2.0 - 0.1}]
-            quelt::rect poly [expr {$gate_x - $length / 2.0}] [expr {$pair_top - 0.1}] \
-                [expr {$gate_x + $length / 2.0}] [expr {$pair_top + $pad_rise}]
-            quelt::rect polycont $left [expr {$device_bottom + $finger + $contact_rise}] $right [expr {$pad_top - 0.05}]
-            quelt::via $left $pad_bottom $right $pad_top metal1 metal5
-        }
-        foreach side {-1 1} {
-            set inner [expr {$side * ($gate_pitch / 2.0 + 0.05)}]
-            set outer [expr {$side * ($plate_inner + 0.5)}]
-            quelt::rect metal5 [expr {$center + $inner}] [expr {$pad_bottom - 0.05}] \
-                [expr {$center + $outer}] [expr {$pad_top + 0.05}]
-        }
-
-        # Source and drain strips down to a bar below the gate ends, which meets a spine on each side
-        set bar_top [expr {$device_bottom - $bar_gap}]
-        set bar_bottom [expr {$bar_top - $wire}]
-        for {set k 0} {$k <= 2 * $fingers} {incr k} {
-            set strip_x [expr {$pair_left + $strip_edge + $k * $finger_pitch}]
-            quelt::rect metal1 [expr {$strip_x - 0.13}] $bar_bottom [expr {$strip_x + 0.13}] \
-                [expr {$device_bottom + $active_bottom + 0.1}]
-        }
-        quelt::rect metal1 [expr {$center - $spine - 0.15}] $bar_bottom [expr {$center + $spine + 0.15}] $bar_top
-        foreach side {-1 1} {
-            set spine_x [expr {$center + $side * $spine}]
-            quelt::via [expr {$spine_x - 0.1}] [expr {$bar_bottom + 0.05}] [expr {$spine_x + 0.1}] \
-                [expr {$bar_top - 0.05}] metal1 metal2
-        }
-        if {$index == 1} {
-            set spine_bottom [expr {$bar_bottom}]
-        }
+        finecap::varactors $options $center $entry
     }
 
-    # VTUNE spines up both sides of the pairs to the rail
+    # VTUNE spines up both sides of the stacks to the rail
+    set spine_low [expr {[dict get [lindex $rows 0] stack_bottom]}]
     foreach side {-1 1} {
-        set spine_x [expr {$center + $side * $spine}]
-        quelt::rect metal2 [expr {$spine_x - $wire / 2.0}] $spine_bottom [expr {$spine_x + $wire / 2.0}] \
-            [expr {$vtune_y + 0.15}]
-        quelt::via [expr {$spine_x - 0.1}] [expr {$vtune_y - 0.1}] [expr {$spine_x + 0.1}] \
-            [expr {$vtune_y + 0.1}] metal2 metal3
+        set spine_x [quelt::snap [expr {$center + $side * ($half + $spine_gap + $wire / 2.0)}]]
+        quelt::rect metal1 [expr {$spine_x - $wire / 2.0}] $spine_low [expr {$spine_x + $wire / 2.0}] \
+            [expr {$vtune_y + 0.25}]
+
+        # Stretch the via along the rail, because one cut's Metal2 is below the minimum area
+        quelt::via [expr {$spine_x - 0.1}] [expr {$vtune_y - 0.2}] [expr {$spine_x + 0.1}] \
+            [expr {$vtune_y + 0.2}] metal1 metal3
     }
 
-    # Tank straps over the plates
+    # Tank straps over the plates, at the least TopMetal1 width
     foreach side {-1 1} {
-        set strap_x [expr {$center + $side * ($plate_inner + $plate / 2.0)}]
         set plate_left [expr {$side < 0 ? $center - $plate_outer : $center + $plate_inner}]
-        set first_top [dict get [lindex $rows 0] top]
-        set last_top [dict get [lindex $rows end] top]
+        set strap_left [expr {$plate_left + [finecap::snap_down [expr {($plate - $strap) / 2.0}]]}]
+        set first [lindex $rows 0]
+        set last [lindex $rows end]
+        set first_middle [expr {[dict get $first plate_bottom] + $plate / 2.0}]
+        set last_middle [expr {[dict get $last plate_bottom] + $plate / 2.0}]
         if {$elements > 1} {
-            quelt::rect metal6 [expr {$strap_x - $strap / 2.0}] [expr {$first_top - $plate / 2.0}] \
-                [expr {$strap_x + $strap / 2.0}] [expr {$last_top - $plate / 2.0}]
+            quelt::rect metal6 $strap_left $first_middle [expr {$strap_left + $strap}] $last_middle
         }
+        set plate_bottom [dict get $first plate_bottom]
         quelt::label [expr {$side < 0 ? "LP" : "LN"}] metal6 \
-            [expr {$plate_left + $top_margin}] [expr {$first_top - $plate + $top_margin}] \
-            [expr {$plate_left + $plate - $top_margin}] [expr {$first_top - $top_margin}]
+            [expr {$plate_left + $top_margin}] [expr {$plate_bottom + $top_margin}] \
+            [expr {$plate_left + $plate - $top_margin}] [expr {$plate_bottom + $plate - $top_margin}]
     }
 
     # Ports on the rails
