@@ -144,6 +144,15 @@ proc quelt::finecap::derive {options} {
             error "finecap: $name $value um is off the 5 nm grid"
         }
     }
+
+    # Refuse odd multiples of 5 nm for the kit's MIM and resistors, because their generators draw them 5 nm larger
+    foreach name {mim resistor unit} {
+        set value [dict get $options $name]
+        if {round($value / $quelt::grid) % 2} {
+            error "finecap: $name $value um is an odd multiple of the 5 nm grid, which the kit's generator\
+                draws 5 nm larger; use a multiple of 10 nm"
+        }
+    }
     foreach name {elements fingers devices ladder} {
         set value [dict get $options $name]
         if {![string is integer -strict $value] || $value < 1} {
