@@ -302,14 +302,14 @@ test finecap-ports "the fine array's ports come in block order" -body {
     lindex [split [quelt::netlist::text] \n] 1
 } -result ".subckt finecap LP LN VTUNE VDD VSS"
 
-test finecap-devices "four elements a side and a ladder of 20 give 44 devices" -body {
+test finecap-devices "four elements a side of four varactor instances and a ladder of 20 give 68 devices" -body {
     set models {}
     foreach line [finecap_lines] {
         lappend models [lindex [regexp -inline {^X\S+ (?:\S+ )+?(cap_cmim|rppd|sg13_lv_nmos) } $line] 1]
     }
     list [llength [lsearch -all $models cap_cmim]] [llength [lsearch -all $models rppd]] \
         [llength [lsearch -all $models sg13_lv_nmos]]
-} -result {8 28 8}
+} -result {8 28 32}
 
 test finecap-ladder "the ladder runs from VSS to VDD through every junction" -body {
     set lines [finecap_lines ladder 4 unit 40 taps {1 2 3 3}]
@@ -324,7 +324,51 @@ test finecap-taps "each element's resistor meets its own junction, the same on b
 test finecap-element "the MIM's top plate is on the tank and the varactor's gate on its bottom plate" -body {
     set lines [finecap_lines]
     list [lsearch -inline $lines XCN2*] [lsearch -inline $lines XMN2*]
-} -result {{XCN2 LN GN2 cap_cmim w=16u l=16u} {XMN2 VTUNE GN2 VTUNE VSS sg13_lv_nmos w=2u l=3u ng=1}}
+} -result {{XCN2 LN GN2 cap_cmim w=10u l=10u} {XMN2_1 VTUNE GN2 VTUNE VSS sg13_lv_nmos w=2u l=0.2u ng=2}}
+
+test finecap-instances "each element writes one line a varactor instance, at the drawn size of one instance" -body {
+    set lines [finecap_lines elements 1 taps {10} width 3 length 0.165 fingers 3 devices 3]
+    list [lsearch -all -inline $lines XMP1_*] [lsearch -all -inline $lines XMN1_*]
+} -result {{{XMP1_1 VTUNE GP1 VTUNE VSS sg13_lv_nmos w=3u l=0.165u ng=3} {XMP1_2 VTUNE GP1 VTUNE VSS sg13_lv_nmos w=3u l=0.165u ng=3} {XMP1_3 VTUNE GP1 VTUNE VSS sg13_lv_nmos w=3u l=0.165u ng=3}} {{XMN1_1 VTUNE GN1 VTUNE VSS sg13_lv_nmos w=3u l=0.165u ng=3} {XMN1_2 VTUNE GN1 VTUNE VSS sg13_lv_nmos w=3u l=0.165u ng=3} {XMN1_3 VTUNE GN1 VTUNE VSS sg13_lv_nmos w=3u l=0.165u ng=3}}}
+
+test finecap-instance-count "one to eight instances give one to eight lines an element" -body {
+    set counts {}
+    foreach devices {1 2 5 8} {
+        lappend counts [llength [lsearch -all [finecap_lines devices $devices] XMP3_*]]
+    }
+    set counts
+} -result {1 2 5 8}
+
+test finecap-stack "instances pair up about shared gate bands, with a VTUNE bar below and above each pair" -body {
+    set even [quelt::finecap::stack 1 4]
+    set odd [quelt::finecap::stack 0.505 3]
+    list [llength [dict get $even bands]] [llength [dict get $even bars]] [dict get $even height] \
+        [llength [dict get $odd bands]] [llength [dict get $odd bars]] [dict get $odd height] \
+        [lsearch -all -inline -index 2 [dict get $odd instances] down]
+} -result {2 3 7.520 2 2 4.555 {{1.935 2.440 down}}}
+
+test finecap-grid "every derived size and position lies on the 5 nm grid at odd multiples of 5 nm" -body {
+    set options [quelt::finecap::derive {width 3.015 length 0.165 fingers 3 devices 7 mim 9.84 elements 3 taps {19 15 9}}]
+    set off {}
+    foreach name {finger finger_pitch half head_inner head_outer tie_inner plate plate_inner plate_outer lane_first content tie_bottom} {
+        set value [dict get $options $name]
+        if {abs(round($value / 0.005) * 0.005 - $value) > 1e-6} {
+            lappend off $name
+        }
+    }
+    foreach entry [dict get $options rows] {
+        dict for {name value} $entry {
+            if {abs(round($value / 0.005) * 0.005 - $value) > 1e-6} {
+                lappend off $name
+            }
+        }
+    }
+    set off
+} -result {}
+
+test finecap-cut-off-grid "a contact region with an edge between grid points is refused" -body {
+    quelt::finecap::cut ndiffc 0 0 0.1625 0.3
+} -returnCodes error -result "finecap: ndiffc edge at 0.1625 um is off the 5 nm grid"
 
 test finecap-no-multiplier "no device of the fine array carries m=" -body {
     lsearch -all [finecap_lines] *m=*
@@ -348,13 +392,23 @@ foreach {name options pattern} {
     tap-text {taps {19 19 14 top}} "*tap 'top' is no junction*"
     mim-off-grid {mim 16.002} "*mim 16.002 um is off the 5 nm grid*"
     unit-off-grid {unit 8.001} "*unit 8.001 um is off the 5 nm grid*"
-    finger-off-grid {width 2 fingers 3} "*varactor finger 0.666* um is off the 5 nm grid*"
-    finger-narrow {width 0.2 fingers 2} "*varactor finger 0.1 um is below the kit's 0.15 um*"
-    mim-small {mim 1.995} "*mim 1.995 um is outside the kit's 2 to 30 um*"
-    mim-large {mim 30.005} "*mim 30.005 um is outside the kit's 2 to 30 um*"
-    resistor-short {resistor 0.495} "*resistor 0.495 um or ladder unit 8 um is below the kit's 0.5 um*"
-    length-short {length 0.495} "*varactor length 0.495 um leaves no room*"
-    ladder-current {unit 5.765} "*ladder draws 20.0 uA at 1.2 V, above 20 uA*"
+    finger-off-grid {width 2 fingers 3} "*varactor finger 0.6667 um is off the 5 nm grid*"
+    finger-narrow {width 0.99 fingers 2} "*varactor finger 0.495 um is outside 0.5 to 4 um*"
+    finger-wide {width 8.01 fingers 2} "*varactor finger 4.005 um is outside 0.5 to 4 um*"
+    fingers-many {width 5 fingers 5} "*fingers 5 is outside 1 to 4*"
+    devices-zero {devices 0} "*devices '0' is not a positive count*"
+    devices-many {devices 9} "*devices 9 is outside 1 to 8*"
+    devices-text {devices two} "*devices 'two' is not a positive count*"
+    mim-small {mim 2.99} "*mim 2.99 um is outside 3 to 16 um*"
+    mim-large {mim 16.01} "*mim 16.01 um is outside 3 to 16 um*"
+    mim-odd {mim 9.835} "*mim 9.835 um is an odd multiple of the 5 nm grid*"
+    resistor-odd {resistor 60.005} "*resistor 60.005 um is an odd multiple of the 5 nm grid*"
+    unit-odd {unit 8.005} "*unit 8.005 um is an odd multiple of the 5 nm grid*"
+    resistor-short {resistor 0.49} "*resistor 0.49 um or ladder unit 8 um is below the kit's 0.5 um*"
+    length-off-grid {length 0.2025} "*length 0.2025 um is off the 5 nm grid*"
+    length-short {length 0.125} "*length 0.125 um is outside 0.13 to 0.5 um*"
+    length-long {length 0.505} "*length 0.505 um is outside 0.13 to 0.5 um*"
+    ladder-current {unit 5.76} "*ladder draws 20.0 uA at 1.2 V, above 20 uA*"
     taps-crowded {elements 5 ladder 40 unit 4 taps {10 15 20 25 30}} "*5 distinct taps do not fit across a ladder unit of 4 um*"
 } {
     test finecap-refuse-$name "the fine array refuses $name" -body {
@@ -366,19 +420,27 @@ test finecap-range "sizes just inside each limit are accepted" -body {
     set accepted 0
     foreach size {
         {unit 5.77}
-        {mim 2}
-        {mim 30}
-        {resistor 0.5 length 0.5}
+        {mim 3}
+        {mim 16}
+        {resistor 0.5}
+        {length 0.13}
+        {length 0.135}
+        {length 0.5}
+        {width 1 fingers 2}
+        {width 1.005 fingers 1}
+        {width 16 fingers 4}
+        {width 4 fingers 1}
+        {devices 1}
+        {devices 8}
         {elements 4 ladder 40 unit 4 taps {10 15 20 25}}
         {elements 1 ladder 2 unit 60 taps {1}}
-        {width 0.3 fingers 2}
         {ladder 60 unit 3 taps {59 59 30 30}}
     } {
         quelt::finecap::derive $size
         incr accepted
     }
     set accepted
-} -result 8
+} -result 16
 
 # Subcircuit of an npn pair, one line a device after the header lines
 proc npnpair_lines {args} {
