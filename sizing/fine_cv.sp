@@ -9,8 +9,8 @@ vbias vb 0 {vb}
 vtune tune 0 0.15
 vlp lp 0 dc {vtank} ac 0.5
 vln ln 0 dc {vtank} ac -0.5
-xelementp lp tune vb 0 fine_element mim={fine_mim} width={fine_width} length={fine_length} fingers={fine_fingers} resistor={fine_resistor}
-xelementn ln tune vb 0 fine_element mim={fine_mim} width={fine_width} length={fine_length} fingers={fine_fingers} resistor={fine_resistor}
+xelementp lp tune vb 0 fine_element mim={fine_mim} width={fine_width} length={fine_length} fingers={fine_fingers} devices={fine_devices} resistor={fine_resistor}
+xelementn ln tune vb 0 fine_element mim={fine_mim} width={fine_width} length={fine_length} fingers={fine_fingers} devices={fine_devices} resistor={fine_resistor}
 
 .control
 * Hold ngspice to one thread, because the runs share the cores

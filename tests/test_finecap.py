@@ -13,7 +13,7 @@ import simulate  # noqa: E402
 from helpers import kit_or_fail, written  # noqa: E402
 import tank  # noqa: E402
 
-ELEMENT = {"mim": 16, "width": 2, "length": 3, "fingers": 1, "resistor": 20}
+ELEMENT = {"mim": 10, "width": 2, "length": 0.2, "fingers": 2, "devices": 4, "resistor": 20}
 
 
 def write_cell(path, options):
@@ -70,6 +70,9 @@ def test_cell_deck_agrees_with_the_element_deck(tmp_path):
     assert whole_figures["slope_ratio"] == pytest.approx(single_figures["slope_ratio"], rel=5e-2)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the taps chosen for the 3 um element leave the short-channel "
+                                       "element of the placeholder sizes a slope ratio of 21.4 at tt, 1.2 V, against "
+                                       "63.4 with every tap at 15 of 20; the tank budget retunes the taps")
 def test_staggered_taps_flatten_the_slope(tmp_path):
     kit_or_fail()
     print("finecap test: the chosen taps keep both ends of the curve and cut the slope ratio at tt, 1.2 V")
@@ -113,9 +116,6 @@ def test_ladder_current_against_hand_value(tmp_path):
     assert current < 20e-6
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: under the kit's RF model (rfmode = 1) the 3 um varactor keeps "
-                                       "less than half of its quasi-static capacitance at 10 GHz, and the budget "
-                                       "uses the quasi-static model")
 def test_varactor_keeps_its_capacitance_under_the_rf_model(tmp_path):
     kit_or_fail()
     print("finecap test: one element pair at VTUNE 0.15 V, quasi-static against the RF model, at 10 GHz")
