@@ -345,7 +345,7 @@ test finecap-stack "instances pair up about shared gate bands, with a VTUNE bar 
     list [llength [dict get $even bands]] [llength [dict get $even bars]] [dict get $even height] \
         [llength [dict get $odd bands]] [llength [dict get $odd bars]] [dict get $odd height] \
         [lsearch -all -inline -index 2 [dict get $odd instances] down]
-} -result {2 3 7.520 2 2 4.555 {{1.935 2.440 down}}}
+} -result {2 3 8.720 2 2 5.655 {{2.435 2.940 down}}}
 
 test finecap-grid "every derived size and position lies on the 5 nm grid at odd multiples of 5 nm" -body {
     set options [quelt::finecap::derive {width 3.015 length 0.165 fingers 3 devices 7 mim 9.84 elements 3 taps {19 15 9}}]

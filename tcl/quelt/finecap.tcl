@@ -22,14 +22,17 @@ namespace eval quelt::finecap {
     variable contact_inset 0.07
     variable endcap 0.18
     variable head_width 0.30
-    variable gate_contact 0.14
-    variable gate_metal 0.12
-    variable gate_band 0.95
+    variable gate_contact 0.34
+    variable gate_metal 0.32
+    variable gate_band 1.35
+    variable bar_gap 0.1
 
     # Own spacings
     variable tie 0.7
-    variable tie_gap 0.9
-    variable spine_gap 0.3
+    variable tie_gap 0.3
+    variable spine_gap 0.6
+    variable stack_inner 0.6
+    variable via_room 1.02
     variable plate_gap 0.6
     variable resistor_gap 1.0
     variable column_pitch 1.3
@@ -83,10 +86,11 @@ proc quelt::finecap::stack {finger devices} {
     variable endcap
     variable wire
     variable gate_band
+    variable bar_gap
     set instances {}
     set bands {}
     set bars [list [list 0 $wire]]
-    set level [expr {$wire + $endcap}]
+    set level [quelt::snap [expr {$wire + $bar_gap + $endcap}]]
     for {set k 0} {$k < $devices} {incr k} {
         set top [quelt::snap [expr {$level + $finger}]]
         if {$k % 2 == 0} {
@@ -95,11 +99,11 @@ proc quelt::finecap::stack {finger devices} {
             lappend bands [list $top $level]
         } else {
             lappend instances [list $level $top down]
-            set bar [quelt::snap [expr {$top + $endcap}]]
+            set bar [quelt::snap [expr {$top + $endcap + $bar_gap}]]
             set level [quelt::snap [expr {$bar + $wire}]]
             lappend bars [list $bar $level]
             if {$k < $devices - 1} {
-                set level [quelt::snap [expr {$level + $endcap}]]
+                set level [quelt::snap [expr {$level + $bar_gap + $endcap}]]
             }
         }
     }
@@ -119,6 +123,10 @@ proc quelt::finecap::derive {options} {
     variable head_width
     variable tie
     variable tie_gap
+    variable spine_gap
+    variable stack_inner
+    variable via_room
+    variable wire
     variable plate_gap
     variable resistor_gap
     variable column_pitch
@@ -207,8 +215,14 @@ proc quelt::finecap::derive {options} {
     set head_inner [quelt::snap [expr {$gate_offset - $inner_widen}]]
     set head_outer [quelt::snap [expr {$half - $strip_edge - $gate_offset + $outer_widen}]]
 
+    # Gate pads past the diffusion, wide enough for three columns of vias outside the middle
+    # Keep the pads' Metal2 to Metal5 off the centre line, because GP and GN stacks 0.32 um apart
+    # coupled 1.2 fF across each row.
+    set pad_outer [quelt::snap [expr {max($half, $stack_inner + $via_room + 0.1)}]]
+    set spine_outer [quelt::snap [expr {$pad_outer + $spine_gap + $wire}]]
+
     # Columns from the centre line out, the lanes outside the resistors
-    set tie_inner [quelt::snap [expr {$half + $tie_gap}]]
+    set tie_inner [quelt::snap [expr {$spine_outer + $tie_gap}]]
     set plate [quelt::snap [expr {$mim + 2 * $plate_margin}]]
     set plate_inner [quelt::snap [expr {$tie_inner + $tie + $plate_gap}]]
     set plate_outer [quelt::snap [expr {$plate_inner + $plate}]]
@@ -264,6 +278,8 @@ proc quelt::finecap::derive {options} {
     dict set options half $half
     dict set options head_inner $head_inner
     dict set options head_outer $head_outer
+    dict set options pad_outer $pad_outer
+    dict set options spine_outer $spine_outer
     dict set options tie_inner $tie_inner
     dict set options plate $plate
     dict set options plate_inner $plate_inner
@@ -319,12 +335,11 @@ proc quelt::finecap::subcircuit {options} {
 proc quelt::finecap::varactors {options center entry} {
     dict with options {}
     namespace upvar ::quelt::finecap gate_offset gate_offset strip_half strip_half \
-        contact_half contact_half contact_inset contact_inset endcap endcap \
-        gate_contact gate_contact gate_metal gate_metal wire wire gate_wire gate_wire spine_gap spine_gap
+        contact_half contact_half contact_inset contact_inset endcap endcap bar_gap bar_gap \
+        gate_contact gate_contact gate_metal gate_metal wire wire gate_wire gate_wire stack_inner stack_inner
     set base [dict get $entry stack_bottom]
     set plate_bottom [dict get $entry plate_bottom]
     set plate_top [quelt::snap [expr {$plate_bottom + $plate}]]
-    set spine_outer [quelt::snap [expr {$half + $spine_gap + $wire}]]
     set strips [expr {2 * $fingers}]
 
     # VTUNE bars across the stack out to both spines
@@ -341,11 +356,11 @@ proc quelt::finecap::varactors {options center entry} {
         set top [quelt::snap [expr {$base + $high}]]
         quelt::rect ndiff [expr {$center - $half}] $bottom [expr {$center + $half}] $top
         if {$heads eq "up"} {
-            set metal_low [quelt::snap [expr {$bottom - $endcap - $wire}]]
+            set metal_low [quelt::snap [expr {$bottom - $endcap - $bar_gap - $wire}]]
             set metal_high [quelt::snap [expr {$top - $contact_inset}]]
         } else {
             set metal_low [quelt::snap [expr {$bottom + $contact_inset}]]
-            set metal_high [quelt::snap [expr {$top + $endcap + $wire}]]
+            set metal_high [quelt::snap [expr {$top + $endcap + $bar_gap + $wire}]]
         }
         for {set k 0} {$k <= $strips} {incr k} {
             set strip_x [quelt::snap [expr {$center + ($k - $fingers) * $finger_pitch}]]
@@ -366,7 +381,7 @@ proc quelt::finecap::varactors {options center entry} {
             lassign [lindex $instances [expr {2 * $pair + 1}]] upper_low upper_high
             set poly_high [quelt::snap [expr {$base + $upper_high + $endcap}]]
         } else {
-            set poly_high [quelt::snap [expr {$base + $band_high - $contact_inset}]]
+            set poly_high [quelt::snap [expr {$base + $band_high - $gate_contact + $contact_inset}]]
         }
         for {set k 0} {$k < $strips} {incr k} {
             set gate_left [quelt::snap [expr {$center + ($k - $fingers) * $finger_pitch + $gate_offset}]]
@@ -379,21 +394,25 @@ proc quelt::finecap::varactors {options center entry} {
         }
 
         # Gate bands of both halves: poly, two rows of contacts and vias up to Metal5
+        # Keep the pads 0.39 um from the strips' ends, because their facing edges coupled each gate to VTUNE.
         set low [quelt::snap [expr {$base + $band_low}]]
         set high [quelt::snap [expr {$base + $band_high}]]
         set middle [quelt::snap [expr {($low + $high) / 2.0}]]
         foreach side {-1 1} {
             set inner [expr {$center + $side * $head_inner}]
             set outer [expr {$center + $side * $head_outer}]
-            quelt::rect poly $inner [expr {$low + $contact_inset}] $outer [expr {$high - $contact_inset}]
+            quelt::rect poly $inner [expr {$low + $gate_contact - $contact_inset}] \
+                $outer [expr {$high - $gate_contact + $contact_inset}]
             cut polycont [expr {$inner + $side * $contact_inset}] [expr {$low + $gate_contact}] \
                 [expr {$outer - $side * $contact_inset}] [expr {$high - $gate_contact}]
-            cut metal1 [expr {$inner + $side * $contact_inset}] [expr {$low + $gate_metal + 0.05}] \
-                [expr {$center + $side * ($half - 0.05)}] [expr {$high - $gate_metal - 0.05}] metal5
+            quelt::rect metal1 [expr {$inner + $side * ($contact_inset - 0.05)}] [expr {$low + $gate_metal}] \
+                [expr {$center + $side * $pad_outer}] [expr {$high - $gate_metal}]
+            cut metal1 [expr {$center + $side * ($stack_inner + 0.05)}] [expr {$low + $gate_metal + 0.05}] \
+                [expr {$center + $side * ($pad_outer - 0.05)}] [expr {$high - $gate_metal - 0.05}] metal5
 
             # Gate wire on Metal5 out to the plate, past the VTUNE spine and the inner ring
             set plate_edge [expr {$center + $side * $plate_inner}]
-            quelt::rect metal5 [expr {$center + $side * ($half - 0.2)}] [expr {$middle - $gate_wire / 2.0}] \
+            quelt::rect metal5 [expr {$center + $side * ($pad_outer - 0.2)}] [expr {$middle - $gate_wire / 2.0}] \
                 [expr {$plate_edge + $side * 0.1}] [expr {$middle + $gate_wire / 2.0}]
             set wire_low [expr {$middle - $gate_wire / 2.0}]
             set wire_high [expr {$middle + $gate_wire / 2.0}]
@@ -546,7 +565,7 @@ proc quelt::finecap {args} {
     # VTUNE spines up both sides of the stacks to the rail
     set spine_low [expr {[dict get [lindex $rows 0] stack_bottom]}]
     foreach side {-1 1} {
-        set spine_x [quelt::snap [expr {$center + $side * ($half + $spine_gap + $wire / 2.0)}]]
+        set spine_x [quelt::snap [expr {$center + $side * ($spine_outer - $wire / 2.0)}]]
         quelt::rect metal1 [expr {$spine_x - $wire / 2.0}] $spine_low [expr {$spine_x + $wire / 2.0}] \
             [expr {$vtune_y + 0.25}]
 
