@@ -14,7 +14,7 @@ Each primitive is one Tcl procedure. It draws its cell with kit devices placed b
 | quelt_capunit | `quelt::capunit mim switch fingers pulldown resistor pmos` | LP, LN, EN, VB, VDD, VSS | switched MIM unit of the coarse bank: two 4.9 µm cap_cmim, a 19.6 µm lv NMOS switch in 8 fingers, 1 µm pull-downs, two 20 µm rppd pull-ups and a 1 µm lv PMOS pass device to VB |
 | quelt_capbank3 | `quelt::capbank unit bits ring` | LP, LN, B0, B1, B2, VB, VDD, VSS | 3-bit binary bank: 1, 2 and 4 repeated units for B0, B1 and B2 in one row, ringed by 20 dummy units |
 | quelt_pmirror | `quelt::pmirror ratio reference finger length fingers strap` | VDD, IBIAS, OUT, VSS | lv PMOS top mirror of the tail, 48 : 1 from 2 reference and 96 output units of 12 µm at L = 0.3 µm in two fingers, on two rows in an n-well tap ring |
-| quelt_finecap | `quelt::finecap elements mim width length fingers resistor taps ladder unit` | LP, LN, VTUNE, VDD, VSS | MOS fine-tuning array: six elements a side, each a 16 µm cap_cmim from the tank to a gate node, a 1.9 µm by 3 µm lv NMOS varactor from that node to VTUNE and a 60 µm rppd to one tap of a ladder of twenty 8 µm rppd units between VDD and VSS |
+| quelt_finecap | `quelt::finecap elements mim width length fingers devices resistor taps ladder unit` | LP, LN, VTUNE, VDD, VSS | MOS fine-tuning array: six elements a side, each a 10 µm cap_cmim from the tank to a gate node, four lv NMOS varactor instances of 2 µm in two fingers at L = 0.2 µm from that node to VTUNE, and a 60 µm rppd to one tap of a ladder of twenty 8 µm rppd units between VDD and VSS |
 | quelt_npnpair | `quelt::npnpair Nx le current ring` | C1, C2, B1, B2, E, VSS | npn13G2 differential pair for the driver, two devices of ten 0.9 µm emitters mirrored about the centre line, emitters joined, wired for 7 mA a device, in a guard ring |
 | quelt_npnpair_small | the same | C1, C2, B1, B2, E, VSS | the same procedure at one emitter a device, wired for 1.5 mA |
 
@@ -26,9 +26,11 @@ The bank places its seven active units in one row in the order B2 B1 B2 B0 B2 B1
 
 The mirror takes 100 µA out of IBIAS (the pin is sunk to VSS off the block) and gives 48 times that at OUT, which feeds the inductor's centre tap. The ratio is 48 rather than 46, because the start-up case of the tank budget needs a 4.8 mA tail with the extracted cells. The core then draws about 4.88 mA at tt (4.75 mA at OUT, 0.1 mA of reference, 14 µA of fine-array ladder and the VB divider), against 5.0 mA. Every unit is the same two-finger device, so the ratio comes from the unit count alone. Each row places half of the outputs on each side of one diode-connected reference unit, so the reference lies at the centroid of the outputs, and a dummy unit with its gate on VDD ends each row. The units abut on their sources, so a row is one diffusion. The second row is the mirror image of the first, and their gates meet in a Metal1 band between the rows. IBIAS enters that band at the reference through a Metal3 strap, so no bias current flows along the band. The OUT and VDD rails run over the rows on Metal2 to Metal3 straps at both ends of the cell. The labels sit on the left straps. Connect VDD to the straps at both ends if you can, so that each half of a row is fed from its own end. An n+ tap ring on VDD lines the n-well, and the substrate guard ring lies outside it.
 
-The fine array spreads the C-V step of its varactors over the VTUNE range by biasing their gates at different fractions of VDD. Row by row from the bottom, the elements of each side take the ladder's junctions 19, 19, 17, 15, 13 and 9 of 20, so the gates sit at 0.95, 0.95, 0.85, 0.75, 0.65 and 0.45 · VDD. The taps follow the supply, as the VTUNE range does, and the ladder draws about 14 µA at 1.2 V (tt). The 60 µm bias resistors keep the array's loss low, because each one shunts its gate node. The LP and LN elements of a row share one tap, where their tank signals cancel. The top tap is set by the slow corner at 1.08 V, where a gate higher than 0.95 · VDD starts to invert at VTUNE = VDD − 0.15 V.
+The fine array spreads the C-V step of its varactors over the VTUNE range by biasing their gates at different fractions of VDD. Row by row from the bottom, the elements of each side take the ladder's junctions 19, 19, 17, 15, 13 and 9 of 20, so the gates sit at 0.95, 0.95, 0.85, 0.75, 0.65 and 0.45 · VDD. The taps follow the supply, as the VTUNE range does, and the ladder draws about 14 µA at 1.2 V (tt). Each bias resistor shunts its gate node, so its length sets most of the cell's loss, and the kit's rppd model also puts part of the resistor body's capacitance on the gate node. At tt and 1.2 V the written cell's Q at 10 GHz is 22 to 34 with 60 µm resistors and 7 to 13 with 20 µm ones, and 600 µm ones raise C_min from 34 fF to 90 fF (`sizing/finecap_cv.sp` on the written cell, 2026-12-23). The LP and LN elements of a row share one tap, where their tank signals cancel. The top tap is set by the slow corner at 1.08 V, where a gate higher than 0.95 · VDD starts to invert at VTUNE = VDD − 0.15 V.
 
-The two varactors of a row are drawn as one two-finger device on the centre line, the LP gate left of the LN gate, and they share their middle diffusion. The tank current then passes from one channel to the other without running through the VTUNE wiring, which would otherwise sit in series with every element. Each gate is contacted and stacked up to its MIM's Metal5 bottom plate over a pad above the device. An inner guard ring around the varactor column keeps a substrate tie within 1 µm of every varactor. The MIM columns lie beside it, the bias resistors and the tap lanes outside them, and the ladder runs across the bottom of the cell, centred on the centre line. LP and LN are labelled on the TopMetal1 straps over the plates, VTUNE and VDD on Metal3 rails at the top and bottom, and VSS on the guard rings.
+Each element's varactor is `devices` separate kit instances of `width` in `fingers` fingers, because the kit's RF model puts a fixed gate resistance on every instance and a contact resistance on every finger, and its channel must stay short to follow at 10 GHz. An LP instance and its LN partner of the same row are drawn as one diffusion of 2 · `fingers` gates on the centre line, the GP gates left of the GN gates, and they share their middle diffusion. The tank current then passes from one channel to the other without running through the VTUNE wiring, which would otherwise sit in series with every element. The instances of a row are stacked up the centre line in pairs. The gates of a pair run through both diffusions and meet in a band between them, where a poly bar across each half carries two rows of contacts, so that every gate is contacted at its own end, outside the active area. The band's Metal1 reaches out past the diffusion, and at least three columns of two-row via stacks take it up to Metal5, with Metal2 to Metal5 kept 0.6 µm off the centre line, so that the GP and GN stacks don't face each other. A 0.4 µm Metal5 wire runs from each band to the MIM's bottom plate. Metal1 bars below and above each pair collect the sources and drains and meet two Metal1 VTUNE spines, which run up both sides of the column to the VTUNE rail. An inner guard ring around the column ties the varactors' substrate, and the MIM columns lie beside it. A row is as tall as the larger of its plate and its stack. The bias resistors are longer than the rows, so each one hangs from a head beside its own plate, the lowest row's innermost, where no gate wire crosses another resistor, and its foot is wired out to a tap lane. The ladder runs across the bottom of the cell, below the resistors and centred on the centre line. LP and LN are labelled on TopMetal1 straps of the least width (1.64 µm) that join the plates, VTUNE and VDD on Metal3 rails at the top and bottom, and VSS on the guard rings.
+
+The procedure accepts a channel length of 0.13 to 0.5 µm, fingers of 0.5 to 4 µm, 1 to 4 fingers, 1 to 8 instances and MIMs of 3 to 16 µm, each on the 5 nm grid. It refuses a MIM, resistor or ladder unit that is an odd multiple of 5 nm, because the kit's generators draw those 5 nm larger, and it checks that every contact and via region lies on the grid before it paints it.
 
 The npn pair draws each npn13G2 with the kit's KLayout PCell (library SG13_dev) at build time. The procedure runs `layout/npn_pcell.py` with `PYTHON_EXE`, which writes one device of the given Nx and le into the cell's folder under `build/work`, and reads it into Magic after `gds readonly true`, so that the PCell's layers reach the GDS unchanged. Magic's own npn generator draws devices that the kit's DRC deck refuses. Device 1 (C1, B1) lies left of the centre line and device 2 (C2, B2) is its mirror image on the right. Both emitters are joined on E, and the substrate (VSS) is tied by the guard ring, because the PCell's own p+ ring has no contacts.
 
@@ -101,11 +103,13 @@ The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/r
 | quelt_ccpair_small | pass | pass | pass (RC) | 251.59 | 20.0 |
 | quelt_capunit | pass | pass | pass (RC) | 581.11 | 36.6 |
 | quelt_capbank3 | pass | pass | pass (RC) | 15064.67 | 1022.6 |
-| quelt_finecap | pass | pass | pass (RC) | 23502.17 | 549.4 |
+| quelt_finecap | pass | pass | pass (RC) | 8097.93 | 305.0 |
 | quelt_pmirror | pass | pass | pass (RC) | 1629.72 | 249.9 |
 | quelt_npnpair | pass | pass | pass (C) | 492.02 | 46.5 |
 | quelt_npnpair_small | pass | pass | pass (C) | 166.68 | 6.8 |
 | quelt_vco_drv | pass | pass | pass (RC) | 4642.47 | 297.6 |
+
+The quelt_finecap row comes from `signoff run signoff/quelt.toml --only drc,lvs,pex` on the redrawn array on 2026-12-23, not from the fresh-clone run.
 
 The ring_deleted fault is caught by `make check-rings`, and the cmim_spacing fault, which draws the bank's middle unit 5.5 µm to the left, by the kit's DRC. The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, and it does not compare resistor bodies, so `make check-netlists` checks the fingers of each device and the sizes of MIMs and resistors against a plain extraction.
 
@@ -124,7 +128,7 @@ The swing row meets its limit on the schematic (0.421 Vpp) and misses it after e
 
 ## Tank sizing
 
-`make sizing` sizes the tank from simulation and writes `doc/sizing.rst`. It runs `.ac` sweeps from 2 to 20 GHz of the unit's differential admittance on and off, of the bank at every code and of the fine array at every VTUNE step of 30 mV, and `.op` and `.ac` runs of the pair, each at tt, slow and fast and at 1.08 V and 1.2 V. Each cell is run on its written subcircuit and on the extraction of `signoff extract`. The budget then solves four cases of the tank at their own resonance, at every corner and supply, with the extracted bank, fine array and pair. The tables give the figures of `make sizing` on 2026-12-22.
+`make sizing` sizes the tank from simulation and writes `doc/sizing.rst`. It runs `.ac` sweeps from 2 to 20 GHz of the unit's differential admittance on and off, of the bank at every code and of the fine array at every VTUNE step of 30 mV, and `.op` and `.ac` runs of the pair, each at tt, slow and fast and at 1.08 V and 1.2 V. Each cell is run on its written subcircuit and on the extraction of `signoff extract`. The budget then solves four cases of the tank at their own resonance, at every corner and supply, with the extracted bank, fine array and pair. The tables give the figures of `make sizing` on 2026-12-22. They were made with the earlier fine array of 1.9 µm × 3 µm elements on 16 µm MIMs, and `make sizing` has not been run on the redrawn array.
 
 | Case | Worst point | Value | Requirement | Margin |
 |---|---|---|---|---|
@@ -147,7 +151,7 @@ The swing row meets its limit on the schematic (0.421 Vpp) and misses it after e
 
 The extraction takes most of the tuning range away from the bank. The unit's switch strips couple SP to SN across the open switch, and the bank's TopMetal2 buses add about 13 fF across the tank at every code (fringe to the substrate and LP to LN coupling). The fine array's MIM bottom plates add about 6 fF each to the gate nodes. The budget therefore closes with a small bank unit (4.9 µm MIMs, 19.6 µm switch), a fine array of six elements a side that spans about ten LSB steps, a pair of 2 × 122.5 µm and a tail of 4.8 mA. The margins at the top and bottom of the band are thin (+0.3 % and +0.8 %). Kvco is high, because the fine array does most of the tuning. No design of the proposal grid keeps the fine array at or below 2.5 LSB steps.
 
-The budget uses the kit's quasi-static MOS model. Under its RF model (`rfmode = 1`), one 3 µm varactor pair keeps only 13.4 fF of its 31.1 fF at VTUNE = 0.15 V and 10 GHz, because the long channel can't follow. This is a listed miss in `tests/test_finecap.py`. The tail in the budget is the ideal 4.8 mA, and the mirror gives 4.75 mA at tt. The driver's input is the plan's lossless 50 fF. The drawn driver gives 50.0 fF and 4.37 kΩ across the tank at 10 GHz and tt (`make studies`, schematic), and that loss is not in the budget yet.
+The budget uses the kit's quasi-static MOS model. Under its RF model (`rfmode = 1`), one 3 µm varactor pair kept only 13.4 fF of its 31.1 fF at VTUNE = 0.15 V and 10 GHz, because the long channel can't follow. The short-channel element of the redrawn array gives 13.4 fF under the RF model against 9.4 fF quasi-statically, and `tests/test_finecap.py` checks that it keeps its capacitance. The tail in the budget is the ideal 4.8 mA, and the mirror gives 4.75 mA at tt. The driver's input is the plan's lossless 50 fF. The drawn driver gives 50.0 fF and 4.37 kΩ across the tank at 10 GHz and tt (`make studies`, schematic), and that loss is not in the budget yet.
 
 ## Top mirror sizing
 
@@ -176,18 +180,20 @@ A Pelgrom estimate from the kit's mismatch coefficients gives 0.96 % at tt and 1
 
 ## Fine array
 
-`sizing/finecap_cv.sp` sweeps the whole fine array cell (included as `finecap.inc`) over VTUNE from 0.15 V to VDD − 0.15 V in 30 mV steps, driven differentially at the tank's DC level from 2 to 20 GHz, and writes the differential admittance to `fine.txt`. The slope ratio is the largest over the smallest slope of C against VTUNE over the middle 80 % of the range. The table gives its figures at 10 GHz from `make sizing` on 2026-12-22. The midpoint is the VTUNE where C is halfway between C_max and C_min.
+`sizing/finecap_cv.sp` sweeps the whole fine array cell (included as `finecap.inc`) over VTUNE from 0.15 V to VDD − 0.15 V in 30 mV steps, driven differentially at the tank's DC level from 2 to 20 GHz, and writes the differential admittance to `fine.txt`. The slope ratio is the largest over the smallest slope of C against VTUNE over the middle 80 % of the range. The midpoint is the VTUNE where C is halfway between C_max and C_min. The table gives the redrawn array's figures at 10 GHz under the kit's quasi-static model, at the sizes of `layout/sizes.tcl`. They were run on 2026-12-23 through `sizing/simulate.py` with the tank at the pair's V_GS from `doc/sizing.rst` (0.570 V at tt, 0.576 V at slow and 0.550 V at fast), on the written cell and on the extraction of `signoff extract`.
 
-| Point | Written: C_max, C_min (fF) | Slope ratio | Midpoint (V) | Extracted: C_max, C_min (fF) | Slope ratio |
-|---|---|---|---|---|---|
-| tt 1.08 V | 176.0, 34.3 | 6.3 | 0.543 | 208.9, 73.2 | 6.4 |
-| tt 1.20 V | 180.2, 33.8 | 10.8 | 0.622 | 213.0, 72.8 | 10.9 |
-| slow 1.08 V | 170.7, 34.7 | 2.0 | 0.564 | 204.4, 73.9 | 2.0 |
-| slow 1.20 V | 174.7, 34.1 | 2.7 | 0.642 | 208.2, 73.3 | 2.7 |
-| fast 1.08 V | 181.7, 34.3 | 14.2 | 0.545 | 213.7, 73.0 | 14.4 |
-| fast 1.20 V | 185.5, 33.8 | 27.8 | 0.625 | 217.4, 72.6 | 28.5 |
+| Point | Written: C_max, C_min (fF) | Slope ratio | Midpoint (V) | Q at C_max, C_min | Extracted: C_max, C_min (fF) | Slope ratio | Q at C_max, C_min |
+|---|---|---|---|---|---|---|---|
+| tt 1.08 V | 56.3, 33.9 | 22.0 | 0.440 | 33.1, 21.9 | 66.7, 48.8 | 26.7 | 36.4, 31.1 |
+| tt 1.20 V | 58.2, 33.7 | 21.4 | 0.511 | 33.8, 21.8 | 68.2, 48.6 | 26.1 | 36.6, 31.0 |
+| slow 1.08 V | 54.7, 33.3 | 20.3 | 0.437 | 34.8, 23.6 | 65.8, 48.6 | 24.2 | 38.5, 33.6 |
+| slow 1.20 V | 56.6, 33.1 | 20.0 | 0.507 | 35.6, 23.5 | 67.3, 48.5 | 24.0 | 38.7, 33.5 |
+| fast 1.08 V | 58.3, 34.4 | 22.5 | 0.460 | 31.8, 20.4 | 67.8, 48.8 | 27.5 | 34.6, 28.8 |
+| fast 1.20 V | 60.3, 34.3 | 22.5 | 0.530 | 32.7, 20.3 | 69.4, 48.7 | 27.4 | 35.0, 28.8 |
 
-With every gate at 0.75 · VDD, as the first candidate element had it, the slope ratio was 200 to 1470. The staggered taps bring it down to 2 to 28. The slope ratio is limited by the highest tap's tail at the top of the middle range, most at fast and 1.2 V, where the step is steepest. The extracted cell adds about 39 fF to C_min and 33 fF to C_max. Each gate node has about 6 fF to VSS, mostly its MIM's Metal5 plate, and each tank node picks up the fringe of the TopMetal1 plates.
+The staggered taps were chosen for the 3 µm element. On the short-channel element they bring the slope ratio at tt and 1.2 V down from 63.4, with every gate at 0.75 · VDD, to 21.4. That misses the 20 that `tests/test_finecap.py` asks for, so the test is a listed miss until the taps are chosen again for the new element.
+
+The extracted cell adds about 10 fF to C_max and 15 fF to C_min. Summed from the capacitors of the extracted netlist (tt, `signoff extract`, 2026-12-23), each gate node has 4.1 to 5.1 fF to AC ground, of which 3.2 to 3.9 fF go to VSS and 0.8 to 1.1 fF to VTUNE. The MIM's 11.2 µm Metal5 plate accounts for about 2.1 fF of that by the kit's extraction coefficients. Each gate node also couples 0.55 fF to its partner across the centre line and 0.6 fF to each gate node of the rows beside it, and 0.87 to 1.02 fF to its own tank node. Each tank node has 5.5 fF to VSS, mostly the fringe of the TopMetal1 that the kit's MIM draws over each plate. Under the RF model, written onto every varactor line at tt and 1.2 V, the written cell gives 80.2 and 40.9 fF with a Q of 17.5 and 16.0, and the extracted cell 81.9 and 48.2 fF with a Q of 22.8 and 25.2.
 
 ## Layout of the repository
 
