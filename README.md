@@ -193,7 +193,7 @@ A Pelgrom estimate from the kit's mismatch coefficients gives 0.96 % at tt and 1
 
 The staggered taps were chosen for the 3 µm element. On the short-channel element they bring the slope ratio at tt and 1.2 V down from 63.4, with every gate at 0.75 · VDD, to 21.4. That misses the 20 that `tests/test_finecap.py` asks for, so the test is a listed miss until the taps are chosen again for the new element.
 
-The extracted cell adds about 10 fF to C_max and 15 fF to C_min. `sizing/fine_parasitics.py` sums the capacitors of an extracted fine array by the nets at their ends, and you run it as `.venv/bin/python sizing/fine_parasitics.py build/extracted/quelt_finecap.spice`. On the extraction of 2026-12-23 each gate node has 4.1 to 5.1 fF to AC ground, of which 3.2 to 3.9 fF go to VSS and 0.8 to 1.1 fF to VTUNE. The MIM's 11.2 µm Metal5 plate accounts for about 2.1 fF of that by the kit's extraction coefficients. Each gate node also couples 0.55 fF to its partner across the centre line and 0.6 fF to each gate node of the rows beside it, and 0.87 to 1.02 fF to its own tank node. Each tank node has 5.5 fF to VSS, mostly the fringe of the TopMetal1 that the kit's MIM draws over each plate. Under the RF model, written onto every varactor line at tt and 1.2 V, the written cell gives 80.2 and 40.9 fF with a Q of 17.5 and 16.0, and the extracted cell 81.9 and 48.2 fF with a Q of 22.8 and 25.2.
+The extracted cell adds about 10 fF to C_max and 15 fF to C_min. `sizing/fine_parasitics.py` sums the capacitors of an extracted fine array by the nets at their ends, and you run it as `.venv/bin/python sizing/fine_parasitics.py build/extracted/quelt_finecap.spice`. On the extraction of 2026-12-23 each gate node has 4.1 to 5.1 fF to AC ground, of which 3.2 to 3.9 fF go to VSS and 0.8 to 1.1 fF to VTUNE. Each gate node also couples 0.55 fF to its partner across the centre line and 0.6 fF to each gate node of the rows beside it, and 0.87 to 1.02 fF to its own tank node. Each tank node has 5.5 fF to VSS. A lone 10 µm cap_cmim, extracted by Magic alone (`ext2spice cthresh 0`), has 2.13 fF from its bottom plate and 1.37 fF from its top plate to the substrate, so most of both figures belongs to the kit's MIM itself. Under the RF model, written onto every varactor line at tt and 1.2 V, the written cell gives 80.2 and 40.9 fF with a Q of 17.5 and 16.0, and the extracted cell 81.9 and 48.2 fF with a Q of 22.8 and 25.2.
 
 ## Layout of the repository
 
