@@ -14,7 +14,7 @@ namespace eval quelt::finecap {
     variable head_via 0.19
     variable resistor_width 0.5
 
-    # Varactor geometry, from the kit's rules
+    # Varactor geometry from the kit's rules
     variable gate_offset 0.19
     variable strip_edge 0.15
     variable strip_half 0.13
@@ -22,17 +22,19 @@ namespace eval quelt::finecap {
     variable contact_inset 0.07
     variable endcap 0.18
     variable head_width 0.30
+
+    # Own varactor spacings: gate bands, their pads and the VTUNE bars and spines
     variable gate_contact 0.34
     variable gate_metal 0.32
     variable gate_band 1.35
     variable bar_gap 0.1
+    variable stack_inner 0.6
+    variable via_room 1.02
+    variable spine_gap 0.6
 
     # Own spacings
     variable tie 0.7
     variable tie_gap 0.3
-    variable spine_gap 0.6
-    variable stack_inner 0.6
-    variable via_room 1.02
     variable plate_gap 0.6
     variable resistor_gap 1.0
     variable column_pitch 1.3
@@ -178,9 +180,9 @@ proc quelt::finecap::derive {options} {
         set value [set $name]
         lassign $range least most
         if {$value < $least - 1e-9 || $value > $most + 1e-9} {
-            set unit [expr {$name in {fingers devices} ? "" : " um"}]
+            set suffix [expr {$name in {fingers devices} ? "" : " um"}]
             set label [expr {$name eq "finger" ? "varactor finger" : $name}]
-            error "finecap: $label $value$unit is outside $least to $most$unit"
+            error "finecap: $label $value$suffix is outside $least to $most$suffix"
         }
     }
     if {$resistor < 0.5 || $unit < 0.5} {
@@ -217,7 +219,7 @@ proc quelt::finecap::derive {options} {
 
     # Gate pads past the diffusion, wide enough for three columns of vias outside the middle
     # Keep the pads' Metal2 to Metal5 off the centre line, because GP and GN stacks 0.32 um apart
-    # coupled 1.2 fF across each row.
+    # couple about 1.2 fF across each row.
     set pad_outer [quelt::snap [expr {max($half, $stack_inner + $via_room + 0.1)}]]
     set spine_outer [quelt::snap [expr {$pad_outer + $spine_gap + $wire}]]
 
@@ -329,9 +331,9 @@ proc quelt::finecap::subcircuit {options} {
 }
 
 # Draw one row's varactor stack on the centre line and wire its gates to both plates
-# Each instance pairs an LP varactor with its LN partner: the left fingers are gated by GP and the
-# right ones by GN, and the two share their middle diffusion, so that the tank current passes
-# from one channel to the other without running through the VTUNE wiring.
+# Each instance pairs an LP varactor with its LN partner. GP gates the left fingers and GN the right
+# ones, and the two share their middle diffusion, so that the tank current passes from one channel
+# to the other without running through the VTUNE wiring.
 proc quelt::finecap::varactors {options center entry} {
     dict with options {}
     namespace upvar ::quelt::finecap gate_offset gate_offset strip_half strip_half \
@@ -394,7 +396,7 @@ proc quelt::finecap::varactors {options center entry} {
         }
 
         # Gate bands of both halves: poly, two rows of contacts and vias up to Metal5
-        # Keep the pads 0.39 um from the strips' ends, because their facing edges coupled each gate to VTUNE.
+        # Keep the pads 0.39 um from the strips' ends, because facing edges any closer couple each gate to VTUNE.
         set low [quelt::snap [expr {$base + $band_low}]]
         set high [quelt::snap [expr {$base + $band_high}]]
         set middle [quelt::snap [expr {($low + $high) / 2.0}]]
