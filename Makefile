@@ -18,7 +18,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc
 
 export PYTHON_EXE := $(KLAYOUT_PYTHON)
 
-.PHONY: all layouts benches check-rings check-netlists test-tcl test-python studies sizing mirror signoff test clean
+.PHONY: all layouts benches check-rings check-netlists test-tcl test-python studies sizing breakdown mirror signoff test clean
 
 all: signoff
 
@@ -121,6 +121,12 @@ sizing: $(SIZING_INPUTS) $(VENV)/bin/python
 		--pair build/spice/quelt_ccpair.spice build/extracted/quelt_ccpair.spice \
 		--bank build/spice/quelt_capbank3.spice build/extracted/quelt_capbank3.spice \
 		--fine build/spice/quelt_finecap.spice build/extracted/quelt_finecap.spice
+
+# Split the extracted unit's and bank's capacitance into the switch, pull-downs, pull-ups and wiring
+breakdown: build/spice/quelt_capunit.spice build/extracted/quelt_capunit.spice build/extracted/quelt_capbank3.spice \
+		$(VENV)/bin/python
+	$(VENV)/bin/python sizing/unit_breakdown.py --build build/breakdown --written build/spice/quelt_capunit.spice \
+		--unit build/extracted/quelt_capunit.spice --bank build/extracted/quelt_capbank3.spice
 
 # Size the top mirror on its written and extracted netlists, with a Monte Carlo of its ratio
 mirror: build/spice/quelt_pmirror.spice build/extracted/quelt_pmirror.spice $(VENV)/bin/python
