@@ -108,9 +108,30 @@ test capunit-no-multiplier "no device of the unit carries m=" -body {
     lsearch -all [unit_lines] *m=*
 } -result {}
 
-test capunit-tall-switch "a switch taller than the plate beside it is refused" -body {
-    quelt::capunit::derive {mim 5 switch 60 fingers 12}
-} -returnCodes error -match glob -result "*does not fit beside the 6.2 um plate*"
+test capunit-pulldown-fits "a pull-down as tall as the plate beside it is accepted" -body {
+    dict get [quelt::capunit::derive {mim 5 pulldown 5.65}] plate
+} -result 6.2
+
+test capunit-pulldown-tall "a pull-down taller than the plate beside it is refused" -body {
+    quelt::capunit::derive {mim 5 pulldown 5.655}
+} -returnCodes error -match glob -result "*pulldown 5.655 um does not fit beside the 6.2 um plate*"
+
+test capunit-mim-centre "a MIM whose centre falls between grid points is refused" -body {
+    quelt::capunit::derive {mim 5.175}
+} -returnCodes error -match glob -result "*mim 5.175 um puts its centre off the 5 nm grid*"
+
+test capunit-finger-centre "a switch finger whose centre falls between grid points is refused" -body {
+    quelt::capunit::derive {switch 24.35 fingers 10}
+} -returnCodes error -match glob -result "*switch finger 2.435 um puts its centre off the 5 nm grid*"
+
+test capunit-pmos-grid "a pass device whose source vias fall between grid points is refused" -body {
+    list [dict get [quelt::capunit::derive {pmos 1.1}] pass_finger] \
+        [catch {quelt::capunit::derive {pmos 1.11}} message] $message
+} -result {0.55 1 {capunit: pmos 1.11 um puts its source vias off the 5 nm grid; give it in steps of 20 nm}}
+
+test capunit-edge-grid "a via edge between grid points is refused" -body {
+    quelt::capunit::grid 1.0 1.0025
+} -returnCodes error -result "capunit: edge at 1.0025 um is off the 5 nm grid"
 
 test capunit-odd-fingers "an odd finger count is refused" -body {
     quelt::capunit::derive {fingers 11 switch 55}
@@ -131,12 +152,16 @@ test capunit-range "the sizes the bank may take are accepted" -body {
         {mim 5 switch 120 fingers 40 resistor 40}
         {mim 12 switch 120 fingers 12 resistor 10}
         {mim 12 switch 20 fingers 2 resistor 40}
+        {mim 4.9 switch 19.6 fingers 8}
+        {mim 6 switch 16 fingers 8}
+        {mim 6.5 switch 22 fingers 10}
+        {mim 7.5 switch 30 fingers 12}
     } {
         quelt::capunit::derive $size
         incr accepted
     }
     set accepted
-} -result 4
+} -result 8
 
 test capbank-pattern "three bits give the binary ruler order" -body {
     quelt::capbank::pattern 3

@@ -5,8 +5,6 @@ namespace eval quelt::capbank {
 
     # Tank buses on TopMetal2
     variable bus_width 3.0
-    variable bus_clear 0.65
-    variable via_height 1.9
 
     # Bit lines on Metal4
     variable track_width 0.4
@@ -68,8 +66,7 @@ proc quelt::capbank::subcircuit {unit bits} {
 proc quelt::capbank {unit args} {
     set options [dict merge $capbank::defaults $args]
     dict with options {}
-    namespace upvar ::quelt::capbank bus_width bus_width bus_clear bus_clear via_height via_height \
-        track_width track_width track_gap track_gap jog jog
+    namespace upvar ::quelt::capbank bus_width bus_width track_width track_width track_gap track_gap jog jog
     set grid [capbank::grid $bits]
     set columns [llength [lindex $grid 0]]
 
@@ -100,42 +97,35 @@ proc quelt::capbank {unit args} {
     dict with geometry {}
     array set rail $rails
 
-    # Tank buses above and below the plates of the middle row
-    # Keep LP and LN far apart, because two thick TopMetal2 lines 2 um apart couple by about
-    # 0.08 fF per um of run, which adds straight to the tank. Tabs reach down or up to the plates.
+    # Tank buses over the plates of the middle row
+    # Run each bus along the middle of its own plates, LP over the upper and LN over the lower ones,
+    # so that the plates' TopMetal1 screens most of its length from the substrate and the two
+    # thick lines run a plate and a switch apart.
     set active_y [expr {$y + $pitch_y}]
-    set bus_center [expr {$active_y + $band_center - $y}]
-    set plate [expr {$plate_outer - $plate_inner}]
-    set reach [expr {$plate / 2.0 + $bus_clear}]
-    set bus(LP) [list [expr {$bus_center + $reach}] [expr {$bus_center + $reach + $bus_width}]]
-    set bus(LN) [list [expr {$bus_center - $reach - $bus_width}] [expr {$bus_center - $reach}]]
-    set first [expr {$x + $pitch_x}]
-    set last [expr {$x + ($columns - 1) * $pitch_x - $ring}]
-    foreach net {LP LN} {
-        lassign $bus($net) bottom top
-        quelt::rect metal7 $first $bottom $last $top
-        quelt::label $net metal7 [expr {$middle - 1}] $bottom [expr {$middle + 1}] $top
-    }
     set metal_half [expr {$plate / 2.0 - $top_margin}]
+    if {$bus_width > 2 * $metal_half + 1e-9} {
+        error "capbank: a $bus_width um bus does not fit on the unit's [expr {2 * $metal_half}] um TopMetal1 plates"
+    }
+    set active {}
     for {set column 0} {$column < $columns} {incr column} {
-        if {[lindex $grid 1 $column] eq "D"} {
-            continue
+        if {[lindex $grid 1 $column] ne "D"} {
+            lappend active $column
         }
-        set unit_center [expr {$column * $pitch_x + $center}]
-        foreach side {-1 1} {
-            set plate_left [expr {$side < 0 ? $unit_center - $plate_outer : $unit_center + $plate_inner}]
-            set metal_left [expr {$plate_left + $top_margin}]
-            set metal_right [expr {$plate_left + $plate - $top_margin}]
-            if {$side < 0} {
-                set via_top [expr {$bus_center + $metal_half}]
-                set via_bottom [expr {$via_top - $via_height}]
-                quelt::rect metal7 $metal_left $via_bottom $metal_right [lindex $bus(LP) 0]
-            } else {
-                set via_bottom [expr {$bus_center - $metal_half}]
-                set via_top [expr {$via_bottom + $via_height}]
-                quelt::rect metal7 $metal_left [lindex $bus(LN) 1] $metal_right $via_top
-            }
-            box values [quelt::snap $metal_left] [quelt::snap $via_bottom] [quelt::snap $metal_right] [quelt::snap $via_top]
+    }
+    foreach net {LP LN} plate_bottom [list $lp_bottom $ln_bottom] {
+        set bus_center [expr {$active_y - $y + $plate_bottom + $plate / 2.0}]
+        set bus_bottom [expr {$bus_center - $bus_width / 2.0}]
+        set bus_top [expr {$bus_center + $bus_width / 2.0}]
+        set first [expr {[lindex $active 0] * $pitch_x + $center - $metal_half}]
+        set last [expr {[lindex $active end] * $pitch_x + $center + $metal_half}]
+        quelt::rect metal7 $first $bus_bottom $last $bus_top
+        quelt::label $net metal7 [expr {$middle - 1}] $bus_bottom [expr {$middle + 1}] $bus_top
+
+        # TopVia2 onto each plate under the bus
+        foreach column $active {
+            set unit_center [expr {$column * $pitch_x + $center}]
+            box values [quelt::snap [expr {$unit_center - $metal_half}]] [quelt::snap $bus_bottom] \
+                [quelt::snap [expr {$unit_center + $metal_half}]] [quelt::snap $bus_top]
             paint via6
         }
     }
@@ -151,7 +141,7 @@ proc quelt::capbank {unit args} {
         quelt::label B$bit metal4 [expr {$x + 0.3}] $track_bottom [expr {$x + 1.3}] \
             [expr {$track_bottom + $track_width}]
     }
-    if {$track([expr {$bits - 1}]) + $track_width / 2.0 + $track_gap > $en_y - 0.15} {
+    if {$track([expr {$bits - 1}]) + $track_width / 2.0 + $track_gap > $en_y - 0.15 + 1e-9} {
         error "capbank: $bits bit lines do not fit below the EN rail"
     }
 

@@ -9,8 +9,8 @@ namespace eval quelt::capunit {
     # Geometry of the kit's generators
     variable pitch 0.51
     variable gate_pad 0.37
+    variable gate_cap 0.18
     variable pad_bottom 0.14
-    variable pad_top 0.30
     variable well_margin 0.31
     variable plate_margin 0.6
     variable top_margin 0.8
@@ -22,35 +22,51 @@ namespace eval quelt::capunit {
     # Own spacings
     variable ring_space 0.5
     variable half_gap 0.5
-    variable plate_gap 0.6
-    variable resistor_gap 1.0
-    variable sheet_reach 1.3
     variable via_clear 0.18
-    variable sheet_gap 3.0
+    variable stack_reach 0.15
+    variable stack_cut 0.62
+    variable via_pitch 0.41
     variable device_bottom 1.4
     variable rail_width 0.6
     variable rail_pitch 0.9
     variable band_gap 0.6
-    variable pulldown_gap 0.5
-    variable source_jog 0.6
+    variable lane_gap 0.5
+    variable riser_gap 0.4
+    variable resistor_gap 0.5
     variable top_gap 0.5
     variable tap 1.0
     variable tap_gap 0.44
     variable well_limit 3.0
 }
 
+# Refuse a coordinate off the 5 nm grid, because a via edge on a 2.5 nm point loses its cut
+proc quelt::capunit::grid {args} {
+    foreach value $args {
+        if {abs([quelt::snap $value] - $value) > 1e-6} {
+            error "capunit: edge at $value um is off the 5 nm grid"
+        }
+    }
+}
+
+# Paint a via stack whose edges lie on the grid
+proc quelt::capunit::via {x1 y1 x2 y2 from to} {
+    grid $x1 $y1 $x2 $y2
+    quelt::via $x1 $y1 $x2 $y2 $from $to
+}
+
 # Check the sizes and return the derived ones
 proc quelt::capunit::derive {options} {
     variable defaults
-    variable sheet_reach
     variable plate_margin
     variable well_margin
+    variable gate_pad
+    variable gate_cap
     variable tap
     variable well_limit
     set options [dict merge $defaults $options]
     dict with options {}
 
-    foreach name {mim switch pulldown resistor pmos} {
+    foreach name {mim switch pulldown resistor pmos x y} {
         set value [dict get $options $name]
         if {abs([quelt::snap $value] - $value) > 1e-9} {
             error "capunit: $name $value um is off the 5 nm grid"
@@ -65,7 +81,7 @@ proc quelt::capunit::derive {options} {
         error "capunit: resistor length $resistor um is below the kit's 0.5 um"
     }
 
-    # Split the switch into two halves, one row each
+    # Split the switch into two halves, one each side of the centre line
     if {$fingers < 2 || $fingers % 2} {
         error "capunit: fingers $fingers must be even, half in each mirrored half of the switch"
     }
@@ -76,15 +92,21 @@ proc quelt::capunit::derive {options} {
     if {abs([quelt::snap $finger] - $finger) > 1e-9} {
         error "capunit: switch finger $finger um is off the 5 nm grid"
     }
-    set plate [expr {$mim + 2 * $plate_margin}]
-    set switch_height [expr {$finger + 2 * $sheet_reach}]
-    if {$switch_height > $plate + 1e-9} {
-        error "capunit: switch of $fingers fingers of $finger um is $switch_height um tall\
-            and does not fit beside the $plate um plate; use more fingers"
-    }
 
+    # Centre the plates and the switch on the grid, since the kit's generators centre their devices
+    foreach {name value} [list mim $mim "switch finger" $finger] {
+        if {abs([quelt::snap [expr {$value / 2.0}]] - $value / 2.0) > 1e-9} {
+            error "capunit: $name $value um puts its centre off the 5 nm grid; give it in steps of 10 nm"
+        }
+    }
+    set plate [expr {$mim + 2 * $plate_margin}]
+
+    # Fit each pull-down beside its plate, level with the plate's outer edge
     if {$pulldown < 0.5} {
         error "capunit: pulldown $pulldown um is below 0.5 um, which leaves no room for its drain via"
+    }
+    if {$pulldown + $gate_pad + $gate_cap > $plate + 1e-9} {
+        error "capunit: pulldown $pulldown um does not fit beside the $plate um plate"
     }
 
     # Draw the pass device in two fingers so that it is symmetric
@@ -92,8 +114,8 @@ proc quelt::capunit::derive {options} {
     if {$pass_finger < 0.4} {
         error "capunit: pmos $pmos um gives fingers below 0.4 um, too short for the source vias"
     }
-    if {abs([quelt::snap $pass_finger] - $pass_finger) > 1e-9} {
-        error "capunit: pmos finger $pass_finger um is off the 5 nm grid"
+    if {abs([quelt::snap [expr {$pass_finger / 2.0}]] - $pass_finger / 2.0) > 1e-9} {
+        error "capunit: pmos $pmos um puts its source vias off the 5 nm grid; give it in steps of 20 nm"
     }
 
     # Keep the n-well under 3 um, because a wider one grows a buried layer in the deck
@@ -125,37 +147,52 @@ proc quelt::capunit::subcircuit {options} {
     quelt::netlist::device PB sg13_lv_pmos {PU EN VB VDD} [list w $pmos l $length ng 2]
 }
 
+# Drop from an EN riser to Metal1
+# Stretch the Metal2 pad along the riser to its minimum area.
+proc quelt::capunit::riser_via {x y} {
+    via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] metal1 metal3
+    quelt::rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+}
+
+# Place a kit device with the lower left corner of its box on a grid point
+proc quelt::capunit::place {model name parameters x y} {
+    grid $x $y
+    quelt::place $model $name $parameters $x $y
+}
+
 # Draw the unit and return its box for the guard ring
+# The LP half (plate, resistor head, pull-down) lies above and left of the switch, and the
+# LN half is its image under a half turn about the switch's centre, so that SP and SN see
+# the same wiring. Only the bias band at the bottom is not symmetric.
 proc quelt::capunit {args} {
     set options [capunit::derive $args]
     dict with options {}
-    namespace upvar ::quelt::capunit length length pitch pitch \
-        gate_pad gate_pad pad_bottom pad_bottom pad_top pad_top head_metal head_metal \
-        well_margin well_margin plate_margin plate_margin top_margin top_margin \
-        head head head_via head_via half_gap half_gap plate_gap plate_gap \
-        resistor_gap resistor_gap sheet_reach sheet_reach \
-        device_bottom device_bottom rail_width rail_width rail_pitch rail_pitch \
-        band_gap band_gap top_gap top_gap tap tap tap_gap tap_gap via_clear via_clear sheet_gap sheet_gap \
-        pulldown_gap pulldown_gap source_jog source_jog \
-        implant implant ring_space ring_space
+    namespace upvar ::quelt::capunit length length pitch pitch gate_pad gate_pad gate_cap gate_cap \
+        pad_bottom pad_bottom head_metal head_metal well_margin well_margin top_margin top_margin \
+        head head head_via head_via half_gap half_gap via_clear via_clear stack_reach stack_reach \
+        stack_cut stack_cut via_pitch via_pitch \
+        device_bottom device_bottom rail_width rail_width rail_pitch rail_pitch band_gap band_gap \
+        lane_gap lane_gap riser_gap riser_gap resistor_gap resistor_gap top_gap top_gap tap tap \
+        tap_gap tap_gap implant implant ring_space ring_space
     set mos [list l $length conn_gates 1 gate_ring 0 full_metal 1 guard 0 doports 0 \
         viasrc 0 viadrn 0 viagate 0]
 
     # Columns from the centre line out
     set half_units [expr {$fingers / 2}]
     set half_width [expr {$half_units * $pitch + 0.3}]
-    set switch_edge [expr {$half_gap + $half_width}]
-    set plate_inner [expr {$switch_edge + $plate_gap}]
-    set plate_outer [expr {$plate_inner + $plate}]
-    set resistor_x [expr {$plate_outer + $resistor_gap}]
-    set core_half [expr {$resistor_x + $resistor_gap}]
+    set body_half [expr {max($plate / 2.0, $half_gap + $half_width)}]
+    set resistor_x [expr {$body_half + $lane_gap + 0.25}]
+    set pulldown_inner [expr {$resistor_x + 0.25 + $resistor_gap}]
+    set pulldown_outer [expr {$pulldown_inner + $pitch + 0.3}]
+    set riser [expr {$pulldown_outer + $riser_gap + 0.15}]
+    set core_half [expr {$riser + 0.15 + $ring_space}]
     set center [expr {$x + $core_half}]
-    set pulldown_x [expr {$plate_inner + $plate / 2.0}]
+    set ring_x [expr {$center + $core_half + $ring / 2.0}]
 
-    # Rows from the bottom up
-    set resistor_bottom [expr {$y + $ring_space + $implant}]
-    set pu_bottom [expr {$resistor_bottom + [lindex $head_metal 0]}]
-    set pu_top [expr {$resistor_bottom + [lindex $head_metal 1]}]
+    # Bias band from the bottom up
+    set band_bottom [expr {$y + $ring_space + $implant}]
+    set pu_bottom [expr {$band_bottom + [lindex $head_metal 0]}]
+    set pu_top [expr {$band_bottom + [lindex $head_metal 1]}]
     set device_y [expr {$y + $device_bottom}]
     set gate_top [expr {$device_y + $pass_finger + $pad_bottom + 0.3}]
     set rail_bottom [expr {max($gate_top, $device_y + $tap) + 0.3}]
@@ -164,170 +201,212 @@ proc quelt::capunit {args} {
         set rail_bottom [expr {$rail_bottom + $rail_pitch}]
     }
     set en_y [expr {([lindex $rail(EN) 0] + [lindex $rail(EN) 1]) / 2.0}]
-    set control_top [lindex $rail(EN) 1]
-    set head_y [expr {$resistor_bottom + $resistor + 2 * $head - $head_via}]
-    set pulldown_rise [expr {$gate_pad + $pulldown + $pulldown_gap}]
-    set core_top [expr {max($resistor_bottom + $resistor + 2 * $head + $implant + $ring_space,
-        $control_top + $band_gap + $pulldown_rise + $plate + $top_gap)}]
-    set plate_top [expr {$core_top - $top_gap}]
-    set plate_bottom [expr {$plate_top - $plate}]
-    set pulldown_y [expr {$plate_bottom - $pulldown_gap - $pulldown}]
-    set band_center [expr {$plate_top - $plate / 2.0}]
-    if {$head_y < $plate_bottom + 0.3} {
-        error "capunit: resistor $resistor um ends below the plate; make it longer"
-    }
+    set stack_bottom [expr {[lindex $rail(EN) 1] + $band_gap}]
+
+    # Plates and switch above it, the resistors flush with the plates' outer edges
+    set box_height [expr {$finger + 2 * $gate_pad}]
+    set gap_half [expr {$box_height / 2.0 + $stack_reach}]
+    set span [expr {$resistor + 2 * $head}]
+    set extend [expr {max(0.0, $span - 2 * ($plate + $gap_half))}]
+    set middle [expr {$stack_bottom + $extend + $plate + $gap_half}]
+    set outer(1) [expr {$middle + $gap_half + $plate}]
+    set outer(-1) [expr {$middle - $gap_half - $plate}]
+    set core_top [expr {max($outer(1) + $top_gap, $outer(-1) + $span + $implant + $ring_space)}]
 
     # Rails, wide enough to abut the next unit over the ring
     set cell_left [expr {$x - $ring}]
-    set cell_right [expr {$center + $core_half + $ring}]
+    set cell_right [expr {$ring_x + $ring / 2.0}]
     foreach net {VDD VB} {
         lassign $rail($net) bottom top
         quelt::rect metal3 $cell_left $bottom $cell_right $top
     }
+    set en_reach [expr {$riser + 0.15}]
     lassign $rail(EN) bottom top
-    set en_reach [expr {$pulldown_x + 0.5}]
-    set en_end $en_reach
-    if {$dummy} {
-        set en_end [expr {$pulldown_x + $pitch / 2.0 + $source_jog + 0.15}]
-    }
-    quelt::rect metal3 [expr {$center - $en_end}] $bottom [expr {$center + $en_end}] $top
+    quelt::rect metal3 [expr {$center - $en_reach}] $bottom [expr {$center + $en_reach}] $top
 
-    # Resistor heads at the bottom, tied by the PU line
-    quelt::rect metal2 [expr {$center - $resistor_x - 0.18}] $pu_bottom \
-        [expr {$center + $resistor_x + 0.18}] $pu_top
+    # PU line from the left resistor's foot to the right ring, where the right resistor's line comes down
+    quelt::rect metal2 [expr {$center - $resistor_x - 0.15}] $pu_bottom [expr {$ring_x + 0.15}] $pu_top
 
-    foreach side {-1 1} {
-        set suffix [expr {$side < 0 ? "p" : "n"}]
+    # Each half: +1 the LP half above and left, -1 the LN half below and right
+    foreach v {1 -1} {
+        set h [expr {-$v}]
+        set suffix [expr {$v > 0 ? "p" : "n"}]
+        set plate_near [expr {$middle + $v * $gap_half}]
+        set plate_far $outer($v)
+        set plate_bottom [expr {min($plate_near, $plate_far)}]
+        set plate_side [expr {$center + $h * ($plate / 2.0 - 0.5)}]
 
         # Capacitor
-        set plate_left [expr {$side < 0 ? $center - $plate_outer : $center + $plate_inner}]
-        quelt::place cap_cmim ${prefix}cap_$suffix [list w $mim l $mim doports 0] $plate_left $plate_bottom
-        set top_left [expr {$plate_left + $top_margin}]
-        set top_right [expr {$plate_left + $plate - $top_margin}]
+        set plate_left [expr {$center - $plate / 2.0}]
+        capunit::place cap_cmim ${prefix}cap_$suffix [list w $mim l $mim doports 0] $plate_left $plate_bottom
         if {!$part} {
-            quelt::label [expr {$side < 0 ? "LP" : "LN"}] metal6 $top_left [expr {$plate_bottom + $top_margin}] \
-                $top_right [expr {$plate_top - $top_margin}]
+            quelt::label [expr {$v > 0 ? "LP" : "LN"}] metal6 [expr {$plate_left + $top_margin}] \
+                [expr {$plate_bottom + $top_margin}] [expr {$plate_left + $plate - $top_margin}] \
+                [expr {$plate_bottom + $plate - $top_margin}]
         }
 
-        # Resistor
-        set resistor_center [expr {$center + $side * $resistor_x}]
-        quelt::place rppd ${prefix}resistor_$suffix [list w 0.5 l $resistor bar 0 guard 0 doports 0] \
+        # Resistor beside the plate, flush with the plate's outer edge
+        set resistor_center [expr {$center + $h * $resistor_x}]
+        set resistor_bottom [expr {$v > 0 ? $plate_far - $span : $plate_far}]
+        capunit::place rppd ${prefix}resistor_$suffix [list w 0.5 l $resistor bar 0 guard 0 doports 0] \
             [expr {$resistor_center - 0.25}] $resistor_bottom
 
-        # Top head up to Metal5 and across to the plate
+        # Head up to Metal5 and across to the plate, flush with its outer edge
         # Widen the pads to 0.4 um, because the head's own Metal2 is below the minimum area.
-        quelt::via [expr {$resistor_center - 0.1}] [expr {$head_y - 0.1}] \
+        set head_y [expr {$plate_far - $v * $head_via}]
+        capunit::via [expr {$resistor_center - 0.1}] [expr {$head_y - 0.1}] \
             [expr {$resistor_center + 0.1}] [expr {$head_y + 0.1}] metal2 metal5
         foreach layer {metal2 metal3 metal4} {
             quelt::rect $layer [expr {$resistor_center - 0.2}] [expr {$head_y - 0.2}] \
                 [expr {$resistor_center + 0.2}] [expr {$head_y + 0.2}]
         }
-        set plate_edge [expr {$center + $side * ($plate_outer - 0.5)}]
-        quelt::rect metal5 [expr {$resistor_center + $side * 0.2}] [expr {$head_y - 0.2}] \
-            $plate_edge [expr {$head_y + 0.2}]
+        quelt::rect metal5 [expr {$resistor_center + $h * 0.2}] [expr {$plate_far - $v * 0.4}] \
+            $plate_side $plate_far
 
-        # Pull-down just below the plate, drain on the inner strip
-        set device_center [expr {$center + $side * $pulldown_x}]
-        quelt::place sg13_lv_nmos ${prefix}pulldown_$suffix [list w $pulldown nf 1 topc 0 botc 1 {*}$mos] \
-            [expr {$device_center - 0.405}] [expr {$pulldown_y - $gate_pad}]
-        set device_top [expr {$pulldown_y + $pulldown}]
-        set drain_x [expr {$device_center - $side * $pitch / 2.0}]
-        set source_x [expr {$device_center + $side * $pitch / 2.0}]
-
-        # Drain up to Metal5 and into the plate
-        # Widen the pads to 0.5 um away from the gate, because a short pull-down leaves them below the minimum area.
-        quelt::via [expr {$drain_x - 0.1}] [expr {$pulldown_y + 0.17}] \
-            [expr {$drain_x + 0.1}] [expr {$device_top - 0.12}] metal1 metal5
-        foreach layer {metal2 metal3 metal4} {
-            quelt::rect $layer [expr {$drain_x + $side * 0.15}] [expr {$pulldown_y + 0.12}] \
-                [expr {$drain_x - $side * 0.35}] [expr {$device_top - 0.07}]
-        }
-        quelt::rect metal5 [expr {$drain_x - 0.15}] [expr {$pulldown_y + 0.12}] \
-            [expr {$drain_x + 0.15}] [expr {$plate_bottom + 0.5}]
-
-        # Source out past the gate pad and down into the ring
-        set source_wire [expr {$source_x + $side * $source_jog}]
-        quelt::rect metal1 $source_x [expr {$pulldown_y + 0.1}] \
-            [expr {$source_wire + $side * 0.13}] [expr {$pulldown_y + 0.4}]
-        quelt::rect metal1 [expr {$source_wire - 0.13}] [expr {$y - 0.1}] \
-            [expr {$source_wire + 0.13}] [expr {$pulldown_y + 0.4}]
-
-        # Tie a dummy's EN rail down to the source wire
-        if {$dummy} {
-            quelt::via [expr {$source_wire - 0.1}] [expr {$en_y - 0.1}] \
-                [expr {$source_wire + 0.1}] [expr {$en_y + 0.1}] metal1 metal3
-            quelt::rect metal2 [expr {$source_wire - 0.2}] [expr {$en_y - 0.2}] \
-                [expr {$source_wire + 0.2}] [expr {$en_y + 0.2}]
+        # Foot down to the PU line, the right one over the ring
+        set foot_y [expr {$plate_far - $v * ($span - $head_via)}]
+        if {$v > 0} {
+            quelt::rect metal2 [expr {$resistor_center - 0.15}] $pu_bottom [expr {$resistor_center + 0.15}] $foot_y
+        } else {
+            quelt::rect metal2 [expr {$resistor_center - 0.15}] [expr {$foot_y - 0.15}] [expr {$ring_x + 0.15}] \
+                [expr {$foot_y + 0.15}]
+            quelt::rect metal2 [expr {$ring_x - 0.15}] $pu_bottom [expr {$ring_x + 0.15}] [expr {$foot_y + 0.15}]
         }
 
-        # Gate down to the EN rail
-        set pad_y [expr {$pulldown_y - $pad_bottom - 0.25}]
-        quelt::via [expr {$device_center - 0.1}] $pad_y [expr {$device_center + 0.1}] \
-            [expr {$pad_y + 0.2}] metal1 metal2
-        quelt::rect metal2 [expr {$device_center - 0.13}] $en_y \
-            [expr {$device_center + 0.13}] [expr {$pad_y + 0.2}]
-        quelt::via [expr {$device_center - 0.1}] [expr {$en_y - 0.1}] \
-            [expr {$device_center + 0.1}] [expr {$en_y + 0.1}] metal2 metal3
+        # Pull-down outside the resistor, level with the plate's outer edge, its gate pad toward the switch
+        set device_height [expr {$pulldown + $gate_pad + $gate_cap}]
+        set lower [expr {$v > 0 ? $plate_far - $device_height : $plate_far}]
+        set device_left [expr {$v > 0 ? $center - $pulldown_outer : $center + $pulldown_inner}]
+        set pads [expr {$v > 0 ? "topc 0 botc 1" : "topc 1 botc 0"}]
+        capunit::place sg13_lv_nmos ${prefix}pulldown_$suffix [list w $pulldown nf 1 {*}$pads {*}$mos] \
+            $device_left $lower
+        set diffusion_near [expr {$v > 0 ? $lower + $gate_pad : $lower + $device_height - $gate_pad}]
+        set diffusion_far [expr {$diffusion_near + $v * $pulldown}]
+        set bar_y [expr {$v > 0 ? $lower + 0.15 : $lower + $device_height - 0.15}]
+        set drain_x [expr {$center + $h * ($pulldown_inner + 0.15)}]
+        set source_x [expr {$center + $h * ($pulldown_outer - 0.15)}]
+        set riser_x [expr {$center + $h * $riser}]
+        set riser_top($v) [expr {$bar_y + 0.15}]
+
+        # Drain across to the resistor head on Metal1, so that both share the head's stack
+        quelt::rect metal1 [expr {$drain_x + $h * 0.13}] [expr {$plate_far - $v * 0.335}] $resistor_center \
+            [expr {$plate_far - $v * 0.045}]
+
+        # Source out into the ring
+        set jumper_far [expr {$diffusion_far - $v * 0.07}]
+        set jumper_near [expr {$jumper_far - $v * 0.3}]
+        set jumper_y [expr {($jumper_near + $jumper_far) / 2.0}]
+        quelt::rect metal1 $source_x $jumper_near [expr {$center + $h * ($core_half + 0.1)}] $jumper_far
+
+        # Gate out to the EN riser
+        quelt::rect metal1 [expr {$source_x - $h * 0.15}] [expr {$bar_y - 0.08}] [expr {$riser_x + $h * 0.15}] \
+            [expr {$bar_y + 0.08}]
+        capunit::riser_via $riser_x $bar_y
+
+        # Tie a dummy's EN riser to the lower source jumper, which it passes
+        if {$dummy && $v < 0} {
+            capunit::riser_via $riser_x $jumper_y
+        }
     }
 
     # Switch
     # Build it from two halves that a half turn maps onto each other with SP and SN swapped,
     # so that each plate sees the same switch. A mirror cannot do this, since no SP or SN
     # metal could then cross the centre line.
-    set switch_bottom [expr {$band_center - $finger / 2.0}]
-    set switch_top [expr {$band_center + $finger / 2.0}]
+    set switch_bottom [expr {$middle - $box_height / 2.0}]
+    set switch_top [expr {$middle + $box_height / 2.0}]
     foreach side {-1 1} {
         set suffix [expr {$side < 0 ? "p" : "n"}]
-        set left [expr {$side < 0 ? $center - $switch_edge : $center + $half_gap}]
-        quelt::place sg13_lv_nmos ${prefix}switch_$suffix \
-            [list w $finger nf $half_units topc 1 botc 1 {*}$mos] $left [expr {$switch_bottom - $gate_pad}]
+        set left [expr {$side < 0 ? $center - $half_gap - $half_width : $center + $half_gap}]
+        capunit::place sg13_lv_nmos ${prefix}switch_$suffix \
+            [list w $finger nf $half_units topc 1 botc 1 {*}$mos] $left $switch_bottom
+
+        # Flatten the half in place so that its strips can be trimmed below
+        select cell ${prefix}switch_$suffix
+        flatten -doinplace
+        select clear
 
         # Take SP strips up through the top gate bar and SN strips down through the bottom one
-        set strip_via [expr {$finger / 2.0 - 0.12 - $via_clear}]
+        set bar_cuts [expr {int(($finger / 2.0 - 0.12 - $via_clear + 0.21 + 1e-9) / $via_pitch)}]
+        set bar_length [expr {$bar_cuts * $via_pitch - 0.21}]
+        set contact_length [expr {$finger - 0.14}]
+        set contact_cuts [expr {int(($contact_length + 0.18 + 1e-9) / 0.34)}]
+        set end_cap [expr {($contact_length - $contact_cuts * 0.34 + 0.18) / 2.0}]
+        set end_keep [expr {$end_cap < 0.05 - 1e-9 ? $end_cap + 0.21 : 0.0}]
         for {set k 0} {$k <= $half_units} {incr k} {
             set strip_x [expr {$left + 0.15 + $k * $pitch}]
-            set outer [expr {$side < 0 ? $k : $half_units - $k}]
-            set direction [expr {($outer % 2 == 0) == ($side < 0) ? 1 : -1}]
-            set end [expr {$band_center + $direction * ($finger / 2.0 - 0.12)}]
-            set inner [expr {$end - $direction * $strip_via}]
-            quelt::rect via1 [expr {$strip_x - 0.1}] $inner [expr {$strip_x + 0.1}] $end
+            set outer_index [expr {$side < 0 ? $k : $half_units - $k}]
+            set direction [expr {($outer_index % 2 == 0) == ($side < 0) ? 1 : -1}]
+            lappend columns($direction) $strip_x
 
-            # Column from the via bar to the sheet's outer edge
-            set from [expr {$inner + $direction * 0.05}]
-            set to [expr {$band_center + $direction * ($finger / 2.0 + $sheet_reach - 0.05)}]
-            quelt::via [expr {$strip_x - 0.1}] [expr {min($from, $to)}] \
-                [expr {$strip_x + 0.1}] [expr {max($from, $to)}] metal2 metal3
+            # Trim the strip's Metal1 to the contact's width, and to the via's enclosure beside its via
+            # Do this because the kit's 0.26 um strips face the other net's strips 0.25 um away,
+            # which puts most of the wiring capacitance straight across the open switch. Keep both
+            # ends whole where the centred column of cuts leaves an end cut under 0.05 um from the
+            # strip's end, since that cut then needs its side enclosure.
+            set strip_end [expr {$finger / 2.0 - 0.07 - $end_keep}]
+            set via_start [expr {$finger / 2.0 - 0.12 - $bar_length - 0.05}]
+            foreach {half from to} [list 0.08 [expr {-$strip_end}] $via_start 0.11 $via_start $strip_end] {
+                if {$to - $from < 1e-9} {
+                    continue
+                }
+                set low [quelt::snap [expr {$middle + min($direction * $from, $direction * $to)}]]
+                set high [quelt::snap [expr {$middle + max($direction * $from, $direction * $to)}]]
+                foreach {edge_from edge_to} [list [expr {$strip_x - 0.13}] [expr {$strip_x - $half}] \
+                    [expr {$strip_x + $half}] [expr {$strip_x + 0.13}]] {
+                    box values [quelt::snap $edge_from] $low [quelt::snap $edge_to] $high
+                    erase metal1
+                }
+            }
+
+            # Via bar at the strip's outer end, as short as its cuts allow, then a column over the gate bar
+            set end [expr {$middle + $direction * ($finger / 2.0 - 0.12)}]
+            set inner [expr {$end - $direction * $bar_length}]
+            capunit::grid [expr {$strip_x - 0.1}] $inner $end
+            quelt::rect via1 [expr {$strip_x - 0.1}] $inner [expr {$strip_x + 0.1}] $end
+            set box_edge [expr {$middle + $direction * $box_height / 2.0}]
+            quelt::rect metal2 [expr {$strip_x - 0.13}] [expr {$inner - $direction * 0.05}] \
+                [expr {$strip_x + 0.13}] [expr {$box_edge + $direction * 0.05}]
+
+            # Stack two by two cuts up to the plate's Metal5 margin, because each cut adds 9 ohm in series with the tank
+            set near [expr {$box_edge + $direction * 0.05}]
+            set far [expr {$near + $direction * $stack_cut}]
+            capunit::via [expr {$strip_x - $stack_cut / 2.0}] [expr {min($near, $far)}] \
+                [expr {$strip_x + $stack_cut / 2.0}] [expr {max($near, $far)}] metal2 metal5
         }
     }
 
-    # Join the gate bars of the halves
-    foreach bar_y [list [expr {$switch_bottom - $pad_top}] [expr {$switch_top + $pad_bottom}]] {
-        quelt::rect metal1 [expr {$center - $half_gap - 0.3}] $bar_y \
-            [expr {$center + $half_gap + 0.3}] [expr {$bar_y + 0.16}]
+    # Bridge the stacks along the switch where some lie beyond the plate's edge
+    # Run one bar under all of them, because a bar that stops short of a pad inside the plate leaves a notch.
+    foreach direction {1 -1} {
+        set box_edge [expr {$middle + $direction * $box_height / 2.0}]
+        set reach [expr {$stack_cut / 2.0 + 0.05}]
+        set first [expr {[tcl::mathfunc::min {*}$columns($direction)] - $reach}]
+        set last [expr {[tcl::mathfunc::max {*}$columns($direction)] + $reach}]
+        if {$first < $center - $plate / 2.0 - 1e-9 || $last > $center + $plate / 2.0 + 1e-9} {
+            quelt::rect metal5 $first $box_edge $last [expr {$box_edge + $direction * ($stack_cut + 0.1)}]
+        }
     }
 
-    # Run the SP sheet over the top half to the left plate and the SN sheet over the bottom half to the right one
-    # Start the sheets on Metal3 and leave a wide gap between them at the centre line, because
-    # Metal2 over the strips of the other net, or a full stack of both nets face to face, sits across the open switch.
-    foreach side {-1 1} {
-        set near [expr {$band_center - $side * $sheet_gap / 2.0}]
-        set far [expr {$band_center - $side * ($finger / 2.0 + $sheet_reach)}]
-        set tip [expr {$center - $side * ($switch_edge - $pitch)}]
-        set reach [expr {$center + $side * ($plate_inner + 0.5)}]
-        quelt::via [expr {$tip + $side * 0.05}] [expr {min($near, $far) + 0.05}] \
-            [expr {$center + $side * $switch_edge}] [expr {max($near, $far) - 0.05}] metal3 metal5
-        quelt::rect metal5 $tip $near $reach $far
+    # Join the gate bars of the halves, and take both out to the EN risers
+    foreach bar_y [list [expr {$switch_bottom + 0.15}] [expr {$switch_top - 0.15}]] {
+        quelt::rect metal1 [expr {$center - $riser - 0.15}] [expr {$bar_y - 0.08}] \
+            [expr {$center + $riser + 0.15}] [expr {$bar_y + 0.08}]
+        foreach h {-1 1} {
+            capunit::riser_via [expr {$center + $h * $riser}] $bar_y
+        }
     }
 
-    # Switch gates down to the EN rail
-    quelt::rect metal1 [expr {$center - 0.15}] $en_y [expr {$center + 0.15}] \
-        [expr {$switch_bottom - $pad_bottom}]
-    quelt::via [expr {$center - 0.1}] [expr {$en_y - 0.1}] [expr {$center + 0.1}] \
-        [expr {$en_y + 0.1}] metal1 metal3
+    # EN risers from the rail, the left one up to its pull-down and the right one up to the switch
+    foreach h {-1 1} v {1 -1} {
+        set riser_x [expr {$center + $h * $riser}]
+        quelt::rect metal3 [expr {$riser_x - 0.15}] [lindex $rail(EN) 0] [expr {$riser_x + 0.15}] \
+            [expr {max($riser_top($v), $switch_top)}]
+    }
 
     # Pass device and its n-well taps
     set pass_top [expr {$device_y + $pass_finger}]
-    quelt::place sg13_lv_pmos ${prefix}pass [list w $pass_finger nf 2 topc 1 botc 0 {*}$mos] \
+    capunit::place sg13_lv_pmos ${prefix}pass [list w $pass_finger nf 2 topc 1 botc 0 {*}$mos] \
         [expr {$center - 0.97}] [expr {$device_y - $well_margin}]
     set well_left [expr {$center - 0.66 - $tap_gap - $tap - $well_margin}]
     set well_top [expr {max($pass_top, $device_y + $tap) + $well_margin}]
@@ -345,20 +424,20 @@ proc quelt::capunit {args} {
         set tap_x [expr {($tap_inner + $tap_outer) / 2.0}]
         set tap_y [expr {$device_y + $tap / 2.0}]
         set vdd_y [expr {([lindex $rail(VDD) 0] + [lindex $rail(VDD) 1]) / 2.0}]
-        quelt::via [expr {$tap_x - 0.1}] [expr {$tap_y - 0.1}] [expr {$tap_x + 0.1}] \
+        capunit::via [expr {$tap_x - 0.1}] [expr {$tap_y - 0.1}] [expr {$tap_x + 0.1}] \
             [expr {$tap_y + 0.1}] metal1 metal2
         quelt::rect metal2 [expr {$tap_x - 0.13}] $tap_y [expr {$tap_x + 0.13}] $vdd_y
-        quelt::via [expr {$tap_x - 0.1}] [expr {$vdd_y - 0.1}] [expr {$tap_x + 0.1}] \
+        capunit::via [expr {$tap_x - 0.1}] [expr {$vdd_y - 0.1}] [expr {$tap_x + 0.1}] \
             [expr {$vdd_y + 0.1}] metal2 metal3
 
         # Source up to the VB rail
         set source_x [expr {$center + $side * $pitch}]
         set source_y [expr {$device_y + $pass_finger / 2.0}]
         set vb_y [expr {([lindex $rail(VB) 0] + [lindex $rail(VB) 1]) / 2.0}]
-        quelt::via [expr {$source_x - 0.1}] [expr {$source_y - 0.1}] [expr {$source_x + 0.1}] \
+        capunit::via [expr {$source_x - 0.1}] [expr {$source_y - 0.1}] [expr {$source_x + 0.1}] \
             [expr {$source_y + 0.1}] metal1 metal2
         quelt::rect metal2 [expr {$source_x - 0.13}] $source_y [expr {$source_x + 0.13}] $vb_y
-        quelt::via [expr {$source_x - 0.1}] [expr {$vb_y - 0.1}] [expr {$source_x + 0.1}] \
+        capunit::via [expr {$source_x - 0.1}] [expr {$vb_y - 0.1}] [expr {$source_x + 0.1}] \
             [expr {$vb_y + 0.1}] metal2 metal3
     }
 
@@ -366,50 +445,54 @@ proc quelt::capunit {args} {
     set pu_y [expr {($pu_bottom + $pu_top) / 2.0}]
     quelt::rect metal1 [expr {$center - 0.13}] [expr {$pu_y - 0.15}] [expr {$center + 0.13}] \
         [expr {$device_y + 0.1}]
-    quelt::via [expr {$center - 0.1}] [expr {$pu_y - 0.1}] [expr {$center + 0.1}] \
+    capunit::via [expr {$center - 0.1}] [expr {$pu_y - 0.1}] [expr {$center + 0.1}] \
         [expr {$pu_y + 0.1}] metal1 metal2
 
     # Gate up to the EN rail
     set pad_y [expr {$pass_top + $pad_bottom + 0.05}]
-    quelt::via [expr {$center - 0.1}] $pad_y [expr {$center + 0.1}] [expr {$pad_y + 0.2}] metal1 metal2
+    capunit::via [expr {$center - 0.1}] $pad_y [expr {$center + 0.1}] [expr {$pad_y + 0.2}] metal1 metal2
     quelt::rect metal2 [expr {$center - 0.13}] $pad_y [expr {$center + 0.13}] $en_y
+    capunit::via [expr {$center - 0.1}] [expr {$en_y - 0.1}] [expr {$center + 0.1}] \
+        [expr {$en_y + 0.1}] metal2 metal3
 
-    # Tie a dummy's top plates to the ring above it
-    # Join both plates on TopMetal2 and drop to the ring's Metal1 on the centre line, because a
-    # floating plate leaves a node that only capacitors hold, which stalls the operating point.
+    # Tie a dummy's top plates to the ring above the right lane
+    # Join both plates on TopMetal2 and drop to the ring's Metal1 where the TopMetal1 pad keeps its
+    # spacing to the plates, because a floating plate leaves a node that only capacitors hold, which
+    # stalls the operating point. Keep off the corner, where a bank's VB strap runs on Metal5.
     if {$dummy} {
+        set tie_x [expr {$center + $plate / 2.0 + 1.85}]
         set tie_y [expr {$core_top + $ring / 2.0}]
-        quelt::via [expr {$center - 0.1}] [expr {$tie_y - 0.1}] [expr {$center + 0.1}] \
+        capunit::via [expr {$tie_x - 0.1}] [expr {$tie_y - 0.1}] [expr {$tie_x + 0.1}] \
             [expr {$tie_y + 0.1}] metal1 metal5
         foreach layer {metal2 metal3 metal4} {
-            quelt::rect $layer [expr {$center - 0.2}] [expr {$tie_y - 0.2}] [expr {$center + 0.2}] \
+            quelt::rect $layer [expr {$tie_x - 0.2}] [expr {$tie_y - 0.2}] [expr {$tie_x + 0.2}] \
                 [expr {$tie_y + 0.2}]
         }
-        quelt::rect metal5 [expr {$center - 0.31}] [expr {$tie_y - 0.31}] [expr {$center + 0.31}] \
+        quelt::rect metal5 [expr {$tie_x - 0.31}] [expr {$tie_y - 0.31}] [expr {$tie_x + 0.31}] \
             [expr {$tie_y + 0.31}]
-        box values [quelt::snap [expr {$center - 0.31}]] [quelt::snap [expr {$tie_y - 0.31}]] \
-            [quelt::snap [expr {$center + 0.31}]] [quelt::snap [expr {$tie_y + 0.31}]]
+        box values [quelt::snap [expr {$tie_x - 0.31}]] [quelt::snap [expr {$tie_y - 0.31}]] \
+            [quelt::snap [expr {$tie_x + 0.31}]] [quelt::snap [expr {$tie_y + 0.31}]]
         paint via5
-        quelt::rect metal6 [expr {$center - 1.0}] [expr {$tie_y - 1.0}] [expr {$center + 1.0}] \
+        quelt::rect metal6 [expr {$tie_x - 1.0}] [expr {$tie_y - 1.0}] [expr {$tie_x + 1.0}] \
             [expr {$tie_y + 1.0}]
-        set tie_boxes [list [list [expr {$center - 0.95}] [expr {$tie_y - 0.95}] [expr {$center + 0.95}] \
-            [expr {$tie_y + 0.95}]]]
-        set via_top [expr {$plate_top - $top_margin}]
-        foreach left [list [expr {$center - $plate_outer + $top_margin}] [expr {$center + $plate_inner + $top_margin}]] {
-            lappend tie_boxes [list $left [expr {$via_top - 1.9}] [expr {$left + $plate - 2 * $top_margin}] $via_top]
-        }
+        set metal_left [expr {$center - $plate / 2.0 + $top_margin}]
+        set metal_right [expr {$center + $plate / 2.0 - $top_margin}]
+        set tie_boxes [list [list [expr {$tie_x - 0.95}] [expr {$tie_y - 0.95}] [expr {$tie_x + 0.95}] \
+            [expr {$tie_y + 0.95}]] \
+            [list $metal_left [expr {$outer(1) - $top_margin - 1.9}] $metal_right [expr {$outer(1) - $top_margin}]] \
+            [list $metal_left [expr {$outer(-1) + $top_margin}] $metal_right [expr {$outer(-1) + $top_margin + 1.9}]]]
         foreach tie $tie_boxes {
             box values {*}[lmap value $tie {quelt::snap $value}]
             paint via6
         }
-        quelt::rect metal7 [expr {$center - $plate_outer + $top_margin}] [expr {$via_top - 1.9}] \
-            [expr {$center + $plate_outer - $top_margin}] [expr {$tie_y + 1.0}]
+        quelt::rect metal7 $metal_left [expr {$outer(-1) + $top_margin}] [expr {$tie_x + 1.0}] [expr {$tie_y + 1.0}]
     }
 
     # Keep the geometry for a bank
     set capunit::last [dict create center $center core_half $core_half core_top $core_top \
-        rails [array get rail] en_reach $en_reach plate_inner $plate_inner plate_outer $plate_outer \
-        plate_bottom $plate_bottom plate_top $plate_top band_center $band_center top_margin $top_margin]
+        rails [array get rail] en_reach $en_reach plate $plate switch_y $middle \
+        lp_bottom [expr {$middle + $gap_half}] lp_top $outer(1) ln_bottom $outer(-1) \
+        ln_top [expr {$middle - $gap_half}] top_margin $top_margin]
 
     # Ports
     if {!$part} {
