@@ -20,9 +20,13 @@ Each primitive is one Tcl procedure. It draws its cell with kit devices placed b
 
 The pair places two-finger units of its two devices (A drives LP, B drives LN) in ABBA order over BAAB order, with a dummy at both ends of every row. A device's gate is the other device's drain, and every source is on VSS. The drain rails (Metal2, `rail` µm high) lie at the two ends of the fingers, and the gate rails above the gate pads, so that LP and LN wiring never runs side by side. The rails swap nets from row to row, which keeps the LP and LN capacitance to VSS equal, and Metal3 straps (`strap` µm wide) bring them to the ports. The procedure needs an even number of units per row.
 
-The unit is drawn for a bank that abuts units in a row. Its MIM top plates are the tank side and carry the LP and LN labels on TopMetal1, and the bottom plates are the switch nodes SP and SN. When EN is high, the switch joins SP and SN and the pull-downs hold both at VSS. When EN is low, the PMOS pass device ties the rppd heads to VB, which holds the switch nodes at VB with no current drawn. Drive VB from a shared bias near 0.75 · VDD, not from VDD, because an off unit's switch nodes ride the tank swing above it. VB, VDD and EN are Metal3 rails. VB and VDD run to the cell edges, and EN stops inside the cell, so that units of different bits do not short. The switch is point-symmetric and the rest of the unit is mirrored about the centre line.
+The unit is drawn for a bank that abuts units in a row. Its two MIMs lie on the centre line, the LP MIM above the switch and the LN MIM below it. The top plates are the tank side and carry the LP and LN labels on TopMetal1, and the Metal5 bottom plates are the switch nodes SP and SN. When EN is high, the switch joins SP and SN and the pull-downs hold both at VSS. When EN is low, the PMOS pass device ties the rppd heads to VB, which holds the switch nodes at VB with no current drawn. Drive VB from a shared bias near 0.75 · VDD, not from VDD, because an off unit's switch nodes ride the tank swing above it.
 
-The bank places its seven active units in one row in the order B2 B1 B2 B0 B2 B1 B2, so that every bit's centroid lies on the middle unit. A dummy unit ends the row on each side, and a row of nine dummy units lies above and below, so that every active unit has the same neighbours. Each unit sits in its own guard ring, and neighbours share ring sides. A dummy's EN is tied to VSS through its pull-down sources, and its top plates are joined on TopMetal2 and tied to the ring, so that no node of the bank floats. The tank buses are TopMetal2 lines 3 µm wide over the seven active units, LP above their plates and LN below them, each with a tab and two TopVia2 cuts on its own plates. They lie 8.4 µm apart, because two thick lines 2 µm apart would couple about 0.08 fF per µm of run straight across the tank. The bit lines B0 to B2 are Metal4 tracks under the middle row's VDD and VB rails, and each unit's EN rail jogs down to its track on Metal5 at the same place in every unit, so that LSB and MSB units see the same wiring. Metal5 straps join the three rows' VDD rails on the left edge and their VB rails on the right edge. LP and LN are labelled at the middle of the buses, where the core should take them.
+The switch is drawn in two halves side by side between the plates. A half turn about the switch's centre maps one half onto the other with SP and SN swapped, and it maps the whole LP side of the unit (plate, resistor and pull-down, above and to the left) onto the LN side, so both switch nodes see the same devices and wiring. Each SP strip leaves the switch upward and each SN strip downward, through a via bar at its own end of the strip, a short Metal2 column over the gate bar and a stack of 2 × 2 cuts into its plate's Metal5 margin, so the ON path from the channel to the plates stays short and no SP metal runs beside SN metal except the strips themselves. The strips' Metal1 is trimmed from the kit's 0.26 µm to the contact's 0.16 µm (0.22 µm beside a via bar), because the strips face the other net 0.25 µm away and that coupling lies straight across the open switch. Each rppd runs beside its plate with its switch-node head flush with the plate's outer edge, and the pull-down outside it shares the head's via stack.
+
+The pass device, its n-well taps and the Metal3 rails VDD, VB and EN lie in a bias band at the bottom of the unit, which is the only part that the half turn does not map onto itself. VB and VDD run to the cell edges, and EN stops inside the cell, so that units of different bits do not short. EN rises on Metal3 in both side lanes to the switch's gate bars and to the pull-downs, and the right resistor's PU end comes back down to the band on Metal2 over the guard ring. The procedure refuses a MIM side or a switch finger that is not a multiple of 10 nm and a pass device that is not a multiple of 20 nm, because the kit's generators centre their devices and a centre or a via between grid points loses its cuts, and it checks that every via edge it draws lies on the 5 nm grid.
+
+The bank places its seven active units in one row in the order B2 B1 B2 B0 B2 B1 B2, so that every bit's centroid lies on the middle unit. A dummy unit ends the row on each side, and a row of nine dummy units lies above and below, so that every active unit has the same neighbours. Each unit sits in its own guard ring, and neighbours share ring sides. A dummy's EN is tied to VSS at its lower pull-down's source, and its top plates are joined on TopMetal2 and tied to the ring above its right lane, so that no node of the bank floats. The tank buses are TopMetal2 lines 3 µm wide along the middle of the active units' plates, LP over the upper row of plates and LN over the lower one, with TopVia2 onto every plate under the bus. Over its own plates a bus is screened from the substrate by their TopMetal1, so only its runs across the lanes between units add capacitance to ground, and the two buses lie a plate and a switch apart. The bit lines B0 to B2 are Metal4 tracks under the middle row's VDD and VB rails, and each unit's EN rail jogs down to its track on Metal5 at the same place in every unit, so that LSB and MSB units see the same wiring. Metal5 straps join the three rows' VDD rails on the left edge and their VB rails on the right edge. LP and LN are labelled at the middle of the buses, where the core should take them.
 
 The mirror takes 100 µA out of IBIAS (the pin is sunk to VSS off the block) and gives 48 times that at OUT, which feeds the inductor's centre tap. The ratio is 48 rather than 46, because the start-up case of the tank budget needs a 4.8 mA tail with the extracted cells. The core then draws about 4.88 mA at tt (4.75 mA at OUT, 0.1 mA of reference, 14 µA of fine-array ladder and the VB divider), against 5.0 mA. Every unit is the same two-finger device, so the ratio comes from the unit count alone. Each row places half of the outputs on each side of one diode-connected reference unit, so the reference lies at the centroid of the outputs, and a dummy unit with its gate on VDD ends each row. The units abut on their sources, so a row is one diffusion. The second row is the mirror image of the first, and their gates meet in a Metal1 band between the rows. IBIAS enters that band at the reference through a Metal3 strap, so no bias current flows along the band. The OUT and VDD rails run over the rows on Metal2 to Metal3 straps at both ends of the cell. The labels sit on the left straps. Connect VDD to the straps at both ends if you can, so that each half of a row is fed from its own end. An n+ tap ring on VDD lines the n-well, and the substrate guard ring lies outside it.
 
@@ -71,6 +75,7 @@ You need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and `PYTHON_EXE` 
 | `make check-netlists` | compares each written subcircuit with a plain Magic extraction (ports, fingers per device, and the collector, base and substrate of each npn13G2, whose emitters Magic alone does not find) |
 | `make mirror` | extracts the top mirror, simulates it at every corner and both supplies, written and extracted, and runs a Monte Carlo of its ratio |
 | `make sizing` | extracts the unit, the bank, the fine array and the pair, sweeps them at every corner and both supplies, prints the tank budget and writes `doc/sizing.rst` |
+| `make breakdown` | extracts the unit and the bank and splits their capacitance into the switch, the pull-downs, the pull-ups and the wiring, at tt 1.2 V and slow 1.08 V |
 | `make benches` | netlists the block schematic `xschem/quelt_vco_drv.sch` into its LVS schematic and the drive bench `benches/drive.sch` into the deck that the sign-off runs |
 | `make studies` | runs the review studies in `sizing/` and `benches/`, which print their figures beside hand values |
 | `bash .ci/run` | installs what CI needs, runs `make test` with an empty HOME, and prints the pending list |
@@ -92,22 +97,22 @@ The sign-off command `signoff` is part of the toolset the project needs. It chec
 
 ## Results
 
-The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/run` on a fresh clone on 2026-12-23, with signoff 1.6c.
+The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/run` on a fresh clone on 2026-12-23, with signoff 1.6c, except the quelt_capunit and quelt_capbank3 rows, which come from `signoff run signoff/quelt.toml --only drc,lvs,pex` after the unit and bank were redrawn, also on 2026-12-23.
 
 | Cell | DRC | LVS | Extraction | Area (µm²) | Wiring (fF) |
 |---|---|---|---|---|---|
 | quelt_ring | pass | open (see below) | pass | 131.33 | 0 |
 | quelt_ccpair | pass | pass | pass (RC) | 751.29 | 77.8 |
 | quelt_ccpair_small | pass | pass | pass (RC) | 251.59 | 20.0 |
-| quelt_capunit | pass | pass | pass (RC) | 581.11 | 36.6 |
-| quelt_capbank3 | pass | pass | pass (RC) | 15064.67 | 1022.6 |
+| quelt_capunit | pass | pass | pass (RC) | 493.82 | 35.0 |
+| quelt_capbank3 | pass | pass | pass (RC) | 12602.85 | 898.2 |
 | quelt_finecap | pass | pass | pass (RC) | 23502.17 | 549.4 |
 | quelt_pmirror | pass | pass | pass (RC) | 1629.72 | 249.9 |
 | quelt_npnpair | pass | pass | pass (C) | 492.02 | 46.5 |
 | quelt_npnpair_small | pass | pass | pass (C) | 166.68 | 6.8 |
 | quelt_vco_drv | pass | pass | pass (RC) | 4642.47 | 297.6 |
 
-The ring_deleted fault is caught by `make check-rings`, and the cmim_spacing fault, which draws the bank's middle unit 5.5 µm to the left, by the kit's DRC. The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, and it does not compare resistor bodies, so `make check-netlists` checks the fingers of each device and the sizes of MIMs and resistors against a plain extraction.
+The ring_deleted fault is caught by `make check-rings`, and the cmim_spacing fault, which draws the bank's middle unit 8.52 µm to the left, by the kit's DRC (MIM.b among other rules). The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, and it does not compare resistor bodies, so `make check-netlists` checks the fingers of each device and the sizes of MIMs and resistors against a plain extraction.
 
 ## Output driver
 
@@ -122,30 +127,67 @@ quelt_vco_drv is an npn13G2 pair with rppd loads, PMOS bleed sources beside them
 
 The swing row meets its limit on the schematic (0.421 Vpp) and misses it after extraction. The base divider that holds the base-collector forward bias under 0.4 V at 2.0 Vpp in, cold, leaves too little base drive at 0.6 Vpp in, hot.
 
+## Coarse bank capacitance
+
+`make breakdown` runs `sizing/unit_breakdown.py` on the extractions of `signoff extract`. For the unit it removes the MIMs from a copy of the extracted netlist, drives the off unit's switch nodes differentially at VB with `sizing/unit_breakdown.sp`, and deletes one class of element at a time. Each part below is the capacitance between the switch nodes that its deletion removes, where C_x = C_SP-SN + C_ground / 2 and m = 1 + C_mim / (2 · C_x). For the bank it deletes classes of wiring capacitors and runs `sizing/bank_ac.sp` at every code. Both decks run through `sizing/simulate.py`. The tables give the figures at 10 GHz of `make breakdown` (before, on the unit and bank as drawn at commit 43ff861, and after) on 2026-12-23, on the sizes of `layout/sizes.tcl`.
+
+| Part of the off unit's C_x, tt, 1.2 V (fF) | Before | After |
+|---|---|---|
+| switch | 6.33 | 6.33 |
+| pull-downs | 0.38 | 0.38 |
+| pull-up resistors and pass device | 0.39 | 0.39 |
+| wiring, SP to SN | 3.66 | 2.44 |
+| wiring, SP and SN to ground | 1.97 | 1.61 |
+| total, extracted | 12.74 | 11.15 |
+| total, written subcircuit | 6.42 | 6.42 |
+
+| Bank at code 0 and code 7, tt, 1.2 V (fF) | Before | After |
+|---|---|---|
+| LP to LN wiring | 7.12, 7.12 | 3.38, 3.38 |
+| tank wiring to ground and to switch nodes | 8.23, 9.31 | 4.26, 5.38 |
+| switch-node wiring | 16.91, −0.07 | 12.55, −0.05 |
+| devices | 35.95, 128.43 | 35.94, 128.43 |
+| bank less seven extracted units | 12.85, 12.86 | 4.38, 4.72 |
+
+What is left of the wiring across the open switch lies mostly in the switch's own strips, whose Metal1 faces the other net across every gate. What is left of the wiring to ground lies mostly in the Metal5 bottom plates and in the strips' fringe on the gate poly (EN). Both grow with the switch and the MIM rather than with the routing. The buses are 87.4 µm long, against 165.8 µm before. Magic couples two lines only within its 8 µm side halo, and the buses lie 6.59 µm apart at 4.9 µm MIMs with a 19.6 µm switch, 7.94 µm at 6.5 µm and 22 µm, and 9.24 µm at 7.5 µm and 30 µm, so at the largest size the extracted bank leaves out their coupling.
+
+| Point | Unit C_on, C_off (fF) | Unit m | Unit Q_on | Bank C0, C7 (fF) | Bank m |
+|---|---|---|---|---|---|
+| 4.9 µm, 19.6 µm, 8 fingers, tt, 1.2 V, before | 18.85, 7.91 | 2.38 | 22.8 | 68.21, 144.78 | 2.12 |
+| 4.9 µm, 19.6 µm, 8 fingers, tt, 1.2 V, after | 18.92, 7.39 | 2.56 | 22.8 | 56.13, 137.14 | 2.44 |
+| 4.9 µm, 19.6 µm, 8 fingers, slow, 1.08 V, before | 20.55, 8.28 | 2.48 | 14.6 | 70.86, 156.70 | 2.21 |
+| 4.9 µm, 19.6 µm, 8 fingers, slow, 1.08 V, after | 20.63, 7.74 | 2.67 | 14.6 | 58.53, 149.10 | 2.55 |
+| 6.5 µm, 22 µm, 10 fingers, tt, 1.2 V, before | 32.66, 10.31 | 3.17 | 14.4 | 85.95, 242.36 | 2.82 |
+| 6.5 µm, 22 µm, 10 fingers, tt, 1.2 V, after | 32.78, 9.62 | 3.41 | 14.6 | 71.97, 234.46 | 3.26 |
+| 6.5 µm, 22 µm, 10 fingers, slow, 1.08 V, before | 35.47, 10.72 | 3.31 | 9.2 | 88.85, 261.91 | 2.95 |
+| 6.5 µm, 22 µm, 10 fingers, slow, 1.08 V, after | 35.61, 10.00 | 3.56 | 9.3 | 74.60, 254.14 | 3.41 |
+
+The 6.5 µm rows were built by setting the quelt_capunit line of `layout/sizes.tcl` to those sizes for the run only. The larger unit reaches a bank m above 3, but its Q_on is lower, because the switch grows less than the MIM, so moving to it is a decision of the tank budget.
+
 ## Tank sizing
 
-`make sizing` sizes the tank from simulation and writes `doc/sizing.rst`. It runs `.ac` sweeps from 2 to 20 GHz of the unit's differential admittance on and off, of the bank at every code and of the fine array at every VTUNE step of 30 mV, and `.op` and `.ac` runs of the pair, each at tt, slow and fast and at 1.08 V and 1.2 V. Each cell is run on its written subcircuit and on the extraction of `signoff extract`. The budget then solves four cases of the tank at their own resonance, at every corner and supply, with the extracted bank, fine array and pair. The tables give the figures of `make sizing` on 2026-12-22.
+`make sizing` sizes the tank from simulation and writes `doc/sizing.rst`. It runs `.ac` sweeps from 2 to 20 GHz of the unit's differential admittance on and off, of the bank at every code and of the fine array at every VTUNE step of 30 mV, and `.op` and `.ac` runs of the pair, each at tt, slow and fast and at 1.08 V and 1.2 V. Each cell is run on its written subcircuit and on the extraction of `signoff extract`. The budget then solves four cases of the tank at their own resonance, at every corner and supply, with the extracted bank, fine array and pair. The tables give the figures of `make sizing` on 2026-12-23, after the unit and bank were redrawn.
 
 | Case | Worst point | Value | Requirement | Margin |
 |---|---|---|---|---|
-| top of band (code 0) | fast, 1.08 V | 10.995 GHz | ≥ 10.8 GHz + 1.5 % | +0.3 % |
-| bottom of band (code 7) | fast, 1.08 V | 8.985 GHz | ≤ 9.2 GHz − 1.5 % | +0.8 % |
-| overlap, ΔC_fine / ΔC_lsb | slow, 1.08 V | 10.6 | ≥ 1.4 | +660 % |
-| start-up loop gain | slow, 1.08 V | 2.03 | ≥ 2 | +1.7 % |
-| start-up swing | slow, 1.08 V | 1.105 Vpp | ≥ 0.75 Vpp | +47 % |
+| top of band (code 0) | fast, 1.08 V | 11.153 GHz | ≥ 10.8 GHz + 1.5 % | +1.8 % |
+| bottom of band (code 7) | fast, 1.08 V | 9.040 GHz | ≤ 9.2 GHz − 1.5 % | +0.2 % |
+| overlap, ΔC_fine / ΔC_lsb | slow, 1.08 V | 10.1 | ≥ 1.4 | +620 % |
+| start-up loop gain | slow, 1.08 V | 2.04 | ≥ 2 | +1.9 % |
+| start-up swing | slow, 1.08 V | 1.108 Vpp | ≥ 0.75 Vpp | +48 % |
 
 | Figure at 10 GHz, tt, 1.2 V | Schematic | Extracted |
 |---|---|---|
-| unit C_on, C_off (fF) | 18.36, 4.77 | 18.85, 7.91 |
-| unit m (equation 1) | 3.85 | 2.38 |
-| unit Q_on · (m − 1) | 75.9 | 31.6 |
-| A of equation 2 (GHz), paper's 130 nm value 40 | 42.4 | 36.4 |
-| bank C at code 0 and code 7 (fF) | 33.4, 128.5 | 68.2, 144.8 |
-| bank m = C7 / C0 | 3.85 | 2.12 |
+| unit C_on, C_off (fF) | 18.36, 4.77 | 18.92, 7.39 |
+| unit m (equation 1) | 3.85 | 2.56 |
+| unit Q_on · (m − 1) | 75.9 | 35.5 |
+| A of equation 2 (GHz), paper's 130 nm value 40 | 42.4 | 36.3 |
+| bank C at code 0 and code 7 (fF) | 33.4, 128.5 | 56.1, 137.1 |
+| bank m = C7 / C0 | 3.85 | 2.44 |
 | fine array C_max, C_min (fF) | 180.2, 33.8 | 213.0, 72.8 |
 | pair C, differential (fF) | 199.7 | 222.0 |
 
-The extraction takes most of the tuning range away from the bank. The unit's switch strips couple SP to SN across the open switch, and the bank's TopMetal2 buses add about 13 fF across the tank at every code (fringe to the substrate and LP to LN coupling). The fine array's MIM bottom plates add about 6 fF each to the gate nodes. The budget therefore closes with a small bank unit (4.9 µm MIMs, 19.6 µm switch), a fine array of six elements a side that spans about ten LSB steps, a pair of 2 × 122.5 µm and a tail of 4.8 mA. The margins at the top and bottom of the band are thin (+0.3 % and +0.8 %). Kvco is high, because the fine array does most of the tuning. No design of the proposal grid keeps the fine array at or below 2.5 LSB steps.
+The extraction still takes much of the tuning range away from the bank, mostly in the switch's own source and drain strips and in the plates (section Coarse bank capacitance). The bank adds 4.4 to 4.7 fF across the tank to its seven units. The fine array's MIM bottom plates add about 6 fF each to the gate nodes. The budget therefore closes with a small bank unit (4.9 µm MIMs, 19.6 µm switch), a fine array of six elements a side that spans about ten LSB steps, a pair of 2 × 122.5 µm and a tail of 4.8 mA. The margin at the bottom of the band is thin (+0.2 %). Kvco is high, because the fine array does most of the tuning. No design of the proposal grid keeps the fine array at or below 2.5 LSB steps.
 
 The budget uses the kit's quasi-static MOS model. Under its RF model (`rfmode = 1`), one 3 µm varactor pair keeps only 13.4 fF of its 31.1 fF at VTUNE = 0.15 V and 10 GHz, because the long channel can't follow. This is a listed miss in `tests/test_finecap.py`. The tail in the budget is the ideal 4.8 mA, and the mirror gives 4.75 mA at tt. The driver's input is the plan's lossless 50 fF. The drawn driver gives 50.0 fF and 4.37 kΩ across the tank at 10 GHz and tt (`make studies`, schematic), and that loss is not in the budget yet.
 
