@@ -116,13 +116,14 @@ test capunit-pulldown-tall "a pull-down taller than the plate beside it is refus
     quelt::capunit::derive {mim 5 pulldown 5.655}
 } -returnCodes error -match glob -result "*pulldown 5.655 um does not fit beside the 6.2 um plate*"
 
-test capunit-mim-centre "a MIM whose centre falls between grid points is refused" -body {
-    quelt::capunit::derive {mim 5.175}
-} -returnCodes error -match glob -result "*mim 5.175 um puts its centre off the 5 nm grid*"
+test capunit-mim-centre "a MIM whose centre falls between grid points is refused, its neighbour on the 10 nm steps is not" -body {
+    list [dict get [quelt::capunit::derive {mim 5.18}] plate] [catch {quelt::capunit::derive {mim 5.175}} message] $message
+} -result {6.38 1 {capunit: mim 5.175 um puts its centre off the 5 nm grid; give it in steps of 10 nm}}
 
-test capunit-finger-centre "a switch finger whose centre falls between grid points is refused" -body {
-    quelt::capunit::derive {switch 24.35 fingers 10}
-} -returnCodes error -match glob -result "*switch finger 2.435 um puts its centre off the 5 nm grid*"
+test capunit-finger-centre "a switch finger whose centre falls between grid points is refused, its neighbour is not" -body {
+    list [dict get [quelt::capunit::derive {switch 24.4 fingers 10}] finger] \
+        [catch {quelt::capunit::derive {switch 24.35 fingers 10}} message] $message
+} -result {2.44 1 {capunit: switch finger 2.435 um puts its centre off the 5 nm grid; give it in steps of 10 nm}}
 
 test capunit-pmos-grid "a pass device whose source vias fall between grid points is refused" -body {
     list [dict get [quelt::capunit::derive {pmos 1.1}] pass_finger] \
