@@ -20,6 +20,7 @@ CORNERS = {
 }
 SUPPLIES = (1.08, 1.2)
 BIAS_SHARE = 0.75
+SETTLED = 0.005
 
 
 class SimulationError(RuntimeError):
@@ -439,6 +440,12 @@ def form_study(build, netlists, pair_fingers, vtank=0.575, workers=None):
     return dict(zip(jobs, results))
 
 
+def check_settled(folder, drift, limit=SETTLED):
+    """Fail a run whose supply current still drifts between its two windows."""
+    if not drift <= limit:
+        raise SimulationError(f"{folder}: the supply current still drifts by {100 * drift:.2f} % between 16 and 24 ns")
+
+
 def oscillate(build, cases, views, pair_fingers, workers=None):
     """The pair and the mirror in steady oscillation with the rest of each case's tank.
 
@@ -458,9 +465,9 @@ def oscillate(build, cases, views, pair_fingers, workers=None):
                       "tank.inc": tank})
         figures = read_figures(output, "oscillation_tap_v")[0]
         print(f"sizing: oscillation ({view}, {name}) at {corner}, {supply} V done")
+        check_settled(folder, figures["oscillation_drift"])
         return {"tap": figures["oscillation_tap_v"], "supply": figures["oscillation_supply_a"],
-                "swing": figures["oscillation_swing_vpp"], "early": figures["oscillation_early_vpp"],
-                "frequency": figures["oscillation_frequency_hz"]}
+                "swing": figures["oscillation_swing_vpp"], "frequency": figures["oscillation_frequency_hz"]}
 
     entries = list(cases.items())
     print(f"sizing: {len(entries)} runs of the tank in steady oscillation")

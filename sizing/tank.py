@@ -734,6 +734,7 @@ def main(arguments=None):
         parser.add_argument(f"--{part}", nargs=2, metavar=("SCHEMATIC", "EXTRACTED"), required=True)
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--report", default="doc/sizing.rst")
+    parser.add_argument("--attempts", default="sizing/attempts.rst")
     parser.add_argument("--run", default="make sizing")
     options = parser.parse_args(arguments)
     build = Path(options.build)
@@ -878,31 +879,36 @@ def main(arguments=None):
             static_tail[(view, point)] = entry["pair"]["supply"] - REFERENCE_CURRENT
 
     # Tail in steady oscillation at both ends of the band
+    # Run code 0 only on the extracted cells, because only the core current takes it
     cases_oscillation = {}
     for point in simulate.points():
         for view in ("schematic", "extracted"):
             tank_model = tanks[(view, point)]
             vtank = data[point][view]["pair"]["vgs"]
             for name, code, index in (("code 0", 0, tank_model.low), ("code 7", UNITS, tank_model.high)):
-                cases_oscillation[(point, view, name)] = {**tank_model.rest(code, index), "vtank": vtank}
+                if name == "code 7" or view == "extracted":
+                    cases_oscillation[(point, view, name)] = {**tank_model.rest(code, index), "vtank": vtank}
     oscillation = simulate.oscillate(build, cases_oscillation, views, pair_fingers)
     tail_rows = []
     currents = {}
     for point in simulate.points():
         for view in ("schematic", "extracted"):
             ladder = data[point][view]["fine"]["supply"]
-            low, high = oscillation[(point, view, "code 0")], oscillation[(point, view, "code 7")]
+            high = oscillation[(point, view, "code 7")]
+            low = oscillation.get((point, view, "code 0"), high)
             currents[(view, point)] = max(core_current(low, ladder), core_current(high, ladder))
             swept_tail = tail_at(data[point][view]["tail"], high["tap"])
             tail_rows.append([point_name(point), view, f"{data[point][view]['pair']['vgs']:.3f}",
-                              f"{static_tail[(view, point)] * 1e3:.3f}", f"{low['tap']:.3f}", f"{high['tap']:.3f}",
+                              f"{static_tail[(view, point)] * 1e3:.3f}",
+                              f"{low['tap']:.3f}" if (point, view, "code 0") in oscillation else "", f"{high['tap']:.3f}",
                               f"{(high['supply'] - REFERENCE_CURRENT) * 1e3:.3f}", f"{swept_tail * 1e3:.3f}",
                               f"{ladder * 1e6:.1f}", f"{currents[(view, point)] * 1e3:.3f}"])
     emit("Tail at the centre tap's level, quasi-static, with the extracted mirror where the view is extracted",
          ["Point", "View", "Static tap (V)", "Static tail (mA)", "Tap, code 0 (V)", "Tap, code 7 (V)",
           "Tail, code 7 (mA)", "Mirror sweep at that tap (mA)", "Ladder (uA)", "Core current (mA)"], tail_rows)
     emit("Core current", note=(f"The core current is the mean VDD current of the mirror with its reference in steady "
-                               f"oscillation, the larger of codes 0 and 7, plus the fine array's ladder and "
+                               f"oscillation, the larger of codes 0 and 7 (code 7 alone with the schematic cells), "
+                               f"plus the fine array's ladder and "
                                f"{DIVIDER_CURRENT * 1e6:.0f} uA for the VB divider. At {point_name(CURRENT_POINT)} with the "
                                f"extracted cells it is {currents[('extracted', CURRENT_POINT)] * 1e3:.3f} mA, against "
                                f"{CORE_CURRENT_LIMIT * 1e3:.1f} mA."))
@@ -956,6 +962,8 @@ def main(arguments=None):
         for view in ("schematic", "extracted"):
             result = results_by_view[view][point]
             for name, key in (("code 0", "top_hz"), ("code 7", "bottom_hz")):
+                if (point, view, name) not in oscillation:
+                    continue
                 run = oscillation[(point, view, name)]
                 row = [point_name(point), view, name, f"{result[key] / 1e9:.3f}", f"{run['frequency'] / 1e9:.3f}"]
                 row += [f"{result['swing_vpp']:.3f}", f"{run['swing']:.3f}"] if name == "code 7" else ["", ""]
@@ -1106,6 +1114,12 @@ def write_report(options, sections, method):
     ]
     for title, body in sections:
         text += [title, "-" * len(title), "", body, ""]
+
+    # Append the record of the sizing attempts, which is kept by hand beside this script
+    attempts = Path(options.attempts)
+    if not attempts.is_file():
+        raise BudgetError(f"no record of the sizing attempts at {attempts}")
+    text += [attempts.read_text()]
     Path(options.report).parent.mkdir(parents=True, exist_ok=True)
     Path(options.report).write_text("\n".join(text))
     print(f"sizing: wrote {options.report}")

@@ -235,6 +235,13 @@ def test_missing_or_garbled_block_outputs_fail(tmp_path):
         simulate.tail_sweep(falling)
 
 
+def test_a_drifting_oscillation_fails():
+    simulate.check_settled("run", 0.0049)
+    for drift in (0.0051, float("nan")):
+        with pytest.raises(simulate.SimulationError):
+            simulate.check_settled("run", drift)
+
+
 def test_oscillation_deck_against_hand_values(tmp_path):
     kit_or_fail()
     print("rf test: an ideal 4.6 mA tail into a small pair and a 300 fF, 2 kohm rest of the tank")
