@@ -24,6 +24,22 @@ proc resistor {name width resistor x y} {
     return [list [expr {$y + 0.19}] [expr {$y + $resistor + 0.67}]]
 }
 
+# Land a base resistor's lower head on the MIM strap through wide via arrays, with TopMetal1 down to reach
+# The extraction ties the npn13G2 bases to this head, so every via here lies in series with the base.
+# Cut arrays beside the head take Metal1 to Metal2, and the rest of the stack runs over the head.
+proc base_landing {x y reach} {
+    set bottom [expr {$y - 0.59}]
+    set head_top [expr {$y + 0.145}]
+    set top [expr {$y + 0.87}]
+    quelt::rect metal1 [expr {$x - 2.0}] [expr {$bottom - 0.05}] [expr {$x + 2.0}] $head_top
+    foreach side {-1 1} {
+        quelt::rect via1 [expr {$x + $side * 0.6}] $bottom [expr {$x + $side * 1.95}] [expr {$head_top - 0.05}]
+    }
+    quelt::via [expr {$x - 1.95}] $bottom [expr {$x + 1.95}] $top metal2 metal5
+    topvia $x [expr {($bottom + $top) / 2.0}] 3.9 [expr {$top - $bottom}]
+    quelt::rect metal6 [expr {$x - 2.45}] $reach [expr {$x + 2.45}] $bottom
+}
+
 # Refuse a reference that is not one tail finger, because it is drawn in the tail's diffusion
 if {$reference != $finger} {
     error "quelt_vco_drv: reference $reference um must equal the tail finger $finger um"
@@ -88,9 +104,13 @@ set divider_box [expr {$divider + 1.2}]
 set column_center [expr {$column_inner + $coupling_box / 2.0}]
 set outer_half [expr {$column_inner + $coupling_box + 0.6}]
 
-# Pair's bases up to TopMetal1 and out to the divider plates
+# Widen the divider returns past the outer ring, because their resistance lies in series with each divider
+set return_outside 2.0
+set block_half [expr {$outer_half + $ring + $return_outside}]
+
+# Pair's bases up to TopMetal1 and out to the divider plates, through two rows of TopVia1
 set divider_bottom 22.5
-set coupling_bottom 1.3
+set coupling_bottom 1.9
 set base_wire [list [expr {$pair_y - 1.0}] [expr {$pair_y + 1.0}]]
 foreach side {-1 1} device {1 2} {
     lassign [dict get $pair base$device] left - right -
@@ -99,7 +119,7 @@ foreach side {-1 1} device {1 2} {
     quelt::via [expr {min($outer, $near) + 0.05}] [expr {$pair_y - 0.6}] [expr {max($outer, $near) - 0.05}] \
         [expr {$pair_y + 0.7}] metal2 metal5
     set via_x [expr {($outer + $near) / 2.0}]
-    topvia $via_x [expr {$pair_y + 0.05}] 1.6 0.64
+    topvia $via_x [expr {$pair_y + 0.05}] 1.6 1.46
     set plate_edge [expr {$side * ($column_center - $divider_box / 2.0 + 1.0)}]
     quelt::rect metal6 $plate_edge [lindex $base_wire 0] [expr {$via_x - $side * 1.3}] [lindex $base_wire 1]
 }
@@ -117,20 +137,21 @@ foreach side {-1 1} suffix {p n} {
     # Input strap to the bottom edge
     quelt::rect metal5 [expr {$center - 2.0}] 0 [expr {$center + 2.0}] [expr {$coupling_bottom + 0.5}]
 
-    # Divider's bottom plate out to the VSS strap at the edge
+    # Divider's bottom plate out to the VSS straps at the edge, on Metal3 and Metal4 down to the bus
     set edge [expr {$side * $outer_half}]
-    set strap [expr {$side * ($outer_half + $ring)}]
+    set strap [expr {$side * $block_half}]
     set plate_outer [expr {$side * ($column_center + $divider_box / 2.0)}]
     quelt::rect metal5 $plate_outer [expr {$divider_bottom + 1.0}] $strap [expr {$divider_bottom + $divider_box - 1.0}]
     quelt::via [expr {min($edge, $strap) + 0.1}] [expr {$divider_bottom + 1.1}] [expr {max($edge, $strap) - 0.1}] \
         [expr {$divider_bottom + $divider_box - 1.1}] metal3 metal5
-    quelt::rect metal3 $edge 0 $strap [expr {$divider_bottom + $divider_box - 1.0}]
+    quelt::rect metal3 $edge $divider_bottom $strap [expr {$divider_bottom + $divider_box - 1.0}]
+    quelt::rect metal3 [expr {$side * ($outer_half + $ring)}] 0 $strap [expr {$divider_bottom + $divider_box - 1.0}]
+    quelt::rect metal4 [expr {$side * ($outer_half + $ring)}] 0 $strap [expr {$divider_bottom + $divider_box - 1.0}]
 
     # Base bias resistor between the MIMs, its lower head on the base
     set resistor_x [expr {$center - $bias_width / 2.0}]
     lassign [resistor base_$suffix $bias_width $base_resistor $resistor_x 14.9] low high
-    quelt::via [expr {$center - 0.3}] [expr {$low - 0.1}] [expr {$center + 0.3}] [expr {$low + 0.1}] metal2 metal5
-    topvia $center $low 0.62 0.62
+    base_landing $center $low [expr {$coupling_bottom + $coupling_box - 1.0}]
     quelt::via [expr {$center - 0.3}] [expr {$high - 0.1}] [expr {$center + 0.3}] [expr {$high + 0.1}] metal2 metal4
 }
 
@@ -321,7 +342,7 @@ quelt::rect metal4 22.3 $low [lindex $ibd_x 1] $high
 quelt::via [expr {[lindex $ibd_x 0] + 0.05}] [expr {$low + 0.05}] [expr {[lindex $ibd_x 1] - 0.05}] \
     [expr {$high - 0.05}] metal4 metal5
 quelt::rect metal5 [lindex $ibd_x 0] $low [lindex $ibd_x 1] [lindex $ibd_exit 1]
-quelt::rect metal5 [lindex $ibd_x 0] [lindex $ibd_exit 0] [expr {$outer_half + $ring}] [lindex $ibd_exit 1]
+quelt::rect metal5 [lindex $ibd_x 0] [lindex $ibd_exit 0] $block_half [lindex $ibd_exit 1]
 
 # Lower rings, sharing sides, tied down to the outer ring
 quelt::ring [list $group_left $small_y $group_right $group_top] $ring ""
@@ -382,7 +403,7 @@ set diode_source [expr {-$diode_width / 2.0 + 0.15}]
 quelt::rect via1 [expr {$diode_source - 0.1}] [expr {$vcc_low + 0.1}] [expr {$diode_source + 0.1}] [expr {$vcc_high - 0.1}]
 
 # VCC rail, with the bleed sources and the loads' top heads under it
-quelt::rect metal3 [expr {-$outer_half - $ring}] $rail_bottom [expr {$outer_half + $ring}] $rail_top
+quelt::rect metal3 [expr {-$block_half}] $rail_bottom $block_half $rail_top
 foreach x [list [expr {-$bleed_outer + 3.0}] 0 [expr {$bleed_outer - 3.0}]] {
     quelt::rect via2 [expr {$x - 0.9}] [expr {$vcc_low + 0.1}] [expr {$x + 0.9}] [expr {$vcc_high - 0.1}]
     quelt::rect metal3 [expr {$x - 1.0}] $vcc_low [expr {$x + 1.0}] [expr {$rail_bottom + 0.5}]
@@ -429,9 +450,18 @@ quelt::ring [list [expr {-$outer_half}] $ring $outer_half $outer_inner_top] $rin
 quelt::via [expr {-$outer_half - $ring + 0.1}] 0.1 [expr {$outer_half + $ring - 0.1}] [expr {$ring - 0.1}] metal1 metal3
 
 # Double the bus on Metal4, because the whole tail current may leave at one end
-quelt::rect metal3 [expr {-$outer_half - $ring}] 0 [expr {$outer_half + $ring}] $bus_top
-quelt::rect via3 [expr {-$outer_half - $ring + 0.1}] 0.1 [expr {$outer_half + $ring - 0.1}] [expr {$bus_top - 0.1}]
-quelt::rect metal4 [expr {-$outer_half - $ring}] 0 [expr {$outer_half + $ring}] $bus_top
+# Leave Metal4 out under the coupling MIMs and the input straps, which it would load with
+# capacitance to VSS. There Metal2 and Metal3 carry the tail current at 0.5 um for each mA.
+set notch [expr {$column_center + $coupling_box / 2.0 + 0.2}]
+set spans [list [expr {-$block_half}] [expr {-$notch}] [expr {-$notch + $coupling_box + 0.4}] \
+    [expr {$notch - $coupling_box - 0.4}] $notch $block_half]
+foreach {left right} $spans {
+    quelt::rect metal4 $left 0 $right $bus_top
+    quelt::rect via3 [expr {$left + 0.1}] 0.1 [expr {$right - 0.1}] [expr {$bus_top - 0.1}]
+}
+quelt::rect metal3 [expr {-$block_half}] 0 $block_half $bus_top
+quelt::rect metal2 [expr {-$block_half}] 0 $block_half $bus_top
+quelt::rect via2 [expr {-$block_half + 0.1}] 0.1 [expr {$block_half - 0.1}] [expr {$bus_top - 0.1}]
 
 # Ports in the schematic's order
 set in_x [expr {$column_center}]
@@ -440,10 +470,10 @@ quelt::label INN metal5 [expr {$in_x - 2.0}] 0 [expr {$in_x + 2.0}] $ring
 set out_x [expr {$tap_inner + 0.2}]
 quelt::label OUTP metal5 [expr {$out_x - $out_half}] [expr {$outer_top - $ring}] [expr {$out_x + $out_half}] $outer_top
 quelt::label OUTN metal5 [expr {-$out_x - $out_half}] [expr {$outer_top - $ring}] [expr {-$out_x + $out_half}] $outer_top
-quelt::label VCC metal3 [expr {-$outer_half - $ring}] $rail_bottom [expr {$outer_half + $ring}] $rail_top
+quelt::label VCC metal3 [expr {-$block_half}] $rail_bottom $block_half $rail_top
 lassign $ibd_exit low high
-quelt::label IBD metal5 $outer_half $low [expr {$outer_half + $ring}] $high
-quelt::label VSS metal3 [expr {-$outer_half - $ring}] 0 [expr {$outer_half + $ring}] $bus_top
+quelt::label IBD metal5 [expr {$block_half - $ring}] $low $block_half $high
+quelt::label VSS metal3 [expr {-$block_half}] 0 $block_half $bus_top
 
 # Take the block's schematic from xschem, so write no subcircuit here
 quelt::finish 0
