@@ -49,13 +49,15 @@ The output driver quelt_vco_drv is drawn by `layout/quelt_vco_drv.tcl` from the 
 
 The block is mirrored about a vertical centre line, with the INP side on the left. The npn pair (`quelt::npnpair`, Nx 10, with `part 1` so that it labels nothing and writes no subcircuit) sits at the centre. The left device has its base on BP and its collector on OUTN, so OUTN leaves on the left and OUTP on the right. The tail row lies straight below the pair: one diffusion of 76 fingers of 3 µm, with the reference NMOS at its left end, the 74 tail fingers in the middle and the bleed-bias NMOS at its right end. Its drains meet a 2 µm Metal2 and Metal3 TAIL strap that joins the pair's emitter strap on the centre line. The loads sit above the collectors beside the bleed PMOS, which share one n-well and tap ring with their diode between them, under a 5 µm Metal3 VCC rail. The divider MIMs lie in the side columns at the level of the bases, which reach them on TopMetal1, and the coupling MIMs lie below them with their bottom plates running down to INP and INN. The replica pair, the bias diodes and the follower with its MOS decoupling capacitor sit in a row below the tail, the resistors in the gutters and between the MIMs. Every MOS and npn device lies in a guard ring, the rings share sides, and an outer ring surrounds the block.
 
+The extraction ties each npn13G2 base to the lower head of its base resistor, so that head lands on the TopMetal1 strap between the MIMs through a pad of wide Via1 to TopVia1 arrays, and the pair's bases reach TopMetal1 through two rows of TopVia1. Each divider's bottom plate runs out to 2 µm Metal3 and Metal4 straps outside the outer ring, which run down to the VSS bus. The coupling MIMs sit just above the bus, and the bus leaves Metal4 out under them, so that INP and INN see less capacitance to VSS. `doc/driver.rst` gives what this wiring does to the load on the tank.
+
 | Port | Layer | Where |
 |---|---|---|
 | INP, INN | Metal5 | bottom edge, under the coupling MIMs |
 | OUTP, OUTN | Metal5 | top edge, 3.5 µm straps from the collectors |
 | VCC | Metal3 | rail along the top edge |
 | IBD | Metal5 | right edge, above the right divider MIM |
-| VSS | Metal3 and Metal4 | bus along the bottom edge |
+| VSS | Metal3 (Metal2 to Metal4 in the bus) | bus along the bottom edge |
 
 The wiring keeps at least 0.5 µm of Metal2 to Metal5 for each mA it carries (7.5 mA in the tail and emitter straps, 7 mA in each collector and load, 8 mA in the VCC rail). The tail's sources leave on Metal2 and Metal3 to both gutters and down to the VSS bus. `make check-netlists` and the sign-off compare the layout with the xschem netlist, and both fail while that file is missing.
 
@@ -107,22 +109,22 @@ The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/r
 | quelt_pmirror | pass | pass | pass (RC) | 1629.72 | 249.9 |
 | quelt_npnpair | pass | pass | pass (C) | 492.02 | 46.5 |
 | quelt_npnpair_small | pass | pass | pass (C) | 166.68 | 6.8 |
-| quelt_vco_drv | pass | pass | pass (RC) | 4642.47 | 297.6 |
+| quelt_vco_drv | pass | pass | pass (RC) | 4851.14 | 300.3 |
 
-The quelt_finecap row comes from `signoff run signoff/quelt.toml --only drc,lvs,pex` on the redrawn array on 2026-12-23, not from the fresh-clone run.
+The quelt_finecap row comes from `signoff run signoff/quelt.toml --only drc,lvs,pex` on the redrawn array on 2026-12-23, and the quelt_vco_drv row from the same command on the driver with its redrawn base and divider wiring on 2026-12-23, not from the fresh-clone run.
 
 The ring_deleted fault is caught by `make check-rings`, and the cmim_spacing fault, which draws the bank's middle unit 5.5 µm to the left, by the kit's DRC. The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, and it does not compare resistor bodies, so `make check-netlists` checks the fingers of each device and the sizes of MIMs and resistors against a plain extraction.
 
 ## Output driver
 
-quelt_vco_drv is an npn13G2 pair with rppd loads, PMOS bleed sources beside them, a capacitive divider at each base and a tail that a replica of the pair biases from IBD. `doc/driver.rst` gives the schematic, the sizes and their reasons, the figures by corner and VCC, the hand check and the attempts. The drive bench runs in the sign-off on the extracted block. The figures below come from the fresh-clone CI run on 2026-12-23.
+quelt_vco_drv is an npn13G2 pair with rppd loads, PMOS bleed sources beside them, a capacitive divider at each base and a tail that a replica of the pair biases from IBD. `doc/driver.rst` gives the schematic, the sizes and their reasons, the figures by corner and VCC, the hand check and the attempts. The drive bench runs in the sign-off on the extracted block. The figures below come from `signoff sim signoff/quelt.toml drive` on the driver with its redrawn base and divider wiring on 2026-12-23.
 
 | Row | Limit | Worst, extracted | Where | Margin |
 |---|---|---|---|---|
-| driver_swing | ≥ 0.4 Vpp | 0.373 Vpp | slow, VCC 1.35 V, 0.6 Vpp in | −6.7 %, on the pending list |
-| driver_current | ≤ 8 mA | 7.75 mA | fast, VCC 1.5 V | +3.1 % |
-| driver_vce_peak | ≤ 1.5 V | 1.139 V | fast, VCC 1.5 V | +24 % |
-| driver_vbc_forward (the project's row) | ≤ 0.4 V | 0.389 V | fast, VCC 1.35 V, 2.0 Vpp in | +2.6 % |
+| driver_swing | ≥ 0.4 Vpp | 0.390 Vpp | slow, VCC 1.35 V, 0.6 Vpp in | −2.4 %, on the pending list |
+| driver_current | ≤ 8 mA | 7.78 mA | fast, VCC 1.5 V | +2.8 % |
+| driver_vce_peak | ≤ 1.5 V | 1.137 V | fast, VCC 1.5 V | +24 % |
+| driver_vbc_forward (the project's row) | ≤ 0.4 V | 0.398 V | fast, VCC 1.35 V, 2.0 Vpp in | +0.6 % |
 
 The swing row meets its limit on the schematic (0.421 Vpp) and misses it after extraction. The base divider that holds the base-collector forward bias under 0.4 V at 2.0 Vpp in, cold, leaves too little base drive at 0.6 Vpp in, hot.
 
@@ -203,7 +205,7 @@ The extracted cell adds about 10 fF to C_max and 15 fF to C_min. `sizing/fine_pa
 | `layout/` | `sizes.tcl` and one build script a cell |
 | `checks/` | ring check, netlist check, plain extraction script |
 | `benches/` | benches and `models/tank_inductor.spice` |
-| `sizing/` | unit, bank, fine array, pair and mirror decks, `simulate.py` (runs them), `tank.py` (equations 1 and 2, the budget and the report), `mirror.py` (the mirror's figures and Monte Carlo), `fine_parasitics.py` (the fine array's extracted capacitance by net) and the review study |
+| `sizing/` | unit, bank, fine array, pair and mirror decks, `simulate.py` (runs them), `tank.py` (equations 1 and 2, the budget and the report), `mirror.py` (the mirror's figures and Monte Carlo), `fine_parasitics.py` (the fine array's extracted capacitance by net), `driver_parasitics.py` (where the extracted driver's input load comes from) and the review study |
 | `signoff/` | `quelt.toml`, the locked limits and the pending list |
 | `doc/` | the design review table and the generated sizing report |
 | `tests/` | unit tests, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` |
