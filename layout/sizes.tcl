@@ -1,7 +1,7 @@
 # Primitive sizes
 
 # Cross-coupled pair: width and fingers of one device
-dict set quelt::sizes quelt_ccpair {width 122.5 length 0.13 fingers 20 rows 2 rail 1.2 strap 2.0}
+dict set quelt::sizes quelt_ccpair {width 122.5 length 0.13 fingers 20 rows 2 rail 1.6 strap 2.0}
 dict set quelt::sizes quelt_ccpair_small {width 10 length 0.13 fingers 8 rail 0.35}
 
 # Switched MIM unit: MIM side, switch width and fingers, pull-down, resistor length, pass device

@@ -50,6 +50,170 @@ test nets-cross "each gate is the other drain" -body {
     list [quelt::ccpair::nets A] [quelt::ccpair::nets B]
 } -result {{LP LN} {LN LP}}
 
+# Subcircuit of a pair, one line a device after the header lines
+proc ccpair_lines {args} {
+    quelt::netlist::begin ccpair
+    quelt::ccpair::subcircuit $args
+    return [lrange [split [string trim [quelt::netlist::text]] \n] 2 end-1]
+}
+
+# Names of the plan's values that lie off the 5 nm grid
+proc off_grid {values} {
+    set off {}
+    foreach {name value} $values {
+        foreach number $value {
+            if {abs(round($number / 0.005) * 0.005 - $number) > 1e-6} {
+                lappend off $name
+            }
+        }
+    }
+    return $off
+}
+
+test ccpair-ports "the pair's ports come in the order LP LN VSS" -body {
+    quelt::netlist::begin ccpair
+    quelt::ccpair::subcircuit {width 8 fingers 8}
+    lindex [split [quelt::netlist::text] \n] 1
+} -result ".subckt ccpair LP LN VSS"
+
+test ccpair-devices "20 fingers a device on two rows give ten two-finger units of each device" -body {
+    set lines [ccpair_lines width 122.5 length 0.13 fingers 20 rows 2]
+    list [llength $lines] [llength [lsearch -all $lines "XMa* LP LN VSS VSS sg13_lv_nmos w=12.25u l=0.13u ng=2"]] \
+        [llength [lsearch -all $lines "XMb* LN LP VSS VSS sg13_lv_nmos w=12.25u l=0.13u ng=2"]]
+} -result {20 10 10}
+
+test ccpair-order "units are written row by row in ABBA over BAAB order" -body {
+    set names {}
+    foreach line [ccpair_lines width 8 fingers 8] {
+        lappend names [lindex $line 0]
+    }
+    set names
+} -result {XMa1 XMb1 XMb2 XMa2 XMb3 XMa3 XMa4 XMb4}
+
+test ccpair-no-multiplier "no device of the pair carries m=" -body {
+    lsearch -all [ccpair_lines width 122.5 fingers 20] *m=*
+} -result {}
+
+test ccpair-chosen "the sizes of both cells are accepted with fingers of 6.125 and 1.25 um" -body {
+    namespace eval ::quelt {variable sizes [dict create]}
+    source [file join [file dirname [file dirname [file normalize [info script]]]] layout sizes.tcl]
+    list [dict get [quelt::ccpair::derive [dict get $quelt::sizes quelt_ccpair]] finger] \
+        [dict get [quelt::ccpair::derive [dict get $quelt::sizes quelt_ccpair_small]] finger]
+} -result {6.125 1.250}
+
+test ccpair-grid "every derived position lies on the 5 nm grid" -body {
+    set plan [quelt::ccpair::derive {width 14.82 length 0.165 fingers 12 rows 2 rail 0.735 strap 1.105 x 0.005 y 0.015}]
+    set values [list pitch [dict get $plan pitch] zone [dict get $plan zone] first_strip [dict get $plan first_strip] \
+        diffusion [dict get $plan diffusion] box [dict get $plan box]]
+    foreach row [dict get $plan rows] {
+        lappend values bottom [dict get $row bottom] top [dict get $row top] bus [dict get $row bus]
+    }
+    foreach net {LP LN} {
+        dict for {name value} [dict get $plan wiring $net] {
+            lappend values $net-$name [join $value]
+        }
+    }
+    off_grid $values
+} -result {}
+
+test ccpair-rails "each row has its LP rail below and its LN rail above, clear of the fingers and the bus" -body {
+    set plan [quelt::ccpair::derive {width 48 length 0.2 fingers 16 rows 4 rail 1.0 strap 1.5}]
+    set faults {}
+    set index 0
+    foreach row [dict get $plan rows] lp [dict get $plan wiring LP rails] ln [dict get $plan wiring LN rails] {
+        lassign $lp lp_low lp_high
+        lassign $ln ln_low ln_high
+        lassign [dict get $row bus] bus_low bus_high
+        if {$lp_high >= [dict get $row bottom] || $ln_low <= [dict get $row top]} {
+            lappend faults "row $index over its fingers"
+        }
+        foreach {low high} [list $lp_low $lp_high $ln_low $ln_high] {
+            if {$high > $bus_low && $low < $bus_high} {
+                lappend faults "row $index over its bus"
+            }
+            if {abs($high - $low - 1.0) > 1e-6} {
+                lappend faults "row $index rail of [expr {$high - $low}] um"
+            }
+        }
+        incr index
+    }
+    set faults
+} -result {}
+
+test ccpair-exits "rows pair up about their bus, the lower row of a pair leaving at its top" -body {
+    set plan [quelt::ccpair::derive {width 48 length 0.2 fingers 16 rows 4 rail 1.0 strap 1.5}]
+    set rows [dict get $plan rows]
+    set exits {}
+    foreach row $rows {
+        lappend exits [dict get $row exit]
+    }
+    set first [lindex $rows 0]
+    set second [lindex $rows 1]
+    list $exits [expr {[dict get $first bus] eq [dict get $second bus]}] \
+        [expr {[lindex [dict get $first bus] 0] > [dict get $first top] && [lindex [dict get $first bus] 1] < [dict get $second bottom]}]
+} -result {{top bottom top bottom} 1 1}
+
+test ccpair-straps "no rail reaches the other net's strap, and the LP and LN rails are equally long" -body {
+    set plan [quelt::ccpair::derive {width 122.5 length 0.13 fingers 20 rows 2 rail 1.6 strap 2.0}]
+    set strap [dict get $plan strap]
+    lassign [dict get $plan wiring LP span] lp_left lp_right
+    lassign [dict get $plan wiring LN span] ln_left ln_right
+    set lp_strap [dict get $plan wiring LP strap]
+    set ln_strap [dict get $plan wiring LN strap]
+    list [expr {$lp_left == $lp_strap && $lp_right < $ln_strap}] \
+        [expr {$ln_right == $ln_strap + $strap && $ln_left > $lp_strap + $strap}] \
+        [expr {abs(($lp_right - $lp_left) - ($ln_right - $ln_left)) < 1e-6}]
+} -result {1 1 1}
+
+test ccpair-cut-off-grid "a via region with an edge between grid points is refused" -body {
+    quelt::ccpair::cut via1 0 0 0.2025 0.2
+} -returnCodes error -result "ccpair: via1 edge at 0.2025 um is off the 5 nm grid"
+
+foreach {name options pattern} {
+    unknown-option {widht 10} "*unknown option 'widht'*"
+    rows-odd {rows 3 fingers 12} "*rows 3 must be even*"
+    rows-zero {rows 0} "*rows '0' is not a positive count*"
+    fingers-fill {width 12 fingers 6 rows 2} "*fingers 6 must fill 2 rows with an even number of two-finger units*"
+    fingers-text {fingers many} "*fingers 'many' is not a positive count*"
+    width-text {width wide} "*width 'wide' is not a positive size*"
+    width-negative {width -10 fingers 8} "*width '-10' is not a positive size*"
+    width-off-grid {width 10.0025 fingers 8} "*width 10.0025 um is off the 5 nm grid*"
+    finger-off-grid {width 10.01 fingers 8} "*finger width 1.25125 um is off the 5 nm grid*"
+    length-off-grid {length 0.1325} "*length 0.1325 um is off the 5 nm grid*"
+    length-short {length 0.125} "*length 0.125 um is outside 0.13 to 1.0 um*"
+    length-long {length 1.005} "*length 1.005 um is outside 0.13 to 1.0 um*"
+    finger-narrow {width 5.08 fingers 8} "*finger width 0.635 um is outside 0.64 to 20 um*"
+    finger-wide {width 160.08 fingers 8} "*finger width 20.01 um is outside 0.64 to 20 um*"
+    rail-thin {rail 0.295} "*rail 0.295 um is outside 0.3 to 5 um*"
+    rail-wide {rail 5.005} "*rail 5.005 um is outside 0.3 to 5 um*"
+    strap-thin {strap 0.295} "*strap 0.295 um is outside 0.3 to 5 um*"
+    strap-wide {strap 5.005} "*strap 5.005 um is outside 0.3 to 5 um*"
+} {
+    test ccpair-refuse-$name "the pair refuses $name" -body {
+        quelt::ccpair::derive $options
+    } -returnCodes error -match glob -result $pattern
+}
+
+test ccpair-range "sizes at each limit are accepted" -body {
+    set accepted 0
+    foreach size {
+        {width 5.12 fingers 8}
+        {width 160 fingers 8}
+        {length 0.13}
+        {length 1.0}
+        {rail 0.3}
+        {rail 5}
+        {strap 0.3}
+        {strap 5}
+        {width 16 fingers 16 rows 4}
+        {width 4 fingers 4 rows 2}
+    } {
+        quelt::ccpair::derive $size
+        incr accepted
+    }
+    set accepted
+} -result 10
+
 test netlist-text "writer gives ports, devices and sizes in microns" -body {
     quelt::netlist::begin cell_a
     quelt::netlist::port LP LN VSS LP
