@@ -70,13 +70,15 @@ test-python: $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q -rxX tests
 
 # Run the review studies, which print their figures beside hand values
-studies: build/spice/quelt_ccpair.spice build/spice/quelt_vco_drv.spice $(VENV)/bin/python
+studies: build/spice/quelt_ccpair.spice build/spice/quelt_vco_drv.spice build/extracted/quelt_ccpair.spice \
+		build/extracted/quelt_pmirror.spice $(VENV)/bin/python
 	@mkdir -p build/studies
 	@cp $(KIT)/libs.tech/ngspice/.spiceinit build/studies/
 	cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../sizing/offstate_stress.sp 2>&1 | grep -E "^(offstate|switch_width)|rror"
 	cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../benches/noise_split.sp 2>&1 | grep -E "^(noise|centre|total|pair|resistor|without)|rror"
 	cd build/studies && PDK=ihp-sg13g2 ngspice -b ../../benches/drive_input.sp 2>&1 | grep -E "^drive_input|rror"
 	$(VENV)/bin/python sizing/element_q.py --build build/studies/element_q
+	$(VENV)/bin/python sizing/pair_parasitics.py --build build/studies/pair_parasitics
 
 build/spice/quelt_ccpair.spice: build/gds/quelt_ccpair.gds
 build/spice/quelt_capunit.spice: build/gds/quelt_capunit.gds

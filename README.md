@@ -18,7 +18,17 @@ Each primitive is one Tcl procedure. It draws its cell with kit devices placed b
 | quelt_npnpair | `quelt::npnpair Nx le current ring` | C1, C2, B1, B2, E, VSS | npn13G2 differential pair for the driver, two devices of ten 0.9 µm emitters mirrored about the centre line, emitters joined, wired for 7 mA a device, in a guard ring |
 | quelt_npnpair_small | the same | C1, C2, B1, B2, E, VSS | the same procedure at one emitter a device, wired for 1.5 mA |
 
-The pair places two-finger units of its two devices (A drives LP, B drives LN) in ABBA order over BAAB order, with a dummy at both ends of every row. A device's gate is the other device's drain, and every source is on VSS. The drain rails (Metal2, `rail` µm high) lie at the two ends of the fingers, and the gate rails above the gate pads, so that LP and LN wiring never runs side by side. The rails swap nets from row to row, which keeps the LP and LN capacitance to VSS equal, and Metal3 straps (`strap` µm wide) bring them to the ports. The procedure needs an even number of units per row.
+The pair places two-finger units of its two devices (A drives LP, B drives LN) in ABBA order over BAAB order, with a dummy unit at both ends of every row. A device's gate is the other device's drain, and every source is on VSS. The procedure draws the devices itself rather than with the kit's generator, so every finger is exactly `width` / `fingers` wide. The units of a row share one diffusion, and each source strip lies 0.3 µm farther from its gates than in the kit's device, because the drain strips face their sources along the whole finger and that coupling is the largest part of the wiring capacitance.
+
+Each row has two rails outside its fingers, LP below and LN above, each a Metal2 rail `rail` µm high under a Metal3 cover of the same size. Device A takes its drain to the bottom rail and contacts its gates at the top, and device B does the opposite, so each rail carries the drains of one device and the gates of the other, and no separate gate rail is needed. The two gates of a unit meet in a poly bar with three rows of two contacts, and each gate bar and drain reaches its rail through two columns of vias. A drain's contacts stop one place short of its gate bar. The rows pair up around a VSS bus over a substrate tap, and the sources of each row leave on the bus side, so the sources pass under one rail of each net. The LP rails run from a Metal3 strap (`strap` µm wide) on the left and the LN rails from one on the right, so no rail crosses a strap of the other net. The LP and LN capacitance to VSS come out equal (25.64 fF each in the extraction of 2026-12-23).
+
+| Port | Layer | Where |
+|---|---|---|
+| LP | Metal3 | strap on the left, labelled at its middle between the two LP rails |
+| LN | Metal3 | strap on the right, labelled at its middle between the two LN rails |
+| VSS | Metal1 | bottom side of the guard ring, which the bus between the rows joins |
+
+Connect LP and LN at the middle of their straps, where the labels are. The procedure accepts a channel length of 0.13 to 1 µm, fingers of 0.64 to 20 µm and rails and straps of 0.3 to 5 µm, each on the 5 nm grid, an even number of rows and an even number of units a row. It checks that every contact and via region lies on the grid before it paints it. A probe of 22 sizes across these limits (scratch builds on 2026-12-23, checked with the kit's KLayout decks as the sign-off runs them and with `checks/netlist_check.py`) passed DRC and the netlist check at every size, with every cut on the 5 nm grid, after one of them had shown the substrate tap's contacts too close to the ring's.
 
 The unit is drawn for a bank that abuts units in a row. Its MIM top plates are the tank side and carry the LP and LN labels on TopMetal1, and the bottom plates are the switch nodes SP and SN. When EN is high, the switch joins SP and SN and the pull-downs hold both at VSS. When EN is low, the PMOS pass device ties the rppd heads to VB, which holds the switch nodes at VB with no current drawn. Drive VB from a shared bias near 0.75 · VDD, not from VDD, because an off unit's switch nodes ride the tank swing above it. VB, VDD and EN are Metal3 rails. VB and VDD run to the cell edges, and EN stops inside the cell, so that units of different bits do not short. The switch is point-symmetric and the rest of the unit is mirrored about the centre line.
 
@@ -74,7 +84,7 @@ You need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and `PYTHON_EXE` 
 | `make mirror` | extracts the top mirror, simulates it at every corner and both supplies, written and extracted, and runs a Monte Carlo of its ratio |
 | `make sizing` | extracts the unit, the bank, the fine array and the pair, sweeps them at every corner and both supplies, prints the tank budget and writes `doc/sizing.rst` |
 | `make benches` | netlists the block schematic `xschem/quelt_vco_drv.sch` into its LVS schematic and the drive bench `benches/drive.sch` into the deck that the sign-off runs |
-| `make studies` | runs the review studies in `sizing/` and `benches/`, which print their figures beside hand values |
+| `make studies` | runs the review studies in `sizing/` and `benches/`, which print their figures beside hand values, and the pair's parasitics study |
 | `bash .ci/run` | installs what CI needs, runs `make test` with an empty HOME, and prints the pending list |
 
 The sign-off command `signoff` is part of the toolset the project needs. It checks DRC, LVS, extraction, the specification's rows and the planted faults, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which CI prints.
@@ -99,8 +109,8 @@ The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/r
 | Cell | DRC | LVS | Extraction | Area (µm²) | Wiring (fF) |
 |---|---|---|---|---|---|
 | quelt_ring | pass | open (see below) | pass | 131.33 | 0 |
-| quelt_ccpair | pass | pass | pass (RC) | 751.29 | 77.8 |
-| quelt_ccpair_small | pass | pass | pass (RC) | 251.59 | 20.0 |
+| quelt_ccpair | pass | pass | pass (RC) | 643.82 | 55.5 |
+| quelt_ccpair_small | pass | pass | pass (RC) | 153.41 | 11.1 |
 | quelt_capunit | pass | pass | pass (RC) | 581.11 | 36.6 |
 | quelt_capbank3 | pass | pass | pass (RC) | 15064.67 | 1022.6 |
 | quelt_finecap | pass | pass | pass (RC) | 8097.93 | 305.0 |
@@ -109,7 +119,7 @@ The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/r
 | quelt_npnpair_small | pass | pass | pass (C) | 166.68 | 6.8 |
 | quelt_vco_drv | pass | pass | pass (RC) | 4642.47 | 297.6 |
 
-The quelt_finecap row comes from `signoff run signoff/quelt.toml --only drc,lvs,pex` on the redrawn array on 2026-12-23, not from the fresh-clone run.
+The quelt_finecap row comes from `signoff run signoff/quelt.toml --only drc,lvs,pex` on the redrawn array on 2026-12-23, and the quelt_ccpair and quelt_ccpair_small rows from the same command on the redrawn pair on 2026-12-23, not from the fresh-clone run. The fresh-clone run gave 751.29 µm² and 77.8 fF for the earlier pair, and 251.59 µm² and 20.0 fF for its small cell.
 
 The ring_deleted fault is caught by `make check-rings`, and the cmim_spacing fault, which draws the bank's middle unit 5.5 µm to the left, by the kit's DRC. The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, and it does not compare resistor bodies, so `make check-netlists` checks the fingers of each device and the sizes of MIMs and resistors against a plain extraction.
 
@@ -128,7 +138,7 @@ The swing row meets its limit on the schematic (0.421 Vpp) and misses it after e
 
 ## Tank sizing
 
-`make sizing` sizes the tank from simulation and writes `doc/sizing.rst`. It runs `.ac` sweeps from 2 to 20 GHz of the unit's differential admittance on and off, of the bank at every code and of the fine array at every VTUNE step of 30 mV, and `.op` and `.ac` runs of the pair, each at tt, slow and fast and at 1.08 V and 1.2 V. Each cell is run on its written subcircuit and on the extraction of `signoff extract`. The budget then solves four cases of the tank at their own resonance, at every corner and supply, with the extracted bank, fine array and pair. The tables give the figures of `make sizing` on 2026-12-22. They were made with the earlier fine array of 1.9 µm × 3 µm elements on 16 µm MIMs, and `make sizing` has not been run on the redrawn array.
+`make sizing` sizes the tank from simulation and writes `doc/sizing.rst`. It runs `.ac` sweeps from 2 to 20 GHz of the unit's differential admittance on and off, of the bank at every code and of the fine array at every VTUNE step of 30 mV, and `.op` and `.ac` runs of the pair, each at tt, slow and fast and at 1.08 V and 1.2 V. Each cell is run on its written subcircuit and on the extraction of `signoff extract`. The budget then solves four cases of the tank at their own resonance, at every corner and supply, with the extracted bank, fine array and pair. The tables give the figures of `make sizing` on 2026-12-22. They were made with the earlier fine array of 1.9 µm × 3 µm elements on 16 µm MIMs, and `make sizing` has not been run on the redrawn array or the redrawn pair.
 
 | Case | Worst point | Value | Requirement | Margin |
 |---|---|---|---|---|
@@ -195,6 +205,44 @@ The staggered taps were chosen for the 3 µm element. On the short-channel eleme
 
 The extracted cell adds about 10 fF to C_max and 15 fF to C_min. `sizing/fine_parasitics.py` sums the capacitors of an extracted fine array by the nets at their ends, and you run it as `.venv/bin/python sizing/fine_parasitics.py build/extracted/quelt_finecap.spice`. On the extraction of 2026-12-23 each gate node has 4.1 to 5.1 fF to AC ground, of which 3.2 to 3.9 fF go to VSS and 0.8 to 1.1 fF to VTUNE. Each gate node also couples 0.55 fF to its partner across the centre line and 0.6 fF to each gate node of the rows beside it, and 0.87 to 1.02 fF to its own tank node. Each tank node has 5.5 fF to VSS. A lone 10 µm cap_cmim, extracted by Magic alone (`ext2spice cthresh 0`), has 2.13 fF from its bottom plate and 1.37 fF from its top plate to the substrate, so most of both figures belongs to the kit's MIM itself. Under the RF model, written onto every varactor line at tt and 1.2 V, the written cell gives 80.2 and 40.9 fF with a Q of 17.5 and 16.0, and the extracted cell 81.9 and 48.2 fF with a Q of 22.8 and 25.2.
 
+## Pair parasitics
+
+`sizing/pair_parasitics.py` shows where the extracted pair's capacitance and loss come from. It runs `sizing/pair_ac.sp` through `sizing/simulate.py`, with the extracted top mirror feeding the tank inductor model, on the written subcircuit, on the extraction of `signoff extract`, and on copies of that extraction with chosen wire resistors shorted or wire capacitors removed. The loss is the `.ac` conductance plus gm / 2, with gm from `sizing/pair_op.sp` at the drawn width, as in the tank budget. It also cuts the vias and gate contacts of LP and LN in a copy of the layout, labels every piece, and extracts that copy with Magic, which splits the wire capacitance by piece. Run it as `.venv/bin/python sizing/pair_parasitics.py` after `make layouts` and `signoff extract signoff/quelt.toml quelt_ccpair quelt_pmirror`. The tables give its figures of 2026-12-23 at 8.9 GHz, differential, for the earlier pair and for the redrawn one.
+
+| Point | Written: C (fF), loss (mS) | Earlier pair, extracted | Redrawn pair, extracted |
+|---|---|---|---|
+| slow, 1.08 V | 191.8, 0.770 | 215.1, 1.099 | 196.8, 0.841 |
+| fast, 1.2 V | 209.1, 0.760 | 230.1, 1.113 | 209.1, 0.821 |
+
+Each row below is the extracted figure less that of a copy without the named part, at slow and 1.08 V. The shares overlap and do not add up, because a series resistance also turns part of the pair's negative conductance into capacitance. The split of the resistance between the gate, drain and rail paths follows the ends of each resistor in Magic's network, so it is rough. Without any wiring, the extraction still gives 15.5 fF less than the written subcircuit, which is the netlist's form (one instance a finger with drawn areas, against two-finger instances) and not wiring.
+
+| Part taken out | Earlier pair: C (fF), loss (mS) | Redrawn pair: C (fF), loss (mS) |
+|---|---|---|
+| all wire capacitance | 28.4, 0.065 | 17.2, 0.012 |
+| LP to LN capacitance | 11.1, 0.028 | 4.3, 0.003 |
+| capacitance to VSS | 17.3, 0.042 | 13.0, 0.009 |
+| all wire resistance | 11.2, 0.345 | 3.5, 0.084 |
+| gate path (contacts, gate metal, first vias) | 8.3, 0.220 | 3.6, 0.049 |
+| drain path (contacts, drain strips, first vias) | 5.5, 0.119 | 2.7, 0.023 |
+| rails and straps | 6.5, 0.145 | 2.2, 0.007 |
+| sources, bus and ring | −0.1, 0.034 | 0.0, 0.035 |
+| substrate | 0.0, 0.000 | 0.0, 0.000 |
+| all wiring | 38.8, 0.345 | 20.6, 0.084 |
+
+| Piece, capacitance to VSS (fF), LP and LN | Earlier pair | Redrawn pair |
+|---|---|---|
+| drain strips over the fingers | 18.04, 18.04 | 11.05, 11.05 |
+| gate poly outside the fingers | 3.57, 3.57 | 4.16, 4.16 |
+| gate Metal1 | 1.82, 1.82 | 2.80, 2.80 |
+| drain rails (Metal2) | 5.14, 5.88 | none |
+| gate rails (Metal2) | 2.41, 1.81 | none |
+| shared rails (Metal2) | none | 4.76, 4.76 |
+| Metal3 straps and rail covers | 2.56, 2.56 | 2.99, 2.99 |
+| LP to LN, all pieces | 10.74 | 4.19 |
+| differential share (LP to LN and a quarter of each net's VSS) | 27.5 | 17.1 |
+
+The Magic split agrees with the sign-off extraction's totals within 0.7 %. In the earlier pair the gate rails added 1.78 fF across the tank and the crossings of rails and straps about 1.5 fF. In the redrawn pair the largest coupling across the tank is each device's drain strip against its own gates (1.89 fF), and 1.04 fF comes from the LN rail of the lower row facing the LP rail of the upper row across the bus. Shorting the substrate resistors changes neither figure. The sources, bus and ring still cost 0.035 mS of loss.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -203,7 +251,7 @@ The extracted cell adds about 10 fF to C_max and 15 fF to C_min. `sizing/fine_pa
 | `layout/` | `sizes.tcl` and one build script a cell |
 | `checks/` | ring check, netlist check, plain extraction script |
 | `benches/` | benches and `models/tank_inductor.spice` |
-| `sizing/` | unit, bank, fine array, pair and mirror decks, `simulate.py` (runs them), `tank.py` (equations 1 and 2, the budget and the report), `mirror.py` (the mirror's figures and Monte Carlo), `fine_parasitics.py` (the fine array's extracted capacitance by net) and the review study |
+| `sizing/` | unit, bank, fine array, pair and mirror decks, `simulate.py` (runs them), `tank.py` (equations 1 and 2, the budget and the report), `mirror.py` (the mirror's figures and Monte Carlo), `fine_parasitics.py` (the fine array's extracted capacitance by net), `pair_parasitics.py` with `pair_split.py` and `pair_split.tcl` (the pair's extra capacitance and loss by part and by piece) and the review study |
 | `signoff/` | `quelt.toml`, the locked limits and the pending list |
 | `doc/` | the design review table and the generated sizing report |
 | `tests/` | unit tests, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` |
