@@ -14,7 +14,7 @@ dict set quelt::sizes quelt_capbank3 {bits 3 ring 0.7}
 dict set quelt::sizes quelt_ring {box {0 0 10 10} width 0.7}
 
 # Fine array: elements a side, one element's sizes, the ladder junction of each row's tap, ladder units and their length
-dict set quelt::sizes quelt_finecap {elements 6 mim 10 width 2 length 0.2 fingers 2 devices 4 resistor 60 taps {19 19 17 15 13 9} ladder 20 unit 8}
+dict set quelt::sizes quelt_finecap {elements 4 mim 14 width 4 length 0.25 fingers 2 devices 5 resistor 60 taps {18 17 15 14} ladder 20 unit 8}
 
 # Core: tail current in mA and fixed MIM in fF across the tank
 dict set quelt::sizes quelt_vco_core {tail 4.8 fixed 0}
