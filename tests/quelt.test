@@ -535,7 +535,7 @@ test finecap-stack "instances pair up about shared gate bands, with a VTUNE bar 
     list [llength [dict get $even bands]] [llength [dict get $even bars]] [dict get $even height] \
         [llength [dict get $odd bands]] [llength [dict get $odd bars]] [dict get $odd height] \
         [lsearch -all -inline -index 2 [dict get $odd instances] down]
-} -result {2 3 8.720 2 2 5.655 {{2.435 2.940 down}}}
+} -result {2 3 7.940 2 2 4.975 {{2.095 2.600 down}}}
 
 test finecap-grid "every derived size and position lies on the 5 nm grid at odd multiples of 5 nm" -body {
     set options [quelt::finecap::derive {width 3.015 length 0.165 fingers 3 devices 7 mim 9.84 elements 3 taps {19 15 9}}]
@@ -559,6 +559,23 @@ test finecap-grid "every derived size and position lies on the 5 nm grid at odd 
 test finecap-cut-off-grid "a contact region with an edge between grid points is refused" -body {
     quelt::finecap::cut ndiffc 0 0 0.1625 0.3
 } -returnCodes error -result "finecap: ndiffc edge at 0.1625 um is off the 5 nm grid"
+
+test finecap-stack-off-grid "a gate via stack with an edge between grid points is refused before anything is painted" -body {
+    quelt::finecap::gate_stack 0 0 1.0125 0.61
+} -returnCodes error -result "finecap: via1 edge at 1.0125 um is off the 5 nm grid"
+
+test finecap-band-holds-stack "a gate band 5 nm too short for the via stack's Metal1 is refused" -setup {
+    set saved $quelt::finecap::gate_band
+    set quelt::finecap::gate_band 1.105
+} -body {
+    quelt::finecap::derive {}
+} -cleanup {
+    set quelt::finecap::gate_band $saved
+} -returnCodes error -result "finecap: a 1.105 um gate band does not hold the via stack's Metal1"
+
+test finecap-band-fits-stack "a gate band that just holds the via stack's Metal1 is accepted" -body {
+    dict get [quelt::finecap::derive {}] stack_height
+} -result 0.610
 
 test finecap-no-multiplier "no device of the fine array carries m=" -body {
     lsearch -all [finecap_lines] *m=*

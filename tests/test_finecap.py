@@ -70,9 +70,9 @@ def test_cell_deck_agrees_with_the_element_deck(tmp_path):
     assert whole_figures["slope_ratio"] == pytest.approx(single_figures["slope_ratio"], rel=5e-2)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the taps chosen for the 3 um element leave the short-channel "
-                                       "element of the placeholder sizes a slope ratio of 21.4 at tt, 1.2 V, against "
-                                       "63.4 with every tap at 15 of 20; the tank budget retunes the taps")
+@pytest.mark.xfail(strict=True, reason="listed miss: at the sizes of layout/sizes.tcl the taps 18, 17, 15 and 14 "
+                                       "leave a slope ratio of 44.3 at tt, 1.2 V, against 84.0 with every tap at 15 "
+                                       "of 20; the tank budget retunes the taps")
 def test_staggered_taps_flatten_the_slope(tmp_path):
     kit_or_fail()
     print("finecap test: the chosen taps keep both ends of the curve and cut the slope ratio at tt, 1.2 V")

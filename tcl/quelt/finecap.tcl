@@ -17,19 +17,27 @@ namespace eval quelt::finecap {
     # Varactor geometry from the kit's rules
     variable gate_offset 0.19
     variable strip_edge 0.15
-    variable strip_half 0.13
+    variable strip_half 0.08
     variable contact_half 0.08
     variable contact_inset 0.07
+    variable contact_end 0.05
     variable endcap 0.18
     variable head_width 0.30
+    variable via_size 0.19
+    variable via_space 0.22
+    variable via_end 0.05
+    variable via_side {0.01 0.005 0.005 0.005 0.005}
 
-    # Own varactor spacings: gate bands, their pads and the VTUNE bars and spines
-    variable gate_contact 0.34
-    variable gate_metal 0.32
-    variable gate_band 1.35
+    # Own varactor spacings: gate bands, their pads and via stacks, and the VTUNE bars and spines
+    # A band holds two rows of gate contacts and the stack's two rows of vias, with its pads 0.24 um
+    # from the diffusion.
+    variable gate_contact 0.26
+    variable gate_metal 0.24
+    variable gate_band 1.11
     variable bar_gap 0.1
-    variable stack_inner 0.6
-    variable via_room 1.02
+    variable stack_inner 0.8
+    variable stack_columns 3
+    variable stack_rows 2
     variable spine_gap 0.6
 
     # Own spacings
@@ -42,13 +50,15 @@ namespace eval quelt::finecap {
     variable lane_pitch 0.9
     variable ring_space 0.6
     variable ladder_pitch 1.3
-    variable row_gap 1.0
+    variable row_gap 0.3
+    variable plate_space 0.6
     variable top_inset 0.5
     variable rail_width 0.6
     variable rail_gap 0.9
-    variable wire 0.3
+    variable wire 0.2
     variable wire_pitch 0.8
     variable gate_wire 0.4
+    variable head_wire 0.2
     variable strap 1.64
 
     # Ladder limit at the typical sheet resistance of rppd
@@ -62,14 +72,19 @@ proc quelt::finecap::snap_down {value} {
     return [quelt::snap [expr {floor($value / $quelt::grid + 1e-6) * $quelt::grid}]]
 }
 
-# Paint a contact or via region, refusing any edge off the 5 nm grid
-# Check before snapping, because a region edge that falls between grid points loses its cut in GDS output.
-proc quelt::finecap::cut {layer x1 y1 x2 y2 {to ""}} {
-    foreach value [list $x1 $y1 $x2 $y2] {
+# Refuse a contact or via region with an edge off the 5 nm grid
+proc quelt::finecap::on_grid {layer args} {
+    foreach value $args {
         if {abs([quelt::snap $value] - $value) > 1e-6} {
             error "finecap: $layer edge at $value um is off the 5 nm grid"
         }
     }
+}
+
+# Paint a contact or via region, refusing any edge off the 5 nm grid
+# Check before snapping, because a region edge that falls between grid points loses its cut in GDS output.
+proc quelt::finecap::cut {layer x1 y1 x2 y2 {to ""}} {
+    on_grid $layer $x1 $y1 $x2 $y2
     set left [expr {min($x1, $x2)}]
     set right [expr {max($x1, $x2)}]
     set bottom [expr {min($y1, $y2)}]
@@ -78,6 +93,26 @@ proc quelt::finecap::cut {layer x1 y1 x2 y2 {to ""}} {
         quelt::rect $layer $left $bottom $right $top
     } else {
         quelt::via $left $bottom $right $top $layer $to
+    }
+}
+
+# Paint a via stack from Metal1 to Metal5 over a via region, refusing any edge off the 5 nm grid
+# Enclose the cuts by the kit's 0.05 um endcap only at the ends of the rows and by its least margin
+# across them, because the stack's metal faces VTUNE and the substrate.
+proc quelt::finecap::gate_stack {x1 y1 x2 y2} {
+    variable via_end
+    variable via_side
+    on_grid via1 $x1 $y1 $x2 $y2
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]
+    set top [expr {max($y1, $y2)}]
+    foreach layer {metal1 metal2 metal3 metal4 metal5} margin $via_side {
+        quelt::rect $layer [expr {$left - $via_end}] [expr {$bottom - $margin}] \
+            [expr {$right + $via_end}] [expr {$top + $margin}]
+    }
+    foreach layer {via1 via2 via3 via4} {
+        cut $layer $left $bottom $right $top
     }
 }
 
@@ -126,8 +161,15 @@ proc quelt::finecap::derive {options} {
     variable tie
     variable tie_gap
     variable spine_gap
+    variable strip_half
     variable stack_inner
-    variable via_room
+    variable stack_columns
+    variable stack_rows
+    variable gate_band
+    variable gate_metal
+    variable via_side
+    variable via_size
+    variable via_space
     variable wire
     variable plate_gap
     variable resistor_gap
@@ -135,6 +177,7 @@ proc quelt::finecap::derive {options} {
     variable lane_gap
     variable ladder_pitch
     variable row_gap
+    variable plate_space
     variable top_inset
     variable rail_width
     variable rail_gap
@@ -217,10 +260,15 @@ proc quelt::finecap::derive {options} {
     set head_inner [quelt::snap [expr {$gate_offset - $inner_widen}]]
     set head_outer [quelt::snap [expr {$half - $strip_edge - $gate_offset + $outer_widen}]]
 
-    # Gate pads past the diffusion, wide enough for three columns of vias outside the middle
-    # Keep the pads' Metal2 to Metal5 off the centre line, because GP and GN stacks 0.32 um apart
-    # couple about 1.2 fF across each row.
-    set pad_outer [quelt::snap [expr {max($half, $stack_inner + $via_room + 0.1)}]]
+    # Gate pads past the diffusion, wide enough for the via stack outside the middle
+    # Keep the stacks 0.8 um off the centre line, because the GP and GN stacks face each other across it.
+    # Leave Magic's 5 nm border on each side of the cuts, or it drops a row of them.
+    set stack_width [quelt::snap [expr {$stack_columns * $via_size + ($stack_columns - 1) * $via_space + 0.01}]]
+    set stack_height [quelt::snap [expr {$stack_rows * $via_size + ($stack_rows - 1) * $via_space + 0.01}]]
+    set pad_outer [quelt::snap [expr {max($half, $stack_inner + $stack_width + 0.1)}]]
+    if {$gate_band - 2 * $gate_metal < $stack_height + 2 * [lindex $via_side 0] - 1e-9} {
+        error "finecap: a $gate_band um gate band does not hold the via stack's Metal1"
+    }
     set spine_outer [quelt::snap [expr {$pad_outer + $spine_gap + $wire}]]
 
     # Columns from the centre line out, the lanes outside the resistors
@@ -252,7 +300,10 @@ proc quelt::finecap::derive {options} {
     set content [quelt::snap [expr {max($plate, [dict get $stack height])}]]
     set plate_offset [snap_down [expr {($content - $plate) / 2.0}]]
     set stack_offset [snap_down [expr {($content - [dict get $stack height]) / 2.0}]]
-    set row_pitch [quelt::snap [expr {$content + $row_gap}]]
+
+    # Pack the rows as tight as the plates' wide-metal space and the stacks allow, because each plate
+    # screens its neighbours' edges from the substrate.
+    set row_pitch [quelt::snap [expr {max($plate + $plate_space, [dict get $stack height] + $row_gap)}]]
 
     # Hang each bias resistor from its gate head beside its own plate, the lowest row innermost,
     # so that no gate or tap wire crosses another resistor. Start the rows high enough that
@@ -281,6 +332,8 @@ proc quelt::finecap::derive {options} {
     dict set options head_inner $head_inner
     dict set options head_outer $head_outer
     dict set options pad_outer $pad_outer
+    dict set options stack_inner $stack_inner
+    dict set options stack_height $stack_height
     dict set options spine_outer $spine_outer
     dict set options tie_inner $tie_inner
     dict set options plate $plate
@@ -338,7 +391,7 @@ proc quelt::finecap::varactors {options center entry} {
     dict with options {}
     namespace upvar ::quelt::finecap gate_offset gate_offset strip_half strip_half \
         contact_half contact_half contact_inset contact_inset endcap endcap bar_gap bar_gap \
-        gate_contact gate_contact gate_metal gate_metal wire wire gate_wire gate_wire stack_inner stack_inner
+        gate_contact gate_contact gate_metal gate_metal wire wire gate_wire gate_wire contact_end contact_end
     set base [dict get $entry stack_bottom]
     set plate_bottom [dict get $entry plate_bottom]
     set plate_top [quelt::snap [expr {$plate_bottom + $plate}]]
@@ -357,17 +410,23 @@ proc quelt::finecap::varactors {options center entry} {
         set bottom [quelt::snap [expr {$base + $low}]]
         set top [quelt::snap [expr {$base + $high}]]
         quelt::rect ndiff [expr {$center - $half}] $bottom [expr {$center + $half}] $top
+
+        # Stop the contacts short of the strips' band ends by the Metal1 endcap, because the strips are
+        # only as wide as a contact and their Metal1 stops short of the gate pads.
         if {$heads eq "up"} {
             set metal_low [quelt::snap [expr {$bottom - $endcap - $bar_gap - $wire}]]
             set metal_high [quelt::snap [expr {$top - $contact_inset}]]
+            set contact_low [quelt::snap [expr {$bottom + $contact_inset}]]
+            set contact_high [quelt::snap [expr {$metal_high - $contact_end}]]
         } else {
             set metal_low [quelt::snap [expr {$bottom + $contact_inset}]]
             set metal_high [quelt::snap [expr {$top + $endcap + $bar_gap + $wire}]]
+            set contact_low [quelt::snap [expr {$metal_low + $contact_end}]]
+            set contact_high [quelt::snap [expr {$top - $contact_inset}]]
         }
         for {set k 0} {$k <= $strips} {incr k} {
             set strip_x [quelt::snap [expr {$center + ($k - $fingers) * $finger_pitch}]]
-            cut ndiffc [expr {$strip_x - $contact_half}] [expr {$bottom + $contact_inset}] \
-                [expr {$strip_x + $contact_half}] [expr {$top - $contact_inset}]
+            cut ndiffc [expr {$strip_x - $contact_half}] $contact_low [expr {$strip_x + $contact_half}] $contact_high
             quelt::rect metal1 [expr {$strip_x - $strip_half}] $metal_low [expr {$strip_x + $strip_half}] $metal_high
         }
     }
@@ -395,8 +454,7 @@ proc quelt::finecap::varactors {options center entry} {
             }
         }
 
-        # Gate bands of both halves: poly, two rows of contacts and vias up to Metal5
-        # Keep the pads 0.39 um from the strips' ends, because facing edges any closer couple each gate to VTUNE.
+        # Gate bands of both halves: poly, two rows of contacts, and pads out to a via stack up to Metal5
         set low [quelt::snap [expr {$base + $band_low}]]
         set high [quelt::snap [expr {$base + $band_high}]]
         set middle [quelt::snap [expr {($low + $high) / 2.0}]]
@@ -409,8 +467,8 @@ proc quelt::finecap::varactors {options center entry} {
                 [expr {$outer - $side * $contact_inset}] [expr {$high - $gate_contact}]
             quelt::rect metal1 [expr {$inner + $side * ($contact_inset - 0.05)}] [expr {$low + $gate_metal}] \
                 [expr {$center + $side * $pad_outer}] [expr {$high - $gate_metal}]
-            cut metal1 [expr {$center + $side * ($stack_inner + 0.05)}] [expr {$low + $gate_metal + 0.05}] \
-                [expr {$center + $side * ($pad_outer - 0.05)}] [expr {$high - $gate_metal - 0.05}] metal5
+            gate_stack [expr {$center + $side * ($stack_inner + 0.05)}] [expr {$middle - $stack_height / 2.0}] \
+                [expr {$center + $side * ($pad_outer - 0.05)}] [expr {$middle + $stack_height / 2.0}]
 
             # Gate wire on Metal5 out to the plate, past the VTUNE spine and the inner ring
             set plate_edge [expr {$center + $side * $plate_inner}]
@@ -438,7 +496,7 @@ proc quelt::finecap {args} {
         head head head_via head_via resistor_width resistor_width tie tie \
         lane_pitch lane_pitch ring_space ring_space ladder_pitch ladder_pitch \
         rail_width rail_width rail_gap rail_gap wire wire strap strap spine_gap spine_gap \
-        gate_wire gate_wire
+        head_wire head_wire
 
     # Columns from the centre line out
     set distinct [dict keys $wires]
@@ -554,8 +612,8 @@ proc quelt::finecap {args} {
                 quelt::rect $layer [expr {$resistor_x - 0.2}] [expr {$head_y - 0.2}] \
                     [expr {$resistor_x + 0.2}] [expr {$head_y + 0.2}]
             }
-            quelt::rect metal5 [expr {$resistor_x + $side * 0.2}] [expr {$head_y - $gate_wire / 2.0}] \
-                [expr {$center + $side * ($plate_outer - 0.5)}] [expr {$head_y + $gate_wire / 2.0}]
+            quelt::rect metal5 [expr {$resistor_x + $side * 0.2}] [expr {$head_y - $head_wire / 2.0}] \
+                [expr {$center + $side * ($plate_outer - 0.5)}] [expr {$head_y + $head_wire / 2.0}]
         }
     }
 
@@ -577,6 +635,8 @@ proc quelt::finecap {args} {
     }
 
     # Tank straps over the plates, at the least TopMetal1 width
+    # Keep them on TopMetal1, because Magic does not screen a TopMetal2 strap by the plate's own
+    # TopMetal1 under it and charges it about 0.7 fF a plate to the substrate.
     foreach side {-1 1} {
         set plate_left [expr {$side < 0 ? $center - $plate_outer : $center + $plate_inner}]
         set strap_left [expr {$plate_left + [finecap::snap_down [expr {($plate - $strap) / 2.0}]]}]
