@@ -14,7 +14,7 @@ Each primitive is one Tcl procedure. It draws its cell with kit devices placed b
 | quelt_capunit | `quelt::capunit mim switch fingers pulldown resistor pmos` | LP, LN, EN, VB, VDD, VSS | switched MIM unit of the coarse bank: two 4.9 µm cap_cmim, a 19.6 µm lv NMOS switch in 8 fingers, 1 µm pull-downs, two 20 µm rppd pull-ups and a 1 µm lv PMOS pass device to VB |
 | quelt_capbank3 | `quelt::capbank unit bits ring` | LP, LN, B0, B1, B2, VB, VDD, VSS | 3-bit binary bank: 1, 2 and 4 repeated units for B0, B1 and B2 in one row, ringed by 20 dummy units |
 | quelt_pmirror | `quelt::pmirror ratio reference finger length fingers strap` | VDD, IBIAS, OUT, VSS | lv PMOS top mirror of the tail, 48 : 1 from 2 reference and 96 output units of 12 µm at L = 0.3 µm in two fingers, on two rows in an n-well tap ring |
-| quelt_finecap | `quelt::finecap elements mim width length fingers devices resistor taps ladder unit` | LP, LN, VTUNE, VDD, VSS | MOS fine-tuning array: six elements a side, each a 10 µm cap_cmim from the tank to a gate node, four lv NMOS varactor instances of 2 µm in two fingers at L = 0.2 µm from that node to VTUNE, and a 60 µm rppd to one tap of a ladder of twenty 8 µm rppd units between VDD and VSS |
+| quelt_finecap | `quelt::finecap elements mim width length fingers devices resistor taps ladder unit` | LP, LN, VTUNE, VDD, VSS | MOS fine-tuning array: four elements a side, each a 14 µm cap_cmim from the tank to a gate node, five lv NMOS varactor instances of 4 µm in two fingers at L = 0.25 µm from that node to VTUNE, and a 60 µm rppd to one tap of a ladder of twenty 8 µm rppd units between VDD and VSS |
 | quelt_npnpair | `quelt::npnpair Nx le current ring` | C1, C2, B1, B2, E, VSS | npn13G2 differential pair for the driver, two devices of ten 0.9 µm emitters mirrored about the centre line, emitters joined, wired for 7 mA a device, in a guard ring |
 | quelt_npnpair_small | the same | C1, C2, B1, B2, E, VSS | the same procedure at one emitter a device, wired for 1.5 mA |
 
@@ -40,11 +40,13 @@ The bank places its seven active units in one row in the order B2 B1 B2 B0 B2 B1
 
 The mirror takes 100 µA out of IBIAS (the pin is sunk to VSS off the block) and gives 48 times that at OUT, which feeds the inductor's centre tap. The ratio is 48 rather than 46, because the start-up case of the tank budget needs a 4.8 mA tail with the extracted cells. The core then draws about 4.88 mA at tt (4.75 mA at OUT, 0.1 mA of reference, 14 µA of fine-array ladder and the VB divider), against 5.0 mA. Every unit is the same two-finger device, so the ratio comes from the unit count alone. Each row places half of the outputs on each side of one diode-connected reference unit, so the reference lies at the centroid of the outputs, and a dummy unit with its gate on VDD ends each row. The units abut on their sources, so a row is one diffusion. The second row is the mirror image of the first, and their gates meet in a Metal1 band between the rows. IBIAS enters that band at the reference through a Metal3 strap, so no bias current flows along the band. The OUT and VDD rails run over the rows on Metal2 to Metal3 straps at both ends of the cell. The labels sit on the left straps. Connect VDD to the straps at both ends if you can, so that each half of a row is fed from its own end. An n+ tap ring on VDD lines the n-well, and the substrate guard ring lies outside it.
 
-The fine array spreads the C-V step of its varactors over the VTUNE range by biasing their gates at different fractions of VDD. Row by row from the bottom, the elements of each side take the ladder's junctions 19, 19, 17, 15, 13 and 9 of 20, so the gates sit at 0.95, 0.95, 0.85, 0.75, 0.65 and 0.45 · VDD. The taps follow the supply, as the VTUNE range does, and the ladder draws about 14 µA at 1.2 V (tt). Each bias resistor shunts its gate node, so its length sets most of the cell's loss, and the kit's rppd model also puts part of the resistor body's capacitance on the gate node. At tt and 1.2 V the written cell's Q at 10 GHz is 22 to 34 with 60 µm resistors and 7 to 13 with 20 µm ones, and 600 µm ones raise C_min from 34 fF to 90 fF (`sizing/finecap_cv.sp` on the written cell, 2026-12-23). The LP and LN elements of a row share one tap, where their tank signals cancel. The top tap is set by the slow corner at 1.08 V, where a gate higher than 0.95 · VDD starts to invert at VTUNE = VDD − 0.15 V.
+The fine array spreads the C-V step of its varactors over the VTUNE range by biasing their gates at different fractions of VDD. Row by row from the bottom, the elements of each side take the ladder's junctions 18, 17, 15 and 14 of 20, so the gates sit at 0.90, 0.85, 0.75 and 0.70 · VDD. The taps follow the supply, as the VTUNE range does, and the ladder draws about 14 µA at 1.2 V (tt). Each bias resistor shunts its gate node, so its length sets most of the cell's loss, and the kit's rppd model also puts part of the resistor body's capacitance on the gate node. At tt and 1.2 V the written cell's Q at 10 GHz is 45 to 66 over VTUNE (`sizing/fine_compare.py`, 2026-12-23). For the earlier array of six 10 µm elements it was 22 to 34 with 60 µm resistors and 7 to 13 with 20 µm ones, and 600 µm ones raised C_min from 34 fF to 90 fF (`sizing/finecap_cv.sp` on the written cell, 2026-12-23). The LP and LN elements of a row share one tap, where their tank signals cancel. The top tap is set by the slow corner at 1.08 V, where a gate higher than 0.95 · VDD starts to invert at VTUNE = VDD − 0.15 V.
 
-Each element's varactor is `devices` separate kit instances of `width` in `fingers` fingers, because the kit's RF model puts a fixed gate resistance on every instance and a contact resistance on every finger, and its channel must stay short to follow at 10 GHz. An LP instance and its LN partner of the same row are drawn as one diffusion of 2 · `fingers` gates on the centre line, the GP gates left of the GN gates, and they share their middle diffusion. The tank current then passes from one channel to the other without running through the VTUNE wiring, which would otherwise sit in series with every element. The instances of a row are stacked up the centre line in pairs. The gates of a pair run through both diffusions and meet in a band between them, where a poly bar across each half carries two rows of contacts, so that every gate is contacted at its own end, outside the active area. The band's Metal1 reaches out past the diffusion, and at least three columns of two-row via stacks take it up to Metal5, with Metal2 to Metal5 kept 0.6 µm off the centre line, so that the GP and GN stacks don't face each other. A 0.4 µm Metal5 wire runs from each band to the MIM's bottom plate. Metal1 bars below and above each pair collect the sources and drains and meet two Metal1 VTUNE spines, which run up both sides of the column to the VTUNE rail. An inner guard ring around the column ties the varactors' substrate, and the MIM columns lie beside it. A row is as tall as the larger of its plate and its stack. The bias resistors are longer than the rows, so each one hangs from a head beside its own plate, the lowest row's innermost, where no gate wire crosses another resistor, and its foot is wired out to a tap lane. The ladder runs across the bottom of the cell, below the resistors and centred on the centre line. LP and LN are labelled on TopMetal1 straps of the least width (1.64 µm) that join the plates, VTUNE and VDD on Metal3 rails at the top and bottom, and VSS on the guard rings.
+Each element's varactor is `devices` separate kit instances of `width` in `fingers` fingers, because the kit's RF model puts a fixed gate resistance on every instance and a contact resistance on every finger, and its channel must stay short to follow at 10 GHz. An LP instance and its LN partner of the same row are drawn as one diffusion of 2 · `fingers` gates on the centre line, the GP gates left of the GN gates, and they share their middle diffusion. The tank current then passes from one channel to the other without running through the VTUNE wiring, which would otherwise sit in series with every element. The instances of a row are stacked up the centre line in pairs. The gates of a pair run through both diffusions and meet in a band 1.11 µm tall between them, where a poly bar across each half carries two rows of contacts, so that every gate is contacted at its own end, outside the active area. The band's Metal1 pads stay 0.24 µm from the diffusion and reach out past it to a via stack of three columns and two rows up to Metal5. Each stack starts 0.8 µm off the centre line, so that the GP and GN stacks face each other across 1.6 µm, and it encloses its cuts by the kit's 0.05 µm endcap only at the ends of its rows and by the least margin across them. The source and drain strips' Metal1 is trimmed to the contact's 0.16 µm, because at the kit's 0.26 µm it runs 0.06 µm from the gate poly along every finger, and the strips' contacts stop 0.05 µm short of their band ends for the Metal1 endcap. A 0.4 µm Metal5 wire runs from each stack to the MIM's bottom plate. Metal1 bars 0.2 µm wide below and above each pair collect the sources and drains and meet two 0.2 µm Metal1 VTUNE spines, which run up both sides of the column to the VTUNE rail. An inner guard ring around the column ties the varactors' substrate, and the MIM columns lie beside it. A row is as tall as the larger of its plate and its stack, and the rows are packed to the 0.6 µm that the kit asks between wide Metal5 plates, or to 0.3 µm between stacks where the stack is the taller, so that each plate screens its neighbours' edges from the substrate. The bias resistors are longer than the rows, so each one hangs from a head beside its own plate, the lowest row's innermost, where no gate wire crosses another resistor, and its foot is wired out to a tap lane. A 0.2 µm Metal5 wire joins each head to its plate. The ladder runs across the bottom of the cell, below the resistors and centred on the centre line. LP and LN are labelled on TopMetal1 straps of the least width (1.64 µm) that join the plates, VTUNE and VDD on Metal3 rails at the top and bottom, and VSS on the guard rings.
 
-The procedure accepts a channel length of 0.13 to 0.5 µm, fingers of 0.5 to 4 µm, 1 to 4 fingers, 1 to 8 instances and MIMs of 3 to 16 µm, each on the 5 nm grid. It refuses a MIM, resistor or ladder unit that is an odd multiple of 5 nm, because the kit's generators draw those 5 nm larger, and it checks that every contact and via region lies on the grid before it paints it.
+The procedure accepts a channel length of 0.13 to 0.5 µm, fingers of 0.5 to 4 µm, 1 to 4 fingers, 1 to 8 instances and MIMs of 3 to 16 µm, each on the 5 nm grid. It refuses a MIM, resistor or ladder unit that is an odd multiple of 5 nm, because the kit's generators draw those 5 nm larger, and it checks that every contact and via region lies on the grid before it paints it. A probe of ten sizes across these limits, from one element of one 0.5 µm finger at L = 0.13 µm on 3 µm MIMs to eight instances of four 4 µm fingers at L = 0.5 µm on 16 µm MIMs, with sizes at odd multiples of 5 nm among them (scratch builds on 2026-12-23, checked with the kit's KLayout decks as the sign-off runs them, with `checks/netlist_check.py` and with `checks/ring_check.py`), passed at every size, with every cut on the 5 nm grid.
+
+The straps stay on TopMetal1. A TopMetal2 strap with TopVia2 onto every plate gave each tank node 2.2 fF more to VSS in the extraction and C_min 1.1 fF more (scratch builds on 2026-12-23), because Magic does not screen TopMetal2 by the plate's own TopMetal1 beneath it. A lone 14 µm cap_cmim, extracted by Magic alone (`ext2spice cthresh 0`), has 1.95 fF from its top plate to the substrate, and 2.62 fF with a 2 µm TopMetal2 strap across it.
 
 The npn pair draws each npn13G2 with the kit's KLayout PCell (library SG13_dev) at build time. The procedure runs `layout/npn_pcell.py` with `PYTHON_EXE`, which writes one device of the given Nx and le into the cell's folder under `build/work`, and reads it into Magic after `gds readonly true`, so that the PCell's layers reach the GDS unchanged. Magic's own npn generator draws devices that the kit's DRC deck refuses. Device 1 (C1, B1) lies left of the centre line and device 2 (C2, B2) is its mirror image on the right. Both emitters are joined on E, and the substrate (VSS) is tied by the guard ring, because the PCell's own p+ ring has no contacts.
 
@@ -120,13 +122,13 @@ The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/r
 | quelt_ccpair_small | pass | pass | pass (RC) | 153.41 | 11.1 |
 | quelt_capunit | pass | pass | pass (RC) | 493.82 | 35.0 |
 | quelt_capbank3 | pass | pass | pass (RC) | 12602.85 | 898.2 |
-| quelt_finecap | pass | pass | pass (RC) | 8097.93 | 305.0 |
+| quelt_finecap | pass | pass | pass (RC) | 7441.90 | 243.1 |
 | quelt_pmirror | pass | pass | pass (RC) | 1629.72 | 249.9 |
 | quelt_npnpair | pass | pass | pass (C) | 492.02 | 46.5 |
 | quelt_npnpair_small | pass | pass | pass (C) | 166.68 | 6.8 |
 | quelt_vco_drv | pass | pass | pass (RC) | 4851.14 | 300.3 |
 
-The quelt_finecap row comes from `signoff run signoff/quelt.toml --only drc,lvs,pex` on the redrawn array on 2026-12-23, the quelt_vco_drv row from the same command on the driver with its redrawn base and divider wiring, and the quelt_ccpair and quelt_ccpair_small rows from the same command on the redrawn pair, both on 2026-12-23, not from the fresh-clone run. The fresh-clone run gave 751.29 µm² and 77.8 fF for the earlier pair, and 251.59 µm² and 20.0 fF for its small cell.
+The quelt_finecap row comes from `signoff run signoff/quelt.toml --only drc,lvs,pex` on the array at its present sizes after the rework of its varactor column on 2026-12-23, the quelt_vco_drv row from the same command on the driver with its redrawn base and divider wiring, and the quelt_ccpair and quelt_ccpair_small rows from the same command on the redrawn pair, both on 2026-12-23, not from the fresh-clone run. The fresh-clone run gave 751.29 µm² and 77.8 fF for the earlier pair, and 251.59 µm² and 20.0 fF for its small cell.
 
 The ring_deleted fault is caught by `make check-rings`, and the cmim_spacing fault, which draws the bank's middle unit 8.52 µm to the left, by the kit's DRC (MIM.b among other rules). The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, and it does not compare resistor bodies, so `make check-netlists` checks the fingers of each device and the sizes of MIMs and resistors against a plain extraction.
 
@@ -234,20 +236,62 @@ A Pelgrom estimate from the kit's mismatch coefficients gives 0.96 % at tt and 1
 
 ## Fine array
 
-`sizing/finecap_cv.sp` sweeps the whole fine array cell (included as `finecap.inc`) over VTUNE from 0.15 V to VDD − 0.15 V in 30 mV steps, driven differentially at the tank's DC level from 2 to 20 GHz, and writes the differential admittance to `fine.txt`. The slope ratio is the largest over the smallest slope of C against VTUNE over the middle 80 % of the range. The midpoint is the VTUNE where C is halfway between C_max and C_min. The table gives the redrawn array's figures at 10 GHz under the kit's quasi-static model, at the sizes of `layout/sizes.tcl`. They were run on 2026-12-23 through `sizing/simulate.py` with the tank at the pair's V_GS from `doc/sizing.rst` (0.570 V at tt, 0.576 V at slow and 0.550 V at fast), on the written cell and on the extraction of `signoff extract`.
+`sizing/finecap_cv.sp` sweeps the whole fine array cell (included as `finecap.inc`) over VTUNE from 0.15 V to VDD − 0.15 V in 30 mV steps, driven differentially at the tank's DC level from 2 to 20 GHz, and writes the differential admittance to `fine.txt`. The slope ratio is the largest over the smallest slope of C against VTUNE over the middle 80 % of the range. `sizing/fine_compare.py` runs the deck through `sizing/simulate.py` on the written cell and on the extraction of `signoff extract`, each also with `rfmode=1` written onto every varactor line of a copy, at tt 1.2 V, slow 1.08 V and fast 1.2 V with the tank at 0.575 V, and prints C_max, C_min, their range and the least Q over VTUNE at 10 GHz. Run it as `.venv/bin/python sizing/fine_compare.py --written build/spice/quelt_finecap.spice --extracted build/extracted/quelt_finecap.spice --build build/fine_compare`.
 
-| Point | Written: C_max, C_min (fF) | Slope ratio | Midpoint (V) | Q at C_max, C_min | Extracted: C_max, C_min (fF) | Slope ratio | Q at C_max, C_min |
-|---|---|---|---|---|---|---|---|
-| tt 1.08 V | 56.3, 33.9 | 22.0 | 0.440 | 33.1, 21.9 | 66.7, 48.8 | 26.7 | 36.4, 31.1 |
-| tt 1.20 V | 58.2, 33.7 | 21.4 | 0.511 | 33.8, 21.8 | 68.2, 48.6 | 26.1 | 36.6, 31.0 |
-| slow 1.08 V | 54.7, 33.3 | 20.3 | 0.437 | 34.8, 23.6 | 65.8, 48.6 | 24.2 | 38.5, 33.6 |
-| slow 1.20 V | 56.6, 33.1 | 20.0 | 0.507 | 35.6, 23.5 | 67.3, 48.5 | 24.0 | 38.7, 33.5 |
-| fast 1.08 V | 58.3, 34.4 | 22.5 | 0.460 | 31.8, 20.4 | 67.8, 48.8 | 27.5 | 34.6, 28.8 |
-| fast 1.20 V | 60.3, 34.3 | 22.5 | 0.530 | 32.7, 20.3 | 69.4, 48.7 | 27.4 | 35.0, 28.8 |
+The tables give its figures of 2026-12-23 at the sizes of `layout/sizes.tcl`, for the drawing before and after the rework of the varactor column and the rows described above. The written cell is the same for both. Each cell gives C_max, C_min and the range in fF, then the least Q.
 
-The staggered taps were chosen for the 3 µm element. On the short-channel element they bring the slope ratio at tt and 1.2 V down from 63.4, with every gate at 0.75 · VDD, to 21.4. That misses the 20 that `tests/test_finecap.py` asks for, so the test is a listed miss until the taps are chosen again for the new element.
+| Quasi-static | Written | Extracted, before | Extracted, after |
+|---|---|---|---|
+| tt, 1.2 V | 108.3, 49.7, 58.5, Q 45.2 | 114.3, 64.2, 50.2, Q 43.8 | 113.2, 62.9, 50.3, Q 43.6 |
+| slow, 1.08 V | 103.0, 49.0, 54.0, Q 48.5 | 110.3, 64.0, 46.3, Q 46.0 | 109.2, 62.7, 46.4, Q 45.7 |
+| fast, 1.2 V | 110.8, 50.7, 60.1, Q 42.5 | 116.0, 64.4, 51.6, Q 42.4 | 114.9, 63.2, 51.7, Q 42.2 |
 
-The extracted cell adds about 10 fF to C_max and 15 fF to C_min. `sizing/fine_parasitics.py` sums the capacitors of an extracted fine array by the nets at their ends, and you run it as `.venv/bin/python sizing/fine_parasitics.py build/extracted/quelt_finecap.spice`. On the extraction of 2026-12-23 each gate node has 4.1 to 5.1 fF to AC ground, of which 3.2 to 3.9 fF go to VSS and 0.8 to 1.1 fF to VTUNE. Each gate node also couples 0.55 fF to its partner across the centre line and 0.6 fF to each gate node of the rows beside it, and 0.87 to 1.02 fF to its own tank node. Each tank node has 5.5 fF to VSS. A lone 10 µm cap_cmim, extracted by Magic alone (`ext2spice cthresh 0`), has 2.13 fF from its bottom plate and 1.37 fF from its top plate to the substrate, so most of both figures belongs to the kit's MIM itself. Under the RF model, written onto every varactor line at tt and 1.2 V, the written cell gives 80.2 and 40.9 fF with a Q of 17.5 and 16.0, and the extracted cell 81.9 and 48.2 fF with a Q of 22.8 and 25.2.
+| RF model | Written | Extracted, before | Extracted, after |
+|---|---|---|---|
+| tt, 1.2 V | 131.2, 53.7, 77.5, Q 10.5 | 128.3, 58.2, 70.1, Q 13.7 | 127.2, 56.9, 70.3, Q 13.5 |
+| slow, 1.08 V | 124.8, 52.8, 72.0, Q 9.6 | 122.7, 57.8, 64.9, Q 12.4 | 121.5, 56.5, 65.1, Q 12.2 |
+| fast, 1.2 V | 133.8, 54.8, 79.0, Q 10.4 | 130.5, 58.8, 71.7, Q 13.7 | 129.5, 57.5, 71.9, Q 13.5 |
+
+The rework takes 1.2 to 1.3 fF off the extracted C_min at every point and gives back 0.1 to 0.2 fF of range, and the least Q falls by 0.2 to 0.3. The extracted quasi-static least Q lies at VTUNE = 0.15 V, where the varactors are largest and the gate contacts and vias carry the most current, so the band keeps two rows of contacts and each stack six cuts a level. A scratch build of the earlier drawing with 1.18 µm bands, which hold one row of vias a stack, gave 35.5 at tt and 1.2 V. The cell is 59.70 µm × 124.66 µm (7441.9 µm²), against 59.60 µm × 129.81 µm (7737.0 µm²) before. The slope ratio at tt and 1.2 V is 44.3 on the written cell and 56.9 on the extraction, before and after. `tests/test_finecap.py` finds 44.3 with the chosen taps against 84.0 with every tap at 15 of 20, with the tank at 0.544 V, which misses the 20 it asks for, so that test stays a listed miss until the tank budget chooses the taps again.
+
+`sizing/fine_parasitics.py` shows where the extracted cell's extra capacitance comes from. It sums the capacitors of the extraction by the nets at their ends. With `--written` it also runs the deck at the three points on the written cell, on the extraction and on copies of the extraction without one group of wire capacitors each, or with the wire resistors shorted. With `--gds` it cuts the vias and contacts of the gate and tank nets in a copy of the layout (`sizing/fine_split.py`), parts each MIM's plates from the metal they feed, labels every piece and extracts that copy with Magic alone (`sizing/fine_split.tcl`), which splits the wire capacitance by piece. Run it as `.venv/bin/python sizing/fine_parasitics.py build/extracted/quelt_finecap.spice --written build/spice/quelt_finecap.spice --gds build/gds/quelt_finecap.gds --build build/fine_parasitics`. The tables give its figures of 2026-12-23 for the drawing before and after the rework. In each row of the first table, the first figure is the extraction less the copy without that part, and AC ground is VSS, VTUNE and the ladder's nets.
+
+| Part, at tt and 1.2 V | C_max (fF), before, after | C_min (fF), before, after | Range (fF), before, after |
+|---|---|---|---|
+| gate nodes to AC ground | +9.35, +8.98 | +11.41, +10.97 | −2.06, −1.98 |
+| gate to gate across the centre line | +2.04, +1.64 | +2.48, +1.99 | −0.45, −0.36 |
+| gate to gate on the same side | 0.00, 0.00 | 0.00, 0.00 | 0.00, 0.00 |
+| gate nodes to tank nodes | +0.19, +0.19 | +0.14, +0.14 | +0.05, +0.05 |
+| tank nodes to AC ground | +3.03, +2.70 | +3.03, +2.70 | 0.00, 0.00 |
+| LP to LN | 0.00, 0.00 | 0.00, 0.00 | 0.00, 0.00 |
+| all wire capacitance | +14.68, +13.56 | +17.17, +15.87 | −2.49, −2.32 |
+| all wire resistance | −0.04, −0.04 | −0.02, −0.02 | −0.03, −0.03 |
+| netlist form (the copy with no wiring, less the written cell) | −8.56, −8.56 | −2.70, −2.70 | −5.86, −5.86 |
+| extraction less written cell | +6.07, +4.95 | +14.45, +13.15 | −8.38, −8.20 |
+
+| Net, from the sums by net | Before (fF) | After (fF) |
+|---|---|---|
+| gate node to VSS | 4.98 to 5.67 | 4.77 to 5.56 |
+| gate node to VTUNE | 1.48 to 1.75 | 1.34 to 1.65 |
+| gate node to the ladder and taps, and to nets that touch no device | 0.08 to 0.18 | 0.08 to 0.17 |
+| gate node to its partner across the centre line | 0.77 | 0.61 |
+| gate node to its own tank node | 1.18 to 1.33 | 1.21 to 1.39 |
+| tank node to VSS | 5.60 | 4.96 |
+| tank node to VTUNE | 0.31 | 0.28 |
+| LP to LN, directly | 0 | 0 |
+
+| Piece, from the Magic split | To AC ground (fF), before, after | To the other side's gate (fF), before, after |
+|---|---|---|
+| MIM bottom plate, the kit's Metal5, a gate node | 2.93, 2.86 | 0.01, 0.01 |
+| gate poly of the bands and end caps, a gate node | 1.93, 1.78 | 0.18, 0.15 |
+| band Metal1 pads, a gate node | 0.62, 0.67 | 0.22, 0.20 |
+| via stacks, Metal2 to Metal4, a gate node | 0.62, 0.55 | 0.26, 0.18 |
+| Metal5 gate and head wires, a gate node | 0.56, 0.51 | 0.10, 0.07 |
+| resistor head and its stack, a gate node | 0.30, 0.29 | 0, 0 |
+| MIM top plates, the kit's TopMetal1 and its vias, a tank node | 5.53, 5.25 | |
+| TopMetal1 strap, a tank node | 0.53, 0.14 | |
+
+The Magic split agrees with the sums of the sign-off extraction within 0.2 % for the gate nodes and the tank nodes. A lone 14 µm cap_cmim, extracted by Magic alone (`ext2spice cthresh 0`), has 3.32 fF from its bottom plate and 1.95 fF from its top plate to the substrate. The kit's plates are therefore most of what is left. In the reworked array they hold 2.86 of the 6.66 fF that each gate node has to AC ground and 5.25 of the 5.39 fF of each tank node, which by each group's share come to about 4.7 fF and 2.6 fF of the 15.9 fF that the wiring adds to C_min at tt and 1.2 V. Most of the range that the extraction takes away (5.86 of 8.20 fF) is not wiring but the netlist's form, one instance a finger against the written two-finger instances, which the copy with every wire removed shows. What the rework cut lies in the stacks, the gate poly, the Metal5 wires, the coupling across the centre line, the tank straps and the plates' edges, which the tighter rows screen. The band's Metal1 pads grew, because they now reach out to stacks farther from the centre line. Coupling between gates on the same side, which the tighter rows raise between neighbouring plates, changes nothing at 10 GHz.
 
 ## Pair parasitics
 
@@ -295,7 +339,7 @@ The Magic split agrees with the sign-off extraction's totals within 0.7 %. In th
 | `layout/` | `sizes.tcl` and one build script a cell |
 | `checks/` | ring check, netlist check, plain extraction script |
 | `benches/` | benches and `models/tank_inductor.spice` |
-| `sizing/` | unit, bank, fine array, pair and mirror decks, `simulate.py` (runs them), `tank.py` (equations 1 and 2, the budget and the report), `mirror.py` (the mirror's figures and Monte Carlo), `fine_parasitics.py` (the fine array's extracted capacitance by net), `driver_parasitics.py` (where the extracted driver's input load comes from), `pair_parasitics.py` with `pair_split.py` and `pair_split.tcl` (the pair's extra capacitance and loss by part and by piece) and the review study |
+| `sizing/` | unit, bank, fine array, pair and mirror decks, `simulate.py` (runs them), `tank.py` (equations 1 and 2, the budget and the report), `mirror.py` (the mirror's figures and Monte Carlo), `fine_parasitics.py` with `fine_split.py` and `fine_split.tcl` (the fine array's extra capacitance by net, by part and by piece), `fine_compare.py` (the written and extracted fine array under both MOS models), `driver_parasitics.py` (where the extracted driver's input load comes from), `pair_parasitics.py` with `pair_split.py` and `pair_split.tcl` (the pair's extra capacitance and loss by part and by piece) and the review study |
 | `signoff/` | `quelt.toml`, the locked limits and the pending list |
 | `doc/` | the design review table and the generated sizing report |
 | `tests/` | unit tests, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` |
