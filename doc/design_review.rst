@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the design review of the Quelt plan and of its second review. For each finding you find the case that fails, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row names the primitive or bench that will carry it, and the item stays on the pending list in ``signoff/pending`` until it is built and met.
+This table follows the findings of the design review of the Quelt plan, of its second review and of the review of the bank and driver. For each finding you find the case that fails, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row names the primitive or bench that will carry it, and the item stays on the pending list in ``signoff/pending`` until it is built and met.
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +72,36 @@ This table follows the findings of the design review of the Quelt plan and of it
      - medium
      - Make the inductor's resistors and the 50 Ω noiseless in both analyses, and compare pair noise at LP − LN and tail noise at LCT separately.
      - Not built yet. The noise bench carries the rule on the pending list. ``make studies`` shows the case (below).
+   * - 13
+     - The tank budget closed only under the kit's quasi-static MOS model; under its RF model the 3 µm fine-array channels kept 40 of 131 fF and the bottom of the band, the loop gain and the swing missed.
+     - high
+     - Judge every case under both models, with short-channel varactors and a bank that carries the range.
+     - ``make sizing`` (``sizing/tank.py``) evaluates every case on the written and extracted cells under both models and prints both sets of tables; the RF cases are judged on the extracted view and gate the pending row ``rf:tank_budget``. quelt_finecap now draws L = 0.25 µm varactors, five instances of two 2 µm fingers an element. ``tests/test_rf_budget.py`` checks the RF rewrite, the method choice, the correction, the tail and Kvco against hand values. ``make studies`` compares one element's RF-model Q with a distributed RC line (``sizing/element_q.py``, ``tests/test_element_q.py``). With the chosen sizes the band's ends, the overlap and the swing hold under both models, and the start-up loop gain (1.57 quasi-static, 1.40 RF, against 2) stays on the pending list as out of reach. The rf bench on the extracted quelt_vco is not built yet.
+   * - 14
+     - The RF result depends on the netlist's form: ng and pre_layout change the RF card's offsets and fringe term.
+     - high
+     - Run the pair, one unit and one fine element in both forms under both models, and use the form that agrees within 5 fF for the pair, or else the written RF-minus-quasi-static correction.
+     - The form study at the head of ``make sizing`` runs the three parts written with ng and one instance a finger (``sizing/forms.py``, ``split_fingers``) under both models at tt, slow and fast and prints C and G at 10 GHz. Neither form agrees (the written pair is 11 to 19 fF above its quasi-static value, one instance a finger 45 to 46 fF below), so the extracted RF view takes the written correction. ``tests/test_rf_budget.py`` checks the choice just past 5 fF and in both orders.
+   * - 15
+     - A short-channel fine array has a small C ratio, so its least C eats the top of the band and the bank needs an extracted m of 3 to 6.
+     - high
+     - Make the element's length a variable of the budget, print the m that each length needs beside the m the drawn bank reaches, and rework the bank for m.
+     - ``make sizing`` prints the needed and the drawn bank m for fine elements of 0.13, 0.15, 0.2 and 0.25 µm under both models. The unit was redrawn with its MIMs above and below the switch and the bank's buses over their own plates (``make breakdown`` splits its C_off), and the bank now reaches m = 3.48 after extraction at tt, against 2.57 needed quasi-statically and 2.63 under the RF model at L = 0.25 µm (5.6 and 19 at L = 0.13 µm).
+   * - 16
+     - With the tail at the centre tap's level in oscillation the 48 : 1 mirror made the core draw 5.0 to 5.1 mA.
+     - high
+     - Budget the tail at the tap's level in steady oscillation and hold the core at or below 4.9 mA at tt and 1.2 V.
+     - ``make sizing`` sweeps the extracted mirror against the tap (``sizing/tail_dc.sp``) and runs the extracted pair and mirror in steady oscillation with the rest of each case's tank (``sizing/tank_osc.sp``, read after the mirror's gate has settled). The core current case adds the fine array's ladder and 20 µA for the VB divider, and holds at 4.708 mA with the mirror at 44 : 1. ``tests/test_rf_budget.py`` checks the transient against an ideal tail and the current just past 4.9 mA. The current bench is not built yet.
+   * - 17
+     - The freq bench reads a tank that rings down as an oscillating one.
+     - high
+     - Start from half the expected swing, compare the first and last five periods, and treat a decaying case as not oscillating.
+     - Not built yet. The freq bench and its stand-in tank with a loop gain of 0.9 carry the rule on the pending list.
+   * - 18
+     - An RF rewrite of every MOS instance would take the 324 bank devices, the mirror and the driver into the NQS model.
+     - medium
+     - Rewrite only the pair, the live units and the fine array.
+     - ``sizing/forms.py`` writes rfmode = 1 only onto devices whose gate reaches a bit line (B0 to B2) through any depth of subcircuits, so the dummy units, the mirror and the driver stay quasi-static; ``make sizing`` prints the count of rewritten devices (28 written lines for the bank). ``tests/test_rf_budget.py`` checks a written bank with a dummy and a mirror device, a flat bank whose dummies are gated by VSS, and a netlist with no live device, which fails. The rf bench is not built yet.
 
 Findings 11 and 12
 ------------------

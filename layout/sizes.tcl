@@ -1,11 +1,11 @@
 # Primitive sizes
 
 # Cross-coupled pair: width and fingers of one device
-dict set quelt::sizes quelt_ccpair {width 122.5 length 0.13 fingers 20 rows 2 rail 1.6 strap 2.0}
+dict set quelt::sizes quelt_ccpair {width 110 length 0.13 fingers 20 rows 2 rail 1.6 strap 2.0}
 dict set quelt::sizes quelt_ccpair_small {width 10 length 0.13 fingers 8 rail 0.35}
 
 # Switched MIM unit: MIM side, switch width and fingers, pull-down, resistor length, pass device
-dict set quelt::sizes quelt_capunit {mim 4.9 switch 19.6 fingers 8 pulldown 1.0 resistor 20 pmos 1.0}
+dict set quelt::sizes quelt_capunit {mim 7.2 switch 26 fingers 10 pulldown 1.0 resistor 20 pmos 1.0}
 
 # Coarse bank: binary bits of the unit above, ringed by dummy units
 dict set quelt::sizes quelt_capbank3 {bits 3 ring 0.7}
@@ -16,11 +16,11 @@ dict set quelt::sizes quelt_ring {box {0 0 10 10} width 0.7}
 # Fine array: elements a side, one element's sizes, the ladder junction of each row's tap, ladder units and their length
 dict set quelt::sizes quelt_finecap {elements 4 mim 14 width 4 length 0.25 fingers 2 devices 5 resistor 60 taps {18 17 15 14} ladder 20 unit 8}
 
-# Core: tail current in mA and fixed MIM in fF across the tank
-dict set quelt::sizes quelt_vco_core {tail 4.8 fixed 0}
+# Core: fixed MIM in fF across the tank
+dict set quelt::sizes quelt_vco_core {fixed 0}
 
 # Top mirror: output units for each reference unit, reference units, finger width, length and fingers of a unit
-dict set quelt::sizes quelt_pmirror {ratio 48 reference 2 finger 6 length 0.3 fingers 2}
+dict set quelt::sizes quelt_pmirror {ratio 44 reference 2 finger 6 length 0.3 fingers 2}
 
 # Driver's npn pair: emitters a device, emitter length and the peak current in mA that the wiring carries
 dict set quelt::sizes quelt_npnpair {Nx 10 le 0.9 current 7}

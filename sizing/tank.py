@@ -1066,18 +1066,33 @@ def main(arguments=None):
     return status
 
 
+def case_key(name):
+    """The pending-list item of a case, such as startup_loop_gain."""
+    return "".join(letter if letter.isalnum() else "_" for letter in name.replace("-", "")).strip("_")
+
+
 def pending_verdict(unmet, path, row):
-    """Fail where an unmet case is not pending, or a pending row has nothing unmet under it."""
+    """Fail where an unmet case is not pending, or a pending row has nothing unmet under it.
+
+    A case is pending under the whole row or under the row narrowed to the case (ROW:case_key).
+    """
     path = Path(path)
     if not path.is_file():
         return 1, f"FAIL no pending list at {path}"
-    listed = any(line.split()[:1] == [row] for line in path.read_text().splitlines())
-    if unmet and not listed:
-        return 1, f"FAIL {len(unmet)} case(s) unmet ({', '.join(entry['case'] for entry in unmet)}) and {row} is not pending"
-    if not unmet and listed:
+    keys = [line.split()[0] for line in path.read_text().splitlines() if line.split() and not line.startswith("#")]
+    whole = row in keys
+    narrowed = {key.split(":")[-1] for key in keys if key.startswith(row + ":")}
+    names = {case_key(entry["case"]) for entry in unmet}
+    missing = sorted(name for name in names if not whole and name not in narrowed)
+    if missing:
+        return 1, f"FAIL {len(missing)} case(s) unmet ({', '.join(missing)}) and not pending under {row}"
+    if whole and not unmet:
         return 1, f"FAIL every case is met, so {row} must leave the pending list"
+    stale = sorted(narrowed - names)
+    if stale:
+        return 1, f"FAIL {', '.join(f'{row}:{name}' for name in stale)} must leave the pending list, because the case is met"
     if unmet:
-        return 0, f"{len(unmet)} case(s) unmet ({', '.join(entry['case'] for entry in unmet)}), listed as pending under {row}"
+        return 0, f"{len(unmet)} case(s) unmet ({', '.join(sorted(names))}), listed as pending under {row}"
     return 0, "all cases met"
 
 

@@ -233,6 +233,18 @@ def test_unmet_case_must_be_pending(model):
     assert tank.pending_verdict([], CASES / "absent", row)[0] == 1
 
 
+def test_pending_rows_narrowed_to_a_case():
+    print("sizing test: a row narrowed to one case covers that case only, and goes once the case is met")
+    row = tank.PENDING_ROWS["quasi-static"]
+    listed = CASES / "pending_narrowed"
+    assert tank.case_key("start-up loop gain") == "startup_loop_gain"
+    assert tank.pending_verdict([{"case": "start-up loop gain"}], listed, row)[0] == 0
+    assert tank.pending_verdict([{"case": "start-up loop gain"}, {"case": "overlap"}], listed, row)[0] == 1
+    assert tank.pending_verdict([], listed, row)[0] == 1
+    assert tank.pending_verdict([{"case": "top of band"}], listed, tank.PENDING_ROWS["rf"])[0] == 0
+    assert tank.pending_verdict([{"case": "bottom of band"}], listed, tank.PENDING_ROWS["rf"])[0] == 1
+
+
 def test_sizes_are_read_from_the_size_file():
     sizes = tank.read_sizes(ROOT / "layout" / "sizes.tcl")
     assert float(sizes["quelt_ccpair"]["width"]) > 0

@@ -9,11 +9,11 @@ Each primitive is one Tcl procedure. It draws its cell with kit devices placed b
 | Cell | Procedure | Ports | Contents |
 |---|---|---|---|
 | quelt_ring | `quelt::ring box width` | VSS | closed substrate guard ring (pSD Activ, contacts, Metal1) around a box |
-| quelt_ccpair | `quelt::ccpair width length fingers rows rail strap` | LP, LN, VSS | sg13_lv_nmos cross-coupled pair, 2 × 122.5 µm at L = 0.13 µm in 20 fingers of 6.125 µm on two rows, in a guard ring |
+| quelt_ccpair | `quelt::ccpair width length fingers rows rail strap` | LP, LN, VSS | sg13_lv_nmos cross-coupled pair, 2 × 110 µm at L = 0.13 µm in 20 fingers of 5.5 µm on two rows, in a guard ring |
 | quelt_ccpair_small | the same | LP, LN, VSS | the same procedure at 2 × 10 µm in 8 fingers of 1.25 µm |
-| quelt_capunit | `quelt::capunit mim switch fingers pulldown resistor pmos` | LP, LN, EN, VB, VDD, VSS | switched MIM unit of the coarse bank: two 4.9 µm cap_cmim, a 19.6 µm lv NMOS switch in 8 fingers, 1 µm pull-downs, two 20 µm rppd pull-ups and a 1 µm lv PMOS pass device to VB |
+| quelt_capunit | `quelt::capunit mim switch fingers pulldown resistor pmos` | LP, LN, EN, VB, VDD, VSS | switched MIM unit of the coarse bank: two 7.2 µm cap_cmim, a 26 µm lv NMOS switch in 10 fingers, 1 µm pull-downs, two 20 µm rppd pull-ups and a 1 µm lv PMOS pass device to VB |
 | quelt_capbank3 | `quelt::capbank unit bits ring` | LP, LN, B0, B1, B2, VB, VDD, VSS | 3-bit binary bank: 1, 2 and 4 repeated units for B0, B1 and B2 in one row, ringed by 20 dummy units |
-| quelt_pmirror | `quelt::pmirror ratio reference finger length fingers strap` | VDD, IBIAS, OUT, VSS | lv PMOS top mirror of the tail, 48 : 1 from 2 reference and 96 output units of 12 µm at L = 0.3 µm in two fingers, on two rows in an n-well tap ring |
+| quelt_pmirror | `quelt::pmirror ratio reference finger length fingers strap` | VDD, IBIAS, OUT, VSS | lv PMOS top mirror of the tail, 44 : 1 from 2 reference and 88 output units of 12 µm at L = 0.3 µm in two fingers, on two rows in an n-well tap ring |
 | quelt_finecap | `quelt::finecap elements mim width length fingers devices resistor taps ladder unit` | LP, LN, VTUNE, VDD, VSS | MOS fine-tuning array: four elements a side, each a 14 µm cap_cmim from the tank to a gate node, five lv NMOS varactor instances of 4 µm in two fingers at L = 0.25 µm from that node to VTUNE, and a 60 µm rppd to one tap of a ladder of twenty 8 µm rppd units between VDD and VSS |
 | quelt_npnpair | `quelt::npnpair Nx le current ring` | C1, C2, B1, B2, E, VSS | npn13G2 differential pair for the driver, two devices of ten 0.9 µm emitters mirrored about the centre line, emitters joined, wired for 7 mA a device, in a guard ring |
 | quelt_npnpair_small | the same | C1, C2, B1, B2, E, VSS | the same procedure at one emitter a device, wired for 1.5 mA |
@@ -38,7 +38,7 @@ The pass device, its n-well taps and the Metal3 rails VDD, VB and EN lie in a bi
 
 The bank places its seven active units in one row in the order B2 B1 B2 B0 B2 B1 B2, so that every bit's centroid lies on the middle unit. A dummy unit ends the row on each side, and a row of nine dummy units lies above and below, so that every active unit has the same neighbours. Each unit sits in its own guard ring, and neighbours share ring sides. A dummy's EN is tied to VSS at its lower pull-down's source, and its top plates are joined on TopMetal2 and tied to the ring above its right lane, so that no node of the bank floats. The tank buses are TopMetal2 lines 3 µm wide along the middle of the active units' plates, LP over the upper row of plates and LN over the lower one, with TopVia2 onto every plate under the bus. Over its own plates a bus is screened from the substrate by their TopMetal1, so only its runs across the lanes between units add capacitance to ground, and the two buses lie a plate and a switch apart. The bit lines B0 to B2 are Metal4 tracks under the middle row's VDD and VB rails, and each unit's EN rail jogs down to its track on Metal5 at the same place in every unit, so that LSB and MSB units see the same wiring. Metal5 straps join the three rows' VDD rails on the left edge and their VB rails on the right edge. LP and LN are labelled at the middle of the buses, where the core should take them.
 
-The mirror takes 100 µA out of IBIAS (the pin is sunk to VSS off the block) and gives 48 times that at OUT, which feeds the inductor's centre tap. The ratio is 48 rather than 46, because the start-up case of the tank budget needs a 4.8 mA tail with the extracted cells. The core then draws about 4.88 mA at tt (4.75 mA at OUT, 0.1 mA of reference, 14 µA of fine-array ladder and the VB divider), against 5.0 mA. Every unit is the same two-finger device, so the ratio comes from the unit count alone. Each row places half of the outputs on each side of one diode-connected reference unit, so the reference lies at the centroid of the outputs, and a dummy unit with its gate on VDD ends each row. The units abut on their sources, so a row is one diffusion. The second row is the mirror image of the first, and their gates meet in a Metal1 band between the rows. IBIAS enters that band at the reference through a Metal3 strap, so no bias current flows along the band. The OUT and VDD rails run over the rows on Metal2 to Metal3 straps at both ends of the cell. The labels sit on the left straps. Connect VDD to the straps at both ends if you can, so that each half of a row is fed from its own end. An n+ tap ring on VDD lines the n-well, and the substrate guard ring lies outside it.
+The mirror takes 100 µA out of IBIAS (the pin is sunk to VSS off the block) and gives 44 times that at OUT, which feeds the inductor's centre tap. The ratio is set by the core current in steady oscillation. There the centre tap falls to about 0.47 V, and the mirror's output conductance of about 0.96 mS raises its current, so at 48 : 1 the core drew 5.12 mA at tt and 1.2 V (`make sizing`, attempt 1 of the sizing report). At 44 : 1 it draws 4.71 mA there (the mirror with its reference, 14 µA of fine-array ladder and 20 µA for the VB divider), against the budget's 4.9 mA. The ratio must be even, because each row places half of its outputs on each side of its reference. Every unit is the same two-finger device, so the ratio comes from the unit count alone. Each row places half of the outputs on each side of one diode-connected reference unit, so the reference lies at the centroid of the outputs, and a dummy unit with its gate on VDD ends each row. The units abut on their sources, so a row is one diffusion. The second row is the mirror image of the first, and their gates meet in a Metal1 band between the rows. IBIAS enters that band at the reference through a Metal3 strap, so no bias current flows along the band. The OUT and VDD rails run over the rows on Metal2 to Metal3 straps at both ends of the cell. The labels sit on the left straps. Connect VDD to the straps at both ends if you can, so that each half of a row is fed from its own end. An n+ tap ring on VDD lines the n-well, and the substrate guard ring lies outside it.
 
 The fine array spreads the C-V step of its varactors over the VTUNE range by biasing their gates at different fractions of VDD. Row by row from the bottom, the elements of each side take the ladder's junctions 18, 17, 15 and 14 of 20, so the gates sit at 0.90, 0.85, 0.75 and 0.70 · VDD. The taps follow the supply, as the VTUNE range does, and the ladder draws about 14 µA at 1.2 V (tt). Each bias resistor shunts its gate node, so its length sets most of the cell's loss, and the kit's rppd model also puts part of the resistor body's capacitance on the gate node. At tt and 1.2 V the written cell's Q at 10 GHz is 45 to 66 over VTUNE (`sizing/fine_compare.py`, 2026-12-23). For the earlier array of six 10 µm elements it was 22 to 34 with 60 µm resistors and 7 to 13 with 20 µm ones, and 600 µm ones raised C_min from 34 fF to 90 fF (`sizing/finecap_cv.sp` on the written cell, 2026-12-23). The LP and LN elements of a row share one tap, where their tank signals cancel. The top tap is set by the slow corner at 1.08 V, where a gate higher than 0.95 · VDD starts to invert at VTUNE = VDD − 0.15 V.
 
@@ -147,7 +147,7 @@ The swing row meets its limit on the schematic (0.421 Vpp) and misses it after e
 
 ## Coarse bank capacitance
 
-`make breakdown` runs `sizing/unit_breakdown.py` on the extractions of `signoff extract`. For the unit it removes the MIMs from a copy of the extracted netlist, drives the off unit's switch nodes differentially at VB with `sizing/unit_breakdown.sp`, and deletes one class of element at a time. Each part below is the capacitance between the switch nodes that its deletion removes, where C_x = C_SP-SN + C_ground / 2 and m = 1 + C_mim / (2 · C_x). For the bank it deletes classes of wiring capacitors and runs `sizing/bank_ac.sp` at every code. Both decks run through `sizing/simulate.py`. The tables give the figures at 10 GHz of `make breakdown` (before, on the unit and bank as drawn at commit 43ff861, and after) on 2026-12-23, on the sizes of `layout/sizes.tcl`.
+`make breakdown` runs `sizing/unit_breakdown.py` on the extractions of `signoff extract`. For the unit it removes the MIMs from a copy of the extracted netlist, drives the off unit's switch nodes differentially at VB with `sizing/unit_breakdown.sp`, and deletes one class of element at a time. Each part below is the capacitance between the switch nodes that its deletion removes, where C_x = C_SP-SN + C_ground / 2 and m = 1 + C_mim / (2 · C_x). For the bank it deletes classes of wiring capacitors and runs `sizing/bank_ac.sp` at every code. Both decks run through `sizing/simulate.py`. The first two tables give the figures at 10 GHz of `make breakdown` on 2026-12-23 at the unit sizes of the bank issue (4.9 µm MIMs, 19.6 µm switch in 8 fingers), before the redraw (the unit and bank of commit 43ff861) and after it.
 
 | Part of the off unit's C_x, tt, 1.2 V (fF) | Before | After |
 |---|---|---|
@@ -180,59 +180,79 @@ What is left of the wiring across the open switch lies mostly in the switch's ow
 | 6.5 µm, 22 µm, 10 fingers, slow, 1.08 V, before | 35.47, 10.72 | 3.31 | 9.2 | 88.85, 261.91 | 2.95 |
 | 6.5 µm, 22 µm, 10 fingers, slow, 1.08 V, after | 35.61, 10.00 | 3.56 | 9.3 | 74.60, 254.14 | 3.41 |
 
-The 6.5 µm rows were built by setting the quelt_capunit line of `layout/sizes.tcl` to those sizes for the run only. The larger unit reaches a bank m above 3, but its Q_on is lower, because the switch grows less than the MIM, so moving to it is a decision of the tank budget.
+The 6.5 µm rows were built by setting the quelt_capunit line of `layout/sizes.tcl` to those sizes for the run only. A larger unit reaches a bank m above 3, but its Q_on is lower, because the switch grows less than the MIM. The tank budget chose 7.2 µm MIMs and a 26 µm switch in 10 fingers. At those sizes `make breakdown` on 2026-12-23 gives the figures below at slow and 1.08 V, where the start-up case lies. The switch holds 59 % of the off unit's C_x and the wiring 36 %, and the extraction takes the unit's m from 6.10 written to 3.74 and its Q_on · (m − 1) at slow from 51 to 24.
+
+| Part of the off unit's C_x, chosen sizes, slow, 1.08 V | C_x (fF) | Share |
+|---|---|---|
+| switch | 8.60 | 59 % |
+| pull-downs | 0.40 | 3 % |
+| pull-up resistors and pass device | 0.39 | 3 % |
+| wiring, SP to SN | 3.19 | 22 % |
+| wiring, SP and SN to ground | 2.07 | 14 % |
+| total, extracted | 14.65 | |
+| total, written subcircuit | 8.37 | |
+
+| Chosen sizes, slow, 1.08 V | C code 0 (fF) | C code 7 (fF) | m | Q code 7 |
+|---|---|---|---|---|
+| extracted bank | 84.83 | 308.14 | 3.63 | 8.7 |
+| bank less seven extracted units | 3.52 | 3.75 | | |
 
 ## Tank sizing
 
-`make sizing` sizes the tank from simulation and writes `doc/sizing.rst`. It runs `.ac` sweeps from 2 to 20 GHz of the unit's differential admittance on and off, of the bank at every code and of the fine array at every VTUNE step of 30 mV, and `.op` and `.ac` runs of the pair, each at tt, slow and fast and at 1.08 V and 1.2 V. Each cell is run on its written subcircuit and on the extraction of `signoff extract`. The budget then solves four cases of the tank at their own resonance, at every corner and supply, with the extracted bank, fine array and pair. The tables give the figures of `make sizing` on 2026-12-22. They were made with the earlier fine array of 1.9 µm × 3 µm elements on 16 µm MIMs, and `make sizing` has not been run on the redrawn array or the redrawn pair.
+`make sizing` sizes the tank from simulation and writes `doc/sizing.rst`. It runs `.ac` sweeps from 2 to 20 GHz of the unit's differential admittance on and off, of the bank at every code, of the fine array at every VTUNE step of 30 mV, of the pair on the top mirror and of the driver's input, each at tt, slow and fast and at 1.08 V and 1.2 V, on the written subcircuits and on the extractions of `signoff extract`. It runs every tank part under the kit's quasi-static MOS model and, with `rfmode = 1` written onto the tank's live devices only (the pair, the fine array and the bank units whose gates reach B0 to B2), under its RF model. The budget then solves each case at its own resonance with the inductor model, the driver's extracted input, 10 fF of lossless tank wiring and the tail at the centre tap's level in steady oscillation, and judges it at its worst corner and supply with the extracted cells under both models. The tables give the figures of `make sizing` on 2026-12-23 at the sizes of `layout/sizes.tcl`.
 
-| Case | Worst point | Value | Requirement | Margin |
+| Case | Quasi-static: worst point, value | Margin | RF model: worst point, value | Margin |
 |---|---|---|---|---|
-| top of band (code 0) | fast, 1.08 V | 11.153 GHz | ≥ 10.8 GHz + 1.5 % | +1.8 % |
-| bottom of band (code 7) | fast, 1.08 V | 9.040 GHz | ≤ 9.2 GHz − 1.5 % | +0.2 % |
-| overlap, ΔC_fine / ΔC_lsb | slow, 1.08 V | 10.1 | ≥ 1.4 | +620 % |
-| start-up loop gain | slow, 1.08 V | 2.04 | ≥ 2 | +1.9 % |
-| start-up swing | slow, 1.08 V | 1.108 Vpp | ≥ 0.75 Vpp | +48 % |
+| top of band (code 0), ≥ 10.962 GHz | slow, 1.08 V, 11.344 GHz | +3.5 % | fast, 1.08 V, 11.012 GHz | +0.5 % |
+| bottom of band (code 7), ≤ 9.062 GHz | fast, 1.08 V, 9.025 GHz | +0.4 % | fast, 1.08 V, 8.737 GHz | +3.5 % |
+| overlap, ΔC_fine / ΔC_lsb ≥ 1.4 | slow, 1.08 V, 1.454 | +3.9 % | slow, 1.08 V, 2.046 | +46 % |
+| fine span ≤ 2.5 LSB (quasi-static only) | fast, 1.2 V, 2.029 | +23 % | | |
+| start-up loop gain ≥ 2 | slow, 1.08 V, 1.57 | −21.7 %, pending | slow, 1.08 V, 1.40 | −29.9 %, pending |
+| start-up swing ≥ 0.75 Vpp | slow, 1.08 V, 0.874 Vpp | +16.5 % | slow, 1.08 V, 0.782 Vpp | +4.3 % |
+| core current ≤ 4.9 mA at tt, 1.2 V | 4.708 mA | +4.1 % | | |
 
-| Figure at 10 GHz, tt, 1.2 V | Schematic | Extracted |
-|---|---|---|
-| unit C_on, C_off (fF) | 18.36, 4.77 | 18.92, 7.39 |
-| unit m (equation 1) | 3.85 | 2.56 |
-| unit Q_on · (m − 1) | 75.9 | 35.5 |
-| A of equation 2 (GHz), paper's 130 nm value 40 | 42.4 | 36.3 |
-| bank C at code 0 and code 7 (fF) | 33.4, 128.5 | 56.1, 137.1 |
-| bank m = C7 / C0 | 3.85 | 2.44 |
-| fine array C_max, C_min (fF) | 180.2, 33.8 | 213.0, 72.8 |
-| pair C, differential (fF) | 199.7 | 222.0 |
+| Figure at 10 GHz, tt, 1.2 V | Written | Extracted | Extracted, RF model |
+|---|---|---|---|
+| unit C_on, C_off (fF) | 39.27, 6.73 | 40.05, 11.18 | 40.04, 11.62 |
+| unit m (equation 1) | 5.84 | 3.58 | 3.45 |
+| unit Q_on · (m − 1) | 79.5 | 35.6 | 33.7 |
+| bank C at code 0 and code 7 (fF) | 47.1, 274.9 | 81.8, 284.2 | 84.8, 284.2 |
+| bank m = C7 / C0 | 5.84 | 3.47 | 3.35 |
+| fine array C_max, C_min (fF) | 108.3, 49.7 | 113.2, 62.9 | 136.1, 66.8 |
+| pair C, differential (fF) | 179.6 | 182.7 | 197.7 |
+| driver input C (fF), parallel R (kΩ) | 50.0, 4.37 | 54.3, 3.95 | as quasi-static |
+| Kvco at mid-VTUNE, code 4 (GHz/V) | | 1.17 | 1.53 |
 
-The extraction still takes much of the tuning range away from the bank, mostly in the switch's own source and drain strips and in the plates (section Coarse bank capacitance). The bank adds 4.4 to 4.7 fF across the tank to its seven units. The fine array's MIM bottom plates add about 6 fF each to the gate nodes. The budget therefore closes with a small bank unit (4.9 µm MIMs, 19.6 µm switch), a fine array of six elements a side that spans about ten LSB steps, a pair of 2 × 122.5 µm and a tail of 4.8 mA. The margin at the bottom of the band is thin (+0.2 %). Kvco is high, because the fine array does most of the tuning. No design of the proposal grid keeps the fine array at or below 2.5 LSB steps.
+The RF figures of the extracted cells are their extracted quasi-static admittance plus each part's written RF-minus-quasi-static difference. The report's form study shows why: neither the written netlist (ng = 2 for the pair) nor one instance a finger (ng = 1, pre_layout = 0, as extraction writes it) gives an RF capacitance of the pair within 5 fF of its written quasi-static one (+11 to +19 fF and −45 to −46 fF). `sizing/forms.py` writes both forms and the RF rewrite, and `sizing/element_q.py` (`make studies`) checks one fine element's RF-model Q against a distributed RC line built from its channel conductance, within 2 %.
 
-The budget uses the kit's quasi-static MOS model. Under its RF model (`rfmode = 1`), one 3 µm varactor pair kept only 13.4 fF of its 31.1 fF at VTUNE = 0.15 V and 10 GHz, because the long channel can't follow. The short-channel element of the redrawn array gives 13.4 fF under the RF model against 9.4 fF quasi-statically, and `tests/test_finecap.py` checks that it keeps its capacitance. The tail in the budget is the ideal 4.8 mA, and the mirror gives 4.75 mA at tt. The driver's input is the plan's lossless 50 fF. The drawn driver gives 50.0 fF and 4.37 kΩ across the tank at 10 GHz and tt (`make studies`, schematic), and that loss is not in the budget yet.
+The tuning range now lies in the bank. The fine array spans 1.45 to 2.03 LSB steps under the quasi-static model and 2.05 to 2.82 under the RF model, whose larger C-V width offset gives the short-channel varactors 30 to 45 % more range. The budget prints, for fine elements of 0.13, 0.15, 0.2 and 0.25 µm, the bank m that closes the band beside the m the drawn bank reaches. At the drawn 0.25 µm it needs 2.57 quasi-statically and 2.63 under the RF model, against 3.48 and 3.35 drawn. At 0.13 µm the array's small C ratio would need 5.6 quasi-statically and 19 under the RF model.
+
+The start-up loop gain misses 2 under both models and is on the pending list. The tank at code 7 is 154 Ω at slow, 1.08 V and 8.72 GHz: the inductor 272 Ω, the bank 587 Ω, the pair's own loss 1355 Ω, the driver 4246 Ω and the fine array 8064 Ω. The pair gives gm/2 = 10.2 mS at the 4.36 mA that the 44 : 1 mirror delivers there. The report's section Sizing attempts records four attempts and the analysis. The swing, the band's ends and the overlap hold under both models, and the swing of a transient of the extracted pair and mirror with the rest of the same tank at code 7 (1.12 to 1.46 Vpp) lies above the predicted one (0.87 to 1.09 Vpp), while its frequency lies within 0.7 % of the budget's.
 
 ## Top mirror sizing
 
-`make mirror` runs `sizing/mirror_dc.sp` at tt, slow and fast, each at 1.08 V and 1.2 V, on the written subcircuit and on the extraction of `signoff extract`, and `sizing/mirror_mc.sp` on the written subcircuit with the kit's mismatch library (100 samples, seed 11). IBIAS sinks 100 µA. It fails when the output leaves saturation with 0.45 V across it at any point. The tables give the figures of `make mirror` on 2026-12-22, written subcircuit unless marked.
+`make mirror` runs `sizing/mirror_dc.sp` at tt, slow and fast, each at 1.08 V and 1.2 V, on the written subcircuit and on the extraction of `signoff extract`, and `sizing/mirror_mc.sp` on the written subcircuit with the kit's mismatch library (100 samples, seed 11). IBIAS sinks 100 µA. It fails when the output leaves saturation with 0.45 V across it at any point. The tables give the figures of `make mirror` on 2026-12-23 at 44 : 1, written subcircuit unless marked.
 
 | Point | V_SG (V) | I_OUT (mA) | Ratio at V_OUT = VDD − 0.5 V | Ratio over V_OUT 0.45 to 0.75 V | Margin at 0.45 V across (V) | Margin at V_OUT = 0.75 V (V) | g_out (mS) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V | 0.548 | 4.752 | 47.52 | 46.97 to 49.71 | 0.260 | 0.260 | 1.050 |
-| tt, 1.08 V | 0.548 | 4.752 | 47.52 | 45.34 to 48.75 | 0.260 | 0.140 | 1.050 |
-| slow, 1.2 V | 0.554 | 4.754 | 47.54 | 47.06 to 49.40 | 0.221 | 0.221 | 0.908 |
-| slow, 1.08 V | 0.554 | 4.754 | 47.54 | 45.58 to 48.59 | 0.221 | 0.101 | 0.908 |
-| fast, 1.2 V | 0.517 | 4.780 | 47.80 | 47.17 to 50.33 | 0.287 | 0.287 | 1.208 |
-| fast, 1.08 V | 0.517 | 4.780 | 47.80 | 45.34 to 49.22 | 0.287 | 0.167 | 1.208 |
-| tt, 1.2 V, extracted | 0.553 | 4.758 | 47.58 | 47.03 to 49.80 | 0.257 | 0.257 | 1.065 |
-| slow, 1.08 V, extracted | 0.558 | 4.759 | 47.59 | 45.59 to 48.66 | 0.218 | 0.099 | 0.923 |
+| tt, 1.2 V | 0.548 | 4.356 | 43.56 | 43.05 to 45.56 | 0.260 | 0.260 | 0.963 |
+| tt, 1.08 V | 0.548 | 4.356 | 43.56 | 41.57 to 44.68 | 0.260 | 0.140 | 0.963 |
+| slow, 1.2 V | 0.554 | 4.358 | 43.58 | 43.14 to 45.28 | 0.221 | 0.221 | 0.833 |
+| slow, 1.08 V | 0.554 | 4.358 | 43.58 | 41.78 to 44.54 | 0.221 | 0.101 | 0.833 |
+| fast, 1.2 V | 0.517 | 4.381 | 43.81 | 43.24 to 46.14 | 0.287 | 0.287 | 1.107 |
+| fast, 1.08 V | 0.517 | 4.381 | 43.81 | 41.56 to 45.12 | 0.287 | 0.167 | 1.107 |
+| tt, 1.2 V, extracted | 0.552 | 4.361 | 43.61 | 43.10 to 45.63 | 0.257 | 0.257 | 0.974 |
+| slow, 1.08 V, extracted | 0.558 | 4.362 | 43.62 | 41.79 to 44.59 | 0.218 | 0.099 | 0.844 |
 
-The margin is the voltage across the output less the model's saturation voltage of one unit at that bias. The ratio sits 1 % below 48 at VDD − 0.5 V because the reference has its V_SG (about 0.55 V) across it and the outputs have 0.5 V. The extraction raises the ratio by 0.12 to 0.16 % and V_SG at the pins by 4.8 mV. IBIAS sits at VDD − V_SG, which is 0.53 V at slow and 1.08 V, so the off-block sink must work down to that.
+The margin is the voltage across the output less the model's saturation voltage of one unit at that bias. The ratio sits 1 % below 44 at VDD − 0.5 V because the reference has its V_SG (about 0.55 V) across it and the outputs have 0.5 V. IBIAS sits at VDD − V_SG, which is 0.53 V at slow and 1.08 V, so the off-block sink must work down to that.
 
 | Monte Carlo, 100 samples, seed 11 | Mean ratio | Sigma | Sigma (%) |
 |---|---|---|---|
-| tt, 1.2 V | 47.51 | 0.425 | 0.89 |
-| slow, 1.08 V | 47.54 | 0.378 | 0.79 |
-| fast, 1.2 V | 47.79 | 0.471 | 0.99 |
+| tt, 1.2 V | 43.60 | 0.360 | 0.83 |
+| slow, 1.08 V | 43.61 | 0.315 | 0.72 |
+| fast, 1.2 V | 43.86 | 0.405 | 0.92 |
 
-A Pelgrom estimate from the kit's mismatch coefficients gives 0.96 % at tt and 1.2 V. About three quarters of the variance comes from the threshold of the two reference units, and most of the rest from their drawn length, which the kit varies by 2 nm a device whatever its area.
+A Pelgrom estimate from the kit's mismatch coefficients gives 0.96 % at tt and 1.2 V. The tank budget takes the extracted mirror's output at the centre tap's level, which in steady oscillation lies 0.1 V below the static level (section Tank sizing).
 
 ## Fine array
 
@@ -296,6 +316,8 @@ The Magic split agrees with the sums of the sign-off extraction within 0.2 % for
 ## Pair parasitics
 
 `sizing/pair_parasitics.py` shows where the extracted pair's capacitance and loss come from. It runs `sizing/pair_ac.sp` through `sizing/simulate.py`, with the extracted top mirror feeding the tank inductor model, on the written subcircuit, on the extraction of `signoff extract`, and on copies of that extraction with chosen wire resistors shorted or wire capacitors removed. The loss is the `.ac` conductance plus gm / 2, with gm from `sizing/pair_op.sp` at the drawn width, as in the tank budget. It also cuts the vias and gate contacts of LP and LN in a copy of the layout, labels every piece, and extracts that copy with Magic, which splits the wire capacitance by piece. Run it as `.venv/bin/python sizing/pair_parasitics.py` after `make layouts` and `signoff extract signoff/quelt.toml quelt_ccpair quelt_pmirror`. The tables give its figures of 2026-12-23 at 8.9 GHz, differential, for the earlier pair and for the redrawn one.
+
+The figures of this section were measured on 2026-12-23 at the pair's earlier size of 2 × 122.5 µm, before the tank budget chose 2 × 110 µm. At 2 × 110 µm `make sizing` gives 172.4 fF written and 177.5 fF extracted at slow, 1.08 V and 10 GHz.
 
 | Point | Written: C (fF), loss (mS) | Earlier pair, extracted | Redrawn pair, extracted |
 |---|---|---|---|
