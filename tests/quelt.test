@@ -94,12 +94,12 @@ test ccpair-no-multiplier "no device of the pair carries m=" -body {
     lsearch -all [ccpair_lines width 122.5 fingers 20] *m=*
 } -result {}
 
-test ccpair-chosen "the sizes of both cells are accepted with fingers of 6.125 and 1.25 um" -body {
+test ccpair-chosen "the sizes of both cells are accepted with fingers of 5.5 and 1.25 um" -body {
     namespace eval ::quelt {variable sizes [dict create]}
     source [file join [file dirname [file dirname [file normalize [info script]]]] layout sizes.tcl]
     list [dict get [quelt::ccpair::derive [dict get $quelt::sizes quelt_ccpair]] finger] \
         [dict get [quelt::ccpair::derive [dict get $quelt::sizes quelt_ccpair_small]] finger]
-} -result {6.125 1.250}
+} -result {5.500 1.250}
 
 test ccpair-grid "every derived position lies on the 5 nm grid" -body {
     set plan [quelt::ccpair::derive {width 14.82 length 0.165 fingers 12 rows 2 rail 0.735 strap 1.105 x 0.005 y 0.015}]
