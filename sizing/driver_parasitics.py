@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import simulate  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "quelt_vco_drv"
@@ -18,26 +19,10 @@ POINTS = (("tt", 1.2), ("slow", 1.08))
 SIDES = (("INP", "bp"), ("INN", "bn"))
 INPUTS = {"INP", "INN"}
 BASES = {"bp", "bn"}
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 class ParasiticsError(RuntimeError):
     """A netlist or a simulator output that can't be read as the extracted driver."""
-
-
-def value(text, line):
-    """A SPICE number with an optional scale suffix."""
-    lowered = text.lower()
-    for suffix in sorted(UNITS, key=len, reverse=True):
-        if lowered.endswith(suffix):
-            number, scale = lowered[:-len(suffix)], UNITS[suffix]
-            break
-    else:
-        number, scale = lowered, 1.0
-    try:
-        return float(number) * scale
-    except ValueError:
-        raise ParasiticsError(f"unparsed value in '{line}'") from None
 
 
 def root(node):
@@ -88,7 +73,7 @@ class Netlist:
                 parameters = [word for word in words[1:] if "=" in word]
                 self.devices.append((words[0], nodes[:-1], nodes[-1], parameters))
             elif kind in "RC" and len(words) == 4:
-                entry = (words[0], words[1], words[2], value(words[3], line))
+                entry = (words[0], words[1], words[2], spice.value(words[3], line, ParasiticsError))
                 if words[0].startswith("Rw"):
                     self.wires.append(entry)
                 elif words[0].startswith("Cw"):

@@ -11,12 +11,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import simulate  # noqa: E402
+import spice  # noqa: E402
 import tank  # noqa: E402
 
 PORTS = ("LP", "LN", "VTUNE", "VDD", "VSS")
 TANKS = ("LP", "LN")
 GROUND = ("VSS", "VTUNE", "VDD", "ladder", "floating")
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 # Wire resistors stay below this, so a larger one is a tie that holds a floating net, not wiring
 WIRE_LIMIT = 1e6
@@ -48,21 +48,6 @@ class ParasiticsError(RuntimeError):
     """A netlist that can't be read as an extracted fine array."""
 
 
-def value(text, line):
-    """A SPICE number with an optional scale suffix."""
-    lowered = text.lower()
-    for suffix in sorted(UNITS, key=len, reverse=True):
-        if lowered.endswith(suffix):
-            number, scale = lowered[:-len(suffix)], UNITS[suffix]
-            break
-    else:
-        number, scale = lowered, 1.0
-    try:
-        return float(number) * scale
-    except ValueError:
-        raise ParasiticsError(f"unparsed value in '{line}'") from None
-
-
 def read(path):
     """Devices, wire joins and capacitors of one extracted subcircuit."""
     path = Path(path)
@@ -80,7 +65,7 @@ def read(path):
                 raise ParasiticsError(f"unparsed device line '{line}'")
             devices.append((nodes[-1], nodes[:-1]))
         elif kind in "RC" and len(words) == 4:
-            amount = value(words[3], line)
+            amount = spice.value(words[3], line, ParasiticsError)
             if kind == "C":
                 capacitors.append((words[1], words[2], amount))
             elif amount <= WIRE_LIMIT:
@@ -246,7 +231,7 @@ def variant(path, drop=(), short=False):
         kind = words[0][0].upper() if words and not words[0].startswith(("*", ".")) else ""
         if kind == "C" and extraction.group(words[1], words[2]) in drop:
             continue
-        if kind == "R" and short and value(words[3], line) <= WIRE_LIMIT:
+        if kind == "R" and short and spice.value(words[3], line, ParasiticsError) <= WIRE_LIMIT:
             line = f"{words[0]} {words[1]} {words[2]} {SHORT:g}"
         lines.append(line)
     return "\n".join(lines) + "\n"
@@ -339,7 +324,7 @@ def piece_sums(text, name="split netlist"):
             continue
         if len(words) != 4:
             raise ParasiticsError(f"{name}: unparsed capacitor '{line}'")
-        amount = value(words[3], line)
+        amount = spice.value(words[3], line, ParasiticsError)
         count += 1
         ends = [piece_of(node) for node in words[1:3]]
         for here, there in (ends, ends[::-1]):
@@ -398,7 +383,7 @@ def pieces(gds, build):
     if result.returncode != 0:
         raise ParasiticsError(f"fine_split.py failed: {(result.stdout + result.stderr).strip().splitlines()[-1:]}")
     environment = dict(os.environ, QUELT_GDS=f"{cell}.gds", QUELT_CELL=cell)
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(sizing / "fine_split.tcl")],
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(sizing / "split_extract.tcl")],
                             cwd=folder, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True,
                             timeout=600)
     (folder / "magic.log").write_text(result.stdout + result.stderr)

@@ -1,5 +1,5 @@
 # Netlist forms of the tank's MOS devices
-import re
+import spice
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -160,11 +160,10 @@ def microns(value, unit="u"):
 
 def length(value):
     """A length in metres from a netlist value such as 2.45u."""
-    match = re.fullmatch(r"([0-9.eE+-]+)(u|n|p)?", value)
-    if not match:
-        raise FormError(f"unparsed length '{value}'")
-    scale = {"u": 1e-6, "n": 1e-9, "p": 1e-12, None: 1.0}[match.group(2)]
-    return float(match.group(1)) * scale
+    try:
+        return spice.number(value)
+    except ValueError:
+        raise FormError(f"unparsed length '{value}'") from None
 
 
 def kit_junctions(width, fingers):

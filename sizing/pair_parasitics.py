@@ -11,13 +11,13 @@ from pathlib import Path
 import numpy as np
 
 import simulate
+import spice
 import tank
 
 ROOT = Path(__file__).resolve().parents[1]
 NETS = ("LP", "LN", "VSS")
 POINTS = (("slow", 1.08), ("fast", 1.2))
 FREQUENCY = 8.9e9
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 # Resistor paths, and the variants of the extracted netlist that the study simulates
 PATHS = ("gate", "drain", "rails", "source", "substrate")
@@ -38,21 +38,6 @@ VARIANTS = {
 
 class StudyError(RuntimeError):
     """A netlist that can't be read as an extracted pair, or a run that gave no figure."""
-
-
-def value(text, line):
-    """A SPICE number with an optional scale suffix."""
-    lowered = text.lower()
-    for suffix in sorted(UNITS, key=len, reverse=True):
-        if lowered.endswith(suffix):
-            number, scale = lowered[:-len(suffix)], UNITS[suffix]
-            break
-    else:
-        number, scale = lowered, 1.0
-    try:
-        return float(number) * scale
-    except ValueError:
-        raise StudyError(f"unparsed value in '{line}'") from None
 
 
 def net_of(node):
@@ -94,7 +79,7 @@ class Extracted:
                 self.devices.append({"name": words[0], "nodes": nodes[:4], "model": nodes[4],
                                      "parameters": [word for word in words[1:] if "=" in word]})
             elif keyword[0] in "rc" and len(words) == 4:
-                entry = {"name": words[0], "nodes": words[1:3], "value": value(words[3], line)}
+                entry = {"name": words[0], "nodes": words[1:3], "value": spice.value(words[3], line, StudyError)}
                 (self.resistors if keyword[0] == "r" else self.capacitors).append(entry)
             else:
                 raise StudyError(f"{name}: unparsed line '{line}'")
@@ -223,7 +208,7 @@ def split(text, name="split netlist"):
         if len(words) != 4:
             raise StudyError(f"{name}: unparsed capacitor '{line}'")
         ends = sorted((piece_of(words[1]), piece_of(words[2])), key=lambda end: (NETS.index(end[0]), end[1]))
-        amount = value(words[3], line)
+        amount = spice.value(words[3], line, StudyError)
         count += 1
         if ends[0][0] != ends[1][0]:
             sums[tuple(ends)] += amount
@@ -266,7 +251,7 @@ def layers(gds, build):
     if result.returncode != 0:
         raise StudyError(f"pair_split.py failed: {(result.stdout + result.stderr).strip().splitlines()[-1:]}")
     environment = dict(os.environ, QUELT_GDS=f"{cell}.gds", QUELT_CELL=cell)
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "sizing" / "pair_split.tcl")],
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "sizing" / "split_extract.tcl")],
                             cwd=folder, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True,
                             timeout=600)
     (folder / "magic.log").write_text(result.stdout + result.stderr)

@@ -256,20 +256,33 @@ def view_name(view, model):
     return view if model == "quasi-static" else f"{view} rf"
 
 
-def rf_include(build, view, kind, source):
-    """The part's netlist in the kit's RF form, written into the build, and its count of rewritten devices."""
+def write_form(build, name, kind, source, split=False, rf=False):
+    """A part's netlist, one instance a finger and in the kit's RF form as asked, written into the build.
+
+    Returns the netlist's path and the count of devices written in the RF form.
+    """
     source = Path(source)
     if not source.is_file():
         raise SimulationError(f"missing netlist {source}")
+    text = source.read_text()
+    count = 0
     try:
-        text, count = forms.rf_rewrite(source.read_text(), CELLS[kind], LIVE.get(kind))
+        if split:
+            text, _ = forms.split_fingers(text)
+        if rf:
+            text, count = forms.rf_rewrite(text, CELLS[kind], LIVE.get(kind))
     except forms.FormError as error:
         raise SimulationError(f"{source}: {error}") from None
     folder = Path(build) / "forms"
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{kind}_{view}_rf.spice"
+    path = folder / f"{name}.spice"
     path.write_text(text)
     return path, count
+
+
+def rf_include(build, view, kind, source):
+    """The part's netlist in the kit's RF form, written into the build, and its count of rewritten devices."""
+    return write_form(build, f"{kind}_{view}_rf", kind, source, rf=True)
 
 
 def pool_map(function, jobs, workers=None):
@@ -392,21 +405,8 @@ FORMS = ("written", "one instance a finger")
 
 def form_netlist(build, kind, source, form, model):
     """One part's netlist in a netlist form and a model, written into the build."""
-    source = Path(source)
-    if not source.is_file():
-        raise SimulationError(f"missing netlist {source}")
-    text = source.read_text()
-    try:
-        if form == "one instance a finger":
-            text, _ = forms.split_fingers(text)
-        if model == "rf":
-            text, _ = forms.rf_rewrite(text, CELLS[kind], LIVE.get(kind))
-    except forms.FormError as error:
-        raise SimulationError(f"{source}: {error}") from None
-    folder = Path(build) / "forms"
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"study_{kind}_{form.replace(' ', '_')}_{model}.spice"
-    path.write_text(text)
+    name = f"study_{kind}_{form.replace(' ', '_')}_{model}"
+    path, _ = write_form(build, name, kind, source, split=form == "one instance a finger", rf=model == "rf")
     return path
 
 

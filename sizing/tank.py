@@ -782,7 +782,7 @@ def main(arguments=None):
          ["Point", *[f"{form} (fF)" for form in simulate.FORMS]],
          [[point_name(point), *[f"{differences[form][point] * 1e15:+.1f}" for form in simulate.FORMS]]
           for point in simulate.STUDY_POINTS])
-    emit("RF method", note=f"Method: {method}. The {reason}.")
+    emit("RF method", note=f"Method: {method}. {reason[0].upper()}{reason[1:]}.")
 
     # Characterise every part
     print("sizing: simulating the unit, the bank, the fine array, the pair, the driver and the mirror")

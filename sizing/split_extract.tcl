@@ -1,4 +1,4 @@
-# Capacitance extraction of the split fine array
+# Capacitance extraction of a split layout
 gds read $env(QUELT_GDS)
 load $env(QUELT_CELL)
 select top cell

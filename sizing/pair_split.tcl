@@ -1,8 +1,0 @@
-# Capacitance extraction of the split pair
-gds read $env(QUELT_GDS)
-load $env(QUELT_CELL)
-select top cell
-extract all
-ext2spice cthresh 0
-ext2spice -o $env(QUELT_CELL).spice
-quit -noprompt

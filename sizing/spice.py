@@ -1,0 +1,19 @@
+# SPICE numbers
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix, such as 2.5u or 1meg; ValueError otherwise."""
+    lowered = text.lower()
+    for suffix in sorted(SCALES, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            return float(lowered[:-len(suffix)]) * SCALES[suffix]
+    return float(lowered)
+
+
+def value(text, line, error):
+    """A SPICE number, or the given error naming the line it came from."""
+    try:
+        return number(text)
+    except ValueError:
+        raise error(f"unparsed value in '{line}'") from None

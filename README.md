@@ -113,22 +113,20 @@ The sign-off command `signoff` is part of the toolset the project needs. It chec
 
 ## Results
 
-The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/run` on a fresh clone on 2026-12-23, with signoff 1.6c, except the quelt_capunit and quelt_capbank3 rows, which come from `signoff run signoff/quelt.toml --only drc,lvs,pex` after the unit and bank were redrawn, also on 2026-12-23.
+The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/run` on a fresh clone on 2026-12-23, with signoff 1.6c, at the sizes of `layout/sizes.tcl`.
 
 | Cell | DRC | LVS | Extraction | Area (µm²) | Wiring (fF) |
 |---|---|---|---|---|---|
 | quelt_ring | pass | open (see below) | pass | 131.33 | 0 |
-| quelt_ccpair | pass | pass | pass (RC) | 643.82 | 55.5 |
+| quelt_ccpair | pass | pass | pass (RC) | 609.82 | 53.1 |
 | quelt_ccpair_small | pass | pass | pass (RC) | 153.41 | 11.1 |
-| quelt_capunit | pass | pass | pass (RC) | 493.82 | 35.0 |
-| quelt_capbank3 | pass | pass | pass (RC) | 12602.85 | 898.2 |
+| quelt_capunit | pass | pass | pass (RC) | 491.55 | 39.6 |
+| quelt_capbank3 | pass | pass | pass (RC) | 12609.33 | 1018.6 |
 | quelt_finecap | pass | pass | pass (RC) | 7441.90 | 243.1 |
-| quelt_pmirror | pass | pass | pass (RC) | 1629.72 | 249.9 |
+| quelt_pmirror | pass | pass | pass (RC) | 1527.01 | 230.9 |
 | quelt_npnpair | pass | pass | pass (C) | 492.02 | 46.5 |
 | quelt_npnpair_small | pass | pass | pass (C) | 166.68 | 6.8 |
 | quelt_vco_drv | pass | pass | pass (RC) | 4851.14 | 300.3 |
-
-The quelt_finecap row comes from `signoff run signoff/quelt.toml --only drc,lvs,pex` on the array at its present sizes after the rework of its varactor column on 2026-12-23, the quelt_vco_drv row from the same command on the driver with its redrawn base and divider wiring, and the quelt_ccpair and quelt_ccpair_small rows from the same command on the redrawn pair, both on 2026-12-23, not from the fresh-clone run. The fresh-clone run gave 751.29 µm² and 77.8 fF for the earlier pair, and 251.59 µm² and 20.0 fF for its small cell.
 
 The ring_deleted fault is caught by `make check-rings`, and the cmim_spacing fault, which draws the bank's middle unit 8.52 µm to the left, by the kit's DRC (MIM.b among other rules). The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, and it does not compare resistor bodies, so `make check-netlists` checks the fingers of each device and the sizes of MIMs and resistors against a plain extraction.
 
@@ -274,7 +272,7 @@ The tables give its figures of 2026-12-23 at the sizes of `layout/sizes.tcl`, fo
 
 The rework takes 1.2 to 1.3 fF off the extracted C_min at every point and gives back 0.1 to 0.2 fF of range, and the least Q falls by 0.2 to 0.3. The extracted quasi-static least Q lies at VTUNE = 0.15 V, where the varactors are largest and the gate contacts and vias carry the most current, so the band keeps two rows of contacts and each stack six cuts a level. A scratch build of the earlier drawing with 1.18 µm bands, which hold one row of vias a stack, gave 35.5 at tt and 1.2 V. The cell is 59.70 µm × 124.66 µm (7441.9 µm²), against 59.60 µm × 129.81 µm (7737.0 µm²) before. The slope ratio at tt and 1.2 V is 44.3 on the written cell and 56.9 on the extraction, before and after. `tests/test_finecap.py` finds 44.3 with the chosen taps against 84.0 with every tap at 15 of 20, with the tank at 0.544 V, which misses the 20 it asks for, so that test stays a listed miss until the tank budget chooses the taps again.
 
-`sizing/fine_parasitics.py` shows where the extracted cell's extra capacitance comes from. It sums the capacitors of the extraction by the nets at their ends. With `--written` it also runs the deck at the three points on the written cell, on the extraction and on copies of the extraction without one group of wire capacitors each, or with the wire resistors shorted. With `--gds` it cuts the vias and contacts of the gate and tank nets in a copy of the layout (`sizing/fine_split.py`), parts each MIM's plates from the metal they feed, labels every piece and extracts that copy with Magic alone (`sizing/fine_split.tcl`), which splits the wire capacitance by piece. Run it as `.venv/bin/python sizing/fine_parasitics.py build/extracted/quelt_finecap.spice --written build/spice/quelt_finecap.spice --gds build/gds/quelt_finecap.gds --build build/fine_parasitics`. The tables give its figures of 2026-12-23 for the drawing before and after the rework. In each row of the first table, the first figure is the extraction less the copy without that part, and AC ground is VSS, VTUNE and the ladder's nets.
+`sizing/fine_parasitics.py` shows where the extracted cell's extra capacitance comes from. It sums the capacitors of the extraction by the nets at their ends. With `--written` it also runs the deck at the three points on the written cell, on the extraction and on copies of the extraction without one group of wire capacitors each, or with the wire resistors shorted. With `--gds` it cuts the vias and contacts of the gate and tank nets in a copy of the layout (`sizing/fine_split.py`), parts each MIM's plates from the metal they feed, labels every piece and extracts that copy with Magic alone (`sizing/split_extract.tcl`), which splits the wire capacitance by piece. Run it as `.venv/bin/python sizing/fine_parasitics.py build/extracted/quelt_finecap.spice --written build/spice/quelt_finecap.spice --gds build/gds/quelt_finecap.gds --build build/fine_parasitics`. The tables give its figures of 2026-12-23 for the drawing before and after the rework. In each row of the first table, the first figure is the extraction less the copy without that part, and AC ground is VSS, VTUNE and the ladder's nets.
 
 | Part, at tt and 1.2 V | C_max (fF), before, after | C_min (fF), before, after | Range (fF), before, after |
 |---|---|---|---|
@@ -361,7 +359,7 @@ The Magic split agrees with the sign-off extraction's totals within 0.7 %. In th
 | `layout/` | `sizes.tcl` and one build script a cell |
 | `checks/` | ring check, netlist check, plain extraction script |
 | `benches/` | benches and `models/tank_inductor.spice` |
-| `sizing/` | unit, bank, fine array, pair and mirror decks, `simulate.py` (runs them), `tank.py` (equations 1 and 2, the budget and the report), `mirror.py` (the mirror's figures and Monte Carlo), `fine_parasitics.py` with `fine_split.py` and `fine_split.tcl` (the fine array's extra capacitance by net, by part and by piece), `fine_compare.py` (the written and extracted fine array under both MOS models), `driver_parasitics.py` (where the extracted driver's input load comes from), `pair_parasitics.py` with `pair_split.py` and `pair_split.tcl` (the pair's extra capacitance and loss by part and by piece) and the review study |
+| `sizing/` | unit, bank, fine array, pair and mirror decks, `simulate.py` (runs them), `tank.py` (equations 1 and 2, the budget and the report), `mirror.py` (the mirror's figures and Monte Carlo), `fine_parasitics.py` with `fine_split.py` and `split_extract.tcl` (the fine array's extra capacitance by net, by part and by piece), `fine_compare.py` (the written and extracted fine array under both MOS models), `driver_parasitics.py` (where the extracted driver's input load comes from), `pair_parasitics.py` with `pair_split.py` and `split_extract.tcl` (the pair's extra capacitance and loss by part and by piece) and the review study |
 | `signoff/` | `quelt.toml`, the locked limits and the pending list |
 | `doc/` | the design review table and the generated sizing report |
 | `tests/` | unit tests, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` |
