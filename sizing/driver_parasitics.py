@@ -92,21 +92,9 @@ class Netlist:
 
         shorted is a set of net names, or "all". dropped takes the two net names of a wire capacitor.
         """
-        parent = {}
-
-        def find(node):
-            parent.setdefault(node, node)
-            while parent[node] != node:
-                parent[node] = parent[parent[node]]
-                node = parent[node]
-            return node
-
-        def join(first, second):
-            first, second = find(first), find(second)
-            if first != second:
-                # Keep the plain net name, so that the ports and probes stay as they are
-                keep, lose = sorted((first, second), key=lambda node: ("__" in node, node))
-                parent[lose] = keep
+        # Keep the plain net name, so that the ports and probes stay as they are
+        nodes = spice.Nodes(keep=lambda node: ("__" in node, node))
+        find, join = nodes.find, nodes.join
 
         kept_wires = []
         for name, first, second, ohms in self.wires:

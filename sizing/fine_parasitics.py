@@ -75,26 +75,19 @@ def read(path):
     return devices, joins, capacitors
 
 
-class Nets:
+class Nets(spice.Nodes):
     """Sub-nodes of the extraction joined into nets through their wire resistors."""
 
     def __init__(self, joins):
-        self.parent = {}
+        super().__init__(keep=lambda node: 0)
         for first, second in joins:
-            self.parent[self.find(first)] = self.find(second)
+            self.join(second, first)
 
     def name(self, net):
         """A readable name of a net: its shortest labelled sub-node, without the position suffix."""
         members = [node for node in self.parent if self.find(node) == net]
         best = min(members, key=lambda node: (node.startswith("net_"), len(node), node))
         return best.split("__")[0]
-
-    def find(self, node):
-        self.parent.setdefault(node, node)
-        while self.parent[node] != node:
-            self.parent[node] = self.parent[self.parent[node]]
-            node = self.parent[node]
-        return node
 
 
 def port_of(node):

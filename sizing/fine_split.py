@@ -4,17 +4,18 @@ from pathlib import Path
 
 import klayout.db as db
 
-# Layers of the kit: (GDS layer, datatype)
-POLY, CONT, POLYRES = (5, 0), (6, 0), (128, 0)
-METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = \
-    (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import split_layout  # noqa: E402
+from split_layout import (ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, POLY, TEXT, VIA1,  # noqa: E402
+                          VIA2, VIA3, VIA4)
+
+# Layers of the kit beyond the shared ones: (GDS layer, datatype)
+POLYRES = (128, 0)
 MIM, TOPMETAL1, TOPVIA2, TOPMETAL2 = (36, 0), (126, 0), (133, 0), (134, 0)
-ACTIV = (1, 0)
 CONDUCTORS = (POLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2)
 CUTS = {CONT: (POLY, METAL1), VIA1: (METAL1, METAL2), VIA2: (METAL2, METAL3), VIA3: (METAL3, METAL4),
         VIA4: (METAL4, METAL5), TOPVIA2: (TOPMETAL1, TOPMETAL2)}
-TEXT = {POLY: (5, 0), METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25),
-        TOPMETAL1: (126, 25), TOPMETAL2: (134, 25)}
+TEXT = {**TEXT, TOPMETAL1: (126, 25), TOPMETAL2: (134, 25)}
 PINS = ((126, 2), (134, 2))
 TANKS = ("LP", "LN")
 
@@ -51,13 +52,11 @@ def main(arguments):
         print("usage: fine_split.py LAYOUT.gds OUT.gds")
         return 2
     source, target = arguments
-    layout = db.Layout()
-    layout.read(source)
-    tops = layout.top_cells()
-    if len(tops) != 1 or any(True for _ in tops[0].each_child_cell()):
-        print(f"fine_split: FAIL {source} is not one flat cell")
+    try:
+        layout, cell = split_layout.flat_cell(source)
+    except ValueError as error:
+        print(f"fine_split: FAIL {error}")
         return 1
-    cell = tops[0]
     dbu = layout.dbu
 
     # Conductors as pieces, with resistor bodies taken out of the poly so that no resistor joins two nets

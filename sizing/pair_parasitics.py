@@ -146,22 +146,12 @@ class Extracted:
                 raise StudyError(f"unknown coupling '{name}'")
 
         # Merge the ends of shorted resistors, keeping a port's own name
-        parent = {}
-
-        def find(node):
-            parent.setdefault(node, node)
-            while parent[node] != node:
-                parent[node] = parent[parent[node]]
-                node = parent[node]
-            return node
-
+        nodes = spice.Nodes(keep=lambda node: node not in NETS)
+        find = nodes.find
         kept = []
         for resistor in self.resistors:
             if self.path(resistor) in short:
-                first, second = (find(node) for node in resistor["nodes"])
-                if second in NETS:
-                    first, second = second, first
-                parent[second] = first
+                nodes.join(*resistor["nodes"])
             else:
                 kept.append(resistor)
         lines = list(self.head)

@@ -1,14 +1,15 @@
 # Pair pieces for the capacitance split
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-# Layers of the kit: (GDS layer, datatype)
-ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
-METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = \
-    (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import split_layout  # noqa: E402
+from split_layout import (ACTIV, CONT, METAL1, METAL2, METAL3, METAL4, METAL5, POLY, TEXT, VIA1,  # noqa: E402
+                          VIA2, VIA3, VIA4)
+
 METALS = (METAL1, METAL2, METAL3, METAL4, METAL5)
-TEXT = {POLY: (5, 0), METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), METAL5: (67, 25)}
 PIN = {METAL3: (30, 2)}
 NETS = ("LP", "LN")
 
@@ -23,13 +24,11 @@ def main(arguments):
         print("usage: pair_split.py LAYOUT.gds OUT.gds")
         return 2
     source, target = arguments
-    layout = db.Layout()
-    layout.read(source)
-    tops = layout.top_cells()
-    if len(tops) != 1 or any(True for _ in tops[0].each_child_cell()):
-        print(f"pair_split: FAIL {source} is not one flat cell")
+    try:
+        layout, cell = split_layout.flat_cell(source)
+    except ValueError as error:
+        print(f"pair_split: FAIL {error}")
         return 1
-    cell = tops[0]
 
     # Pieces of metal and the cuts between them
     pieces = {layer: polygons(layout, cell, layer) for layer in METALS}

@@ -17,3 +17,24 @@ def value(text, line, error):
         return number(text)
     except ValueError:
         raise error(f"unparsed value in '{line}'") from None
+
+
+class Nodes:
+    """Nodes merged into groups, each named by the node that the keep key ranks first."""
+
+    def __init__(self, keep=lambda node: node):
+        self.parent = {}
+        self.keep = keep
+
+    def find(self, node):
+        self.parent.setdefault(node, node)
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, first, second):
+        first, second = self.find(first), self.find(second)
+        if first != second:
+            kept, lost = sorted((first, second), key=self.keep)
+            self.parent[lost] = kept
