@@ -128,7 +128,7 @@ The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/r
 | quelt_npnpair_small | pass | pass | pass (C) | 166.68 | 6.8 |
 | quelt_vco_drv | pass | pass | pass (RC) | 4851.14 | 300.3 |
 
-The ring_deleted fault is caught by `make check-rings`, and the cmim_spacing fault, which draws the bank's middle unit 8.52 µm to the left, by the kit's DRC (MIM.b among other rules). The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, and it does not compare resistor bodies, so `make check-netlists` checks the fingers of each device and the sizes of MIMs and resistors against a plain extraction.
+The ring_deleted fault is caught by `make check-rings`, and the cmim_spacing fault by the kit's DRC on MIM.b alone. That fault moves the LP plate of the bank's middle bottom-row dummy 8.42 µm right and 1 µm down, to 0.5 µm from its neighbour's MIM, and joins the two dummies' switch nodes where their Metal5 bottom plates overlap. The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, and it does not compare resistor bodies, so `make check-netlists` checks the fingers of each device and the sizes of MIMs and resistors against a plain extraction.
 
 ## Output driver
 
