@@ -40,6 +40,44 @@ proc base_landing {x y reach} {
     quelt::rect metal6 [expr {$x - 2.45}] $reach [expr {$x + 2.45}] $bottom
 }
 
+# Refuse a size that the block cannot draw exactly
+# The kit's generators draw an odd multiple of 5 nm 5 nm larger, and the script centres devices and
+# vias on half of most sizes, so every size must be a multiple of 10 nm.
+foreach name {finger length bleed_finger follower reference decap load_width load_length bias_width
+    base_resistor upper_resistor shift_resistor match_resistor source_resistor coupling divider} {
+    set value [set $name]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "quelt_vco_drv: $name '$value' is not a positive size"
+    }
+    if {abs([quelt::snap $value] - $value) > 1e-9} {
+        error "quelt_vco_drv: $name $value um is off the 5 nm grid"
+    }
+    if {round($value / $quelt::grid) % 2} {
+        error "quelt_vco_drv: $name $value um is an odd multiple of the 5 nm grid, which the kit's generator\
+            draws 5 nm larger or the block centres off the grid; use a multiple of 10 nm"
+    }
+}
+foreach name {tail bleed} {
+    if {![string is integer -strict [set $name]] || [set $name] < 1} {
+        error "quelt_vco_drv: $name '[set $name]' is not a positive count"
+    }
+}
+
+# Keep the bleed-bias drain at the right end of the tail row, which an odd tail would make a source
+if {$tail % 2} {
+    error "quelt_vco_drv: tail $tail must be even, so that the row ends on the bleed-bias drain"
+}
+
+# Keep the output straps and the VCC rail on the grid, since their edges place the output vias and the outer ring
+if {abs([quelt::snap [expr {$collector_current * 0.25}]] - $collector_current * 0.25) > 1e-9} {
+    error "quelt_vco_drv: collector_current $collector_current mA puts the output strap's edges off the 5 nm grid;\
+        give it in steps of 0.02 mA"
+}
+if {abs([quelt::snap [expr {$supply_current * 0.5}]] - $supply_current * 0.5) > 1e-9} {
+    error "quelt_vco_drv: supply_current $supply_current mA puts the VCC rail's edge off the 5 nm grid;\
+        give it in steps of 0.01 mA"
+}
+
 # Refuse a reference that is not one tail finger, because it is drawn in the tail's diffusion
 if {$reference != $finger} {
     error "quelt_vco_drv: reference $reference um must equal the tail finger $finger um"

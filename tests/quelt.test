@@ -6,6 +6,38 @@ configure {*}$argv
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require quelt
 
+# Stand in for Magic's drawing commands, recording each painted rectangle and placed device
+proc magic_stub {} {
+    set ::drawn {}
+    set ::stub_box {0 0 0 0}
+    proc ::box {args} {
+        if {[lindex $args 0] eq "values" && [llength $args] == 5} {
+            set ::stub_box [lrange $args 1 end]
+        }
+        return $::stub_box
+    }
+    proc ::paint {layer} {
+        lappend ::drawn [list $layer {*}$::stub_box]
+    }
+    proc ::select {args} {}
+    proc ::move {to x y} {
+        lappend ::drawn [list move $x $y]
+    }
+    namespace eval ::magic {}
+    proc ::magic::gencell {model name args} {
+        lappend ::drawn [list gencell $model $name {*}$args]
+        set ::stub_box {0 0 0.81 1.55}
+    }
+}
+
+# Remove the stand-ins
+proc magic_unstub {} {
+    foreach command {::box ::paint ::select ::move} {
+        rename $command ""
+    }
+    namespace delete ::magic
+}
+
 # Centroid of one device's units over all rows
 proc centroid {rows device} {
     set sum_x 0.0
@@ -276,9 +308,9 @@ test capunit-pulldown-fits "a pull-down as tall as the plate beside it is accept
     dict get [quelt::capunit::derive {mim 5 pulldown 5.65}] plate
 } -result 6.2
 
-test capunit-pulldown-tall "a pull-down taller than the plate beside it is refused" -body {
-    quelt::capunit::derive {mim 5 pulldown 5.655}
-} -returnCodes error -match glob -result "*pulldown 5.655 um does not fit beside the 6.2 um plate*"
+test capunit-pulldown-tall "a pull-down one 10 nm step taller than the plate beside it is refused" -body {
+    quelt::capunit::derive {mim 5 pulldown 5.66}
+} -returnCodes error -match glob -result "*pulldown 5.66 um does not fit beside the 6.2 um plate*"
 
 test capunit-mim-centre "a MIM whose centre falls between grid points is refused, its neighbour on the 10 nm steps is not" -body {
     list [dict get [quelt::capunit::derive {mim 5.18}] plate] [catch {quelt::capunit::derive {mim 5.175}} message] $message
@@ -328,6 +360,25 @@ test capunit-range "the sizes the bank may take are accepted" -body {
     set accepted
 } -result 8
 
+foreach {name size accepted refused message} {
+    pulldown pulldown 1.01 1.005 "capunit: pulldown 1.005 um is an odd multiple of the 5 nm grid, which the kit's generator draws 5 nm larger; use a multiple of 10 nm"
+    resistor resistor 20.01 20.005 "capunit: resistor 20.005 um is an odd multiple of the 5 nm grid, which the kit's generator draws 5 nm larger; use a multiple of 10 nm"
+} {
+    test capunit-$name-odd "a $name at an odd multiple of 5 nm is refused, its neighbour on the 10 nm steps is not" -body {
+        list [dict get [quelt::capunit::derive [list $size $accepted]] $size] \
+            [catch {quelt::capunit::derive [list $size $refused]} result] $result
+    } -result [list $accepted 1 $message]
+}
+
+test capunit-ring-centre "a ring whose centre line falls between grid points is refused, its neighbour is not" -body {
+    list [dict get [quelt::capunit::derive {ring 0.71}] ring] \
+        [catch {quelt::capunit::derive {ring 0.705}} message] $message
+} -result {0.71 1 {capunit: ring 0.705 um puts its centre line off the 5 nm grid; give it in steps of 10 nm}}
+
+test capunit-ring-off-grid "a ring off the 5 nm grid is refused" -body {
+    quelt::capunit::derive {ring 0.7025}
+} -returnCodes error -result "capunit: ring 0.7025 um is off the 5 nm grid"
+
 test capbank-pattern "three bits give the binary ruler order" -body {
     quelt::capbank::pattern 3
 } -result {2 1 2 0 2 1 2}
@@ -366,6 +417,26 @@ test capbank-subcircuit "the bank repeats the unit, once a unit, with no m=" -bo
         [regexp -all -line {^XU[0-9]+ LP LN B0 } $text] [regexp -all -line {^XD[0-9]+ } $text] \
         [regexp -all {m=} $text] [regexp -all {\.subckt quelt_capunit } $text]
 } -result {27 4 1 20 0 1}
+
+test capbank-odd-unit "a bank on the probe's odd unit is refused before anything is drawn" -setup magic_stub -body {
+    list [catch {quelt::capbank {mim 9.835 switch 31.95 fingers 10}} message] $message $::drawn
+} -cleanup magic_unstub -result {1 {capunit: mim 9.835 um puts its centre off the 5 nm grid; give it in steps of 10 nm} {}}
+
+test capbank-odd-switch "a bank whose unit switch finger is an odd multiple of 5 nm is refused" -setup magic_stub -body {
+    list [catch {quelt::capbank {mim 9.84 switch 31.95 fingers 10}} message] $message $::drawn
+} -cleanup magic_unstub -result {1 {capunit: switch finger 3.195 um puts its centre off the 5 nm grid; give it in steps of 10 nm} {}}
+
+test capbank-odd-ring "a bank ring whose centre line falls between grid points is refused" -setup magic_stub -body {
+    list [catch {quelt::capbank {mim 7.2 switch 26 fingers 10} ring 0.705} message] $message $::drawn
+} -cleanup magic_unstub -result {1 {capunit: ring 0.705 um puts its centre line off the 5 nm grid; give it in steps of 10 nm} {}}
+
+test capbank-nearest-unit "a bank on the nearest accepted unit writes that unit's sizes" -body {
+    quelt::netlist::begin quelt_capbank3
+    quelt::capbank::subcircuit {mim 9.84 switch 32 fingers 10} 3
+    set text [quelt::netlist::text]
+    list [regexp -all -line {^XC[PN] .* cap_cmim w=9.84u l=9.84u$} $text] \
+        [regexp -all -line {^XSW SP EN SN VSS sg13_lv_nmos w=32u l=0.13u ng=10$} $text]
+} -result {2 1}
 
 test netlist-child "a child subcircuit comes first, once, and the parent keeps its ports" -body {
     quelt::netlist::begin parent
@@ -455,6 +526,12 @@ foreach {name size pattern} {
     off-grid-finger {finger 6.001} "*finger 6.001 um is off the 5 nm grid*"
     text-finger {finger wide} "*finger wide is not a number*"
     narrow-strap {strap 0.995} "*strap 0.995 um is outside 1.0 to 10.0 um*"
+    odd-length {length 0.165} "pmirror: length 0.165 um is an odd multiple of the 5 nm grid, which the kit's generator draws 5 nm larger; use a multiple of 10 nm"
+    odd-length-long {length 0.185} "pmirror: length 0.185 um is an odd multiple of the 5 nm grid*"
+    odd-finger {finger 7.255} "pmirror: finger 7.255 um is an odd multiple of the 5 nm grid*"
+    odd-finger-narrow {finger 5.485} "pmirror: finger 5.485 um is an odd multiple of the 5 nm grid*"
+    off-grid-x {x 0.0025} "pmirror: x 0.0025 um is off the 5 nm grid"
+    off-grid-y {y 1.0025} "pmirror: y 1.0025 um is off the 5 nm grid"
 } {
     test pmirror-refuses-$name "a mirror with $size is refused" -body {
         quelt::pmirror::derive $size
@@ -467,12 +544,16 @@ test pmirror-range "sizes at the limits are accepted" -body {
         {ratio 2 reference 1 finger 2.0 length 0.13 fingers 2}
         {ratio 46 reference 2 finger 10.0 length 10.0 fingers 8}
         {ratio 46 reference 2 finger 6 length 0.3 fingers 2}
+        {ratio 20 finger 7.26 length 0.17}
+        {ratio 48 finger 5.49 length 0.19}
+        {ratio 20 finger 7.25 length 0.16}
+        {x 0.005 y 1.005}
     } {
         quelt::pmirror::derive $size
         incr accepted
     }
     set accepted
-} -result 3
+} -result 7
 
 test pmirror-derived "the derived sizes follow the kit's finger pitch" -body {
     set options [quelt::pmirror::derive {ratio 46 reference 2 finger 6 length 0.3 fingers 2}]
@@ -617,6 +698,8 @@ foreach {name options pattern} {
     length-long {length 0.505} "*length 0.505 um is outside 0.13 to 0.5 um*"
     ladder-current {unit 5.76} "*ladder draws 20.0 uA at 1.2 V, above 20 uA*"
     taps-crowded {elements 5 ladder 40 unit 4 taps {10 15 20 25 30}} "*5 distinct taps do not fit across a ladder unit of 4 um*"
+    x-off-grid {x 0.0025} "finecap: x 0.0025 um is off the 5 nm grid"
+    y-off-grid {y 2.0025} "finecap: y 2.0025 um is off the 5 nm grid"
 } {
     test finecap-refuse-$name "the fine array refuses $name" -body {
         quelt::finecap::derive $options
@@ -642,12 +725,13 @@ test finecap-range "sizes just inside each limit are accepted" -body {
         {elements 4 ladder 40 unit 4 taps {10 15 20 25}}
         {elements 1 ladder 2 unit 60 taps {1}}
         {ladder 60 unit 3 taps {59 59 30 30}}
+        {x 0.005 y 2.005}
     } {
         quelt::finecap::derive $size
         incr accepted
     }
     set accepted
-} -result 16
+} -result 17
 
 # Subcircuit of an npn pair, one line a device after the header lines
 proc npnpair_lines {args} {
@@ -700,6 +784,9 @@ foreach {name size pattern} {
     text-part {part yes} "*part yes must be 0 or 1*"
     two-part {part 2} "*part 2 must be 0 or 1*"
     unknown-option {nx 5} "*unknown option nx*"
+    off-grid-ring {ring 0.7025} "npnpair: ring 0.7025 um is off the 5 nm grid"
+    off-grid-x {x -10.0025} "npnpair: x -10.0025 um is off the 5 nm grid"
+    off-grid-y {y 0.0025} "npnpair: y 0.0025 um is off the 5 nm grid"
 } {
     test npnpair-refuses-$name "a pair with $size is refused" -body {
         quelt::npnpair::derive $size
@@ -717,12 +804,13 @@ test npnpair-range "sizes at the limits are accepted" -body {
         {Nx 10 le 0.9 current 15}
         {Nx 5 le 0.9 current 7.5}
         {Nx 5 le 0.9 current 0.05}
+        {Nx 5 le 0.9 current 7 ring 0.705 x -10.005 y 0.005}
     } {
         quelt::npnpair::derive $size
         incr accepted
     }
     set accepted
-} -result 4
+} -result 5
 
 test npnpair-derived "7 mA gives a 3.5 um wire, and the collector straps span their strips" -body {
     set options [quelt::npnpair::derive {Nx 5 le 0.9 current 7}]
@@ -741,6 +829,123 @@ test npnpair-chosen "the chosen sizes are accepted" -body {
 test snap-grid "coordinates snap to 5 nm" -body {
     list [quelt::snap 1.0024] [quelt::snap 1.0026] [quelt::snap -0.0074]
 } -result {1.000 1.005 -0.005}
+
+test via-off-grid "a via edge between grid points is refused before anything is painted" -setup magic_stub -body {
+    list [catch {quelt::via 1.0 1.0 1.2025 1.2 metal1 metal3} message] $message $::drawn
+} -cleanup magic_unstub -result {1 {via: edge at 1.2025 um is off the 5 nm grid} {}}
+
+test via-on-grid "a via on the grid paints its cuts exactly and its metal 0.05 um around them" -setup magic_stub -body {
+    quelt::via 1.0 1.005 1.2 1.205 metal1 metal3
+    set ::drawn
+} -cleanup magic_unstub -result {{metal1 0.950 0.955 1.250 1.255} {metal2 0.950 0.955 1.250 1.255} {metal3 0.950 0.955 1.250 1.255} {via1 1.000 1.005 1.200 1.205} {via2 1.000 1.005 1.200 1.205}}
+
+test rect-cut-off-grid "a cut rectangle with an edge between grid points is refused, a metal one is snapped" -setup magic_stub -body {
+    set refused [catch {quelt::rect psc 0 0 0.5025 0.5} message]
+    quelt::rect metal1 0 0 0.5026 0.5
+    list $refused $message $::drawn
+} -cleanup magic_unstub -result {1 {rect: psc edge at 0.5025 um is off the 5 nm grid} {{metal1 0.000 0.000 0.505 0.500}}}
+
+test rect-cut-on-grid "a cut rectangle on the grid is painted as given" -setup magic_stub -body {
+    quelt::rect via5 0.005 0 0.425 0.42
+    set ::drawn
+} -cleanup magic_unstub -result {{via5 0.005 0.000 0.425 0.420}}
+
+foreach {name model parameters message} {
+    nmos-width sg13_lv_nmos {w 1.005 l 0.13} "generate: sg13_lv_nmos w 1.005 um is an odd multiple of the 5 nm grid, which the kit's generator draws 5 nm larger; use a multiple of 10 nm"
+    nmos-length sg13_lv_nmos {w 1.0 l 0.135} "generate: sg13_lv_nmos l 0.135 um is an odd multiple of the 5 nm grid*"
+    pmos-width sg13_lv_pmos {w 7.255 l 0.17} "generate: sg13_lv_pmos w 7.255 um is an odd multiple of the 5 nm grid*"
+    pmos-length sg13_lv_pmos {w 7.26 l 0.165} "generate: sg13_lv_pmos l 0.165 um is an odd multiple of the 5 nm grid*"
+    rppd-width rppd {w 1.005 l 4.8} "generate: rppd w 1.005 um is an odd multiple of the 5 nm grid*"
+    rppd-length rppd {w 0.5 l 20.005} "generate: rppd l 20.005 um is an odd multiple of the 5 nm grid*"
+    cmim-width cap_cmim {w 5.175 l 5.18} "generate: cap_cmim w 5.175 um is an odd multiple of the 5 nm grid*"
+    cmim-length cap_cmim {w 9.84 l 9.835} "generate: cap_cmim l 9.835 um is an odd multiple of the 5 nm grid*"
+    off-grid sg13_lv_nmos {w 1.0025 l 0.13} "generate: sg13_lv_nmos w 1.0025 um is off the 5 nm grid"
+    text sg13_lv_pmos {w wide l 0.13} "generate: sg13_lv_pmos w wide is not a number"
+    nmos-short sg13_lv_nmos {w 1.0 l 0.12} "generate: sg13_lv_nmos l 0.12 um is outside the kit generator's at least 0.13 um"
+    pmos-narrow sg13_lv_pmos {w 0.14 l 0.13} "generate: sg13_lv_pmos w 0.14 um is outside the kit generator's at least 0.15 um"
+    rppd-narrow rppd {w 0.49 l 2} "generate: rppd w 0.49 um is outside the kit generator's at least 0.5 um"
+    rppd-short rppd {w 0.5 l 0.49} "generate: rppd l 0.49 um is outside the kit generator's at least 0.5 um"
+    cmim-small cap_cmim {w 1.99 l 5} "generate: cap_cmim w 1.99 um is outside the kit generator's 2.0 to 30.0 um"
+    cmim-large cap_cmim {w 5 l 30.01} "generate: cap_cmim l 30.01 um is outside the kit generator's 2.0 to 30.0 um"
+    mos-large sg13_lv_nmos {w 28.01 l 28.01} "generate: sg13_lv_nmos w 28.01 um and l 28.01 um are both above 28 um*"
+    unknown ptap1 {w 1 l 1} "generate: no size check for the kit's ptap1"
+} {
+    test generated-refuses-$name "the generator helper refuses $model at $parameters" -body {
+        quelt::generated $model $parameters
+    } -returnCodes error -match glob -result $message
+}
+
+test generated-range "sizes just inside the generator's limits, on the 10 nm steps, are accepted" -body {
+    set accepted 0
+    foreach {model parameters} {
+        sg13_lv_nmos {w 1.01 l 0.14}
+        sg13_lv_nmos {w 0.15 l 0.13}
+        sg13_lv_nmos {w 28 l 28.01}
+        sg13_lv_pmos {w 7.26 l 0.17}
+        sg13_lv_pmos {w 5.49 l 0.19}
+        rppd {w 0.5 l 20.01}
+        rppd {w 0.5 l 0.5}
+        rppd {w 1.01 l 4.8}
+        cap_cmim {w 5.18 l 5.18}
+        cap_cmim {w 2.0 l 30.0}
+    } {
+        quelt::generated $model $parameters
+        incr accepted
+    }
+    set accepted
+} -result 10
+
+test place-odd-size "a placement at a size that the generator draws larger is refused before the generator runs" -setup magic_stub -body {
+    list [catch {quelt::place cap_cmim cap {w 5.175 l 5.175 doports 0} 0 0} message] $message $::drawn
+} -cleanup magic_unstub -match glob -result {1 {generate: cap_cmim w 5.175 um is an odd multiple of the 5 nm grid*} {}}
+
+test place-off-grid "a placement corner between grid points is refused before the generator runs" -setup magic_stub -body {
+    list [catch {quelt::place rppd resistor {w 0.5 l 20} 1.0025 0} message] $message $::drawn
+} -cleanup magic_unstub -result {1 {place: rppd corner at 1.0025 um is off the 5 nm grid} {}}
+
+test place-exact "an accepted placement passes its sizes unchanged and moves to its corner" -setup magic_stub -body {
+    quelt::place cap_cmim cap {w 5.18 l 5.18 doports 0} 1.005 2.0
+    set ::drawn
+} -cleanup magic_unstub -result {{gencell sg13g2::cap_cmim cap w 5.18 l 5.18 doports 0} {move 1.005 2.000}}
+
+test mos-off-grid "a centred device whose centre lies between grid points is refused" -setup magic_stub -body {
+    list [catch {quelt::mos sg13_lv_nmos switch 1.0025 1.0 {w 1.0 l 0.13}} message] $message $::drawn
+} -cleanup magic_unstub -result {1 {mos: sg13_lv_nmos centre at 1.0025 um is off the 5 nm grid} {}}
+
+test mos-odd-length "a centred device at an odd multiple of 5 nm is refused" -setup magic_stub -body {
+    list [catch {quelt::mos sg13_lv_nmos switch 1.0 1.0 {w 1.0 l 0.135}} message] $message $::drawn
+} -cleanup magic_unstub -match glob -result {1 {generate: sg13_lv_nmos l 0.135 um is an odd multiple*} {}}
+
+test mos-exact "an accepted centred device lands with its box about the point" -setup magic_stub -body {
+    list [quelt::mos sg13_lv_nmos switch 1.0 1.0 {w 1.0 l 0.14}] $::drawn
+} -cleanup magic_unstub -result {{0.81 1.55} {{gencell sg13g2::sg13_lv_nmos switch w 1.0 l 0.14} {move 0.595 0.225}}}
+
+test ring-width-off-grid "a ring width between grid points is refused before anything is painted" -setup magic_stub -body {
+    list [catch {quelt::ring {0 0 10 10} 0.7025 ""} message] $message $::drawn
+} -cleanup magic_unstub -result {1 {ring: width 0.7025 um is off the 5 nm grid} {}}
+
+test ring-box-off-grid "a ring around a box edge between grid points is refused" -setup magic_stub -body {
+    list [catch {quelt::ring {0 0 10.0025 10} 0.7 ""} message] $message $::drawn
+} -cleanup magic_unstub -result {1 {ring: box edge at 10.0025 um is off the 5 nm grid} {}}
+
+test ring-narrow "a ring too narrow to hold a contact is refused" -body {
+    quelt::ring {0 0 10 10} 0.635 ""
+} -returnCodes error -result "ring width 0.635 um is below 0.64 um, which may hold no contact"
+
+test ring-on-grid "a ring of an odd multiple of 5 nm paints its four contact sides as given" -setup magic_stub -body {
+    set box [quelt::ring {0 0 10 10} 0.645 ""]
+    list $box [lsearch -all -inline -index 0 $::drawn psc]
+} -cleanup magic_unstub -result {{-0.645 -0.645 10.645 10.645} {{psc -0.575 -0.575 10.575 -0.070} {psc -0.575 10.070 10.575 10.575} {psc -0.575 -0.070 -0.070 10.070} {psc 10.070 -0.070 10.575 10.070}}}
+
+test welltap-off-grid "a well tap ring of a width or margin between grid points is refused" -setup magic_stub -body {
+    list [catch {quelt::welltap {0 0 5 5} 1.0025} width] $width [catch {quelt::welltap {0 0 5 5} 1.0 0.3125} margin] \
+        $margin [catch {quelt::welltap {0 0.0025 5 5}} edge] $edge $::drawn
+} -cleanup magic_unstub -result {1 {welltap: width 1.0025 um is off the 5 nm grid} 1 {welltap: margin 0.3125 um is off the 5 nm grid} 1 {welltap: box edge at 0.0025 um is off the 5 nm grid} {}}
+
+test welltap-on-grid "a well tap ring of odd multiples of 5 nm paints its contact sides as given" -setup magic_stub -body {
+    set well [lmap value [quelt::welltap {0 0 5 5} 1.005 0.315] {quelt::snap $value}]
+    list $well [lsearch -all -inline -index 0 $::drawn nsc]
+} -cleanup magic_unstub -result {{-1.320 -1.320 6.320 6.320} {{nsc -0.935 -0.935 5.935 -0.070} {nsc -0.935 5.070 5.935 5.935} {nsc -0.935 -0.070 -0.070 5.070} {nsc 5.070 -0.070 5.935 5.070}}}
 
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} {

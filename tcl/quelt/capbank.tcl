@@ -67,6 +67,9 @@ proc quelt::capbank {unit args} {
     set options [dict merge $capbank::defaults $args]
     dict with options {}
     namespace upvar ::quelt::capbank bus_width bus_width track_width track_width track_gap track_gap jog jog
+
+    # Check the unit, its ring and the corner before anything is drawn
+    capunit::derive [dict merge $unit [list ring $ring x $x y $y]]
     set grid [capbank::grid $bits]
     set columns [llength [lindex $grid 0]]
 
@@ -124,9 +127,7 @@ proc quelt::capbank {unit args} {
         # TopVia2 onto each plate under the bus
         foreach column $active {
             set unit_center [expr {$column * $pitch_x + $center}]
-            box values [quelt::snap [expr {$unit_center - $metal_half}]] [quelt::snap $bus_bottom] \
-                [quelt::snap [expr {$unit_center + $metal_half}]] [quelt::snap $bus_top]
-            paint via6
+            quelt::rect via6 [expr {$unit_center - $metal_half}] $bus_bottom [expr {$unit_center + $metal_half}] $bus_top
         }
     }
 

@@ -66,11 +66,25 @@ proc quelt::capunit::derive {options} {
     set options [dict merge $defaults $options]
     dict with options {}
 
-    foreach name {mim switch pulldown resistor pmos x y} {
+    foreach name {mim switch pulldown resistor pmos ring x y} {
         set value [dict get $options $name]
         if {abs([quelt::snap $value] - $value) > 1e-9} {
             error "capunit: $name $value um is off the 5 nm grid"
         }
+    }
+
+    # Refuse odd multiples of 5 nm for the pull-downs and resistors, because the kit's generators draw them 5 nm larger
+    foreach name {pulldown resistor} {
+        set value [dict get $options $name]
+        if {round($value / $quelt::grid) % 2} {
+            error "capunit: $name $value um is an odd multiple of the 5 nm grid, which the kit's generator\
+                draws 5 nm larger; use a multiple of 10 nm"
+        }
+    }
+
+    # Keep the ring's centre line on the grid, since the bank's straps and a dummy's tie sit on it
+    if {abs([quelt::snap [expr {$ring / 2.0}]] - $ring / 2.0) > 1e-9} {
+        error "capunit: ring $ring um puts its centre line off the 5 nm grid; give it in steps of 10 nm"
     }
 
     # Keep to the generator's limits, because it clamps a size without an error
@@ -470,9 +484,7 @@ proc quelt::capunit {args} {
         }
         quelt::rect metal5 [expr {$tie_x - 0.31}] [expr {$tie_y - 0.31}] [expr {$tie_x + 0.31}] \
             [expr {$tie_y + 0.31}]
-        box values [quelt::snap [expr {$tie_x - 0.31}]] [quelt::snap [expr {$tie_y - 0.31}]] \
-            [quelt::snap [expr {$tie_x + 0.31}]] [quelt::snap [expr {$tie_y + 0.31}]]
-        paint via5
+        quelt::rect via5 [expr {$tie_x - 0.31}] [expr {$tie_y - 0.31}] [expr {$tie_x + 0.31}] [expr {$tie_y + 0.31}]
         quelt::rect metal6 [expr {$tie_x - 1.0}] [expr {$tie_y - 1.0}] [expr {$tie_x + 1.0}] \
             [expr {$tie_y + 1.0}]
         set metal_left [expr {$center - $plate / 2.0 + $top_margin}]
@@ -482,8 +494,7 @@ proc quelt::capunit {args} {
             [list $metal_left [expr {$outer(1) - $top_margin - 1.9}] $metal_right [expr {$outer(1) - $top_margin}]] \
             [list $metal_left [expr {$outer(-1) + $top_margin}] $metal_right [expr {$outer(-1) + $top_margin + 1.9}]]]
         foreach tie $tie_boxes {
-            box values {*}[lmap value $tie {quelt::snap $value}]
-            paint via6
+            quelt::rect via6 {*}$tie
         }
         quelt::rect metal7 $metal_left [expr {$outer(-1) + $top_margin}] [expr {$tie_x + 1.0}] [expr {$tie_y + 1.0}]
     }

@@ -206,6 +206,12 @@ proc quelt::finecap::derive {options} {
                 draws 5 nm larger; use a multiple of 10 nm"
         }
     }
+    foreach name {x y} {
+        set value [dict get $options $name]
+        if {![string is double -strict $value] || abs([quelt::snap $value] - $value) > 1e-9} {
+            error "finecap: $name $value um is off the 5 nm grid"
+        }
+    }
     foreach name {elements fingers devices ladder} {
         set value [dict get $options $name]
         if {![string is integer -strict $value] || $value < 1} {

@@ -69,6 +69,14 @@ proc quelt::npnpair::derive {options} {
         }
     }
 
+    # Ring and corner on the grid, since the straps and the ring's contacts are placed from them
+    foreach name {ring x y} {
+        set value [dict get $options $name]
+        if {abs([quelt::snap $value] - $value) > 1e-9} {
+            error "npnpair: $name $value um is off the 5 nm grid"
+        }
+    }
+
     # Emitter length that the kit's LVS and model know
     if {abs([quelt::snap $le] - $le) > 1e-9} {
         error "npnpair: le $le um is off the 5 nm grid"

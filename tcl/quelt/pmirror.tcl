@@ -75,6 +75,22 @@ proc quelt::pmirror::derive {options} {
         }
     }
 
+    # Refuse odd multiples of 5 nm for the device, because the kit's generator draws them 5 nm larger
+    # while the units are spaced for the size given.
+    foreach name {finger length} {
+        set value [dict get $options $name]
+        if {round($value / $quelt::grid) % 2} {
+            error "pmirror: $name $value um is an odd multiple of the 5 nm grid, which the kit's generator\
+                draws 5 nm larger; use a multiple of 10 nm"
+        }
+    }
+    foreach name {x y} {
+        set value [dict get $options $name]
+        if {![string is double -strict $value] || abs([quelt::snap $value] - $value) > 1e-9} {
+            error "pmirror: $name $value um is off the 5 nm grid"
+        }
+    }
+
     # Derived sizes
     set pitch [quelt::snap [expr {$length + $contact_to_gate}]]
     dict set options pitch $pitch
@@ -126,9 +142,7 @@ proc quelt::pmirror::place {name column row options gate} {
     set parameters [list w $finger l $length nf $fingers m 1 \
         topc [expr {$gate eq "up"}] botc [expr {$gate eq "down"}] \
         conn_gates 1 gate_ring 0 full_metal 1 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_pmos $name {*}$parameters
-    select cell $name
+    quelt::generate sg13_lv_pmos $name $parameters
     set below [expr {$gate eq "up" ? $well_margin : $pad_reach}]
     move to [quelt::snap [expr {$column - $diffusion_half - $well_margin}]] [quelt::snap [expr {$row - $below}]]
     select clear

@@ -8,6 +8,8 @@ proc quelt::ring {box {width 0.7} {name VSS}} {
     if {$width < 0.64} {
         error "ring width $width um is below 0.64 um, which may hold no contact"
     }
+    on_grid "ring: width" $width
+    on_grid "ring: box edge at" {*}$box
     set outer_left [expr {$left - $width}]
     set outer_bottom [expr {$bottom - $width}]
     set outer_right [expr {$right + $width}]
@@ -41,6 +43,9 @@ proc quelt::ring {box {width 0.7} {name VSS}} {
 # and one rectangle keeps that layer within its width and notch rules.
 proc quelt::welltap {box {width 1.0} {margin 0.31}} {
     lassign $box left bottom right top
+    on_grid "welltap: width" $width
+    on_grid "welltap: margin" $margin
+    on_grid "welltap: box edge at" {*}$box
     set well [list [expr {$left - $width - $margin}] [expr {$bottom - $width - $margin}] \
         [expr {$right + $width + $margin}] [expr {$top + $width + $margin}]]
     rect nwell {*}$well
