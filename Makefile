@@ -9,7 +9,8 @@ MAGIC_RC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 VENV := .venv
 CELLS := quelt_ring quelt_ccpair quelt_ccpair_small quelt_capunit quelt_capbank3 quelt_finecap quelt_pmirror \
-	quelt_npnpair quelt_npnpair_small quelt_vco_drv
+	quelt_npnpair quelt_npnpair_small quelt_vco_drv \
+	quelt_capunit_odd quelt_capbank3_odd quelt_pmirror_short quelt_pmirror_short2
 XSCHEM_CELLS := quelt_vco_drv
 PACKAGE := $(wildcard tcl/quelt/*.tcl) layout/setup.tcl layout/sizes.tcl
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
