@@ -102,6 +102,11 @@ This table follows the findings of the design review of the Quelt plan, of its s
      - medium
      - Rewrite only the pair, the live units and the fine array.
      - ``sizing/forms.py`` writes rfmode = 1 only onto devices whose gate reaches a bit line (B0 to B2) through any depth of subcircuits, so the dummy units, the mirror and the driver stay quasi-static; ``make sizing`` prints the count of rewritten devices (28 written lines for the bank). ``tests/test_rf_budget.py`` checks a written bank with a dummy and a mirror device, a flat bank whose dummies are gated by VSS, and a netlist with no live device, which fails. The rf bench is not built yet.
+   * - 19
+     - The review probe's unit at mim 5.175 µm and switch 24.35 µm and its bank on units of mim 9.835 µm and switch 31.95 µm lost via cuts on 2.5 nm points and failed LVS, and its mirrors at L = 0.165 and 0.185 µm failed Cnt.f and LVS, because the kit drew their gates 5 nm longer than the units were spaced for.
+     - high
+     - Refuse every size that a procedure cannot draw exactly, in the procedures and in the helpers that call the kit's generators, and refuse every contact or via edge off the 5 nm grid instead of snapping it.
+     - ``tests/quelt.test`` holds each procedure's refusals beside an accepted neighbour, and ``tests/test_driver_sizes.py`` runs the driver's build script at refused and accepted sizes. The probe's four cells are cells of the sign-off, drawn at the nearest sizes the procedures accept (quelt_capunit_odd, quelt_capbank3_odd, quelt_pmirror_short and quelt_pmirror_short2), and passed DRC, LVS and extraction in ``signoff run signoff/quelt.toml --only drc,lvs,pex`` on 2026-12-23.
 
 Findings 11 and 12
 ------------------

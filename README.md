@@ -4,6 +4,21 @@ Quelt is a Tcl library of Magic layout primitives for the IHP SG13G2 process, an
 
 Each primitive is one Tcl procedure. It draws its cell with kit devices placed by `magic::gencell` (the npn pair takes its devices from the kit's KLayout PCell) and writes the cell's SPICE subcircuit from the same parameters, so the schematic is never extracted from the layout. Sizes live in `layout/sizes.tcl`, and each cell has a build script of its own in `layout/`.
 
+Every procedure draws exactly the sizes that its subcircuit states, and refuses, with a message that names the size and the 5 nm grid, a size that it cannot draw so. The kit's generators for sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim draw a width or length that is an odd multiple of 5 nm 5 nm larger (a scratch Magic run of each on 2026-12-23 drew 1.005 µm as 1.01 µm and L = 0.165 µm as 0.17 µm), and they clamp a size below their least without failing. `quelt::place` and `quelt::mos` therefore refuse both before the generator runs, and a placement point off the grid. `quelt::rect` refuses a contact or via rectangle with an edge off the 5 nm grid, and `quelt::via` a via stack, instead of snapping it, because two edges snapped apart can leave a region too narrow for a cut in Magic's GDS output, and DRC does not flag a missing cut. The kit's Magic library has no ptap1 generator, so the guard rings are drawn by `quelt::ring`.
+
+| Procedure | Refuses, besides the limits below | Accepts, for example |
+|---|---|---|
+| `quelt::ccpair` | a width, length, rail, strap or finger off the 5 nm grid (it draws its own devices, so odd multiples of 5 nm are exact) | L = 0.165 µm, fingers of 1.255 µm |
+| `quelt::capunit` | a MIM side or switch finger that is not a multiple of 10 nm, a pass device that is not a multiple of 20 nm, a pull-down or resistor that is an odd multiple of 5 nm, a ring that is not a multiple of 10 nm | mim 5.18 µm, switch 24.4 µm in 10 fingers, pull-down 1.01 µm, resistor 20.01 µm, ring 0.71 µm |
+| `quelt::capbank` | any unit, ring or corner that the unit refuses, before it draws anything | units of mim 9.84 µm, switch 32 µm |
+| `quelt::finecap` | a MIM, resistor or ladder unit that is an odd multiple of 5 nm, a corner off the grid | MIMs of 9.84 µm, L = 0.165 µm |
+| `quelt::pmirror` | a finger or length that is an odd multiple of 5 nm, a corner off the grid | fingers of 7.26 µm at L = 0.17 µm |
+| `quelt::npnpair` | a ring or corner off the grid | ring 0.705 µm |
+| `quelt::ring`, `quelt::welltap` | a width, margin or box edge off the grid | width 0.645 µm |
+| `layout/quelt_vco_drv.tcl` | a device, resistor or MIM size that is not a multiple of 10 nm, an odd tail, a collector current that is not a multiple of 0.02 mA, a supply current that is not a multiple of 0.01 mA | tail fingers of 3.01 µm at L = 0.21 µm |
+
+`tests/quelt.test` holds each refusal beside an accepted neighbour, and `tests/test_driver_sizes.py` runs the driver's build script in Magic at refused sizes and at sizes just inside.
+
 ## Primitives
 
 | Cell | Procedure | Ports | Contents |
@@ -34,11 +49,11 @@ The unit is drawn for a bank that abuts units in a row. Its two MIMs lie on the 
 
 The switch is drawn in two halves side by side between the plates. A half turn about the switch's centre maps one half onto the other with SP and SN swapped, and it maps the whole LP side of the unit (plate, resistor and pull-down, above and to the left) onto the LN side, so both switch nodes see the same devices and wiring. Each SP strip leaves the switch upward and each SN strip downward, through a via bar at its own end of the strip, a short Metal2 column over the gate bar and a stack of 2 × 2 cuts into its plate's Metal5 margin, so the ON path from the channel to the plates stays short and no SP metal runs beside SN metal except the strips themselves. The strips' Metal1 is trimmed from the kit's 0.26 µm to the contact's 0.16 µm (0.22 µm beside a via bar), because the strips face the other net 0.25 µm away and that coupling lies straight across the open switch. Each rppd runs beside its plate with its switch-node head flush with the plate's outer edge, and the pull-down outside it shares the head's via stack.
 
-The pass device, its n-well taps and the Metal3 rails VDD, VB and EN lie in a bias band at the bottom of the unit, which is the only part that the half turn does not map onto itself. VB and VDD run to the cell edges, and EN stops inside the cell, so that units of different bits do not short. EN rises on Metal3 in both side lanes to the switch's gate bars and to the pull-downs, and the right resistor's PU end comes back down to the band on Metal2 over the guard ring. The procedure refuses a MIM side or a switch finger that is not a multiple of 10 nm and a pass device that is not a multiple of 20 nm, because the kit's generators centre their devices and a centre or a via between grid points loses its cuts, and it checks that every via edge it draws lies on the 5 nm grid.
+The pass device, its n-well taps and the Metal3 rails VDD, VB and EN lie in a bias band at the bottom of the unit, which is the only part that the half turn does not map onto itself. VB and VDD run to the cell edges, and EN stops inside the cell, so that units of different bits do not short. EN rises on Metal3 in both side lanes to the switch's gate bars and to the pull-downs, and the right resistor's PU end comes back down to the band on Metal2 over the guard ring. The procedure refuses a MIM side or a switch finger that is not a multiple of 10 nm and a pass device that is not a multiple of 20 nm, because the kit's generators centre their devices and a centre or a via between grid points loses its cuts, and it checks that every via edge it draws lies on the 5 nm grid. It refuses a pull-down or resistor that is an odd multiple of 5 nm, which the kit's generators draw 5 nm larger, and a ring that is not a multiple of 10 nm, because a bank's straps and a dummy's tie sit on the ring's centre line.
 
 The bank places its seven active units in one row in the order B2 B1 B2 B0 B2 B1 B2, so that every bit's centroid lies on the middle unit. A dummy unit ends the row on each side, and a row of nine dummy units lies above and below, so that every active unit has the same neighbours. Each unit sits in its own guard ring, and neighbours share ring sides. A dummy's EN is tied to VSS at its lower pull-down's source, and its top plates are joined on TopMetal2 and tied to the ring above its right lane, so that no node of the bank floats. The tank buses are TopMetal2 lines 3 µm wide along the middle of the active units' plates, LP over the upper row of plates and LN over the lower one, with TopVia2 onto every plate under the bus. Over its own plates a bus is screened from the substrate by their TopMetal1, so only its runs across the lanes between units add capacitance to ground, and the two buses lie a plate and a switch apart. The bit lines B0 to B2 are Metal4 tracks under the middle row's VDD and VB rails, and each unit's EN rail jogs down to its track on Metal5 at the same place in every unit, so that LSB and MSB units see the same wiring. Metal5 straps join the three rows' VDD rails on the left edge and their VB rails on the right edge. LP and LN are labelled at the middle of the buses, where the core should take them.
 
-The mirror takes 100 µA out of IBIAS (the pin is sunk to VSS off the block) and gives 44 times that at OUT, which feeds the inductor's centre tap. The ratio is set by the core current in steady oscillation. There the centre tap falls to about 0.47 V, and the mirror's output conductance of about 0.96 mS raises its current, so at 48 : 1 the core drew 5.12 mA at tt and 1.2 V (`make sizing`, attempt 1 of the sizing report). At 44 : 1 it draws 4.71 mA there (the mirror with its reference, 14 µA of fine-array ladder and 20 µA for the VB divider), against the budget's 4.9 mA. The ratio must be even, because each row places half of its outputs on each side of its reference. Every unit is the same two-finger device, so the ratio comes from the unit count alone. Each row places half of the outputs on each side of one diode-connected reference unit, so the reference lies at the centroid of the outputs, and a dummy unit with its gate on VDD ends each row. The units abut on their sources, so a row is one diffusion. The second row is the mirror image of the first, and their gates meet in a Metal1 band between the rows. IBIAS enters that band at the reference through a Metal3 strap, so no bias current flows along the band. The OUT and VDD rails run over the rows on Metal2 to Metal3 straps at both ends of the cell. The labels sit on the left straps. Connect VDD to the straps at both ends if you can, so that each half of a row is fed from its own end. An n+ tap ring on VDD lines the n-well, and the substrate guard ring lies outside it.
+The mirror takes 100 µA out of IBIAS (the pin is sunk to VSS off the block) and gives 44 times that at OUT, which feeds the inductor's centre tap. The ratio is set by the core current in steady oscillation. There the centre tap falls to about 0.47 V, and the mirror's output conductance of about 0.96 mS raises its current, so at 48 : 1 the core drew 5.12 mA at tt and 1.2 V (`make sizing`, attempt 1 of the sizing report). At 44 : 1 it draws 4.71 mA there (the mirror with its reference, 14 µA of fine-array ladder and 20 µA for the VB divider), against the budget's 4.9 mA. The ratio must be even, because each row places half of its outputs on each side of its reference. Every unit is the same two-finger device, so the ratio comes from the unit count alone. Each row places half of the outputs on each side of one diode-connected reference unit, so the reference lies at the centroid of the outputs, and a dummy unit with its gate on VDD ends each row. The units abut on their sources, so a row is one diffusion. The second row is the mirror image of the first, and their gates meet in a Metal1 band between the rows. IBIAS enters that band at the reference through a Metal3 strap, so no bias current flows along the band. The OUT and VDD rails run over the rows on Metal2 to Metal3 straps at both ends of the cell. The labels sit on the left straps. Connect VDD to the straps at both ends if you can, so that each half of a row is fed from its own end. An n+ tap ring on VDD lines the n-well, and the substrate guard ring lies outside it. The procedure accepts fingers of 2 to 10 µm, lengths of 0.13 to 10 µm and straps of 1 to 10 µm on the 5 nm grid, and it refuses a finger or length that is an odd multiple of 5 nm, because the kit's generator draws those 5 nm larger while the units are spaced for the size given.
 
 The fine array spreads the C-V step of its varactors over the VTUNE range by biasing their gates at different fractions of VDD. Row by row from the bottom, the elements of each side take the ladder's junctions 18, 17, 15 and 14 of 20, so the gates sit at 0.90, 0.85, 0.75 and 0.70 · VDD. The taps follow the supply, as the VTUNE range does, and the ladder draws about 14 µA at 1.2 V (tt). Each bias resistor shunts its gate node, so its length sets most of the cell's loss, and the kit's rppd model also puts part of the resistor body's capacitance on the gate node. At tt and 1.2 V the written cell's Q at 10 GHz is 45 to 66 over VTUNE (`sizing/fine_compare.py`, 2026-12-23). For the earlier array of six 10 µm elements it was 22 to 34 with 60 µm resistors and 7 to 13 with 20 µm ones, and 600 µm ones raised C_min from 34 fF to 90 fF (`sizing/finecap_cv.sp` on the written cell, 2026-12-23). The LP and LN elements of a row share one tap, where their tank signals cancel. The top tap is set by the slow corner at 1.08 V, where a gate higher than 0.95 · VDD starts to invert at VTUNE = VDD − 0.15 V.
 
@@ -129,6 +144,19 @@ The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/r
 | quelt_vco_drv | pass | pass | pass (RC) | 4851.14 | 300.3 |
 
 The ring_deleted fault is caught by `make check-rings`, and the cmim_spacing fault, which draws the bank's middle unit 8.52 µm to the left, by the kit's DRC (MIM.b among other rules). The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, and it does not compare resistor bodies, so `make check-netlists` checks the fingers of each device and the sizes of MIMs and resistors against a plain extraction.
+
+### Probe cells
+
+The review probe drew four cells at sizes that the procedures then accepted and that failed the sign-off. Each is now a cell of `signoff/quelt.toml` with a build script of its own in `layout/` and RC extraction like its parent. The procedures refuse the probe's sizes, so each cell is drawn at the next 10 nm step, which is the size the kit's generator would have drawn. The figures come from `signoff run signoff/quelt.toml --only drc,lvs,pex` on 2026-12-23, and `make check-rings` and `make check-netlists` passed on the same build.
+
+| Cell | Probe's sizes | Drawn sizes | DRC | LVS | Extraction | Area (µm²) | Wiring (fF) |
+|---|---|---|---|---|---|---|---|
+| quelt_capunit_odd | mim 5.175 µm, switch 24.35 µm in 10 fingers | mim 5.18 µm, switch 24.4 µm | pass | pass | pass (RC) | 505.80 | 36.8 |
+| quelt_capbank3_odd | units of mim 9.835 µm, switch 31.95 µm in 10 fingers | units of mim 9.84 µm, switch 32 µm | pass | pass | pass (RC) | 17136.38 | 1173.1 |
+| quelt_pmirror_short | ratio 20, fingers of 7.255 µm at L = 0.165 µm | fingers of 7.26 µm at L = 0.17 µm | pass | pass | pass (RC) | 904.36 | 142.6 |
+| quelt_pmirror_short2 | ratio 48, fingers of 5.485 µm at L = 0.185 µm | fingers of 5.49 µm at L = 0.19 µm | pass | pass | pass (RC) | 1341.29 | 236.9 |
+
+The other sizes of each cell are those of its parent in `layout/sizes.tcl` (pull-downs of 1 µm, 20 µm resistors and a 1 µm pass device for the units, two reference units of two fingers for the mirrors).
 
 ## Output driver
 
