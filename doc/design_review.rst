@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the design review of the Quelt plan, of its second review and of the review of the bank and driver. For each finding you find the case that fails, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row names the primitive or bench that will carry it, and the item stays on the pending list in ``signoff/pending`` until it is built and met.
+This table follows the findings of the design review of the Quelt plan, of its second review and of the review of the bank and driver, with that review's probe of the primitives at random sizes (findings 19 and 20). For each finding you find the case that fails, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row names the primitive or bench that will carry it, and the item stays on the pending list in ``signoff/pending`` until it is built and met.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +107,11 @@ This table follows the findings of the design review of the Quelt plan, of its s
      - high
      - Refuse every size that a procedure cannot draw exactly, in the procedures and in the helpers that call the kit's generators, and refuse every contact or via edge off the 5 nm grid instead of snapping it.
      - ``tests/quelt.test`` holds each procedure's refusals beside an accepted neighbour, and ``tests/test_driver_sizes.py`` runs the driver's build script at refused and accepted sizes. The probe's four cells are cells of the sign-off, drawn at the nearest sizes the procedures accept (quelt_capunit_odd, quelt_capbank3_odd, quelt_pmirror_short and quelt_pmirror_short2), and passed DRC, LVS and extraction in ``signoff run signoff/quelt.toml --only drc,lvs,pex`` on 2026-12-23.
+   * - 20
+     - The cmim_spacing fault moved a whole unit of the bank 8.52 µm onto its neighbour, so DRC failed on Act.c, Gat.f, Cnt.j and eleven other rules as well as MIM.b, and the fault would have been caught with the MIM spacing rule never run.
+     - medium
+     - Move one MIM plate only, with the metal that must follow it, so that no device or ring is drawn over another on a shared layer.
+     - ``tests/faults/cmim_spacing.patch`` moves the LP plate of one dummy unit to 0.5 µm from its neighbour's MIM. In ``signoff run signoff/quelt.toml --only faults`` the kit's DRC fails on MIM.b alone (1 error) and the fault is caught. The moved MIM lies over two rppd bodies and a ring side, which share no layer with it. The kit's 0.6 µm Metal5 enclosure of each MIM makes the two bottom plates overlap, so the patched bank also joins the two dummies' switch nodes, which only LVS would see.
 
 Findings 11 and 12
 ------------------
