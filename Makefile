@@ -10,7 +10,8 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 VENV := .venv
 CELLS := quelt_ring quelt_ccpair quelt_ccpair_small quelt_capunit quelt_capbank3 quelt_finecap quelt_pmirror \
 	quelt_npnpair quelt_npnpair_small quelt_vco_drv
-XSCHEM_CELLS := quelt_vco_drv
+XSCHEM_CELLS := quelt_vco_drv quelt_vco_core
+CORE_PRIMITIVES := quelt_ccpair quelt_pmirror quelt_capbank3 quelt_finecap
 PACKAGE := $(wildcard tcl/quelt/*.tcl) layout/setup.tcl layout/sizes.tcl
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
@@ -102,6 +103,21 @@ build/spice/quelt_vco_drv.spice: xschem/quelt_vco_drv.sch xschem/sizes.tcl layou
 		grep -E 'IS MISSING|tcleval|=\?( |$$)' $@; echo "xschem: FAIL $<"; rm -f $@; exit 1; fi
 	@echo "xschem: wrote $@"
 
+# Netlist the core's schematic and append the subcircuits that its primitives' procedures wrote, each once
+# The primitives' symbols netlist as instances only, so their subcircuits come from build/spice.
+build/spice/quelt_vco_core.spice: xschem/quelt_vco_core.sch xschem/quelt_vco_core.sym $(CORE_PRIMITIVES:%=xschem/%.sym) \
+		xschem/sizes.tcl layout/sizes.tcl $(CORE_PRIMITIVES:%=build/spice/%.spice)
+	@mkdir -p build/xschem
+	@rm -f $@ build/xschem/quelt_vco_core.spice
+	@$(XSCHEM) --tcl 'source xschem/sizes.tcl; set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/xschem $< > build/xschem/quelt_vco_core.xschem.log 2>&1 || { cat build/xschem/quelt_vco_core.xschem.log; echo "xschem: FAIL $<"; exit 1; }
+	@net=build/xschem/quelt_vco_core.spice; if [ ! -s $$net ] || grep -qE 'IS MISSING|tcleval|=\?( |$$)' $$net || ! grep -q "^\.subckt quelt_vco_core " $$net; then \
+		grep -E 'IS MISSING|tcleval|=\?( |$$)' $$net; echo "xschem: FAIL $<"; exit 1; fi
+	@cat build/xschem/quelt_vco_core.spice $(CORE_PRIMITIVES:%=build/spice/%.spice) > $@.part
+	@twice=$$(awk 'tolower($$1) == ".subckt" {print $$2}' $@.part | sort | uniq -d); if [ -n "$$twice" ]; then \
+		echo "xschem: FAIL $@ holds subcircuits twice: $$twice"; rm -f $@.part; exit 1; fi
+	@mv $@.part $@
+	@echo "xschem: wrote $@"
+
 # Netlist the drive bench into the deck that the sign-off runs
 build/benches/drive.spice: benches/drive.sch xschem/quelt_vco_drv.sym xschem/quelt_vco_drv.sch xschem/sizes.tcl layout/sizes.tcl
 	@mkdir -p build/benches
@@ -110,7 +126,7 @@ build/benches/drive.spice: benches/drive.sch xschem/quelt_vco_drv.sym xschem/que
 		grep -E 'IS MISSING|tcleval|=\?( |$$)' $@; echo "xschem: FAIL $<"; rm -f $@; exit 1; fi
 	@echo "xschem: wrote $@"
 
-benches: build/benches/drive.spice build/spice/quelt_vco_drv.spice
+benches: build/benches/drive.spice build/spice/quelt_vco_drv.spice build/spice/quelt_vco_core.spice
 
 # Extract a cell as the sign-off simulates it
 build/extracted/%.spice: build/gds/%.gds signoff/quelt.toml

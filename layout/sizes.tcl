@@ -16,8 +16,8 @@ dict set quelt::sizes quelt_ring {box {0 0 10 10} width 0.7}
 # Fine array: elements a side, one element's sizes, the ladder junction of each row's tap, ladder units and their length
 dict set quelt::sizes quelt_finecap {elements 4 mim 14 width 4 length 0.25 fingers 2 devices 5 resistor 60 taps {18 17 15 14} ladder 20 unit 8}
 
-# Core: fixed MIM in fF across the tank
-dict set quelt::sizes quelt_vco_core {fixed 0}
+# Core: fixed MIM in fF across the tank, the VB divider's rppd units below and above VB and their length, and the VB decoupling MIM's side
+dict set quelt::sizes quelt_vco_core {fixed 0 lower 9 upper 3 resistor 19.2 decap 20}
 
 # Top mirror: output units for each reference unit, reference units, finger width, length and fingers of a unit
 dict set quelt::sizes quelt_pmirror {ratio 44 reference 2 finger 6 length 0.3 fingers 2}
