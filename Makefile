@@ -9,7 +9,7 @@ MAGIC_RC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 VENV := .venv
 CELLS := quelt_ring quelt_ccpair quelt_ccpair_small quelt_capunit quelt_capbank3 quelt_finecap quelt_pmirror \
-	quelt_npnpair quelt_npnpair_small quelt_vco_drv
+	quelt_npnpair quelt_npnpair_small quelt_vco_drv quelt_vco_core
 XSCHEM_CELLS := quelt_vco_drv quelt_vco_core
 CORE_PRIMITIVES := quelt_ccpair quelt_pmirror quelt_capbank3 quelt_finecap
 PACKAGE := $(wildcard tcl/quelt/*.tcl) layout/setup.tcl layout/sizes.tcl
@@ -19,7 +19,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc
 
 export PYTHON_EXE := $(KLAYOUT_PYTHON)
 
-.PHONY: all layouts benches check-rings check-netlists test-tcl test-python studies sizing breakdown mirror signoff test clean
+.PHONY: all layouts benches check-rings check-netlists test-tcl test-python studies sizing breakdown mirror wiring vbhold signoff test clean
 
 all: signoff
 
@@ -155,6 +155,16 @@ breakdown: build/spice/quelt_capunit.spice build/extracted/quelt_capunit.spice b
 mirror: build/spice/quelt_pmirror.spice build/extracted/quelt_pmirror.spice $(VENV)/bin/python
 	$(VENV)/bin/python sizing/mirror.py --build build/mirror \
 		--schematic build/spice/quelt_pmirror.spice --extracted build/extracted/quelt_pmirror.spice
+
+# Measure the capacitance and loss that the core's own wiring adds across the tank, against its extracted cells
+wiring: build/spice/quelt_vco_core.spice build/extracted/quelt_vco_core.spice $(CORE_PRIMITIVES:%=build/extracted/%.spice) \
+		$(VENV)/bin/python
+	$(VENV)/bin/python sizing/core_wiring.py --core build/extracted/quelt_vco_core.spice \
+		--written build/spice/quelt_vco_core.spice --extracted build/extracted --build build/core_wiring
+
+# Hold VB against the tank swing and a code step on the written core
+vbhold: build/spice/quelt_vco_core.spice $(VENV)/bin/python
+	$(VENV)/bin/python sizing/vb_hold.py --core build/spice/quelt_vco_core.spice --build build/vb_hold
 
 signoff: $(LAYOUTS) benches
 	signoff run signoff/quelt.toml

@@ -738,6 +738,88 @@ test npnpair-chosen "the chosen sizes are accepted" -body {
         [dict get [quelt::npnpair::derive [dict get $quelt::sizes quelt_npnpair_small]] wire]
 } -result {3.500 0.750}
 
+# Subcircuit of a divider, one line a device after the header lines
+proc divider_lines {args} {
+    quelt::netlist::begin divider
+    quelt::divider::subcircuit $args
+    return [lrange [split [string trim [quelt::netlist::text]] \n] 2 end-1]
+}
+
+test divider-ports "the divider's ports come in the order VDD VB VSS" -body {
+    quelt::netlist::begin divider
+    quelt::divider::subcircuit {}
+    lindex [split [quelt::netlist::text] \n] 1
+} -result ".subckt divider VDD VB VSS"
+
+test divider-chain "units run from VSS through VB to VDD, VB after the lower units" -body {
+    divider_lines lower 3 upper 1 resistor 40
+} -result {{XR1 VSS D1 VSS rppd w=0.5u l=40u b=0} {XR2 D1 D2 VSS rppd w=0.5u l=40u b=0} {XR3 D2 VB VSS rppd w=0.5u l=40u b=0} {XR4 VB VDD VSS rppd w=0.5u l=40u b=0}}
+
+test divider-chosen "the core's divider gives 0.75 of VDD and draws 10.0 uA at 1.2 V by the sheet resistance" -body {
+    namespace eval ::quelt {variable sizes [dict create]}
+    source [file join [file dirname [file dirname [file normalize [info script]]]] layout sizes.tcl]
+    set core [dict get $quelt::sizes quelt_vco_core]
+    set options [quelt::divider::derive [list lower [dict get $core lower] upper [dict get $core upper] \
+        resistor [dict get $core resistor]]]
+    list [dict get $options share] [format %.2f [expr {[dict get $options current] * 1e6}]] \
+        [llength [divider_lines {*}[dict filter $options key lower upper resistor]]] [lsearch -all [divider_lines] *m=*]
+} -result {0.75 9.99 12 {}}
+
+test divider-current-limit "a divider 5 nm too short for 20 uA is refused, its neighbour 5 nm longer is not" -body {
+    set accepted [dict get [quelt::divider::derive {resistor 9.46}] current]
+    list [expr {$accepted < 20e-6}] [catch {quelt::divider::derive {resistor 9.45}} message] \
+        [string match "*20.0 uA at 1.2 V is above 20 uA*" $message]
+} -result {1 1 1}
+
+foreach {name options pattern} {
+    lower-zero {lower 0} "*lower '0' is not a positive count of units*"
+    upper-text {upper three} "*upper 'three' is not a positive count of units*"
+    resistor-off-grid {resistor 19.202} "*resistor 19.202 um is off the 5 nm grid*"
+    resistor-odd {resistor 19.205} "*resistor 19.205 um is an odd multiple of the 5 nm grid*"
+    resistor-short {resistor 0.49} "*resistor 0.49 um is below the kit's 0.5 um*"
+    x-off-grid {x 0.002} "*x 0.002 um is off the 5 nm grid*"
+    flip-two {flip 2} "*flip '2' is not 0 or 1*"
+    part-text {part yes} "*part 'yes' is not 0 or 1*"
+    unknown {width 1} "*unknown option 'width'*"
+} {
+    test divider-refuse-$name "the divider refuses $name" -body {
+        quelt::divider::derive $options
+    } -returnCodes error -match glob -result $pattern
+}
+
+test divider-box "the box holds the units at their pitch with a margin for the ring" -body {
+    dict get [quelt::divider::derive {lower 9 upper 3 resistor 19.2 x 1.0 y 2.0}] box
+} -result {1.0 2.0 17.800 24.060}
+
+foreach {name command} {
+    ccpair {quelt::ccpair::derive {width 8 fingers 8 part 2}}
+    pmirror {quelt::pmirror::derive {part 2}}
+    finecap {quelt::finecap::derive {part 2}}
+} {
+    test $name-part "a part flag other than 0 or 1 is refused by $name" -body {
+        eval $command
+    } -returnCodes error -match glob -result "*part '2' is not 0 or 1*"
+}
+
+test part-accepted "each primitive that a block places takes part 1 and a prefix where it names kit devices" -body {
+    list [dict get [quelt::ccpair::derive {width 8 fingers 8 part 1}] part] \
+        [dict get [quelt::pmirror::derive {part 1 prefix mirror_}] prefix] \
+        [dict get [quelt::finecap::derive {part 1 prefix fine_}] prefix]
+} -result {1 mirror_ fine_}
+
+test pmirror-box "the derived box is the chosen mirror's 79.42 um by 17.42 um, and a one-row mirror's 20.6 um by 7.02 um" -body {
+    set two [quelt::pmirror::derive {ratio 44 reference 2 finger 6 length 0.3 fingers 2}]
+    set one [quelt::pmirror::derive {ratio 2 reference 1 finger 2.0 length 0.13 fingers 2}]
+    list [dict get $two width] [dict get $two height] [dict get $one width] [dict get $one height]
+} -result {79.420 17.420 20.600 7.020}
+
+test finecap-box "the derived half width and height are the chosen array's" -body {
+    namespace eval ::quelt {variable sizes [dict create]}
+    source [file join [file dirname [file dirname [file normalize [info script]]]] layout sizes.tcl]
+    set options [quelt::finecap::derive [dict get $quelt::sizes quelt_finecap]]
+    list [dict get $options core_half] [dict get $options height]
+} -result {29.120 123.195}
+
 test snap-grid "coordinates snap to 5 nm" -body {
     list [quelt::snap 1.0024] [quelt::snap 1.0026] [quelt::snap -0.0074]
 } -result {1.000 1.005 -0.005}

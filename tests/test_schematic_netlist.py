@@ -74,3 +74,92 @@ def test_bench_without_block_symbol_fails(tmp_path):
     (folder / "xschem" / "quelt_vco_drv.sym").unlink()
     result = netlist(folder, "build/benches/drive.spice")
     assert result.returncode != 0
+
+
+# Core schematic
+CORE = "build/spice/quelt_vco_core.spice"
+CORE_PORTS = "VDD VSS IBIAS B0 B1 B2 VTUNE LP LN LCT"
+PRIMITIVES = ("quelt_ccpair", "quelt_pmirror", "quelt_capbank3", "quelt_finecap")
+
+
+def copy_core_project(folder):
+    """The files that the core's netlist rule reads, with stand-ins for the primitives' written subcircuits.
+
+    The primitives' layouts are stamped older than their subcircuits, so that make takes both as built."""
+    copy_project(folder)
+    for name in ("gds", "spice"):
+        (folder / "build" / name).mkdir(parents=True, exist_ok=True)
+    for cell in PRIMITIVES:
+        (folder / "build" / "gds" / f"{cell}.gds").write_text("")
+    for cell in PRIMITIVES:
+        shutil.copy(ROOT / "tests" / "cases" / "core_schematic" / f"{cell}.spice", folder / "build" / "spice")
+    return folder
+
+
+def core_sizes():
+    text = (ROOT / "layout" / "sizes.tcl").read_text()
+    body = re.search(r"quelt_vco_core \{(.*?)\}", text, re.S).group(1).split()
+    return dict(zip(body[::2], map(float, body[1::2])))
+
+
+def test_core_netlist_takes_sizes_and_each_subcircuit_once(tmp_path):
+    folder = copy_core_project(tmp_path)
+    assert netlist(folder, CORE).returncode == 0
+    text = (folder / CORE).read_text()
+    assert f".subckt quelt_vco_core {CORE_PORTS}\n" in text
+    names = re.findall(r"^\.subckt (\S+)", text, re.M)
+    assert sorted(names) == sorted(["quelt_vco_core", "quelt_capunit", *PRIMITIVES])
+    size = core_sizes()
+    units = re.findall(r"^XRD\d+ (\S+) (\S+) VSS rppd w=0.5e-6 l=(\S+) ", text, re.M)
+    assert len(units) == size["lower"] + size["upper"]
+    assert {float(length) for _, _, length in units} == {size["resistor"] * 1e-6}
+    assert sum(1 for ends in units if "VB" in ends[:2]) == 2
+    decap = re.search(r"^XCVB VSS VB cap_cmim w=(\S+) l=(\S+) ", text, re.M)
+    assert decap and float(decap.group(1)) == pytest.approx(size["decap"] * 1e-6)
+    for line in ("xpair LP LN VSS quelt_ccpair", "xmirror VDD IBIAS LCT VSS quelt_pmirror",
+                 "xbank LP LN B0 B1 B2 VB VDD VSS quelt_capbank3", "xfine LP LN VTUNE VDD VSS quelt_finecap"):
+        assert f"\n{line}\n" in text
+
+
+@pytest.mark.parametrize("old, new", [
+    (" lower 9 ", " lower 8 "),
+    (" upper 3 ", " upper 4 "),
+    ("fixed 0 ", "fixed 5 "),
+])
+def test_core_netlist_fails_on_a_count_that_the_schematic_does_not_draw(tmp_path, old, new):
+    folder = copy_core_project(tmp_path)
+    path = folder / "layout" / "sizes.tcl"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    result = netlist(folder, CORE)
+    assert result.returncode != 0
+    assert "xschem: FAIL" in result.stdout
+    assert not (folder / CORE).exists()
+
+
+def test_core_netlist_fails_on_a_subcircuit_written_twice(tmp_path):
+    folder = copy_core_project(tmp_path)
+    path = folder / "build" / "spice" / "quelt_finecap.spice"
+    path.write_text(path.read_text() + (ROOT / "tests" / "cases" / "core_schematic" / "quelt_ccpair.spice").read_text())
+    result = netlist(folder, CORE)
+    assert result.returncode != 0
+    assert "holds subcircuits twice: quelt_ccpair" in result.stdout
+    assert not (folder / CORE).exists()
+
+
+def test_core_netlist_fails_without_a_primitive_symbol(tmp_path):
+    folder = copy_core_project(tmp_path)
+    (folder / "xschem" / "quelt_finecap.sym").unlink()
+    result = netlist(folder, CORE)
+    assert result.returncode != 0
+    assert "No rule to make target 'xschem/quelt_finecap.sym'" in result.stderr
+
+
+def test_core_netlist_fails_on_a_symbol_that_xschem_cannot_find(tmp_path):
+    folder = copy_core_project(tmp_path)
+    path = folder / "xschem" / "quelt_vco_core.sch"
+    path.write_text(path.read_text().replace("C {quelt_finecap.sym}", "C {quelt_no_such_cell.sym}"))
+    result = netlist(folder, CORE)
+    assert result.returncode != 0
+    assert "IS MISSING" in result.stdout
+    assert not (folder / CORE).exists()

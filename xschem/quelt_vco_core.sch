@@ -44,7 +44,7 @@ C {lab_pin.sym} 360 -120 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 640 -160 0 1 {name=l18 lab=LP}
 C {lab_pin.sym} 640 -120 0 1 {name=l19 lab=LN}
 C {lab_pin.sym} 640 -80 0 1 {name=l20 lab=VSS}
-T {Off-state bias VB: equal rppd units, 9 below VB and 3 above, decoupled by a MIM} -100 60 0 0 0.3 0.3 {}
+T {Off-state bias VB: equal rppd units, 9 below VB and 3 above, decoupled by a MIM with its bottom plate on VB} -100 60 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 180 0 0 {name=RD1 w=0.5e-6 l="tcleval([quelt::size quelt_vco_core resistor][quelt::drawn quelt_vco_core lower 9][quelt::drawn quelt_vco_core upper 3]e-6)" model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 150 0 0 {name=l21 lab=DV1}
 C {lab_pin.sym} 0 210 0 0 {name=l22 lab=VSS}
@@ -82,5 +82,5 @@ C {sg13g2_pr/rppd.sym} 880 180 0 0 {name=RD12 w=0.5e-6 l="tcleval([quelt::size q
 C {lab_pin.sym} 880 150 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 880 210 0 0 {name=l44 lab=DV11}
 C {sg13g2_pr/cap_cmim.sym} 1000 180 0 0 {name=CVB model=cap_cmim w="tcleval([quelt::size quelt_vco_core decap][quelt::drawn quelt_vco_core fixed 0]e-6)" l="tcleval([quelt::size quelt_vco_core decap]e-6)" m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 150 0 0 {name=l45 lab=VB}
-C {lab_pin.sym} 1000 210 0 0 {name=l46 lab=VSS}
+C {lab_pin.sym} 1000 150 0 0 {name=l45 lab=VSS}
+C {lab_pin.sym} 1000 210 0 0 {name=l46 lab=VB}

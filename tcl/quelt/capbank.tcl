@@ -1,7 +1,8 @@
 # Binary bank of switched units
 
 namespace eval quelt::capbank {
-    variable defaults {bits 3 ring 0.7 x 0 y 0}
+    variable defaults {bits 3 ring 0.7 x 0 y 0 prefix "" part 0}
+    variable last {}
 
     # Tank buses on TopMetal2
     variable bus_width 3.0
@@ -78,7 +79,7 @@ proc quelt::capbank {unit args} {
         set column_x $x
         foreach entry $row {
             incr index
-            set box [quelt::capunit {*}$unit ring $ring x $column_x y $row_y prefix u${index}_ \
+            set box [quelt::capunit {*}$unit ring $ring x $column_x y $row_y prefix ${prefix}u${index}_ \
                 part 1 dummy [expr {$entry eq "D"}]]
             quelt::ring $box $ring ""
             if {$pitch_x eq ""} {
@@ -119,7 +120,10 @@ proc quelt::capbank {unit args} {
         set first [expr {[lindex $active 0] * $pitch_x + $center - $metal_half}]
         set last [expr {[lindex $active end] * $pitch_x + $center + $metal_half}]
         quelt::rect metal7 $first $bus_bottom $last $bus_top
-        quelt::label $net metal7 [expr {$middle - 1}] $bus_bottom [expr {$middle + 1}] $bus_top
+        if {!$part} {
+            quelt::label $net metal7 [expr {$middle - 1}] $bus_bottom [expr {$middle + 1}] $bus_top
+        }
+        dict set buses $net [list $first $bus_bottom $last $bus_top]
 
         # TopVia2 onto each plate under the bus
         foreach column $active {
@@ -138,8 +142,12 @@ proc quelt::capbank {unit args} {
         set track($bit) [expr {$track_bottom + $track_width / 2.0}]
         quelt::rect metal4 [expr {$x + 0.3}] $track_bottom [expr {$right - 0.3}] \
             [expr {$track_bottom + $track_width}]
-        quelt::label B$bit metal4 [expr {$x + 0.3}] $track_bottom [expr {$x + 1.3}] \
-            [expr {$track_bottom + $track_width}]
+        if {!$part} {
+            quelt::label B$bit metal4 [expr {$x + 0.3}] $track_bottom [expr {$x + 1.3}] \
+                [expr {$track_bottom + $track_width}]
+        }
+        dict set tracks B$bit [list [expr {$x + 0.3}] $track_bottom [expr {$right - 0.3}] \
+            [expr {$track_bottom + $track_width}]]
     }
     if {$track([expr {$bits - 1}]) + $track_width / 2.0 + $track_gap > $en_y - 0.15 + 1e-9} {
         error "capbank: $bits bit lines do not fit below the EN rail"
@@ -173,14 +181,23 @@ proc quelt::capbank {unit args} {
                 [expr {$level + 0.1}] metal3 metal5
             quelt::rect metal4 [expr {$strap_x - 0.15}] [expr {$level - 0.25}] [expr {$strap_x + 0.15}] [expr {$level + 0.25}]
         }
-        quelt::rect metal5 [expr {$strap_x - 0.3}] [expr {[lindex $rail_y 0] - 0.3}] \
-            [expr {$strap_x + 0.3}] [expr {[lindex $rail_y end] + 0.3}]
-        quelt::label $net metal5 [expr {$strap_x - 0.3}] [expr {[lindex $rail_y 0] - 0.3}] \
-            [expr {$strap_x + 0.3}] [expr {[lindex $rail_y end] + 0.3}]
+        set strap [list [expr {$strap_x - 0.3}] [expr {[lindex $rail_y 0] - 0.3}] \
+            [expr {$strap_x + 0.3}] [expr {[lindex $rail_y end] + 0.3}]]
+        quelt::rect metal5 {*}$strap
+        if {!$part} {
+            quelt::label $net metal5 {*}$strap
+        }
+        dict set straps $net [list $strap $rail_y]
     }
 
+    # Keep the geometry for a block: tank buses, bit lines, bias straps with their rail levels, and the rows
+    set capbank::last [dict create buses $buses tracks $tracks straps $straps pitch [list $pitch_x $pitch_y] \
+        rows [llength $grid] columns $columns active $active unit $geometry]
+
     # Label the outer ring
-    quelt::label VSS metal1 [expr {$x - $ring}] [expr {$y - $ring}] [expr {$right + $ring}] $y
-    capbank::subcircuit $unit $bits
+    if {!$part} {
+        quelt::label VSS metal1 [expr {$x - $ring}] [expr {$y - $ring}] [expr {$right + $ring}] $y
+        capbank::subcircuit $unit $bits
+    }
     return [list $x $y $right $top]
 }

@@ -485,14 +485,17 @@ proc quelt::capunit {args} {
             box values {*}[lmap value $tie {quelt::snap $value}]
             paint via6
         }
-        quelt::rect metal7 $metal_left [expr {$outer(-1) + $top_margin}] [expr {$tie_x + 1.0}] [expr {$tie_y + 1.0}]
+        set sheet [list $metal_left [expr {$outer(-1) + $top_margin}] [expr {$tie_x + 1.0}] [expr {$tie_y + 1.0}]]
+        quelt::rect metal7 {*}$sheet
+    } else {
+        set sheet {}
     }
 
     # Keep the geometry for a bank
     set capunit::last [dict create center $center core_half $core_half core_top $core_top \
         rails [array get rail] en_reach $en_reach plate $plate switch_y $middle \
         lp_bottom [expr {$middle + $gap_half}] lp_top $outer(1) ln_bottom $outer(-1) \
-        ln_top [expr {$middle - $gap_half}] top_margin $top_margin]
+        ln_top [expr {$middle - $gap_half}] top_margin $top_margin sheet $sheet]
 
     # Ports
     if {!$part} {

@@ -1,7 +1,7 @@
 # Cross-coupled NMOS pair
 
 namespace eval quelt::ccpair {
-    variable defaults {width 150 length 0.13 fingers 40 rows 2 rail 0.5 strap 1.0 x 0 y 0}
+    variable defaults {width 150 length 0.13 fingers 40 rows 2 rail 0.5 strap 1.0 x 0 y 0 part 0}
 
     # Sizes the drawing accepts
     variable limits {length {0.13 1.0} finger {0.64 20} rail {0.3 5} strap {0.3 5}}
@@ -125,6 +125,9 @@ proc quelt::ccpair::derive {options} {
             error "ccpair: $name '$value' is not a positive count"
         }
     }
+    if {$part ni {0 1}} {
+        error "ccpair: part '$part' is not 0 or 1"
+    }
     if {$rows % 2} {
         error "ccpair: rows $rows must be even, so that the rows pair up around their VSS bus"
     }
@@ -199,7 +202,7 @@ proc quelt::ccpair::derive {options} {
         LN [dict create strap $right_strap rails $rails(LN) \
             span [list [quelt::snap [expr {$first_unit - $rail_end}]] [quelt::snap [expr {$right_strap + $strap}]]]]]
 
-    return [dict create finger $finger length $length rail $rail strap $strap units $units columns $columns \
+    return [dict create finger $finger length $length rail $rail strap $strap units $units columns $columns part $part \
         pitch $pitch zone $zone rows $plan wiring $wiring \
         diffusion [list $diffusion_left $diffusion_right] first_strip $first_strip \
         box [list [quelt::snap $x] [quelt::snap $y] $right $top]]
@@ -359,7 +362,9 @@ proc quelt::ccpair {args} {
 
         # Label the middle of the strap, between the rails that it feeds
         set middle [quelt::snap [expr {($strap_low + $strap_high) / 2.0}]]
-        quelt::label $net metal3 $strap_left [expr {$middle - 0.5}] $strap_right [expr {$middle + 0.5}]
+        if {![dict get $plan part]} {
+            quelt::label $net metal3 $strap_left [expr {$middle - 0.5}] $strap_right [expr {$middle + 0.5}]
+        }
 
         # Rails on Metal2 under a Metal3 cover that runs into the strap, with vias all along
         lassign [dict get $wiring $net span] rail_left rail_right
@@ -371,7 +376,9 @@ proc quelt::ccpair {args} {
                 [expr {$rail_right - 0.05}] [expr {$rail_high - $via_inset}]
         }
     }
-    ccpair::subcircuit $args
+    if {![dict get $plan part]} {
+        ccpair::subcircuit $args
+    }
 
     # VSS bus of each pair of rows over a substrate tap, out to the ring on both sides
     # Keep the tap's contacts 0.3 um inside the ring, because the ring's own contacts reach its inner edge.

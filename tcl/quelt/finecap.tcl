@@ -2,7 +2,8 @@
 
 namespace eval quelt::finecap {
     variable defaults {elements 4 mim 10 width 2 length 0.2 fingers 2 devices 4 resistor 20
-        taps {19 19 14 12} ladder 20 unit 8 x 0 y 0}
+        taps {19 19 14 12} ladder 20 unit 8 x 0 y 0 prefix "" part 0}
+    variable last {}
 
     # Sizes the drawing accepts
     variable limits {mim {3 16} length {0.13 0.5} finger {0.5 4} fingers {1 4} devices {1 8}}
@@ -175,6 +176,8 @@ proc quelt::finecap::derive {options} {
     variable resistor_gap
     variable column_pitch
     variable lane_gap
+    variable lane_pitch
+    variable ring_space
     variable ladder_pitch
     variable row_gap
     variable plate_space
@@ -205,6 +208,9 @@ proc quelt::finecap::derive {options} {
             error "finecap: $name $value um is an odd multiple of the 5 nm grid, which the kit's generator\
                 draws 5 nm larger; use a multiple of 10 nm"
         }
+    }
+    if {$part ni {0 1}} {
+        error "finecap: part '$part' is not 0 or 1"
     }
     foreach name {elements fingers devices ladder} {
         set value [dict get $options $name]
@@ -350,6 +356,11 @@ proc quelt::finecap::derive {options} {
     dict set options tie_bottom $tie_bottom
     dict set options rows $rows
     dict set options content_top [dict get [lindex $rows end] top]
+
+    # Half width of the box about the centre line, and its height
+    set lane_last [expr {$lane_first + ([llength $distinct] - 1) * $lane_pitch}]
+    dict set options core_half [quelt::snap [expr {max($lane_last + $wire / 2.0 + $ring_space, $ladder_half + $ring_space)}]]
+    dict set options height [quelt::snap [expr {[dict get $options content_top] + 2 * $rail_gap + $rail_width - $y}]]
     return $options
 }
 
@@ -500,8 +511,6 @@ proc quelt::finecap {args} {
 
     # Columns from the centre line out
     set distinct [dict keys $wires]
-    set lane_last [expr {$lane_first + ([llength $distinct] - 1) * $lane_pitch}]
-    set core_half [quelt::snap [expr {max($lane_last + $wire / 2.0 + $ring_space, $ladder_half + $ring_space)}]]
     set center [quelt::snap [expr {$x + $core_half}]]
     foreach tap $distinct {
         set lane($tap) [quelt::snap [expr {$lane_first + [lsearch $distinct $tap] * $lane_pitch}]]
@@ -521,7 +530,7 @@ proc quelt::finecap {args} {
     # Ladder units side by side, the VSS end at the left
     for {set k 1} {$k <= $ladder} {incr k} {
         set unit_x($k) [expr {$center + ($k - ($ladder + 1) / 2.0) * $ladder_pitch}]
-        quelt::place rppd ladder_$k [list w 0.5 l $unit bar 0 guard 0 doports 0] \
+        quelt::place rppd ${prefix}ladder_$k [list w 0.5 l $unit bar 0 guard 0 doports 0] \
             [expr {$unit_x($k) - $resistor_width / 2.0}] $start
     }
     set head_low [expr {$start + $head_via}]
@@ -563,7 +572,7 @@ proc quelt::finecap {args} {
 
     # Inner guard ring around the varactors, which ties their substrate
     quelt::ring [list [expr {$center - $tie_inner}] [expr {$tie_bottom + $tie}] \
-        [expr {$center + $tie_inner}] $core_top] $tie
+        [expr {$center + $tie_inner}] $core_top] $tie [expr {$part ? "" : "VSS"}]
 
     foreach side {-1 1} {
         set suffix [expr {$side < 0 ? "p" : "n"}]
@@ -590,13 +599,13 @@ proc quelt::finecap {args} {
             set tap [dict get $entry tap]
 
             # Capacitor, top plate on the tank
-            quelt::place cap_cmim cap_$suffix$index [list w $mim l $mim doports 0] $plate_left \
+            quelt::place cap_cmim ${prefix}cap_$suffix$index [list w $mim l $mim doports 0] $plate_left \
                 [dict get $entry plate_bottom]
 
             # Bias resistor hanging from its gate head, its foot wired out to its lane
             set resistor_x [expr {$center + $side * [dict get $entry column]}]
             set bottom_head [dict get $entry bottom_head]
-            quelt::place rppd resistor_$suffix$index [list w 0.5 l $resistor bar 0 guard 0 doports 0] \
+            quelt::place rppd ${prefix}resistor_$suffix$index [list w 0.5 l $resistor bar 0 guard 0 doports 0] \
                 [expr {$resistor_x - $resistor_width / 2.0}] [dict get $entry resistor_bottom]
             set lane_x [expr {$center + $side * $lane($tap)}]
             quelt::rect metal2 [expr {$resistor_x - $side * 0.2}] [expr {$bottom_head - 0.2}] \
@@ -648,17 +657,30 @@ proc quelt::finecap {args} {
             quelt::rect metal6 $strap_left $first_middle [expr {$strap_left + $strap}] $last_middle
         }
         set plate_bottom [dict get $first plate_bottom]
-        quelt::label [expr {$side < 0 ? "LP" : "LN"}] metal6 \
-            [expr {$plate_left + $top_margin}] [expr {$plate_bottom + $top_margin}] \
-            [expr {$plate_left + $plate - $top_margin}] [expr {$plate_bottom + $plate - $top_margin}]
+        if {!$part} {
+            quelt::label [expr {$side < 0 ? "LP" : "LN"}] metal6 \
+                [expr {$plate_left + $top_margin}] [expr {$plate_bottom + $top_margin}] \
+                [expr {$plate_left + $plate - $top_margin}] [expr {$plate_bottom + $plate - $top_margin}]
+        }
+        dict set plates [expr {$side < 0 ? "LP" : "LN"}] [lmap entry $rows {
+            list $plate_left [dict get $entry plate_bottom] [expr {$plate_left + $plate}] \
+                [expr {[dict get $entry plate_bottom] + $plate}]
+        }]
     }
 
+    # Keep the plates and rails for a block
+    set finecap::last [dict create plates $plates center $center \
+        VTUNE [list [expr {$center - $core_half}] $vtune_bottom [expr {$center + $core_half}] [expr {$vtune_bottom + $rail_width}]] \
+        VDD [list [expr {$center - $core_half}] $vdd_bottom [expr {$center + $core_half}] [expr {$vdd_bottom + $rail_width}]]]
+
     # Ports on the rails
-    quelt::label VTUNE metal3 [expr {$center - $core_half}] $vtune_bottom [expr {$center + $core_half}] \
-        [expr {$vtune_bottom + $rail_width}]
-    quelt::label VDD metal3 [expr {$center - $core_half}] $vdd_bottom [expr {$center + $core_half}] \
-        [expr {$vdd_bottom + $rail_width}]
-    finecap::subcircuit $options
+    if {!$part} {
+        quelt::label VTUNE metal3 [expr {$center - $core_half}] $vtune_bottom [expr {$center + $core_half}] \
+            [expr {$vtune_bottom + $rail_width}]
+        quelt::label VDD metal3 [expr {$center - $core_half}] $vdd_bottom [expr {$center + $core_half}] \
+            [expr {$vdd_bottom + $rail_width}]
+        finecap::subcircuit $options
+    }
 
     return [list $x $y [expr {$center + $core_half}] $core_top]
 }

@@ -1,7 +1,8 @@
 # PMOS top current mirror
 
 namespace eval quelt::pmirror {
-    variable defaults {ratio 46 reference 2 finger 6 length 0.3 fingers 2 strap 3.0 x 0 y 0}
+    variable defaults {ratio 46 reference 2 finger 6 length 0.3 fingers 2 strap 3.0 x 0 y 0 prefix "" part 0}
+    variable last {}
 
     # Geometry of the kit's sg13_lv_pmos generator
     variable contact_to_gate 0.38
@@ -36,6 +37,14 @@ proc quelt::pmirror::derive {options} {
     variable finger_limits
     variable length_limits
     variable strap_limits
+    variable well_margin
+    variable tap
+    variable tap_gap
+    variable ring_space
+    variable strap_gap
+    variable band
+    variable bar_bottom
+    variable bar_top
     set options [dict merge $defaults $options]
     dict with options {}
 
@@ -43,6 +52,10 @@ proc quelt::pmirror::derive {options} {
         if {![string is integer -strict [dict get $options $name]]} {
             error "pmirror: $name [dict get $options $name] must be a whole number"
         }
+    }
+
+    if {$part ni {0 1}} {
+        error "pmirror: part '$part' is not 0 or 1"
     }
 
     # Split the outputs evenly about the reference, so that it lies at their centroid
@@ -84,6 +97,12 @@ proc quelt::pmirror::derive {options} {
     dict set options columns [expr {$ratio + 3}]
     dict set options outputs [expr {$ratio * $reference}]
     dict set options rail [quelt::snap [expr {floor(($finger - 2 * $strip_inset - $rail_gap) / 2 / 0.005) * 0.005}]]
+
+    # Size of the box, as the drawing lays it out
+    set rows_height [expr {$reference == 2 ? 2 * $finger + $band : $finger + $bar_top + 0.3}]
+    dict set options width [quelt::snap [expr {2 * (2 * $strap + $strap_gap + $tap_gap + $diffusion_end) + \
+        ($ratio + 3) * $fingers * $pitch}]]
+    dict set options height [quelt::snap [expr {2 * ($ring_space + $well_margin + $tap + $tap_gap) + $rows_height}]]
     return $options
 }
 
@@ -143,7 +162,9 @@ proc quelt::pmirror {args} {
         band band tap tap tap_gap tap_gap ring_space ring_space strap_gap strap_gap \
         bias_strap bias_strap
     set order [pmirror::pattern $ratio]
-    pmirror::subcircuit $options
+    if {!$part} {
+        pmirror::subcircuit $options
+    }
 
     # Columns from the left
     # Abut the units on their outer source strips, so that each row is one diffusion.
@@ -173,6 +194,9 @@ proc quelt::pmirror {args} {
     }
     set tap_inner_top [expr {$row_top + $tap_gap}]
     set core_top [expr {$tap_inner_top + $tap + $well_margin + $ring_space}]
+    if {abs($core_right - $x - $width) > 1e-6 || abs($core_top - $y - $height) > 1e-6} {
+        error "pmirror: the drawn box differs from the derived $width um by $height um"
+    }
 
     # N-well and its tap ring
     quelt::welltap [list $tap_inner_left $tap_inner_bottom $tap_inner_right $tap_inner_top] $tap $well_margin
@@ -203,12 +227,18 @@ proc quelt::pmirror {args} {
         [expr {$center_x + $half_strap}] $core_top
 
     # Ports in subcircuit order
-    lassign $strap_x(VDD) left right
-    quelt::label VDD metal3 $left $y $right $core_top
-    quelt::label IBIAS metal3 [expr {$center_x - $half_strap}] $tap_inner_top \
-        [expr {$center_x + $half_strap}] $core_top
-    lassign $strap_x(OUT) left right
-    quelt::label OUT metal3 $left $y $right $core_top
+    if {!$part} {
+        lassign $strap_x(VDD) left right
+        quelt::label VDD metal3 $left $y $right $core_top
+        quelt::label IBIAS metal3 [expr {$center_x - $half_strap}] $tap_inner_top \
+            [expr {$center_x + $half_strap}] $core_top
+        lassign $strap_x(OUT) left right
+        quelt::label OUT metal3 $left $y $right $core_top
+    }
+
+    # Keep the straps for a block
+    set pmirror::last [dict create VDD $strap_x(VDD) OUT $strap_x(OUT) \
+        IBIAS [list [expr {$center_x - $half_strap}] [expr {$band_y - 0.2}] [expr {$center_x + $half_strap}] $core_top]]
 
     for {set row 0} {$row < $rows} {incr row} {
         set bottom $row_bottom($row)
@@ -247,7 +277,7 @@ proc quelt::pmirror {args} {
         for {set column 0} {$column < $columns} {incr column} {
             set kind [lindex $order $column]
             set unit_x [expr {$first_x + $column * $unit_pitch}]
-            set name [string tolower $kind]_${row}_$column
+            set name $prefix[string tolower $kind]_${row}_$column
             pmirror::place $name $unit_x $bottom $options [expr {$kind eq "D" ? $dummy_gate : $gate($row)}]
 
             # Strips from left to right: sources at even places, drains at odd ones

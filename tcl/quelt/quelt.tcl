@@ -5,6 +5,6 @@ namespace eval quelt {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {netlist draw ring ccpair capunit capbank finecap pmirror npnpair} {
+foreach part {netlist draw ring ccpair capunit capbank finecap pmirror npnpair divider} {
     source [file join $quelt::home $part.tcl]
 }
