@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from helpers import written
+
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = "INP INN OUTP OUTN VCC IBD VSS"
 
@@ -163,3 +165,25 @@ def test_core_netlist_fails_on_a_symbol_that_xschem_cannot_find(tmp_path):
     assert result.returncode != 0
     assert "IS MISSING" in result.stdout
     assert not (folder / CORE).exists()
+
+
+def symbol_pins(path):
+    """Pin names of an xschem symbol in the order that it netlists them."""
+    return re.findall(r"^B 5 [-0-9. ]+\{name=(\S+) dir=", path.read_text(), re.M)
+
+
+@pytest.mark.parametrize("cell, command", [
+    ("quelt_ccpair", "quelt::ccpair::subcircuit [dict get $quelt::sizes quelt_ccpair]"),
+    ("quelt_pmirror", "quelt::pmirror::subcircuit [dict get $quelt::sizes quelt_pmirror]"),
+    ("quelt_capbank3", "quelt::capbank::subcircuit [dict get $quelt::sizes quelt_capunit] 3"),
+    ("quelt_finecap", "quelt::finecap::subcircuit [dict get $quelt::sizes quelt_finecap]"),
+])
+def test_primitive_symbol_takes_the_order_of_its_subcircuit(cell, command):
+    text = written(cell, command)
+    ports = re.search(rf"^\.subckt {cell} (.*)$", text, re.M).group(1).split()
+    print(f"schematic netlist test: {cell} writes {ports}")
+    assert symbol_pins(ROOT / "xschem" / f"{cell}.sym") == ports
+
+
+def test_core_symbol_takes_the_order_of_the_block_table():
+    assert symbol_pins(ROOT / "xschem" / "quelt_vco_core.sym") == CORE_PORTS.split()

@@ -77,7 +77,29 @@ The extraction ties each npn13G2 base to the lower head of its base resistor, so
 
 The wiring keeps at least 0.5 µm of Metal2 to Metal5 for each mA it carries (7.5 mA in the tail and emitter straps, 7 mA in each collector and load, 8 mA in the VCC rail). The tail's sources leave on Metal2 and Metal3 to both gutters and down to the VSS bus. `make check-netlists` and the sign-off compare the layout with the xschem netlist, and both fail while that file is missing.
 
-To use the package in your own Magic script, put `tcl/` on `auto_path` and `package require quelt`, as `layout/setup.tcl` does. Call `quelt::start CELL`, draw with the primitives, and end with `quelt::finish`, which flattens the cell (cells read with `gds readonly true` stay subcells) and writes `build/gds`, `build/mag` and `build/spice` (`quelt::finish 0` leaves out `build/spice`). Inside a block, `quelt::npnpair ... part 1` draws the pair without labels or subcircuit and leaves its strap positions in `quelt::npnpair::last`, and `quelt::welltap box` draws an n-well with a closed n+ tap ring around a box, for a PMOS group that then needs its own substrate ring outside.
+The VCO core quelt_vco_core is drawn by `layout/quelt_vco_core.tcl` from the pair, the top mirror, the coarse bank and the fine array at the sizes of `layout/sizes.tcl`, with the bank's off-state bias VB made beside them. Its schematic is `xschem/quelt_vco_core.sch`, drawn from the primitives' symbols and the kit's rppd and cap_cmim. The rule for `build/spice/quelt_vco_core.spice` netlists it and appends the subcircuits that the primitives' procedures wrote (quelt_ccpair, quelt_pmirror, quelt_capbank3 with its quelt_capunit, and quelt_finecap), and it fails on a missing symbol, a failed size lookup or a subcircuit written twice. The primitives' symbols netlist as instances only (`spice_primitive=true`), so a schematic that places quelt_vco_core must take these subcircuits from `build/spice` in the same way.
+
+The block is mirrored about a vertical centre line between LP on the left and LN on the right. From the bottom up it holds the LCT bar, the mirror, a channel for IBIAS, the fine array, the bank and a top row with the pair on the centre line, the VB divider on its left and the VB decoupling MIM on its right. Every group lies in its own guard ring, and the rings meet or are joined on Metal1. The bank is drawn by `quelt::capbank` in a cell of its own and placed a quarter turn counterclockwise, because its LP bus lies above its LN bus and the pair's and fine array's LP straps lie on the left. The dummies' TopMetal2 ties leave the tank buses only two lanes, one between the active row and each row of dummies, and each lane holds one TopMetal2 line of 2.27 µm at the least 2 µm space from the ties on both sides. The buses therefore leave the bank from both ends through these lanes. At the top end they join two TopMetal2 spines, which run over the pair's straps to LP and LN at the top edge, and at the bottom end they land on the fine array's top plates through three rows of TopVia2. The lanes are not symmetric about the centre line (15.8 µm and 12.6 µm from it), because the bank's rows are not. Every other piece of tank wiring mirrors its partner.
+
+The pair's two straps are carried on Metal3 over the full height of its rails and widened 2 µm outward, so that the stack holds 328 cuts each of Via3 and Via4, 120 of TopVia1 and 30 of TopVia2 (about 0.11 Ω a side by Magic's contact resistances). This stack lies in series with the pair, whose negative conductance turns series resistance into capacitance across the tank. A first drawing put the stacks on the 5.2 µm where the two straps overlap, about 0.9 Ω a side by the cut count, and the wiring study below gave 13.36 fF there. A scratch run of the study with every wire capacitor on LP and LN removed from both views gave 7.41 fF for that drawing and 0.75 fF for this one.
+
+VB comes from twelve equal rppd units of 0.5 µm by 19.2 µm, nine between VSS and VB and three between VB and VDD, so VB is 0.75 VDD at every corner. At the typical sheet resistance of 260 Ω a unit is 10.0 kΩ, so the divider draws 9.99 µA at 1.2 V (11.2 µA at the fast corner, −40 °C, by the kit's best-case sheet and temperature coefficient). The decoupling MIM is 20 µm by 20 µm (603 fF), with its bottom plate on VB and its top plate tied to VSS. The divider is drawn by `quelt::divider`, and both reach the bank's VB strap along the bank's ring. The layout script refuses a fixed MIM (`fixed` above 0 in `layout/sizes.tcl`), which it does not draw, and a divider whose units do not give 0.75 VDD. The schematic fails to netlist when `layout/sizes.tcl` gives another unit count or a fixed MIM.
+
+The kit's Magic generator writes rhigh with the same GDS layers as rppd (no nSD), so after the GDS step the deck and the extraction would see an rppd. The divider therefore uses rppd, which `layout/extblock.py` covers with EXTBlock and which the sign-off's LVS already matches in the unit and the fine array.
+
+| Port | Layer | Where |
+|---|---|---|
+| VDD | Metal5 | trunk along the left edge |
+| VSS | Metal3 (Metal2 under it) | top edge, on the centre line over the pair's ring |
+| IBIAS | Metal3 | left edge, in the channel above the mirror |
+| B0, B1, B2 | Metal4 | left edge, between the fine array and the bank |
+| VTUNE | Metal3 | left edge, the fine array's VTUNE rail |
+| LP, LN | TopMetal2 | top edge, the spines left and right of the centre line |
+| LCT | Metal5 (Metal3 and Metal4 under it) | bottom edge, the bar that joins both ends of the mirror's output |
+
+The cell is 90.81 µm wide and 319.65 µm tall (29027 µm², against 22188 µm² for its four primitive cells). `signoff run signoff/quelt.toml --only drc,lvs,pex` in this worktree passed DRC, LVS (415 devices and 10 ports) and RC extraction (1712 fF of wiring) for it, and `make check-rings` (694 devices) and `make check-netlists` (415 devices with 678 fingers) pass on it.
+
+To use the package in your own Magic script, put `tcl/` on `auto_path` and `package require quelt`, as `layout/setup.tcl` does. Call `quelt::start CELL`, draw with the primitives, and end with `quelt::finish`, which flattens the cell (cells read with `gds readonly true` stay subcells) and writes `build/gds`, `build/mag` and `build/spice` (`quelt::finish 0` leaves out `build/spice`). Inside a block, pass `part 1` to `quelt::ccpair`, `quelt::pmirror`, `quelt::capbank`, `quelt::finecap`, `quelt::divider` or `quelt::npnpair`, which then draw without labels or subcircuit, with `x` and `y` for the place and `prefix` for the names of their kit devices. Each leaves the positions a block needs in its namespace's `last` (`quelt::capbank::last` holds the buses, bit lines, bias straps and the unit's geometry). `quelt::welltap box` draws an n-well with a closed n+ tap ring around a box, for a PMOS group that then needs its own substrate ring outside.
 
 ## Commands
 
@@ -94,6 +116,8 @@ You need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and `PYTHON_EXE` 
 | `make breakdown` | extracts the unit and the bank and splits their capacitance into the switch, the pull-downs, the pull-ups and the wiring, at tt 1.2 V and slow 1.08 V |
 | `make benches` | netlists the block schematic `xschem/quelt_vco_drv.sch` into its LVS schematic and the drive bench `benches/drive.sch` into the deck that the sign-off runs |
 | `make studies` | runs the review studies in `sizing/` and `benches/`, which print their figures beside hand values, and the pair's parasitics study |
+| `make wiring` | runs a 10 GHz `.ac` on the extracted core and on its extracted cells wired by its schematic, at tt and 1.2 V, codes 0 and 7, and prints what the core's wiring adds across the tank |
+| `make vbhold` | drives the written core's tank nodes at 10 GHz and steps its code, and prints VB and the off switch nodes' peaks at tt, fast and slow |
 | `bash .ci/run` | installs what CI needs, runs `make test` with an empty HOME, and prints the pending list |
 
 The sign-off command `signoff` is part of the toolset the project needs. It checks DRC, LVS, extraction, the specification's rows and the planted faults, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which CI prints.
@@ -129,6 +153,43 @@ The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/r
 | quelt_vco_drv | pass | pass | pass (RC) | 4851.14 | 300.3 |
 
 The ring_deleted fault is caught by `make check-rings`, and the cmim_spacing fault, which draws the bank's middle unit 8.52 µm to the left, by the kit's DRC (MIM.b among other rules). The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, and it does not compare resistor bodies, so `make check-netlists` checks the fingers of each device and the sizes of MIMs and resistors against a plain extraction.
+
+## Core wiring
+
+`make wiring` runs `sizing/core_wiring.py`. It biases each view on the tank inductor model with IBIAS sunk, holds a copy at the tank's and centre tap's DC levels, and reads the differential admittance at 10 GHz with VTUNE at VDD / 2 (`sizing/core_ac.sp`). One view is the extraction of `signoff extract`, and the other is the core's schematic with each primitive replaced by its extracted cell. The difference is what the core's own wiring adds, which the tank budget allows as 10 fF of lossless capacitance (`WIRING_CAPACITANCE` in `sizing/tank.py`). The script fails when the larger difference is over the allowance. The table gives its figures on the layout of this commit at tt and 1.2 V, after `signoff extract` of the core and its four cells.
+
+| Code | Extracted core: C (fF), G (µS) | Extracted cells: C (fF), G (µS) | Core wiring: C (fF), G (µS) |
+|---|---|---|---|
+| 0 | 351.24, −10480.1 | 341.71, −10602.2 | 9.52, 122.1 |
+| 7 | 553.16, −9054.1 | 544.08, −9462.9 | 9.08, 408.8 |
+
+The wiring is within the 10 fF allowance by 0.48 fF. The scratch run without wire capacitors on LP and LN (see above) leaves 0.75 fF at code 0 and 0.34 fF at code 7, so about 8.8 fF is wire capacitance and the rest is series resistance. The added conductance is not in the budget. At code 7 it is 0.41 mS, about 6 % of the tank's loss at the start-up case, and it comes from the series resistance of the lanes and of the buses, which the block feeds from one end, while the bank's own extraction takes its ports at the middle of the buses.
+
+A hand estimate of one node's wire capacitance at code 0, from the drawn areas with Magic's coefficients for the layer below (3.2 aF/µm² and 31.2 aF/µm for TopMetal2 over the substrate, 4.7 aF/µm² over Metal3, and 227 aF/µm / (s + 1.89 µm) between TopMetal2 lines s apart), gives 14.1 fF a node, or 7.1 fF across the tank, against the extraction's 8.8 fF.
+
+| Piece of LP | Area (µm²) | Hand estimate (fF) |
+|---|---|---|
+| top spine, 6.89 µm by 23.8 µm of TopMetal2 | 164 | 2.44 |
+| the pair's stack, TopMetal1 outside its Metal5 | 122 | 2.20 |
+| the pair's stack, Metal3 beyond the pair's own strap | 55 | 1.24 |
+| lane and jog at the top end, 27.5 µm of it 2 µm from the dummies' ties | 87 | 3.35 |
+| lane and jog at the bottom end | 87 | 3.35 |
+| bottom spine onto the fine array | 88 | 1.51 |
+| total | | 14.1 |
+
+The lanes are the largest part, because each runs 2 µm from VSS TopMetal2 on one or both sides. The estimate leaves out the coupling to the switch nodes, the fine array's gate nodes, the bit lines and VDD, which the extraction puts at about 2.8 fF a node.
+
+## VB hold
+
+`make vbhold` runs `sizing/vb_hold.sp` on the written core at tt and fast at 1.2 V and at slow at 1.08 V. The tank nodes are driven at 0.475 V peak a node and 10 GHz about the tank's level, with 0.1 V at 20 GHz common to both. The first run holds code 0 from its operating point, and the second steps from code 7 to code 0 at 2 ns. The script fails when VB at code 0 lies more than 10 mV off 0.75 VDD or ripples more than 10 mV, or when a switch node of an off MSB unit, or the voltage across its switch, reaches 1.5 V. The table gives its figures on the schematic of this commit.
+
+| Point | VB at code 0 (V) | Ripple (mV) | SP, SN peak (V) | Across the switch (V) | VB after the step: lowest, at 60 ns (V) |
+|---|---|---|---|---|---|
+| tt, 1.2 V | 0.9003 | 1.36 | 1.328, 1.326 | 0.789 | 0.671, 0.735 |
+| fast, 1.2 V | 0.9004 | 1.87 | 1.321, 1.319 | 0.776 | 0.662, 0.746 |
+| slow, 1.08 V | 0.8103 | 0.85 | 1.241, 1.240 | 0.798 | 0.618, 0.654 |
+
+The 603 fF MIM holds VB within 2 mV against the tank swing that the off units' pull-ups couple into it. When units switch off, their switch nodes draw their charge from VB through the pass devices and pull-ups, so VB falls by 0.19 to 0.24 V and is still 0.15 to 0.17 V low at 60 ns. VB then rises at about 1.9 mV/ns (fast, 1.2 V, between 20 ns and 30 ns of the same run), which with the divider's 20 kΩ source resistance there means about 5.5 pF on VB. Most of it is the switch nodes of the twenty dummies, whose pull-ups also hang on VB, so VB recovers with a time constant of about 110 ns. The lower VB only lowers the switch nodes' peaks, but the off units' capacitance settles with it, so a code change settles over a few hundred nanoseconds.
 
 ## Output driver
 
@@ -359,7 +420,7 @@ The Magic split agrees with the sign-off extraction's totals within 0.7 %. In th
 | `layout/` | `sizes.tcl` and one build script a cell |
 | `checks/` | ring check, netlist check, plain extraction script |
 | `benches/` | benches and `models/tank_inductor.spice` |
-| `sizing/` | unit, bank, fine array, pair and mirror decks, `simulate.py` (runs them), `tank.py` (equations 1 and 2, the budget and the report), `mirror.py` (the mirror's figures and Monte Carlo), `fine_parasitics.py` with `fine_split.py` and `split_extract.tcl` (the fine array's extra capacitance by net, by part and by piece), `fine_compare.py` (the written and extracted fine array under both MOS models), `driver_parasitics.py` (where the extracted driver's input load comes from), `pair_parasitics.py` with `pair_split.py` and `split_extract.tcl` (the pair's extra capacitance and loss by part and by piece) and the review study |
+| `sizing/` | unit, bank, fine array, pair and mirror decks, `simulate.py` (runs them), `tank.py` (equations 1 and 2, the budget and the report), `mirror.py` (the mirror's figures and Monte Carlo), `fine_parasitics.py` with `fine_split.py` and `split_extract.tcl` (the fine array's extra capacitance by net, by part and by piece), `fine_compare.py` (the written and extracted fine array under both MOS models), `core_wiring.py` with `core_ac.sp` (what the core's wiring adds across the tank), `vb_hold.py` with `vb_hold.sp` (VB against the tank swing and a code step), `driver_parasitics.py` (where the extracted driver's input load comes from), `pair_parasitics.py` with `pair_split.py` and `split_extract.tcl` (the pair's extra capacitance and loss by part and by piece) and the review study |
 | `signoff/` | `quelt.toml`, the locked limits and the pending list |
 | `doc/` | the design review table and the generated sizing report |
 | `tests/` | unit tests, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` |
