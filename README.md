@@ -85,7 +85,7 @@ The pair's two straps are carried on Metal3 over the full height of its rails an
 
 VB comes from twelve equal rppd units of 0.5 µm by 19.2 µm, nine between VSS and VB and three between VB and VDD, so VB is 0.75 VDD at every corner. At the typical sheet resistance of 260 Ω a unit is 10.0 kΩ, so the divider draws 9.99 µA at 1.2 V (11.2 µA at the fast corner, −40 °C, by the kit's best-case sheet and temperature coefficient). The decoupling MIM is 20 µm by 20 µm (603 fF), with its bottom plate on VB and its top plate tied to VSS. The divider is drawn by `quelt::divider`, and both reach the bank's VB strap along the bank's ring. The layout script refuses a fixed MIM (`fixed` above 0 in `layout/sizes.tcl`), which it does not draw, and a divider whose units do not give 0.75 VDD. The schematic fails to netlist when `layout/sizes.tcl` gives another unit count or a fixed MIM.
 
-The kit's Magic generator writes rhigh with the same GDS layers as rppd (no nSD), so after the GDS step the deck and the extraction would see an rppd. The divider therefore uses rppd, which `layout/extblock.py` covers with EXTBlock and which the sign-off's LVS already matches in the unit and the fine array.
+A scratch cell with one rhigh and one rppd from the kit's Magic generator gave the same GDS layers for both (no nSD on the rhigh), and `layout/extblock.py` covered both as rppd, so after the GDS step the deck and the extraction would see an rppd where the schematic has an rhigh. The divider therefore uses rppd, which the sign-off's LVS already matches in the unit and the fine array.
 
 | Port | Layer | Where |
 |---|---|---|
