@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 VENV := .venv
 CELLS := quelt_ring quelt_ccpair quelt_ccpair_small quelt_capunit quelt_capbank3 quelt_finecap quelt_pmirror \
 	quelt_npnpair quelt_npnpair_small quelt_vco_drv
-XSCHEM_CELLS := quelt_vco_drv quelt_vco_core
+XSCHEM_CELLS := quelt_vco_drv quelt_vco_core quelt_vco
 CORE_PRIMITIVES := quelt_ccpair quelt_pmirror quelt_capbank3 quelt_finecap
 PACKAGE := $(wildcard tcl/quelt/*.tcl) layout/setup.tcl layout/sizes.tcl
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -118,6 +118,23 @@ build/spice/quelt_vco_core.spice: xschem/quelt_vco_core.sch xschem/quelt_vco_cor
 	@mv $@.part $@
 	@echo "xschem: wrote $@"
 
+# Netlist the assembled VCO and append its core's primitives' subcircuits, for a self-contained LVS schematic
+# xschem writes the core and the driver from their schematics, so the rule checks that every subcircuit of the
+# quelt package that an instance names is defined exactly once and holds an element.
+build/spice/quelt_vco.spice: xschem/quelt_vco.sch xschem/quelt_vco.sym xschem/quelt_vco_core.sch xschem/quelt_vco_core.sym \
+		xschem/quelt_vco_drv.sch xschem/quelt_vco_drv.sym $(CORE_PRIMITIVES:%=xschem/%.sym) xschem/sizes.tcl layout/sizes.tcl \
+		$(CORE_PRIMITIVES:%=build/spice/%.spice) checks/subcircuits.py
+	@mkdir -p build/xschem
+	@rm -f $@ build/xschem/quelt_vco.spice
+	@$(XSCHEM) --tcl 'source xschem/sizes.tcl; set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/xschem $< > build/xschem/quelt_vco.xschem.log 2>&1 || { cat build/xschem/quelt_vco.xschem.log; echo "xschem: FAIL $<"; exit 1; }
+	@net=build/xschem/quelt_vco.spice; if [ ! -s $$net ] || grep -qE 'IS MISSING|tcleval|=\?( |$$)' $$net || ! grep -q "^\.subckt quelt_vco " $$net; then \
+		grep -E 'IS MISSING|tcleval|=\?( |$$)' $$net; echo "xschem: FAIL $<"; exit 1; fi
+	@cat build/xschem/quelt_vco.spice $(CORE_PRIMITIVES:%=build/spice/%.spice) > $@.part
+	@python3 checks/subcircuits.py $@.part quelt_vco --expect quelt_vco_core quelt_vco_drv $(CORE_PRIMITIVES) || \
+		{ echo "xschem: FAIL $<"; rm -f $@.part; exit 1; }
+	@mv $@.part $@
+	@echo "xschem: wrote $@"
+
 # Netlist the drive bench into the deck that the sign-off runs
 build/benches/drive.spice: benches/drive.sch xschem/quelt_vco_drv.sym xschem/quelt_vco_drv.sch xschem/sizes.tcl layout/sizes.tcl
 	@mkdir -p build/benches
@@ -126,7 +143,17 @@ build/benches/drive.spice: benches/drive.sch xschem/quelt_vco_drv.sym xschem/que
 		grep -E 'IS MISSING|tcleval|=\?( |$$)' $@; echo "xschem: FAIL $<"; rm -f $@; exit 1; fi
 	@echo "xschem: wrote $@"
 
-benches: build/benches/drive.spice build/spice/quelt_vco_drv.spice build/spice/quelt_vco_core.spice
+# Netlist the current bench
+build/benches/current.spice: benches/current.sch benches/tank_inductor.sym build/spice/quelt_vco.spice
+	@mkdir -p build/benches
+	@$(XSCHEM) --tcl 'source xschem/sizes.tcl; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem:$(CURDIR)/benches' -o build/benches $< > build/benches/current.xschem.log 2>&1 || { cat build/benches/current.xschem.log; echo "xschem: FAIL $<"; rm -f $@; exit 1; }
+	@if [ ! -s $@ ] || grep -qE 'IS MISSING|tcleval|=\?( |$$)' $@ || ! grep -q "^xdut .* quelt_vco$$" $@ || \
+		! grep -q "^xinductor LP LN LCT tank_inductor$$" $@; then \
+		grep -E 'IS MISSING|tcleval|=\?( |$$)' $@; echo "xschem: FAIL $<"; rm -f $@; exit 1; fi
+	@echo "xschem: wrote $@"
+
+benches: build/benches/drive.spice build/benches/current.spice build/spice/quelt_vco_drv.spice \
+	build/spice/quelt_vco_core.spice build/spice/quelt_vco.spice
 
 # Extract a cell as the sign-off simulates it
 build/extracted/%.spice: build/gds/%.gds signoff/quelt.toml

@@ -74,3 +74,73 @@ def test_bench_without_block_symbol_fails(tmp_path):
     (folder / "xschem" / "quelt_vco_drv.sym").unlink()
     result = netlist(folder, "build/benches/drive.spice")
     assert result.returncode != 0
+
+
+# Assembled VCO
+VCO_PORTS = "VDD VSS IBIAS B0 B1 B2 VTUNE LP LN LCT VCC IBD OUTP OUTN"
+PRIMITIVES = ("quelt_ccpair", "quelt_pmirror", "quelt_capbank3", "quelt_finecap")
+
+
+@pytest.fixture(scope="module")
+def primitives():
+    """The primitives' subcircuits, which the layout build writes."""
+    targets = [f"build/spice/{cell}.spice" for cell in PRIMITIVES]
+    print(f"schematic netlist: make {' '.join(targets)}")
+    subprocess.run(["make", "-s", *targets], cwd=ROOT, check=True, capture_output=True, timeout=600)
+    return {cell: (ROOT / "build" / "spice" / f"{cell}.spice").read_text() for cell in PRIMITIVES}
+
+
+def copy_vco(folder, primitives):
+    """The VCO's schematics and the primitives' subcircuits, which make takes as built."""
+    copy_project(folder)
+    shutil.copytree(ROOT / "checks", folder / "checks")
+    (folder / "build" / "spice").mkdir(parents=True, exist_ok=True)
+    for cell, text in primitives.items():
+        (folder / "build" / "spice" / f"{cell}.spice").write_text(text)
+    return folder
+
+
+def netlist_vco(folder):
+    target = "build/spice/quelt_vco.spice"
+    keep = [word for cell in PRIMITIVES for word in ("-o", f"build/spice/{cell}.spice")]
+    print(f"schematic netlist: make {target} in {folder}")
+    result = subprocess.run(["make", "-s", *keep, target], cwd=folder, capture_output=True, text=True, timeout=300)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def test_vco_netlist_is_whole(tmp_path, primitives):
+    folder = copy_vco(tmp_path, primitives)
+    assert netlist_vco(folder).returncode == 0
+    text = (folder / "build" / "spice" / "quelt_vco.spice").read_text()
+    assert f".subckt quelt_vco {VCO_PORTS}\n" in text
+    assert "\nxcore VDD VSS IBIAS B0 B1 B2 VTUNE LP LN LCT quelt_vco_core\n" in text
+    assert "\nxdriver LP LN OUTP OUTN VCC IBD VSS quelt_vco_drv\n" in text
+    names = re.findall(r"^\.subckt (\S+)", text, re.M)
+    assert sorted(names) == sorted({*PRIMITIVES, "quelt_capunit", "quelt_vco", "quelt_vco_core", "quelt_vco_drv"})
+
+
+def test_vco_without_core_schematic_fails(tmp_path, primitives):
+    folder = copy_vco(tmp_path, primitives)
+    (folder / "xschem" / "quelt_vco_core.sch").write_text("v {xschem version=3.4.5 file_version=1.2}\n")
+    result = netlist_vco(folder)
+    assert result.returncode != 0
+    assert "xschem: FAIL" in result.stdout
+    assert not (folder / "build" / "spice" / "quelt_vco.spice").exists()
+
+
+def test_vco_with_a_subcircuit_twice_fails(tmp_path, primitives):
+    twice = dict(primitives, quelt_finecap=primitives["quelt_finecap"] + primitives["quelt_ccpair"])
+    result = netlist_vco(copy_vco(tmp_path, twice))
+    assert result.returncode != 0
+    assert "subcircuit quelt_ccpair defined 2 times" in result.stdout
+
+
+def test_vco_with_missing_symbol_fails(tmp_path, primitives):
+    folder = copy_vco(tmp_path, primitives)
+    path = folder / "xschem" / "quelt_vco.sch"
+    path.write_text(path.read_text().replace("{quelt_vco_drv.sym} 600", "{quelt_vco_buffer.sym} 600"))
+    result = netlist_vco(folder)
+    assert result.returncode != 0
+    assert "xschem: FAIL" in result.stdout
+    assert not (folder / "build" / "spice" / "quelt_vco.spice").exists()
