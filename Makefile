@@ -9,7 +9,7 @@ MAGIC_RC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 VENV := .venv
 CELLS := quelt_ring quelt_ccpair quelt_ccpair_small quelt_capunit quelt_capbank3 quelt_finecap quelt_pmirror \
-	quelt_npnpair quelt_npnpair_small quelt_vco_drv quelt_vco_core
+	quelt_npnpair quelt_npnpair_small quelt_vco_drv quelt_vco_core quelt_vco
 XSCHEM_CELLS := quelt_vco_drv quelt_vco_core quelt_vco
 CORE_PRIMITIVES := quelt_ccpair quelt_pmirror quelt_capbank3 quelt_finecap
 PACKAGE := $(wildcard tcl/quelt/*.tcl) layout/setup.tcl layout/sizes.tcl
@@ -88,6 +88,9 @@ build/spice/quelt_capunit.spice: build/gds/quelt_capunit.gds
 build/spice/quelt_capbank3.spice: build/gds/quelt_capbank3.gds
 build/spice/quelt_finecap.spice: build/gds/quelt_finecap.gds
 build/spice/quelt_pmirror.spice: build/gds/quelt_pmirror.gds
+
+# Place the built core and driver in the assembled VCO
+build/gds/quelt_vco.gds: build/gds/quelt_vco_core.gds build/gds/quelt_vco_drv.gds
 
 # Draw the npn pairs' devices with the kit's PCell
 build/gds/quelt_npnpair.gds build/gds/quelt_npnpair_small.gds build/gds/quelt_vco_drv.gds: layout/npn_pcell.py
