@@ -65,7 +65,7 @@ C {code_shown.sym} 800 -400 0 0 {name=control only_toplevel=true value="
 * Hold ngspice to one thread, because the runs share the cores
 set num_threads=1
 set noaskquit
-echo \\"current: codes 0 and 7 from .ic at half their swing, mean VDD current over 20 to 24 ns\\"
+echo \\"current: codes 0 and 7 from .ic at half their swing, mean VDD current over 30 periods from 14 ns\\"
 set measured = 0
 set failed = 0
 let count = 0
@@ -86,15 +86,23 @@ foreach code 0 7
     alterparam kick = 0.35
   end
   reset
-  tran 1p 24n 0 2p
+  tran 2p 18.5n 0 2p
+
+* Measure whole periods, because a window of another length leaves part of a period's supply ripple in its mean
   let across = v(lp) - v(ln)
-  meas tran supply avg i(vdd) from=20n to=24n
-  meas tran before avg i(vdd) from=16n to=20n
-  meas tran tap avg v(lct) from=20n to=24n
-  meas tran high_first max across from=20n to=22n
-  meas tran low_first min across from=20n to=22n
-  meas tran high_last max across from=22n to=24n
-  meas tran low_last min across from=22n to=24n
+  meas tran window_start when across=0 rise=1 from=14n
+  meas tran fifth_rise when across=0 rise=6 from=14n
+  meas tran last_fifth when across=0 rise=26 from=14n
+  meas tran window_end when across=0 rise=31 from=14n
+  meas tran early_start when across=0 rise=1 from=10n
+  meas tran early_end when across=0 rise=31 from=10n
+  meas tran supply avg i(vdd) from=$&window_start to=$&window_end
+  meas tran before avg i(vdd) from=$&early_start to=$&early_end
+  meas tran tap avg v(lct) from=$&window_start to=$&window_end
+  meas tran high_first max across from=$&window_start to=$&fifth_rise
+  meas tran low_first min across from=$&window_start to=$&fifth_rise
+  meas tran high_last max across from=$&last_fifth to=$&window_end
+  meas tran low_last min across from=$&last_fifth to=$&window_end
 
 * Count this code only if every measure exists, because ngspice goes on after an error and leaves a failed let undefined
   let current = -supply * 1e3
@@ -102,12 +110,12 @@ foreach code 0 7
   let swing_first = high_first - low_first
   let swing_last = high_last - low_last
   let finish = time[length(time) - 1] * 1e9
-  let count = $measured + 1 + 0 * (current + drift + tap + swing_first + swing_last + finish)
+  let count = $measured + 1 + 0 * (current + drift + tap + swing_first + swing_last + finish + window_end + early_end)
   if count > $measured
     echo \\"current: code $code: idd $&current mA, tap $&tap V, swing $&swing_first to $&swing_last Vpp, drift $&drift\\"
 
 * Fail a transient that stopped early, because a measure past its end reads what there is or zero
-    if finish < 23.999
+    if finish < 18.499
       echo \\"current: ERROR code $code stopped at $&finish ns\\"
       set failed = 1
     end
@@ -122,7 +130,7 @@ foreach code 0 7
       set failed = 1
     end
     if drift > 0.005
-      echo \\"current: ERROR code $code still drifts: $&drift between 16 to 20 ns and 20 to 24 ns\\"
+      echo \\"current: ERROR code $code still drifts: $&drift between the 30 periods from 10 ns and those from 14 ns\\"
       set failed = 1
     end
 

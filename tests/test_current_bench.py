@@ -76,10 +76,11 @@ def test_swing_limit(deck, tmp_path, amplitude, passes):
         assert "does not oscillate" in output
 
 
-# The swing of 22 to 24 ns against 20 to 22 ns is about (1 - 22.05 k) / (1 - 20.05 k) with k the decay a ns
+# The swing of the last five measured periods against the first five is about
+# (1 - 16.6 k) / (1 - 14.1 k) with k the decay a ns, since the window starts at 14.05 ns
 @pytest.mark.parametrize("ratio, passes", [(0.96, True), (0.94, False)])
 def test_decay_limit(deck, tmp_path, ratio, passes):
-    decay = (1 - ratio) / (22.05 - 20.05 * ratio)
+    decay = (1 - ratio) / (16.6 - 14.1 * ratio)
     figures, _, output = simulate(deck, tmp_path, amplitude=0.6, decay=decay)
     print(output[-1500:])
     assert ("idd_ma" in figures) is passes
@@ -88,9 +89,10 @@ def test_decay_limit(deck, tmp_path, ratio, passes):
 
 
 def fading_for(drift, base=4.6e-3, tau=10.0):
-    """The fading current that gives a drift between the two windows of the bench."""
-    late = tau / 4 * (math.exp(-20 / tau) - math.exp(-24 / tau))
-    early = tau / 4 * (math.exp(-16 / tau) - math.exp(-20 / tau))
+    """The fading current that gives a drift between the bench's two windows of 30 periods."""
+    def mean(start):
+        return tau / 3 * (math.exp(-start / tau) - math.exp(-(start + 3) / tau))
+    late, early = mean(14.05), mean(10.05)
     return drift * base / (early * (1 - drift) - late)
 
 
@@ -106,7 +108,7 @@ def test_drift_limit(deck, tmp_path, drift, passes):
 def test_stopped_transient_prints_no_figure(deck, tmp_path):
     figures, _, output = simulate(deck, tmp_path, "standin_stops.spice")
     assert figures == {}
-    assert re.search(r"^current: ERROR code 0 stopped at 21(\.\d+)? ns$", output, re.M)
+    assert re.search(r"^current: ERROR code 0 stopped at 17\.5\d* ns$", output, re.M)
 
 
 def test_garbled_standin_prints_no_figure(deck, tmp_path):

@@ -4,9 +4,9 @@
 * Reference branch for the bench's 100 uA sink
 RREF VDD IBIAS 2k
 
-* Tank nodes driven in antiphase about 0.5 V, the amplitude falling by decay each ns
-BP DRIVEP VSS V = 0.5 + amplitude * (1 - decay * time * 1e9) * sin(2 * pi * 10e9 * time)
-BN DRIVEN VSS V = 0.5 - amplitude * (1 - decay * time * 1e9) * sin(2 * pi * 10e9 * time)
+* Tank nodes driven in antiphase about 0.5 V, rising through zero 50 ps after each 100 ps, the amplitude falling by decay each ns
+BP DRIVEP VSS V = 0.5 + amplitude * (1 - decay * time * 1e9) * sin(2 * pi * 10e9 * (time - 50p))
+BN DRIVEN VSS V = 0.5 - amplitude * (1 - decay * time * 1e9) * sin(2 * pi * 10e9 * (time - 50p))
 RP DRIVEP LP 0.01
 RN DRIVEN LN 0.01
 
