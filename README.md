@@ -143,6 +143,18 @@ quelt_vco_drv is an npn13G2 pair with rppd loads, PMOS bleed sources beside them
 
 The swing row meets its limit on the schematic (0.421 Vpp) and misses it after extraction. The base divider that holds the base-collector forward bias under 0.4 V at 2.0 Vpp in, cold, leaves too little base drive at 0.6 Vpp in, hot.
 
+## Assembled VCO
+
+quelt_vco places the core and the driver on one centre line, the driver 10 µm above the core, with TopMetal2 wires from the core's tank spines to the driver's inputs. `doc/vco.rst` gives the pins, the floorplan, the current bench and its hand check. The figures below come from `signoff run signoff/quelt.toml --only drc,lvs,pex` and `signoff sim signoff/quelt.toml current --corner tt` on 2026-12-23, with signoff 1.6c and RC extraction.
+
+| Cell | DRC | LVS | Extraction | Area (µm²) | Wiring (fF) |
+|---|---|---|---|---|---|
+| quelt_vco | pass | pass | pass (RC) | 35043.87 | 2020.6 |
+
+| Row | Limit | Extracted | Schematic | Margin |
+|---|---|---|---|---|
+| core_current, tt | ≤ 5.0 mA | 4.674 mA (code 0) | 4.682 mA (code 7) | +7.0 % |
+
 ## Coarse bank capacitance
 
 `make breakdown` runs `sizing/unit_breakdown.py` on the extractions of `signoff extract`. For the unit it removes the MIMs from a copy of the extracted netlist, drives the off unit's switch nodes differentially at VB with `sizing/unit_breakdown.sp`, and deletes one class of element at a time. Each part below is the capacitance between the switch nodes that its deletion removes, where C_x = C_SP-SN + C_ground / 2 and m = 1 + C_mim / (2 · C_x). For the bank it deletes classes of wiring capacitors and runs `sizing/bank_ac.sp` at every code. Both decks run through `sizing/simulate.py`. The first two tables give the figures at 10 GHz of `make breakdown` on 2026-12-23 at the unit sizes of the bank issue (4.9 µm MIMs, 19.6 µm switch in 8 fingers), before the redraw (the unit and bank of commit 43ff861) and after it.
@@ -357,8 +369,8 @@ The Magic split agrees with the sign-off extraction's totals within 0.7 %. In th
 |---|---|
 | `tcl/quelt/` | the package, one file a primitive |
 | `layout/` | `sizes.tcl` and one build script a cell |
-| `checks/` | ring check, netlist check, plain extraction script |
-| `benches/` | benches and `models/tank_inductor.spice` |
+| `checks/` | ring check, netlist check, plain extraction script, `subcircuits.py` (each own subcircuit of a block's LVS schematic once) |
+| `benches/` | benches, `models/tank_inductor.spice` and `current_hand.py` (the current bench's hand check) |
 | `sizing/` | unit, bank, fine array, pair and mirror decks, `simulate.py` (runs them), `tank.py` (equations 1 and 2, the budget and the report), `mirror.py` (the mirror's figures and Monte Carlo), `fine_parasitics.py` with `fine_split.py` and `split_extract.tcl` (the fine array's extra capacitance by net, by part and by piece), `fine_compare.py` (the written and extracted fine array under both MOS models), `driver_parasitics.py` (where the extracted driver's input load comes from), `pair_parasitics.py` with `pair_split.py` and `split_extract.tcl` (the pair's extra capacitance and loss by part and by piece) and the review study |
 | `signoff/` | `quelt.toml`, the locked limits and the pending list |
 | `doc/` | the design review table and the generated sizing report |
