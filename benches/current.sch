@@ -65,13 +65,13 @@ C {code_shown.sym} 800 -400 0 0 {name=control only_toplevel=true value="
 * Hold ngspice to one thread, because the runs share the cores
 set num_threads=1
 set noaskquit
-echo \\"current: codes 0 and 7 from .ic at half their swing, mean VDD current over 30 periods from 14 ns\\"
+echo \\"current: codes 0 and 7 kicked by .ic, mean VDD current over 30 periods from 14 ns\\"
 set measured = 0
 set failed = 0
 let count = 0
 foreach code 0 7
 
-* Set the code, its VTUNE end and a kick of half its expected swing
+* Set the code, its VTUNE end and its kick
   if $code = 0
     alterparam bit0 = 0
     alterparam bit1 = 0

@@ -100,8 +100,12 @@ The current bench (``benches/current.sch``, the ``current`` bench of ``signoff/q
 quelt_vco on the inductor model of ``benches/models/tank_inductor.spice``, sinks 100 µA from IBIAS,
 feeds 100 µA into IBD from VCC, drives B0 to B2 and VTUNE from ideal sources and loads the outputs as
 in the table above. It runs code 0 with VTUNE at VDD − 0.15 V and code 7 with VTUNE at 0.15 V, the
-two ends of the band. ``.ic`` puts LP − LN at 0.9 V for code 0 and at 0.7 V for code 7, about half
-their swing, around a tank level of 0.47 V, and each code runs to 18.5 ns with a 2 ps step. The bench measures over
+two ends of the band. ``.ic`` puts LP − LN at 0.9 V for code 0 and at 0.7 V for code 7 around a
+tank level of 0.47 V, and each code runs to 18.5 ns with a 2 ps step. The start is a much larger kick
+than those voltages suggest. ngspice holds the ``.ic`` nodes while it solves the operating point, and
+the inductor is a DC path from LP and LN to LCT, so each half starts with (V_LP − V_LCT) / 0.785 Ω in
+it, 0.57 A for code 0. A small deck of the inductor model alone with 0.2 V of ``.ic`` showed 0.25 A
+at the start and LP peaking at 3.4 V. The kick has died out long before the window. The bench measures over
 30 whole periods from the first rising zero crossing of LP − LN after 14 ns, because a window of
 another length leaves part of a period's supply ripple in its mean. It prints ``idd_ma``, the larger
 of the two codes' mean VDD current, which includes the reference branch, the fine array's ladder
