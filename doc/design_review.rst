@@ -91,7 +91,7 @@ This table follows the findings of the design review of the Quelt plan, of its s
      - With the tail at the centre tap's level in oscillation the 48 : 1 mirror made the core draw 5.0 to 5.1 mA.
      - high
      - Budget the tail at the tap's level in steady oscillation and hold the core at or below 4.9 mA at tt and 1.2 V.
-     - ``make sizing`` sweeps the extracted mirror against the tap (``sizing/tail_dc.sp``) and runs the extracted pair and mirror in steady oscillation with the rest of each case's tank (``sizing/tank_osc.sp``, read after the mirror's gate has settled). The core current case adds the fine array's ladder and 20 µA for the VB divider, and holds at 4.708 mA with the mirror at 44 : 1. ``tests/test_rf_budget.py`` checks the transient against an ideal tail and the current just past 4.9 mA. The current bench is not built yet.
+     - ``make sizing`` sweeps the extracted mirror against the tap (``sizing/tail_dc.sp``) and runs the extracted pair and mirror in steady oscillation with the rest of each case's tank (``sizing/tank_osc.sp``, read after the mirror's gate has settled). The core current case adds the fine array's ladder and 20 µA for the VB divider, and holds at 4.708 mA with the mirror at 44 : 1. ``tests/test_rf_budget.py`` checks the transient against an ideal tail and the current just past 4.9 mA. The current bench (``benches/current.sch``) on the RC-extracted quelt_vco gives 4.674 mA at tt and 1.2 V in ``signoff run signoff/quelt.toml``, against a hand value of 4.691 mA (``benches/current_hand.py``).
    * - 17
      - The freq bench reads a tank that rings down as an oscillating one.
      - high
