@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Current bench: mean VDD current of quelt_vco in steady oscillation at codes 0 and 7, on the tank inductor model} -400 -460 0 0 0.4 0.4 {}
+T {Current bench: mean VDD current of quelt_vco in steady oscillation at codes 0 and 7, on the tank inductor model, IBD fed by a PMOS mirror on VCC} -400 -460 0 0 0.4 0.4 {}
 C {quelt_vco.sym} 200 0 0 0 {name=xdut}
 C {lab_pin.sym} 60 -140 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 60 -100 0 0 {name=l2 lab=IBIAS}
@@ -33,9 +33,26 @@ C {lab_pin.sym} -400 30 0 0 {name=l21 lab=0}
 C {isource.sym} -300 0 0 0 {name=IIBIAS value=100u}
 C {lab_pin.sym} -300 -30 0 0 {name=l22 lab=IBIAS}
 C {lab_pin.sym} -300 30 0 0 {name=l23 lab=0}
-C {isource.sym} -200 0 0 0 {name=IIBD value=100u}
-C {lab_pin.sym} -200 -30 0 0 {name=l24 lab=VCC}
-C {lab_pin.sym} -200 30 0 0 {name=l25 lab=IBD}
+T {IBD source: lv PMOS mirror 1 : 1 on VCC, 80 um / 2 um in 8 fingers a side} -800 -400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -520 -280 0 1 {name=PMIRROR l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -540 -250 0 0 {name=l24 lab=MIRROR}
+C {lab_pin.sym} -500 -280 0 1 {name=l25 lab=MIRROR}
+C {lab_pin.sym} -540 -310 0 0 {name=l40 lab=VMIRROR}
+C {lab_pin.sym} -540 -280 0 0 {name=l41 lab=VMIRROR}
+C {sg13g2_pr/sg13_lv_pmos.sym} -360 -280 0 0 {name=PFEED l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -280 0 0 {name=l42 lab=MIRROR}
+C {lab_pin.sym} -340 -310 0 1 {name=l43 lab=VCC}
+C {lab_pin.sym} -340 -280 0 1 {name=l44 lab=VCC}
+C {lab_pin.sym} -340 -250 0 1 {name=l45 lab=FEED}
+C {isource.sym} -660 -160 0 0 {name=IREFERENCE value=100u}
+C {lab_pin.sym} -660 -190 0 0 {name=l46 lab=MIRROR}
+C {lab_pin.sym} -660 -130 0 0 {name=l47 lab=0}
+C {vsource.sym} -760 -160 0 0 {name=VMIRROR value="DC \{vcc\}"}
+C {lab_pin.sym} -760 -190 0 0 {name=l48 lab=VMIRROR}
+C {lab_pin.sym} -760 -130 0 0 {name=l49 lab=0}
+C {vsource.sym} -200 0 0 0 {name=VIBD value=0}
+C {lab_pin.sym} -200 -30 0 0 {name=l50 lab=FEED}
+C {lab_pin.sym} -200 30 0 0 {name=l51 lab=IBD}
 C {vsource.sym} -500 200 0 0 {name=VB0 value="DC \{bit0 * vdd\}"}
 C {lab_pin.sym} -500 170 0 0 {name=l26 lab=B0}
 C {lab_pin.sym} -500 230 0 0 {name=l27 lab=0}
@@ -99,6 +116,8 @@ foreach code 0 7
   meas tran supply avg i(vdd) from=$&window_start to=$&window_end
   meas tran before avg i(vdd) from=$&early_start to=$&early_end
   meas tran tap avg v(lct) from=$&window_start to=$&window_end
+  meas tran ibd_level avg v(ibd) from=$&window_start to=$&window_end
+  meas tran ibd_feed avg i(vibd) from=$&window_start to=$&window_end
   meas tran high_first max across from=$&window_start to=$&fifth_rise
   meas tran low_first min across from=$&window_start to=$&fifth_rise
   meas tran high_last max across from=$&last_fifth to=$&window_end
@@ -110,9 +129,10 @@ foreach code 0 7
   let swing_first = high_first - low_first
   let swing_last = high_last - low_last
   let finish = time[length(time) - 1] * 1e9
-  let count = $measured + 1 + 0 * (current + drift + tap + swing_first + swing_last + finish + window_end + early_end)
+  let count = $measured + 1 + 0 * (current + drift + tap + swing_first + swing_last + finish + window_end + early_end + ibd_level + ibd_feed)
   if count > $measured
-    echo \\"current: code $code: idd $&current mA, tap $&tap V, swing $&swing_first to $&swing_last Vpp, drift $&drift\\"
+    let feed = ibd_feed * 1e6
+    echo \\"current: code $code: idd $&current mA, tap $&tap V, swing $&swing_first to $&swing_last Vpp, drift $&drift, IBD $&feed uA at $&ibd_level V\\"
 
 * Fail a transient that stopped early, because a measure past its end reads what there is or zero
     if finish < 18.499

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Drive bench: 10 GHz differential sine through 100 ohm into quelt_vco_drv, 100 ohm and 50 fF a side load} -400 -420 0 0 0.4 0.4 {}
+T {Drive bench: 10 GHz differential sine through 100 ohm into quelt_vco_drv, 100 ohm and 50 fF a side load, IBD fed by a PMOS mirror on VCC} -400 -420 0 0 0.4 0.4 {}
 C {quelt_vco_drv.sym} 200 0 0 0 {name=xdut}
 C {lab_pin.sym} 60 -60 0 0 {name=l1 lab=INP}
 C {lab_pin.sym} 60 -20 0 0 {name=l2 lab=INN}
@@ -16,9 +16,26 @@ C {lab_pin.sym} 340 80 0 1 {name=l7 lab=0}
 C {vsource.sym} -300 0 0 0 {name=VCC value="DC \{vcc\}"}
 C {lab_pin.sym} -300 -30 0 0 {name=l8 lab=VCC}
 C {lab_pin.sym} -300 30 0 0 {name=l9 lab=0}
-C {isource.sym} -200 0 0 0 {name=IIBD value=100u}
-C {lab_pin.sym} -200 -30 0 0 {name=l10 lab=VCC}
-C {lab_pin.sym} -200 30 0 0 {name=l11 lab=IBD}
+T {IBD source: lv PMOS mirror 1 : 1 on VCC, 80 um / 2 um in 8 fingers a side} -700 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -420 -180 0 1 {name=PMIRROR l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -440 -150 0 0 {name=l10 lab=MIRROR}
+C {lab_pin.sym} -400 -180 0 1 {name=l11 lab=MIRROR}
+C {lab_pin.sym} -440 -210 0 0 {name=l26 lab=VMIRROR}
+C {lab_pin.sym} -440 -180 0 0 {name=l27 lab=VMIRROR}
+C {sg13g2_pr/sg13_lv_pmos.sym} -260 -180 0 0 {name=PFEED l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -180 0 0 {name=l28 lab=MIRROR}
+C {lab_pin.sym} -240 -210 0 1 {name=l29 lab=VCC}
+C {lab_pin.sym} -240 -180 0 1 {name=l30 lab=VCC}
+C {lab_pin.sym} -240 -150 0 1 {name=l31 lab=FEED}
+C {isource.sym} -560 -60 0 0 {name=IREFERENCE value=100u}
+C {lab_pin.sym} -560 -90 0 0 {name=l32 lab=MIRROR}
+C {lab_pin.sym} -560 -30 0 0 {name=l33 lab=0}
+C {vsource.sym} -660 -60 0 0 {name=VMIRROR value="DC \{vcc\}"}
+C {lab_pin.sym} -660 -90 0 0 {name=l34 lab=VMIRROR}
+C {lab_pin.sym} -660 -30 0 0 {name=l35 lab=0}
+C {vsource.sym} -200 0 0 0 {name=VIBD value=0}
+C {lab_pin.sym} -200 -30 0 0 {name=l36 lab=FEED}
+C {lab_pin.sym} -200 30 0 0 {name=l37 lab=IBD}
 C {vsource.sym} -300 200 0 0 {name=VSP value="DC 0.6 SIN(0.6 \{amplitude / 4\} 10G)"}
 C {lab_pin.sym} -300 170 0 0 {name=l12 lab=SP}
 C {lab_pin.sym} -300 230 0 0 {name=l13 lab=0}
@@ -65,6 +82,8 @@ foreach amplitude 0.6 2.0
   meas tran vbc_p_peak max vbc_p from=8n to=10n
   meas tran vbc_n_peak max vbc_n from=8n to=10n
   meas tran tail_low min v(xdut.tail) from=8n to=10n
+  meas tran ibd_level avg v(ibd) from=8n to=10n
+  meas tran ibd_feed avg i(vibd) from=8n to=10n
 
 * Count this amplitude only if every measure exists, because ngspice goes on after an error and leaves a failed let undefined
   let swing = high - low
@@ -77,9 +96,10 @@ foreach amplitude 0.6 2.0
   if vbc_n_peak > vbc_p_peak
     let vbc = vbc_n_peak
   end
-  let count = $measured + 1 + 0 * (swing + current + vce + vbc + tail_low)
+  let feed = ibd_feed * 1e6
+  let count = $measured + 1 + 0 * (swing + current + vce + vbc + tail_low + ibd_level + feed)
   if count > 0
-    echo \\"drive: $amplitude Vpp in: swing $&swing Vpp, current $&current mA, V_CE $&vce V, V_BC $&vbc V\\"
+    echo \\"drive: $amplitude Vpp in: swing $&swing Vpp, current $&current mA, V_CE $&vce V, V_BC $&vbc V, IBD $&feed uA at $&ibd_level V\\"
 
 * Keep the least swing and tail voltage and the largest of the rest
     if $measured = 0
@@ -88,6 +108,8 @@ foreach amplitude 0.6 2.0
       set vce_text = \\"$&vce\\"
       set vbc_text = \\"$&vbc\\"
       set tail_text = \\"$&tail_low\\"
+      set level_text = \\"$&ibd_level\\"
+      set feed_text = \\"$&feed\\"
     else
       if swing < $swing_text
         set swing_text = \\"$&swing\\"
@@ -104,6 +126,12 @@ foreach amplitude 0.6 2.0
       if tail_low < $tail_text
         set tail_text = \\"$&tail_low\\"
       end
+      if ibd_level > $level_text
+        set level_text = \\"$&ibd_level\\"
+      end
+      if feed < $feed_text
+        set feed_text = \\"$&feed\\"
+      end
     end
     set measured = \\"$&count\\"
   end
@@ -116,6 +144,8 @@ if $measured = 2
   echo \\"vce_peak_v = $vce_text\\"
   echo \\"vbc_fwd_v = $vbc_text\\"
   echo \\"tail_min_v = $tail_text\\"
+  echo \\"ibd_pin_v = $level_text\\"
+  echo \\"ibd_ua = $feed_text\\"
 else
   echo \\"drive: ERROR $measured of 2 amplitudes measured\\"
 end

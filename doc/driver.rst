@@ -73,9 +73,20 @@ Figures
 The drive bench (``benches/drive.sch``, the ``drive`` bench of ``signoff/quelt.toml``) drives INP
 and INN with a 10 GHz differential sine through 100 Ω differential, at 0.6 and at 2.0 Vpp
 differential (the source's open-circuit voltage), loads OUTP and OUTN with 100 Ω differential and
-50 fF a side, and feeds IBD with 100 µA from VCC. It measures the 20 periods after 8 ns and prints
-the least swing, the largest mean VCC current, the largest V_CE and the largest base-collector
-forward bias of either pair device over both amplitudes, and the least tail voltage.
+50 fF a side, and feeds IBD from VCC through the bench's IBD mirror. It measures the 20 periods
+after 8 ns and prints the least swing, the largest mean VCC current, the largest V_CE and the
+largest base-collector forward bias of either pair device over both amplitudes, the least tail
+voltage, the highest mean level of the IBD pin and the least current into it.
+
+The IBD mirror stands for the bias block that feeds the driver on a chip. It is two lv PMOS of
+80 µm / 2 µm in 8 fingers, 1 : 1, with their sources on VCC's level. Its reference draws an ideal
+100 µA from a supply of its own, so the VCC current counts the current into IBD and not the
+reference's. The current bench of the assembled VCO feeds IBD through the same mirror.
+
+The tables below were run with an ideal 100 µA source from VCC into IBD. With the mirror the
+extracted block gives 0.347 Vpp at tt and 0.272 Vpp at slow, both at VCC 1.35 V, because the IBD
+pin sits at 1.24 V and 1.25 V there and the mirror delivers only 74 µA and 62 µA
+(``signoff sim signoff/quelt.toml drive``, 2026-12-23).
 
 The table gives the extracted block from ``signoff sim signoff/quelt.toml drive`` on the layout
 with the wiring of `Load on the tank`_ (2026-12-23, signoff 1.6c, RC extraction), with the schematic

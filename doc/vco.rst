@@ -98,7 +98,8 @@ Current
 
 The current bench (``benches/current.sch``, the ``current`` bench of ``signoff/quelt.toml``) places
 quelt_vco on the inductor model of ``benches/models/tank_inductor.spice``, sinks 100 µA from IBIAS,
-feeds 100 µA into IBD from VCC, drives B0 to B2 and VTUNE from ideal sources and loads the outputs as
+feeds IBD from VCC through the IBD mirror of the drive bench (Output driver guide, section
+Figures), drives B0 to B2 and VTUNE from ideal sources and loads the outputs as
 in the table above. It runs code 0 with VTUNE at VDD − 0.15 V and code 7 with VTUNE at 0.15 V, the
 two ends of the band. ``.ic`` puts LP − LN at 0.9 V for code 0 and at 0.7 V for code 7 around a
 tank level of 0.47 V, and each code runs to 18.5 ns with a 2 ps step. The start is a much larger kick

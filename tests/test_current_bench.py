@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from helpers import kit_or_fail
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "current"
 INDUCTOR = ROOT / "benches" / "models" / "tank_inductor.spice"
@@ -27,18 +29,24 @@ def deck():
 def simulate(deck, folder, standin="standin.spice", order="0 7", **values):
     """Run the bench on a stand-in VCO and return its figure, its cases and its output."""
     parameters = {"base": 4.5e-3, "step": 20e-6, "fading": 0.0, "amplitude": 0.3, "decay": 0.0, **values}
+    kit_or_fail()
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(CASES / standin, folder / "standin.spice")
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    shutil.copy(models / ".spiceinit", folder / ".spiceinit")
     title, rest = deck.split("\n", 1)
     assert "foreach code 0 7" in rest and "$ROOT/benches/models/tank_inductor.spice" in rest
     rest = rest.replace("foreach code 0 7", f"foreach code {order}")
     rest = rest.replace("$ROOT/benches/models/tank_inductor.spice", str(INDUCTOR))
-    header = (".param vdd=1.2 vcc=1.5 " + " ".join(f"{name}={value}" for name, value in parameters.items())
+
+    # Take the kit's lv PMOS for the bench's IBD mirror
+    header = (f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_tt\n"
+              ".param vdd=1.2 vcc=1.5 " + " ".join(f"{name}={value}" for name, value in parameters.items())
               + "\n.include standin.spice\n")
     (folder / "current.spice").write_text(f"{title}\n{header}{rest}")
     print(f"current bench: {standin}, codes {order}, {parameters}")
     result = subprocess.run(["ngspice", "-b", "current.spice"], cwd=folder, capture_output=True, text=True,
-                            timeout=600, env=dict(os.environ, OMP_NUM_THREADS="1"))
+                            timeout=600, env=dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2"))
     output = result.stdout + result.stderr
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.M)}
     cases = {int(code): float(current) for code, current in

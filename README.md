@@ -225,12 +225,14 @@ quelt_vco_drv is an npn13G2 pair with rppd loads, PMOS bleed sources beside them
 
 | Row | Limit | Worst, extracted | Where | Margin |
 |---|---|---|---|---|
-| driver_swing | ≥ 0.4 Vpp | 0.390 Vpp | slow, VCC 1.35 V, 0.6 Vpp in | −2.4 %, on the pending list |
+| driver_swing | ≥ 0.4 Vpp | 0.390 Vpp, and 0.272 Vpp with IBD fed by the bench's PMOS mirror | slow, VCC 1.35 V, 0.6 Vpp in | −2.4 %, and −32 % with the mirror, on the pending list |
 | driver_current | ≤ 8 mA | 7.78 mA | fast, VCC 1.5 V | +2.8 % |
 | driver_vce_peak | ≤ 1.5 V | 1.137 V | fast, VCC 1.5 V | +24 % |
 | driver_vbc_forward (the project's row) | ≤ 0.4 V | 0.398 V | fast, VCC 1.35 V, 2.0 Vpp in | +0.6 % |
 
 The swing row meets its limit on the schematic (0.421 Vpp) and misses it after extraction. The base divider that holds the base-collector forward bias under 0.4 V at 2.0 Vpp in, cold, leaves too little base drive at 0.6 Vpp in, hot.
+
+The table's other figures were run with an ideal 100 µA source into IBD. The drive bench now feeds IBD through a PMOS mirror on VCC, and the IBD pin sits at 1.24 to 1.31 V, too close to VCC for the mirror to deliver its 100 µA at VCC 1.35 V (`doc/driver.rst`, section Figures).
 
 ## Assembled VCO
 
