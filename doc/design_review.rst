@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the design review of the Quelt plan, of its second review and of the review of the bank and driver, with that review's probe of the primitives at random sizes (findings 19 and 20). For each finding you find the case that fails, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row names the primitive or bench that will carry it, and the item stays on the pending list in ``signoff/pending`` until it is built and met.
+This table follows the findings of the design review of the Quelt plan, of its second review and of the review of the bank and driver, with that review's probe of the primitives at random sizes (findings 19 and 20), and of the review of the assembled VCO (finding 21). For each finding you find the case that fails, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row names the primitive or bench that will carry it, and the item stays on the pending list in ``signoff/pending`` until it is built and met.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ This table follows the findings of the design review of the Quelt plan, of its s
      - The driver's resistor tail has about 0.14 V across it, so its current follows VCC, V_BE and tank swing from 1 to 12 mA.
      - high
      - Mirror tail fed from IBD with at least 0.15 V across it, capacitive divider at the bases.
-     - The drive bench (``benches/drive.sch``, the ``drive`` bench of ``signoff/quelt.toml``) on the extracted quelt_vco_drv at every corner and both VCC values, at 0.6 and 2.0 Vpp in. It prints the least swing, the largest VCC current, V_CE and the base-collector forward bias, and the least tail voltage (``tail_min_v``). The tail is a replica-biased NMOS mirror from IBD, so its current holds within 1.4 % between the two amplitudes. ``tests/test_drive_bench.py`` checks the bench against hand values on a stand-in driver. The driver_swing row stays on the pending list at 0.373 Vpp (slow, VCC 1.35 V, 0.6 Vpp in), against 0.4 Vpp. The output bench of the assembled VCO is not built yet.
+     - The drive bench (``benches/drive.sch``, the ``drive`` bench of ``signoff/quelt.toml``) on the extracted quelt_vco_drv at every corner and both VCC values, at 0.6 and 2.0 Vpp in. It prints the least swing, the largest VCC current, V_CE and the base-collector forward bias, and the least tail voltage (``tail_min_v``). The tail is a replica-biased NMOS mirror from IBD, so its current holds within 1.9 % between the two amplitudes. ``tests/test_drive_bench.py`` checks the bench against hand values on a stand-in driver. The driver_swing row stays on the pending list at 0.390 Vpp (slow, VCC 1.35 V, 0.6 Vpp in), against 0.4 Vpp. The output bench of the assembled VCO is not built yet.
    * - 6
      - The extracted pair oscillates in the noise bench, so there is no static point, and one periodogram bin is flaky.
      - high
@@ -112,6 +112,11 @@ This table follows the findings of the design review of the Quelt plan, of its s
      - medium
      - Move one MIM plate only, with the metal that must follow it, so that no device or ring is drawn over another on a shared layer.
      - ``tests/faults/cmim_spacing.patch`` moves the LP plate of one dummy unit to 0.5 µm from its neighbour's MIM. In ``signoff run signoff/quelt.toml --only faults`` the kit's DRC fails on MIM.b alone (1 error) and the fault is caught. The moved MIM lies over two rppd bodies and a ring side, which share no layer with it. The kit's 0.6 µm Metal5 enclosure of each MIM makes the two bottom plates overlap, so the patched bank also joins the two dummies' switch nodes, which only LVS would see.
+   * - 21
+     - IBD sat at 1.24 to 1.46 V, above VCC's 1.35 V when cold.
+     - high
+     - PMOS cascode from IBD into GATE, gated by SHIFT, puts IBD at most at 1.02 V.
+     - The drive and current benches feed IBD from a PMOS mirror on VCC.
 
 Findings 11 and 12
 ------------------

@@ -14,9 +14,13 @@ INN     in         tank node LN, the same
 OUTP    out        collector of the device whose base follows INN, in phase with INP
 OUTN    out        collector of the other device
 VCC     supply     1.5 V, low case 1.35 V
-IBD     in         100 µA driven into the pin off the block; sits near 1.29 V at tt
+IBD     in         100 µA driven into the pin off the block; the pin sits at up to 1.02 V
 VSS     ground     the one ground of core, driver and substrate
 ======  =========  ==========================================================================
+
+Feed IBD from a source on VCC that delivers 100 µA up to 1.02 V, the pin's highest level over
+the corners and their crossings (ss at −40 °C, VCC 1.5 V), or 0.98 V with VCC at 1.35 V. The
+benches use a 1 : 1 lv PMOS mirror of 80 µm / 2 µm in 8 fingers on VCC, described under Figures.
 
 The schematic is ``xschem/quelt_vco_drv.sch``. It reads its sizes from ``layout/sizes.tcl``, as the
 layout does, and ``make benches`` netlists it into the block's LVS schematic. The layout is
@@ -42,12 +46,19 @@ How it works
   base.
 - **Replica-biased tail.** The tail is 74 lv NMOS fingers of 3 µm at L = 0.2 µm on node GATE. A
   replica of the pair (two npn13G2 of one emitter, bases on BP and BN, collectors on IBD) drives
-  one more finger, the reference, through a 640 Ω rppd. IBD's 100 µA flows through the replica and
-  the reference, and a source follower from IBD sets GATE. The reference therefore sits at the
-  tail's V_DS and sees the same moving emitter, so the tail's current no longer rises with the
-  input amplitude (it rose 12 to 21 % between 0.6 and 2.0 Vpp with a plain mirror). A 10 µm by
-  10 µm MOS capacitor on IBD sets the loop's dominant pole. In a scratch study the tail current at
-  8 to 10 ns lay within 0.1 % of its value at 18 to 20 ns, so the bench measures after 8 ns.
+  one more finger, the reference, through a 900 Ω rppd from its emitters (REPLICA). The reference
+  therefore sits near the tail's V_DS and sees the same moving emitter, so the tail's current does
+  not rise with the input amplitude (it rose 12 to 21 % between 0.6 and 2.0 Vpp with a plain
+  mirror).
+- **Cascode into GATE.** IBD's 100 µA enters at the replica's collectors. What the replica does not
+  take flows through an lv PMOS of 4 µm at L = 0.2 µm, source on IBD, gate on SHIFT and n-well on
+  VCC, into GATE, and from GATE through a 9.4 kΩ rppd back into REPLICA, so the reference carries
+  the whole 100 µA and the tail 74 times that. GATE is the loop's integrating node, loaded by the
+  tail's gates alone. The PMOS holds IBD at SHIFT plus its V_SG, which puts the pin 0.3 to 0.4 V
+  below VCC at 1.35 V and keeps the replica's base-collector junction within 0.3 V of zero bias.
+  The loop settles without overshoot. On the extracted block the swing and VCC current over 8 to
+  10 ns lie within 0.1 % of their values over 18 to 20 ns at tt, slow and fast, so the bench
+  measures after 8 ns.
 
 Sizes and their reasons
 -----------------------
@@ -63,8 +74,9 @@ Coupling MIM                      10.8 µm                  177 fF; sets the bas
 Divider MIM                       8.4 µm                   108 fF; holds V_BC under 0.4 V at 2.0 Vpp in, cold, VCC 1.35 V
 Base resistors                    rppd 1 µm × 3.6 µm       1 kΩ, low enough that base current moves BIAS by only a few mV
 Bias divider                      2.5 kΩ, 2 npn, 1.67 kΩ   tail headroom 0.16 V at 1.35 V and every corner
-Replica match resistor            rppd 1 µm × 2.2 µm       640 Ω, drops the replica's emitter to the tail's V_DS
-Follower, pull-down               2 µm, 9.4 kΩ             67 µA bias of the follower
+Replica match resistor            rppd 1 µm × 3.2 µm       900 Ω, drops the replica's emitter to about the tail's V_DS; sets V_BC at fast and the swing at slow as before the cascode
+Cascode                           4 µm, L 0.2 µm           IBD 0.3 to 0.4 V below VCC at 1.35 V; narrower raises the pin, wider forward-biases the replica
+Return resistor                   rppd 1 µm × 36 µm        9.4 kΩ, 17 to 40 µA through the cascode into REPLICA
 ================================  =======================  ===============================================================
 
 Figures
@@ -83,57 +95,55 @@ The IBD mirror stands for the bias block that feeds the driver on a chip. It is 
 100 µA from a supply of its own, so the VCC current counts the current into IBD and not the
 reference's. The current bench of the assembled VCO feeds IBD through the same mirror.
 
-The tables below were run with an ideal 100 µA source from VCC into IBD. With the mirror the
-extracted block gives 0.347 Vpp at tt and 0.272 Vpp at slow, both at VCC 1.35 V, because the IBD
-pin sits at 1.24 V and 1.25 V there and the mirror delivers only 74 µA and 62 µA
-(``signoff sim signoff/quelt.toml drive``, 2026-12-23).
+The table gives the extracted block from ``signoff sim signoff/quelt.toml drive`` (2026-12-24,
+signoff 1.6c, RC extraction), with the schematic from ``signoff sim signoff/quelt.toml drive
+--schematic`` of the same day beside it.
 
-The table gives the extracted block from ``signoff sim signoff/quelt.toml drive`` on the layout
-with the wiring of `Load on the tank`_ (2026-12-23, signoff 1.6c, RC extraction), with the schematic
-from ``signoff sim signoff/quelt.toml drive --schematic`` of the same day beside it.
-
-===========  =====  ==================  ================  ==================  ===================  ===========
-Corner       VCC    Swing (Vpp)         VCC current (mA)  V_CE peak (V)       V_BC forward (V)     Tail min (V)
-===========  =====  ==================  ================  ==================  ===================  ===========
-tt           1.35   0.452 (0.475)       7.55 (7.76)       1.025 (1.043)       0.367 (0.367)        0.169
-tt           1.5    0.460 (0.476)       7.70 (7.82)       1.112 (1.131)       0.285 (0.279)        0.232
-slow         1.35   **0.390** (0.421)   7.38 (7.57)       1.014 (1.034)       0.274 (0.281)        0.156
-slow         1.5    0.406 (0.431)       7.53 (7.69)       1.098 (1.120)       0.201 (0.199)        0.218
-fast         1.35   0.479 (0.492)       7.69 (7.88)       1.051 (1.071)       0.398 (0.397)        0.168
-fast         1.5    0.482 (0.489)       7.78 (7.90)       1.137 (1.159)       0.313 (0.307)        0.232
-===========  =====  ==================  ================  ==================  ===================  ===========
+======  ====  =================  ================  =============  ================  ============  ===========  ========
+Corner  VCC   Swing (Vpp)        VCC current (mA)  V_CE peak (V)  V_BC forward (V)  Tail min (V)  IBD pin (V)  IBD (µA)
+======  ====  =================  ================  =============  ================  ============  ===========  ========
+tt      1.35  0.454 (0.479)      7.54 (7.77)       1.025 (1.044)  0.366 (0.365)     0.168         0.926        99.1
+tt      1.5   0.464 (0.481)      7.72 (7.86)       1.111 (1.132)  0.286 (0.280)     0.232         0.967        99.7
+slow    1.35  **0.390** (0.422)  7.27 (7.49)       1.013 (1.035)  0.271 (0.277)     0.157         0.959        98.8
+slow    1.5   0.409 (0.435)      7.55 (7.71)       1.098 (1.121)  0.202 (0.198)     0.217         0.994        99.5
+fast    1.35  0.484 (0.500)      7.71 (7.94)       1.050 (1.071)  0.397 (0.397)     0.167         0.882        99.5
+fast    1.5   0.488 (0.496)      7.82 (7.96)       1.135 (1.158)  0.314 (0.310)     0.231         0.925        100.2
+======  ====  =================  ================  =============  ================  ============  ===========  ========
 
 Extracted first, schematic in brackets. Bold figures miss their limit.
-
-The layout before that wiring change gave the figures below, in ``signoff sim signoff/quelt.toml
-drive`` of the same day, which agree with the fresh-clone CI run of 2026-12-23.
-
-===========  =====  ===========  ================  =============  ================  ===========
-Corner       VCC    Swing (Vpp)  VCC current (mA)  V_CE peak (V)  V_BC forward (V)  Tail min (V)
-===========  =====  ===========  ================  =============  ================  ===========
-tt           1.35   0.440        7.53              1.024          0.357             0.170
-tt           1.5    0.448        7.68              1.110          0.276             0.234
-slow         1.35   **0.373**    7.35              1.014          0.262             0.158
-slow         1.5    **0.390**    7.51              1.099          0.190             0.220
-fast         1.35   0.471        7.67              1.052          0.389             0.169
-fast         1.5    0.475        7.75              1.139          0.305             0.233
-===========  =====  ===========  ================  =============  ================  ===========
 
 ================  ==========  ===================  ===============  =========================
 Row               Limit       Worst, extracted     Where            Margin
 ================  ==========  ===================  ===============  =========================
-driver_swing      ≥ 0.4 Vpp   0.390 Vpp            slow, 1.35 V     −2.4 %, listed as pending
-driver_current    ≤ 8 mA      7.78 mA              fast, 1.5 V      +2.8 %
-driver_vce_peak   ≤ 1.5 V     1.137 V              fast, 1.5 V      +24 %
-driver_vbc_fwd    ≤ 0.4 V     0.398 V              fast, 1.35 V     +0.6 %
+driver_swing      ≥ 0.4 Vpp   0.390 Vpp            slow, 1.35 V     −2.6 %, listed as pending
+driver_current    ≤ 8 mA      7.82 mA              fast, 1.5 V      +2.2 %
+driver_vce_peak   ≤ 1.5 V     1.135 V              fast, 1.5 V      +24 %
+driver_vbc_fwd    ≤ 0.4 V     0.397 V              fast, 1.35 V     +0.7 %
 ================  ==========  ===================  ===============  =========================
 
-The swing is worst at 0.6 Vpp in. At 2.0 Vpp in it is 0.60 to 0.61 Vpp at every point. The VCC
-current changes by at most 1.4 % between the two amplitudes.
+The swing is worst at 0.6 Vpp in. At 2.0 Vpp in it is 0.59 to 0.61 Vpp at every point. The VCC
+current changes by at most 1.9 % between the two amplitudes.
 
-The lower wiring loss in series with the bases raised the base drive. The worst swing rose by
-17 mV and the worst V_BC forward bias by 8 mV, to within 1 mV of the schematic's at the same point,
-and V_BC now lies 2.4 mV under its limit. The VCC current rose by at most 0.03 mA.
+At the corners of the table the IBD pin sits at 0.88 to 0.99 V, and the mirror, with 0.36 V or
+more across its output, delivers 98.8 to 100.2 µA. The corner crossings below, run on the same
+extraction with the same deck, put the pin at 1.02 V at most (ss at −40 °C, VCC 1.5 V).
+
+==========================  =====  ===========  ================  ================  ===========
+Crossing                    VCC    Swing (Vpp)  VCC current (mA)  V_BC forward (V)  IBD pin (V)
+==========================  =====  ===========  ================  ================  ===========
+ss, −40 °C, 1.08 V, wcs     1.35   0.494        7.67              **0.433**         0.978
+ss, −40 °C, 1.08 V, wcs     1.5    0.500        7.76              0.353             1.023
+ss, 125 °C, cap bcs         1.35   **0.379**    7.28              0.261             0.959
+ss, 125 °C, cap bcs         1.5    **0.398**    7.55              0.189             0.995
+ff, 125 °C, 1.08 V, bcs     1.35   0.404        7.52              0.274             0.837
+ff, 125 °C, 1.08 V, bcs     1.5    0.414        7.71              0.197             0.867
+ff, −40 °C, cap wcs         1.35   0.488        7.71              **0.408**         0.881
+ff, −40 °C, cap wcs         1.5    0.492        7.82              0.324             0.924
+==========================  =====  ===========  ================  ================  ===========
+
+The crossings come from a scratch script that swaps the corner libraries, temperature and supply
+in the drive bench's deck (2026-12-24). They are not part of CI, and ``make crossings`` is not
+written yet. Bold figures miss their limit.
 
 Hand check
 ----------
@@ -141,26 +151,28 @@ Hand check
 At tt, VCC 1.5 V and 2.0 Vpp in, the pair switches fully. The tail is 74 × 100 µA = 7.4 mA, and
 each collector sees R_C ∥ 50 Ω = 131.7 Ω ∥ 50 Ω = 36.2 Ω. Twice 7.4 mA × 36.2 Ω gives 0.536 Vpp,
 and the 50 fF a side passes 1/√(1 + (2π · 10 GHz · 36.2 Ω · 50 fF)²) = 0.994 of it: **0.533 Vpp**.
-The fresh-clone CI run of the earlier layout gave **0.607 Vpp**, 14 % more. The hand value leaves
+The drive bench on the extracted block gives **0.612 Vpp** there, 15 % more. The hand value leaves
 out the current that charges the tail node's capacitance each time the emitter follows the higher
 base, which adds peaks to the conducting collector, and the bleed sources' output conductance,
 which works the other way.
 
-The mean VCC current at the same point is the tail, 7.4 mA, plus IBD's 0.1 mA (the bench feeds it
-from VCC), the bias divider (1.5 V − 1.069 V) / 2.50 kΩ = 0.173 mA, the follower's pull-down
-0.630 V / 9.37 kΩ = 0.067 mA and the bleed reference, one tail finger, 0.1 mA: **7.84 mA**. The same
-run gave **7.61 mA**, 2.9 % less, because the tail's sources sit above VSS by the drop of 7.4 mA in
-their wiring, which the reference at the row's end sees less of. BIAS and GATE are from an ``.op``
-of the extracted block at tt and 1.5 V. Resistor values follow the kit's rppd expression.
+The mean VCC current at the same point is the tail, 7.4 mA, plus IBD's 0.1 mA (the bench's mirror
+feeds it from VCC), the bias divider (1.5 V − 1.067 V) / 2.50 kΩ = 0.173 mA and the bleed reference,
+one tail finger, 0.1 mA: **7.77 mA**. The same run gives **7.63 mA**, 1.8 % less, because the tail's
+sources sit above VSS by the drop of 7.4 mA in their wiring, which the reference at the row's end
+sees less of. The cascode's current adds nothing, because it returns into the reference. It is
+(V_GATE − V_REPLICA) / 9.43 kΩ = (0.611 V − 0.447 V) / 9.43 kΩ = 17 µA there. BIAS, GATE and
+REPLICA are the mean levels of the extracted block over the bench's window at tt and 1.5 V, 2.0 Vpp
+in. Resistor values follow the kit's rppd expression.
 
 Load on the tank
 ----------------
 
 ``make studies`` runs ``benches/drive_input.sp`` on the schematic at tt and VCC 1.5 V. It gives
-50.0 fF differential and 4.37 kΩ across the tank at 10 GHz (2026-12-23). The MIMs alone give
+50.1 fF differential and 4.36 kΩ across the tank at 10 GHz (2026-12-24). The MIMs alone give
 33.4 fF. The rest is the pair's input, about 50 fF of C_π and 60 fF of Miller-multiplied C_μ a
 base, which by hand brings the figure to about 48 fF. The tank budget of the sizing report takes
-the driver as a lossless 50 fF, so the capacitance agrees, but the loss is not in the budget yet.
+the driver's extracted admittance at each corner, loss included.
 
 ``sizing/driver_parasitics.py``, which ``make studies`` also runs, finds where the extraction's
 extra load comes from. It runs ``sizing/driver_ac.sp`` through ``sizing/simulate.py`` on the
@@ -168,14 +180,14 @@ written block, on the extraction of ``signoff extract`` and on copies of the ext
 chosen wiring is shorted or one group of wire capacitors is removed, with the inputs at 0.575 V and
 the outputs loaded as in the drive bench. It also prints the wire resistance of each side's paths.
 You run it as ``.venv/bin/python sizing/driver_parasitics.py`` after ``signoff extract
-signoff/quelt.toml quelt_vco_drv``. The tables give its runs of 2026-12-23 on the layout before and
-after the wiring change below.
+signoff/quelt.toml quelt_vco_drv``. The tables give its run of 2026-12-23 on the layout before the
+wiring change below and its run of 2026-12-24 on the present block.
 
 =======================  ==================  ==================  ==================
 Point, 10 GHz            Written             Extracted, before   Extracted, after
 =======================  ==================  ==================  ==================
-tt, VCC 1.5 V            50.0 fF, 4.37 kΩ    53.2 fF, 2.59 kΩ    54.3 fF, 3.95 kΩ
-slow, VCC 1.35 V         53.7 fF, 3.98 kΩ    56.8 fF, 2.42 kΩ    58.0 fF, 3.66 kΩ
+tt, VCC 1.5 V            50.1 fF, 4.36 kΩ    53.2 fF, 2.59 kΩ    54.5 fF, 3.95 kΩ
+slow, VCC 1.35 V         53.8 fF, 3.97 kΩ    56.8 fF, 2.42 kΩ    58.1 fF, 3.65 kΩ
 =======================  ==================  ==================  ==================
 
 The wiring now adds 24 µS across the tank at tt and 22 µS at slow, against 158 µS and 162 µS
@@ -185,17 +197,17 @@ interact, so the rows do not add up.
 ================================================  ======================  =====================
 Change to the extraction at tt                    Before: G (µS), C (fF)  After: G (µS), C (fF)
 ================================================  ======================  =====================
-written block for the extraction                  157.6, 3.15             24.3, 4.30
-base wiring shorted                               153.0, −1.81            33.3, −0.28
+written block for the extraction                  157.6, 3.15             24.1, 4.33
+base wiring shorted                               153.0, −1.81            33.5, −0.28
 divider returns tied to the VSS pin               21.3, 0.09              6.0, 0.02
 input wiring shorted                              1.4, −0.01              1.8, 0.00
-every wire shorted                                172.9, −1.76            40.0, −0.25
+every wire shorted                                172.9, −1.76            40.2, −0.26
 capacitors from INP and INN to VSS removed        0.1, 2.44               0.1, 1.85
-capacitors from the bases to VSS removed          −22.1, 1.07             −15.2, 1.10
-capacitors from the bases to the tail removed     −20.3, 0.98             −12.6, 0.92
+capacitors from the bases to VSS removed          −22.1, 1.07             −15.2, 1.09
+capacitors from the bases to the tail removed     −20.3, 0.98             −12.6, 0.91
 capacitors across the coupling MIMs removed       2.7, 0.18               2.9, 0.30
-other capacitors on the inputs and bases removed  −5.8, 0.44              −3.5, 0.43
-every wire capacitor removed                      −39.3, 5.02             −17.0, 4.54
+other capacitors on the inputs and bases removed  −5.8, 0.44              −4.1, 0.48
+every wire capacitor removed                      −39.3, 5.02             −17.5, 4.58
 ================================================  ======================  =====================
 
 ==============================  =====================  ====================
@@ -261,11 +273,12 @@ list with its worst figure.
 Left open
 ---------
 
-- driver_swing misses by 2.4 % at slow, 0.6 Vpp in, after extraction. It meets the limit on the
-  schematic (0.421 Vpp).
-- V_BC forward bias at fast, VCC 1.35 V, lies 2.4 mV under its limit on the extracted block and
-  0.3 mV higher than on the schematic.
-- The input loss (3.95 kΩ extracted at tt, 3.66 kΩ at slow) is not in the tank budget.
+- driver_swing misses by 2.6 % at slow, 0.6 Vpp in, after extraction. It meets the limit on the
+  schematic (0.422 Vpp).
+- V_BC forward bias at fast, VCC 1.35 V, lies 2.8 mV under its limit on the extracted block, the
+  same as on the schematic.
+- Three crossings miss a limit: ss with cap bcs on the swing, and ss at −40 °C and ff with cap wcs
+  on V_BC (table above). The ff crossing with cap wcs misses by 8 mV, and no pending row names it.
 - Of the 7.1 Ω that the extraction puts in series with each base, 5.0 Ω are the base resistor's
   head contacts, which the layout can't change without changing the resistor.
 - The pair cell's emitter plate couples 10.6 fF to each base. Only the npnpair procedure can cut it.

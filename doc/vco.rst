@@ -22,10 +22,14 @@ LP      analog          tank end, to the inductor and the driver's INP
 LN      analog          tank end, to the inductor and the driver's INN
 LCT     analog          centre tap of the inductor, fed by the top mirror
 VCC     supply          driver supply, 1.5 V (low case 1.35 V)
-IBD     current source  100 µA driven into the pin off the block
+IBD     current source  100 µA driven into the pin off the block, which sits at up to 1.02 V
 OUTP    analog out      driver output, into 100 Ω differential and 50 fF a side
 OUTN    analog out      the other driver output
 ======  ==============  ==================================================================
+
+Feed IBD from a source on VCC that delivers 100 µA up to 1.02 V (ss at −40 °C, VCC 1.5 V), or
+0.98 V with VCC at 1.35 V. The benches use a 1 : 1 lv PMOS mirror of 80 µm / 2 µm in 8 fingers on
+VCC (Output driver guide, section Figures).
 
 Code 0 switches every bank unit off and gives the highest band, and code 7 switches all seven on
 and gives the lowest. The core and the driver are described in the README and in the Output driver
@@ -83,14 +87,14 @@ LN are labelled at the ends of the core's spines, and VSS on the core's strap at
 Cell               Size (µm)                   Area (µm²)   Wiring (fF)
 =================  ==========================  ===========  =================
 quelt_vco_core     90.81 × 319.645             29027.0      1712.1
-quelt_vco_drv      91.60 × 52.96               4851.1       300.3
-quelt_vco          91.60 × 382.575             35043.9      2020.6
+quelt_vco_drv      91.60 × 52.96               4851.1       300.9
+quelt_vco          91.60 × 382.575             35043.9      2021.3
 =================  ==========================  ===========  =================
 
 The areas and wiring capacitances come from ``signoff run signoff/quelt.toml --only drc,lvs,pex`` of
-2026-12-23 (signoff 1.6c, RC extraction), in which quelt_vco passed DRC, LVS and extraction.
-``make check-rings`` found its 833 devices each inside a closed guard ring, and ``make
-check-netlists`` found its ports and its 441 devices with 793 fingers in agreement with a plain
+2026-12-24 (signoff 1.6c, RC extraction), in which quelt_vco passed DRC, LVS and extraction.
+``make check-rings`` found its 832 devices each inside a closed guard ring, and ``make
+check-netlists`` found its ports and its 440 devices with 792 fingers in agreement with a plain
 Magic extraction.
 
 Current
@@ -124,13 +128,15 @@ Run                   Code                      idd (mA)    Tap (V)        Swing
 ====================  ========================  ==========  =============  =========
 extracted, RC         0, VTUNE 1.05 V           **4.674**   0.477          1.72
 extracted, RC         7, VTUNE 0.15 V           4.672       0.475          1.27
-schematic             0, VTUNE 1.05 V           4.667       0.481          1.87
-schematic             7, VTUNE 0.15 V           **4.682**   0.459          1.49
+schematic             0, VTUNE 1.05 V           4.666       0.481          1.87
+schematic             7, VTUNE 0.15 V           **4.681**   0.459          1.49
 ====================  ========================  ==========  =============  =========
 
-The extracted rows come from ``signoff sim signoff/quelt.toml current --corner tt`` of 2026-12-23
-(signoff 1.6c, KLU, 8 min 47 s of wall time for both codes), and the schematic rows from the same
-command with ``--schematic`` (1 min 14 s). Bold figures are the bench's ``idd_ma``. The row
+The extracted rows come from ``signoff sim signoff/quelt.toml current --corner tt`` of 2026-12-24
+(signoff 1.6c, KLU, 10 min 6 s of wall time for both codes), and the schematic rows from the same
+command with ``--schematic`` (1 min 21 s). In the
+extracted run the IBD pin sits at 0.92 V (code 0) and 0.94 V (code 7), and the mirror delivers
+99.9 µA. Bold figures are the bench's ``idd_ma``. The row
 core_current (at most 5.0 mA at tt) holds with 4.674 mA, +7.0 %. The tank budget of ``make
 sizing`` had promised 4.708 mA at tt and 1.2 V against its 4.9 mA target, and the bench lies 0.7 %
 below it.
@@ -156,7 +162,7 @@ bench                                                       **4.674**
 The resistances follow the kit's rppd expression at its typical sheet resistance (260 Ω a square,
 and 140 Ω for the two heads of a 0.5 µm unit), for twenty 8 µm ladder units and twelve 19.2 µm divider
 units. The bench lies 0.35 % under the hand value. The schematic run gives 4.710 mA by hand against
-4.682 mA (−0.60 %, code 7, V_SG 0.548 V, g_out 0.963 mS of the written mirror). You repeat the
+4.681 mA (−0.62 %, code 7, V_SG 0.548 V, g_out 0.963 mS of the written mirror). You repeat the
 check on a run's log with
 
 .. code-block:: sh

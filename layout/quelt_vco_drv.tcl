@@ -43,8 +43,8 @@ proc base_landing {x y reach} {
 # Refuse a size that the block cannot draw exactly
 # The kit's generators draw an odd multiple of 5 nm 5 nm larger, and the script centres devices and
 # vias on half of most sizes, so every size must be a multiple of 10 nm.
-foreach name {finger length bleed_finger follower reference decap load_width load_length bias_width
-    base_resistor upper_resistor shift_resistor match_resistor source_resistor coupling divider} {
+foreach name {finger length bleed_finger cascode reference load_width load_length bias_width
+    base_resistor upper_resistor shift_resistor match_resistor return_resistor coupling divider} {
     set value [set $name]
     if {![string is double -strict $value] || $value <= 0} {
         error "quelt_vco_drv: $name '$value' is not a positive size"
@@ -327,48 +327,52 @@ quelt::rect metal5 [expr {$shift_center - 0.35}] [expr {$shift_low - 0.35}] $rig
 quelt::via [expr {$shift_center - 0.3}] [expr {$shift_high - 0.1}] [expr {$shift_center + 0.3}] [expr {$shift_high + 0.1}] metal2 metal3
 quelt::rect metal3 [expr {$shift_center - 0.35}] [expr {$shift_high - 0.3}] [expr {-[lindex $gutter_strap 0]}] [expr {$shift_high + 0.3}]
 
-# Follower and decoupling MOS right of the replica
+# Cascode PMOS in its own n-well on VCC, in a ring right of the replica
+# Tie the well to VCC rather than to the source, because the body effect raises V_SG and with it
+# the replica's collectors, which would otherwise sit forward-biased against their bases.
 set group_left [expr {$small_half + $ring}]
 set group_right [expr {$pair_half + 0.35}]
-set decap_x [expr {$group_left + 0.6}]
-set decap_y [expr {$small_y + 0.6}]
-quelt::place sg13_lv_nmos decap [list w $decap l $decap nf 1 topc 1 botc 0 {*}[lreplace $mos 1 1 $decap]] $decap_x $decap_y
-set decap_height [expr {$decap + 0.55}]
-set group_top [expr {$decap_y + $decap_height + 0.6}]
-foreach x [list [expr {$decap_x + 0.15}] [expr {$decap_x + $decap + 0.53}]] {
-    quelt::rect metal1 [expr {$x - 0.13}] [expr {$small_y - 0.05}] [expr {$x + 0.13}] [expr {$decap_y + 0.5}]
+set cascode_width [expr {$length + 0.68}]
+set cascode_x [expr {$group_right - 0.6 - 0.31 - 1.0 - 0.6 - $cascode_width}]
+set cascode_y [expr {$small_y + 0.6 + 0.31 + 1.0 + 0.6}]
+set cascode_box [list [expr {$cascode_x - 0.6}] [expr {$cascode_y - 0.6}] [expr {$cascode_x + $cascode_width + 0.6}] \
+    [expr {$cascode_y + $cascode + 0.37 + 0.6}]]
+set group_top [expr {[lindex $cascode_box 3] + 1.0 + 0.31 + 0.6}]
+if {$group_top > [lindex $channel_bp 0] - 0.5} {
+    error "quelt_vco_drv: a cascode of $cascode um does not fit in the row below the tail"
 }
-set decap_gate [expr {$decap_x + ($decap + 0.68) / 2.0}]
+quelt::place sg13_lv_pmos cascode [list w $cascode nf 1 topc 1 botc 0 {*}$mos] [expr {$cascode_x - 0.31}] [expr {$cascode_y - 0.31}]
+quelt::welltap $cascode_box
+set source [expr {$cascode_x + 0.15}]
+set drain [expr {$source + $length + 0.38}]
+set gate [expr {$cascode_x + $cascode_width / 2.0}]
+set cascode_top [expr {$cascode_y + $cascode}]
+
+# Cascode source up to IBD and drain across to GATE, which runs down to the return resistor
 lassign $channel_ibd low high
-set bar [expr {$decap_y + $decap + 0.32}]
-quelt::rect metal1 [expr {$decap_gate - 0.3}] $bar [expr {$decap_gate + 0.3}] [expr {$bar + 0.55}]
-quelt::via [expr {$decap_gate - 0.1}] [expr {$bar + 0.2}] [expr {$decap_gate + 0.1}] [expr {$bar + 0.45}] metal1 metal2
-quelt::rect metal2 [expr {$decap_gate - 0.2}] [expr {$bar + 0.15}] [expr {$decap_gate + 0.2}] $high
-
-set follower_x 22.0
-set follower_y [expr {$group_top - 0.6 - 2.55 - 0.3}]
-quelt::place sg13_lv_nmos follower [list w $follower nf 1 topc 1 botc 0 {*}$mos] $follower_x $follower_y
-set source [expr {$follower_x + 0.15}]
-set drain [expr {$follower_x + 0.73}]
-set follower_bar [expr {$follower_y + $follower + 0.32}]
-set gate [expr {$follower_x + 0.44}]
-quelt::rect metal1 [expr {$gate - 0.15}] $follower_bar [expr {$gate + 0.15}] [expr {$follower_bar + 0.5}]
-quelt::via [expr {$gate - 0.1}] [expr {$follower_bar + 0.2}] [expr {$gate + 0.1}] [expr {$follower_bar + 0.4}] metal1 metal2
-quelt::rect metal2 [expr {$gate - 0.2}] [expr {$follower_bar + 0.15}] [expr {$gate + 0.2}] $high
-
-# Follower source onto GATE, which runs down to the source resistor
-set source_y [expr {$follower_y + 0.5}]
-quelt::via [expr {$source - 0.1}] $source_y [expr {$source + 0.1}] [expr {$source_y + 0.4}] metal1 metal2
-quelt::rect metal2 [expr {$source - 0.15}] [expr {$source_y - 0.05}] [lindex $gate_x 1] [expr {$source_y + 0.45}]
+set ibd_column [list [expr {$cascode_x - 2.5}] [expr {$cascode_x - 2.1}]]
+quelt::via [expr {$source - 0.1}] [expr {$cascode_y + 0.2}] [expr {$source + 0.1}] [expr {$cascode_y + 0.6}] metal1 metal2
+quelt::rect metal2 [lindex $ibd_column 0] [expr {$cascode_y + 0.15}] [expr {$source + 0.15}] [expr {$cascode_y + 0.65}]
+quelt::rect metal2 [lindex $ibd_column 0] [expr {$cascode_y + 0.15}] [lindex $ibd_column 1] $high
+quelt::via [expr {$drain - 0.1}] [expr {$cascode_y + 0.2}] [expr {$drain + 0.1}] [expr {$cascode_y + 0.6}] metal1 metal2
+quelt::rect metal2 [expr {$drain - 0.15}] [expr {$cascode_y + 0.15}] [lindex $gate_x 1] [expr {$cascode_y + 0.65}]
 quelt::rect metal2 [lindex $gate_x 0] [expr {$row_bottom - 0.05}] [lindex $gate_x 1] [lindex $gate_wire 1]
-lassign [resistor source $bias_width $source_resistor $gutter_resistor $row_bottom] source_low source_high
-quelt::rect metal2 [lindex $gate_x 0] [expr {$source_low - 0.2}] [expr {$gutter_resistor + 0.9}] [expr {$source_low + 0.2}]
+lassign [resistor return $bias_width $return_resistor $gutter_resistor $row_bottom] return_low return_high
+quelt::rect metal2 [lindex $gate_x 0] [expr {$return_low - 0.2}] [expr {$gutter_resistor + 0.9}] [expr {$return_low + 0.2}]
 
-# Follower drain up to the VCC rail on Metal5
-set drain_y [expr {$follower_y + 1.4}]
-quelt::via [expr {$drain - 0.1}] $drain_y [expr {$drain + 0.1}] [expr {$drain_y + 0.6}] metal1 metal5
-quelt::rect metal5 [expr {$drain - 0.5}] $drain_y [expr {$drain + 0.5}] [expr {$rail_bottom + 1.0}]
-quelt::via [expr {$drain - 0.4}] [expr {$rail_bottom + 0.1}] [expr {$drain + 0.4}] [expr {$rail_bottom + 0.9}] metal3 metal5
+# Cascode gate down to SHIFT on Metal5
+set pad [expr {$cascode_top + 0.14}]
+quelt::rect metal1 [expr {$gate - 0.15}] $pad [expr {$gate + 0.15}] [expr {$cascode_top + 0.77}]
+quelt::via [expr {$gate - 0.15}] [expr {$cascode_top + 0.35}] [expr {$gate + 0.15}] [expr {$cascode_top + 0.65}] metal1 metal5
+quelt::rect metal5 [expr {$gate - 0.2}] [expr {$shift_low - 0.35}] [expr {$gate + 0.2}] [expr {$cascode_top + 0.7}]
+quelt::rect metal5 $right [expr {$shift_low - 0.35}] [expr {$gate + 0.2}] [expr {$shift_low + 0.35}]
+
+# Cascode's well tap up to the VCC rail on Metal5
+set tap_y [expr {[lindex $cascode_box 3] + 0.5}]
+set vcc_x [list [expr {$gate + 0.6}] [expr {[lindex $cascode_box 2] + 0.6}]]
+quelt::via [expr {[lindex $vcc_x 0] + 0.1}] [expr {$tap_y - 0.3}] [expr {[lindex $vcc_x 1] - 0.1}] [expr {$tap_y + 0.3}] metal1 metal5
+quelt::rect metal5 [lindex $vcc_x 0] [expr {$tap_y - 0.35}] [lindex $vcc_x 1] [expr {$rail_bottom + 1.0}]
+quelt::via [expr {[lindex $vcc_x 0] + 0.1}] [expr {$rail_bottom + 0.1}] [expr {[lindex $vcc_x 1] - 0.1}] [expr {$rail_bottom + 0.9}] metal3 metal5
 
 # IBD out past the base resistors to the right edge
 # Run it up the gutter on Metal5 and out above the divider MIM, because a track through the
@@ -388,8 +392,14 @@ foreach x [list -20.0 -10.0 10.0 20.0] {
     quelt::rect metal1 [expr {$x - 0.5}] 0.5 [expr {$x + 0.5}] [expr {$row_bottom + 0.1}]
 }
 
-# Source resistor's top head tied to the top ring
-quelt::rect metal1 [expr {$top_half}] [expr {$source_high - 0.2}] [expr {$gutter_resistor + 0.95}] [expr {$source_high + 0.2}]
+# Return resistor's top head down the gutter and across to the replica's emitters
+set return_center [expr {$gutter_resistor + $bias_width / 2.0}]
+lassign $channel_replica low high
+quelt::via [expr {$return_center - 0.3}] [expr {$return_high - 0.1}] [expr {$return_center + 0.3}] [expr {$return_high + 0.1}] metal1 metal2
+quelt::rect metal2 [expr {$return_center - 0.3}] $low [expr {$return_center + 0.3}] [expr {$return_high + 0.15}]
+quelt::via [expr {$return_center - 0.25}] [expr {$low + 0.1}] [expr {$return_center + 0.25}] [expr {$high - 0.1}] metal2 metal4
+quelt::rect metal4 -0.35 $low [expr {$return_center + 0.3}] $high
+quelt::via -0.25 [expr {$low + 0.1}] 0.25 [expr {$high - 0.1}] metal3 metal4
 
 # Upper bias resistor in the left gutter, its top head on the VCC rail
 set upper_bottom [expr {$rail_bottom - $upper_resistor - 0.86 - 0.5}]

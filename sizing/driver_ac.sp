@@ -1,6 +1,7 @@
 * Driver input admittance
-* The driver block between the tank nodes at the pair's gate-source voltage, fed from VCC and
-* IBD as in the drive bench and loaded by 100 ohm differential with 50 fF a side, from 2 to 20 GHz.
+* The driver block between the tank nodes at the pair's gate-source voltage, fed from VCC and an
+* ideal 100 uA into IBD and loaded by 100 ohm differential with 50 fF a side, from 2 to 20 GHz.
+* The IBD pin sits at 1.02 V at most, where the benches' PMOS mirror delivers within 2 % of 100 uA.
 .include header.inc
 .include driver.inc
 

@@ -36,13 +36,14 @@ ODD = "is an odd multiple of the 5 nm grid, which the kit's generator draws 5 nm
     ({"finger": 3.005, "reference": 3.005}, f"quelt_vco_drv: finger 3.005 um {ODD}"),
     ({"length": 0.205}, f"quelt_vco_drv: length 0.205 um {ODD}"),
     ({"bleed_finger": 4.005}, f"quelt_vco_drv: bleed_finger 4.005 um {ODD}"),
-    ({"decap": 10.005}, f"quelt_vco_drv: decap 10.005 um {ODD}"),
+    ({"cascode": 4.005}, f"quelt_vco_drv: cascode 4.005 um {ODD}"),
     ({"load_length": 4.805}, f"quelt_vco_drv: load_length 4.805 um {ODD}"),
     ({"bias_width": 1.005}, f"quelt_vco_drv: bias_width 1.005 um {ODD}"),
-    ({"source_resistor": 36.005}, f"quelt_vco_drv: source_resistor 36.005 um {ODD}"),
+    ({"return_resistor": 36.005}, f"quelt_vco_drv: return_resistor 36.005 um {ODD}"),
     ({"coupling": 10.805}, f"quelt_vco_drv: coupling 10.805 um {ODD}"),
     ({"divider": 8.395}, f"quelt_vco_drv: divider 8.395 um {ODD}"),
-    ({"follower": 2.0025}, "quelt_vco_drv: follower 2.0025 um is off the 5 nm grid"),
+    ({"cascode": 4.0025}, "quelt_vco_drv: cascode 4.0025 um is off the 5 nm grid"),
+    ({"cascode": 5.72}, "quelt_vco_drv: a cascode of 5.72 um does not fit in the row below the tail"),
     ({"finger": "wide"}, "quelt_vco_drv: finger 'wide' is not a positive size"),
     ({"tail": 73}, "quelt_vco_drv: tail 73 must be even, so that the row ends on the bleed-bias drain"),
     ({"bleed": 0}, "quelt_vco_drv: bleed '0' is not a positive count"),
@@ -59,7 +60,7 @@ def test_refuses(tmp_path, sizes, message):
 
 def test_sizes_just_inside(tmp_path):
     sizes = {"finger": 3.01, "reference": 3.01, "length": 0.21, "tail": 72, "coupling": 10.81, "load_length": 4.81,
-             "collector_current": 7.02, "supply_current": 8.01}
+             "collector_current": 7.02, "supply_current": 8.01, "cascode": 5.7}
     output = build_driver(tmp_path, sizes)
     assert "Error" not in output
     assert "quelt: wrote quelt_vco_drv" in output

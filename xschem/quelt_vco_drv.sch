@@ -88,7 +88,7 @@ C {lab_pin.sym} 420 400 0 1 {name=l50 lab=VSS}
 C {sg13g2_pr/rppd.sym} 600 400 0 0 {name=RZ w="tcleval([quelt::size quelt_vco_drv bias_width]e-6)" l="tcleval([quelt::size quelt_vco_drv shift_resistor]e-6)" model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l51 lab=SHIFT}
 C {lab_pin.sym} 600 430 0 0 {name=l52 lab=VSS}
-T {Replica of the pair, reference and tail} -100 520 0 0 0.3 0.3 {}
+T {Replica of the pair, reference, cascode and tail} -100 520 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 620 0 0 {name=Q3A model=npn13G2 spiceprefix=X Nx="tcleval([quelt::size quelt_npnpair_small Nx] le=[quelt::size quelt_npnpair_small le]u)"}
 C {lab_pin.sym} 20 590 0 1 {name=l53 lab=IBD}
 C {lab_pin.sym} -20 620 0 0 {name=l54 lab=BP}
@@ -107,19 +107,14 @@ C {lab_pin.sym} 600 590 0 1 {name=l63 lab=MATCH}
 C {lab_pin.sym} 560 620 0 0 {name=l64 lab=GATE}
 C {lab_pin.sym} 600 650 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 600 620 0 1 {name=l66 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 620 0 0 {name=MF l="tcleval([quelt::size quelt_vco_drv length]u)" w="tcleval([quelt::size quelt_vco_drv follower]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 590 0 1 {name=l67 lab=VCC}
-C {lab_pin.sym} 760 620 0 0 {name=l68 lab=IBD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 620 0 0 {name=MC l="tcleval([quelt::size quelt_vco_drv length]u)" w="tcleval([quelt::size quelt_vco_drv cascode]u)" ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 590 0 1 {name=l67 lab=IBD}
+C {lab_pin.sym} 760 620 0 0 {name=l68 lab=SHIFT}
 C {lab_pin.sym} 800 650 0 1 {name=l69 lab=GATE}
-C {lab_pin.sym} 800 620 0 1 {name=l70 lab=VSS}
-C {sg13g2_pr/rppd.sym} 950 620 0 0 {name=RS w="tcleval([quelt::size quelt_vco_drv bias_width]e-6)" l="tcleval([quelt::size quelt_vco_drv source_resistor]e-6)" model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 620 0 1 {name=l70 lab=VCC}
+C {sg13g2_pr/rppd.sym} 950 620 0 0 {name=RR w="tcleval([quelt::size quelt_vco_drv bias_width]e-6)" l="tcleval([quelt::size quelt_vco_drv return_resistor]e-6)" model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 950 590 0 0 {name=l71 lab=GATE}
-C {lab_pin.sym} 950 650 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 620 0 0 {name=MD l="tcleval([quelt::size quelt_vco_drv decap]u)" w="tcleval([quelt::size quelt_vco_drv decap]u)" ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 590 0 1 {name=l73 lab=VSS}
-C {lab_pin.sym} 1100 620 0 0 {name=l74 lab=IBD}
-C {lab_pin.sym} 1140 650 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 1140 620 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 950 650 0 0 {name=l72 lab=REPLICA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 620 0 0 {name=MT l="tcleval([quelt::size quelt_vco_drv length]u)" w="tcleval([expr [quelt::size quelt_vco_drv tail]*[quelt::size quelt_vco_drv finger]]u)" ng="tcleval([quelt::size quelt_vco_drv tail])" m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 590 0 1 {name=l77 lab=TAIL}
 C {lab_pin.sym} 1300 620 0 0 {name=l78 lab=GATE}

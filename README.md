@@ -78,7 +78,7 @@ The wiring carries `current` (the peak collector current in mA) at 0.5 µm of Me
 
 The output driver quelt_vco_drv is drawn by `layout/quelt_vco_drv.tcl` from the package's procedures and the sizes under quelt_vco_drv in `layout/sizes.tcl`. Its schematic is the xschem netlist `build/spice/quelt_vco_drv.spice`, which another part of the build writes, so the build script writes no subcircuit (`quelt::finish 0`) and the layout rule neither removes nor requires that file for the cells in `XSCHEM_CELLS`.
 
-The block is mirrored about a vertical centre line, with the INP side on the left. The npn pair (`quelt::npnpair`, Nx 10, with `part 1` so that it labels nothing and writes no subcircuit) sits at the centre. The left device has its base on BP and its collector on OUTN, so OUTN leaves on the left and OUTP on the right. The tail row lies straight below the pair: one diffusion of 76 fingers of 3 µm, with the reference NMOS at its left end, the 74 tail fingers in the middle and the bleed-bias NMOS at its right end. Its drains meet a 2 µm Metal2 and Metal3 TAIL strap that joins the pair's emitter strap on the centre line. The loads sit above the collectors beside the bleed PMOS, which share one n-well and tap ring with their diode between them, under a 5 µm Metal3 VCC rail. The divider MIMs lie in the side columns at the level of the bases, which reach them on TopMetal1, and the coupling MIMs lie below them with their bottom plates running down to INP and INN. The replica pair, the bias diodes and the follower with its MOS decoupling capacitor sit in a row below the tail, the resistors in the gutters and between the MIMs. Every MOS and npn device lies in a guard ring, the rings share sides, and an outer ring surrounds the block.
+The block is mirrored about a vertical centre line, with the INP side on the left. The npn pair (`quelt::npnpair`, Nx 10, with `part 1` so that it labels nothing and writes no subcircuit) sits at the centre. The left device has its base on BP and its collector on OUTN, so OUTN leaves on the left and OUTP on the right. The tail row lies straight below the pair: one diffusion of 76 fingers of 3 µm, with the reference NMOS at its left end, the 74 tail fingers in the middle and the bleed-bias NMOS at its right end. Its drains meet a 2 µm Metal2 and Metal3 TAIL strap that joins the pair's emitter strap on the centre line. The loads sit above the collectors beside the bleed PMOS, which share one n-well and tap ring with their diode between them, under a 5 µm Metal3 VCC rail. The divider MIMs lie in the side columns at the level of the bases, which reach them on TopMetal1, and the coupling MIMs lie below them with their bottom plates running down to INP and INN. The replica pair, the bias diodes and the cascode PMOS in an n-well of its own on VCC sit in a row below the tail, the resistors in the gutters and between the MIMs. The return resistor lies in the right gutter, with a Metal2 and Metal4 wire from its top head back to the replica's emitters. Every MOS and npn device lies in a guard ring, the rings share sides, and an outer ring surrounds the block.
 
 The extraction ties each npn13G2 base to the lower head of its base resistor, so that head lands on the TopMetal1 strap between the MIMs through a pad of wide Via1 to TopVia1 arrays, and the pair's bases reach TopMetal1 through two rows of TopVia1. Each divider's bottom plate runs out to 2 µm Metal3 and Metal4 straps outside the outer ring, which run down to the VSS bus. The coupling MIMs sit just above the bus, and the bus leaves Metal4 out under them, so that INP and INN see less capacitance to VSS. `doc/driver.rst` gives what this wiring does to the load on the tank.
 
@@ -165,7 +165,7 @@ The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/r
 | quelt_pmirror | pass | pass | pass (RC) | 1527.01 | 230.9 |
 | quelt_npnpair | pass | pass | pass (C) | 492.02 | 46.5 |
 | quelt_npnpair_small | pass | pass | pass (C) | 166.68 | 6.8 |
-| quelt_vco_drv | pass | pass | pass (RC) | 4851.14 | 300.3 |
+| quelt_vco_drv | pass | pass | pass (RC) | 4851.14 | 300.9 |
 
 The ring_deleted fault is caught by `make check-rings`, and the cmim_spacing fault by the kit's DRC on MIM.b alone. That fault moves the LP plate of the bank's middle bottom-row dummy 8.42 µm right and 1 µm down, to 0.5 µm from its neighbour's MIM, and joins the two dummies' switch nodes where their Metal5 bottom plates overlap. The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, and it does not compare resistor bodies, so `make check-netlists` checks the fingers of each device and the sizes of MIMs and resistors against a plain extraction.
 
@@ -221,30 +221,28 @@ The 603 fF MIM holds VB within 2 mV against the tank swing that the off units' p
 
 ## Output driver
 
-quelt_vco_drv is an npn13G2 pair with rppd loads, PMOS bleed sources beside them, a capacitive divider at each base and a tail that a replica of the pair biases from IBD. `doc/driver.rst` gives the schematic, the sizes and their reasons, the figures by corner and VCC, the hand check and the attempts. The drive bench runs in the sign-off on the extracted block. The figures below come from `signoff sim signoff/quelt.toml drive` on the driver with its redrawn base and divider wiring on 2026-12-23.
+quelt_vco_drv is an npn13G2 pair with rppd loads, PMOS bleed sources beside them, a capacitive divider at each base and a tail that a replica of the pair biases from IBD through a PMOS cascode. `doc/driver.rst` gives the schematic, the sizes and their reasons, the figures by corner and VCC, the hand check and the attempts. The drive bench runs in the sign-off on the extracted block. The figures below come from `signoff sim signoff/quelt.toml drive` on 2026-12-24, with IBD fed by a PMOS mirror on VCC.
 
 | Row | Limit | Worst, extracted | Where | Margin |
 |---|---|---|---|---|
-| driver_swing | ≥ 0.4 Vpp | 0.390 Vpp, and 0.272 Vpp with IBD fed by the bench's PMOS mirror | slow, VCC 1.35 V, 0.6 Vpp in | −2.4 %, and −32 % with the mirror, on the pending list |
-| driver_current | ≤ 8 mA | 7.78 mA | fast, VCC 1.5 V | +2.8 % |
-| driver_vce_peak | ≤ 1.5 V | 1.137 V | fast, VCC 1.5 V | +24 % |
-| driver_vbc_forward (the project's row) | ≤ 0.4 V | 0.398 V | fast, VCC 1.35 V, 2.0 Vpp in | +0.6 % |
+| driver_swing | ≥ 0.4 Vpp | 0.390 Vpp | slow, VCC 1.35 V, 0.6 Vpp in | −2.6 %, on the pending list |
+| driver_current | ≤ 8 mA | 7.82 mA | fast, VCC 1.5 V | +2.2 % |
+| driver_vce_peak | ≤ 1.5 V | 1.135 V | fast, VCC 1.5 V | +24 % |
+| driver_vbc_forward (the project's row) | ≤ 0.4 V | 0.397 V | fast, VCC 1.35 V, 2.0 Vpp in | +0.7 % |
 
-The swing row meets its limit on the schematic (0.421 Vpp) and misses it after extraction. The base divider that holds the base-collector forward bias under 0.4 V at 2.0 Vpp in, cold, leaves too little base drive at 0.6 Vpp in, hot.
-
-The table's other figures were run with an ideal 100 µA source into IBD. The drive bench now feeds IBD through a PMOS mirror on VCC, and the IBD pin sits at 1.24 to 1.31 V, too close to VCC for the mirror to deliver its 100 µA at VCC 1.35 V (`doc/driver.rst`, section Figures).
+The swing row meets its limit on the schematic (0.422 Vpp) and misses it after extraction. The base divider that holds the base-collector forward bias under 0.4 V at 2.0 Vpp in, cold, leaves too little base drive at 0.6 Vpp in, hot. The IBD pin sits at 0.88 to 0.99 V at these corners, so a source on VCC feeds it at VCC 1.35 V.
 
 ## Assembled VCO
 
-quelt_vco places the core and the driver on one centre line, the driver 10 µm above the core, with TopMetal2 wires from the core's tank spines to the driver's inputs. `doc/vco.rst` gives the pins, the floorplan, the current bench and its hand check. The figures below come from `signoff run signoff/quelt.toml --only drc,lvs,pex` and `signoff sim signoff/quelt.toml current --corner tt` on 2026-12-23, with signoff 1.6c and RC extraction.
+quelt_vco places the core and the driver on one centre line, the driver 10 µm above the core, with TopMetal2 wires from the core's tank spines to the driver's inputs. `doc/vco.rst` gives the pins, the floorplan, the current bench and its hand check. The figures below come from `signoff run signoff/quelt.toml --only drc,lvs,pex` and `signoff sim signoff/quelt.toml current --corner tt` on 2026-12-24, with signoff 1.6c and RC extraction.
 
 | Cell | DRC | LVS | Extraction | Area (µm²) | Wiring (fF) |
 |---|---|---|---|---|---|
-| quelt_vco | pass | pass | pass (RC) | 35043.87 | 2020.6 |
+| quelt_vco | pass | pass | pass (RC) | 35043.87 | 2021.3 |
 
 | Row | Limit | Extracted | Schematic | Margin |
 |---|---|---|---|---|
-| core_current, tt | ≤ 5.0 mA | 4.674 mA (code 0) | 4.682 mA (code 7) | +7.0 % |
+| core_current, tt | ≤ 5.0 mA | 4.674 mA (code 0) | 4.681 mA (code 7) | +7.0 % |
 
 ## Coarse bank capacitance
 
@@ -300,12 +298,12 @@ The 6.5 µm rows were built by setting the quelt_capunit line of `layout/sizes.t
 
 ## Tank sizing
 
-`make sizing` sizes the tank from simulation and writes `doc/sizing.rst`. It runs `.ac` sweeps from 2 to 20 GHz of the unit's differential admittance on and off, of the bank at every code, of the fine array at every VTUNE step of 30 mV, of the pair on the top mirror and of the driver's input, each at tt, slow and fast and at 1.08 V and 1.2 V, on the written subcircuits and on the extractions of `signoff extract`. It runs every tank part under the kit's quasi-static MOS model and, with `rfmode = 1` written onto the tank's live devices only (the pair, the fine array and the bank units whose gates reach B0 to B2), under its RF model. The budget then solves each case at its own resonance with the inductor model, the driver's extracted input, 10 fF of lossless tank wiring and the tail at the centre tap's level in steady oscillation, and judges it at its worst corner and supply with the extracted cells under both models. The tables give the figures of `make sizing` on 2026-12-23 at the sizes of `layout/sizes.tcl`.
+`make sizing` sizes the tank from simulation and writes `doc/sizing.rst`. It runs `.ac` sweeps from 2 to 20 GHz of the unit's differential admittance on and off, of the bank at every code, of the fine array at every VTUNE step of 30 mV, of the pair on the top mirror and of the driver's input, each at tt, slow and fast and at 1.08 V and 1.2 V, on the written subcircuits and on the extractions of `signoff extract`. It runs every tank part under the kit's quasi-static MOS model and, with `rfmode = 1` written onto the tank's live devices only (the pair, the fine array and the bank units whose gates reach B0 to B2), under its RF model. The budget then solves each case at its own resonance with the inductor model, the driver's extracted input, 10 fF of lossless tank wiring and the tail at the centre tap's level in steady oscillation, and judges it at its worst corner and supply with the extracted cells under both models. The tables give the figures of `make sizing` on 2026-12-24 at the sizes of `layout/sizes.tcl`.
 
 | Case | Quasi-static: worst point, value | Margin | RF model: worst point, value | Margin |
 |---|---|---|---|---|
-| top of band (code 0), ≥ 10.962 GHz | slow, 1.08 V, 11.344 GHz | +3.5 % | fast, 1.08 V, 11.012 GHz | +0.5 % |
-| bottom of band (code 7), ≤ 9.062 GHz | fast, 1.08 V, 9.025 GHz | +0.4 % | fast, 1.08 V, 8.737 GHz | +3.5 % |
+| top of band (code 0), ≥ 10.962 GHz | slow, 1.08 V, 11.343 GHz | +3.5 % | fast, 1.08 V, 11.010 GHz | +0.4 % |
+| bottom of band (code 7), ≤ 9.062 GHz | fast, 1.08 V, 9.025 GHz | +0.4 % | fast, 1.08 V, 8.736 GHz | +3.5 % |
 | overlap, ΔC_fine / ΔC_lsb ≥ 1.4 | slow, 1.08 V, 1.454 | +3.9 % | slow, 1.08 V, 2.046 | +46 % |
 | fine span ≤ 2.5 LSB (quasi-static only) | fast, 1.2 V, 2.029 | +23 % | | |
 | start-up loop gain ≥ 2 | slow, 1.08 V, 1.57 | −21.7 %, pending | slow, 1.08 V, 1.40 | −29.9 %, pending |
@@ -321,14 +319,14 @@ The 6.5 µm rows were built by setting the quelt_capunit line of `layout/sizes.t
 | bank m = C7 / C0 | 5.84 | 3.47 | 3.35 |
 | fine array C_max, C_min (fF) | 108.3, 49.7 | 113.2, 62.9 | 136.1, 66.8 |
 | pair C, differential (fF) | 179.6 | 182.7 | 197.7 |
-| driver input C (fF), parallel R (kΩ) | 50.0, 4.37 | 54.3, 3.95 | as quasi-static |
+| driver input C (fF), parallel R (kΩ) | 50.1, 4.36 | 54.5, 3.95 | as quasi-static |
 | Kvco at mid-VTUNE, code 4 (GHz/V) | | 1.17 | 1.53 |
 
 The RF figures of the extracted cells are their extracted quasi-static admittance plus each part's written RF-minus-quasi-static difference. The report's form study shows why: neither the written netlist (ng = 2 for the pair) nor one instance a finger (ng = 1, pre_layout = 0, as extraction writes it) gives an RF capacitance of the pair within 5 fF of its written quasi-static one (+11 to +19 fF and −45 to −46 fF). `sizing/forms.py` writes both forms and the RF rewrite, and `sizing/element_q.py` (`make studies`) checks one fine element's RF-model Q against a distributed RC line built from its channel conductance, within 2 %.
 
 The tuning range now lies in the bank. The fine array spans 1.45 to 2.03 LSB steps under the quasi-static model and 2.05 to 2.82 under the RF model, whose larger C-V width offset gives the short-channel varactors 30 to 45 % more range. The budget prints, for fine elements of 0.13, 0.15, 0.2 and 0.25 µm, the bank m that closes the band beside the m the drawn bank reaches. At the drawn 0.25 µm it needs 2.57 quasi-statically and 2.63 under the RF model, against 3.48 and 3.35 drawn. At 0.13 µm the array's small C ratio would need 5.6 quasi-statically and 19 under the RF model.
 
-The start-up loop gain misses 2 under both models and is on the pending list. The tank at code 7 is 154 Ω at slow, 1.08 V and 8.72 GHz: the inductor 272 Ω, the bank 587 Ω, the pair's own loss 1355 Ω, the driver 4246 Ω and the fine array 8064 Ω. The pair gives gm/2 = 10.2 mS at the 4.36 mA that the 44 : 1 mirror delivers there. The report's section Sizing attempts records four attempts and the analysis. The swing, the band's ends and the overlap hold under both models, and the swing of a transient of the extracted pair and mirror with the rest of the same tank at code 7 (1.12 to 1.46 Vpp) lies above the predicted one (0.87 to 1.09 Vpp), while its frequency lies within 0.7 % of the budget's.
+The start-up loop gain misses 2 under both models and is on the pending list. The tank at code 7 is 154 Ω at slow, 1.08 V and 8.72 GHz: the inductor 272 Ω, the bank 588 Ω, the pair's own loss 1355 Ω, the driver 4241 Ω and the fine array 8065 Ω. The pair gives gm/2 = 10.2 mS at the 4.36 mA that the 44 : 1 mirror delivers there. The report's section Sizing attempts records four attempts and the analysis. The swing, the band's ends and the overlap hold under both models, and the swing of a transient of the extracted pair and mirror with the rest of the same tank at code 7 (1.12 to 1.46 Vpp) lies above the predicted one (0.87 to 1.09 Vpp), while its frequency lies within 0.7 % of the budget's.
 
 ## Top mirror sizing
 
