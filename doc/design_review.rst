@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the design review of the Quelt plan, of its second review and of the review of the bank and driver, with that review's probe of the primitives at random sizes (findings 19 and 20), and of the review of the assembled VCO (finding 21). For each finding you find the case that fails, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row names the primitive or bench that will carry it, and the item stays on the pending list in ``signoff/pending`` until it is built and met.
+This table follows the findings of the design review of the Quelt plan, of its second review and of the review of the bank and driver, with that review's probe of the primitives at random sizes (findings 19 and 20), and of the review of the assembled VCO (findings 21 and 22). For each finding you find the case that fails, its severity, the fix, and the test or run that covers it. Where that test does not exist yet, the row names the primitive or bench that will carry it, and the item stays on the pending list in ``signoff/pending`` until it is built and met.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,11 @@ This table follows the findings of the design review of the Quelt plan, of its s
      - high
      - PMOS cascode from IBD into GATE, gated by SHIFT, puts IBD at most at 1.02 V.
      - The drive and current benches feed IBD from a PMOS mirror on VCC.
+   * - 22
+     - Every bank named its unit quelt_capunit, so two banks of different units in one deck gave one name two contents.
+     - medium
+     - Name the unit after its bank (quelt_capbank3_unit).
+     - ``tests/test_bank_units.py``.
 
 Findings 11 and 12
 ------------------

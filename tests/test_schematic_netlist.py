@@ -110,7 +110,7 @@ def test_core_netlist_takes_sizes_and_each_subcircuit_once(tmp_path):
     text = (folder / CORE).read_text()
     assert f".subckt quelt_vco_core {CORE_PORTS}\n" in text
     names = re.findall(r"^\.subckt (\S+)", text, re.M)
-    assert sorted(names) == sorted(["quelt_vco_core", "quelt_capunit", *PRIMITIVES])
+    assert sorted(names) == sorted(["quelt_vco_core", "quelt_capbank3_unit", *PRIMITIVES])
     size = core_sizes()
     units = re.findall(r"^XRD\d+ (\S+) (\S+) VSS rppd w=0.5e-6 l=(\S+) ", text, re.M)
     assert len(units) == size["lower"] + size["upper"]
@@ -229,7 +229,7 @@ def test_vco_netlist_is_whole(tmp_path, primitives):
     assert "\nxcore VDD VSS IBIAS B0 B1 B2 VTUNE LP LN LCT quelt_vco_core\n" in text
     assert "\nxdriver LP LN OUTP OUTN VCC IBD VSS quelt_vco_drv\n" in text
     names = re.findall(r"^\.subckt (\S+)", text, re.M)
-    assert sorted(names) == sorted({*PRIMITIVES, "quelt_capunit", "quelt_vco", "quelt_vco_core", "quelt_vco_drv"})
+    assert sorted(names) == sorted({*PRIMITIVES, "quelt_capbank3_unit", "quelt_vco", "quelt_vco_core", "quelt_vco_drv"})
 
 
 def test_vco_without_core_schematic_fails(tmp_path, primitives):

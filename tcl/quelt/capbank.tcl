@@ -39,8 +39,11 @@ proc quelt::capbank::grid {bits} {
 }
 
 # Write the bank's subcircuit from its grid
+# Name the unit after the bank, because banks of different units must not define one name twice
+# when a deck takes in more than one of them.
 proc quelt::capbank::subcircuit {unit bits} {
-    quelt::netlist::child quelt_capunit [list quelt::capunit::subcircuit $unit]
+    set unit_cell "${::quelt::netlist::cell}_unit"
+    quelt::netlist::child $unit_cell [list quelt::capunit::subcircuit $unit]
     quelt::netlist::port LP LN
     for {set bit 0} {$bit < $bits} {incr bit} {
         quelt::netlist::port B$bit
@@ -54,10 +57,10 @@ proc quelt::capbank::subcircuit {unit bits} {
         foreach entry $row {
             if {$entry eq "D"} {
                 incr dummies
-                quelt::netlist::device D$dummies quelt_capunit [list VSS VSS VSS VB VDD VSS] {}
+                quelt::netlist::device D$dummies $unit_cell [list VSS VSS VSS VB VDD VSS] {}
             } else {
                 incr active
-                quelt::netlist::device U$active quelt_capunit [list LP LN B$entry VB VDD VSS] {}
+                quelt::netlist::device U$active $unit_cell [list LP LN B$entry VB VDD VSS] {}
             }
         }
     }

@@ -51,7 +51,7 @@ The switch is drawn in two halves side by side between the plates. A half turn a
 
 The pass device, its n-well taps and the Metal3 rails VDD, VB and EN lie in a bias band at the bottom of the unit, which is the only part that the half turn does not map onto itself. VB and VDD run to the cell edges, and EN stops inside the cell, so that units of different bits do not short. EN rises on Metal3 in both side lanes to the switch's gate bars and to the pull-downs, and the right resistor's PU end comes back down to the band on Metal2 over the guard ring. The procedure refuses a MIM side or a switch finger that is not a multiple of 10 nm and a pass device that is not a multiple of 20 nm, because the kit's generators centre their devices and a centre or a via between grid points loses its cuts, and it checks that every via edge it draws lies on the 5 nm grid. It refuses a pull-down or resistor that is an odd multiple of 5 nm, which the kit's generators draw 5 nm larger, and a ring that is not a multiple of 10 nm, because a bank's straps and a dummy's tie sit on the ring's centre line.
 
-The bank places its seven active units in one row in the order B2 B1 B2 B0 B2 B1 B2, so that every bit's centroid lies on the middle unit. A dummy unit ends the row on each side, and a row of nine dummy units lies above and below, so that every active unit has the same neighbours. Each unit sits in its own guard ring, and neighbours share ring sides. A dummy's EN is tied to VSS at its lower pull-down's source, and its top plates are joined on TopMetal2 and tied to the ring above its right lane, so that no node of the bank floats. The tank buses are TopMetal2 lines 3 µm wide along the middle of the active units' plates, LP over the upper row of plates and LN over the lower one, with TopVia2 onto every plate under the bus. Over its own plates a bus is screened from the substrate by their TopMetal1, so only its runs across the lanes between units add capacitance to ground, and the two buses lie a plate and a switch apart. The bit lines B0 to B2 are Metal4 tracks under the middle row's VDD and VB rails, and each unit's EN rail jogs down to its track on Metal5 at the same place in every unit, so that LSB and MSB units see the same wiring. Metal5 straps join the three rows' VDD rails on the left edge and their VB rails on the right edge. LP and LN are labelled at the middle of the buses, where the core should take them.
+The bank places its seven active units in one row in the order B2 B1 B2 B0 B2 B1 B2, so that every bit's centroid lies on the middle unit. A dummy unit ends the row on each side, and a row of nine dummy units lies above and below, so that every active unit has the same neighbours. Each unit sits in its own guard ring, and neighbours share ring sides. A dummy's EN is tied to VSS at its lower pull-down's source, and its top plates are joined on TopMetal2 and tied to the ring above its right lane, so that no node of the bank floats. The tank buses are TopMetal2 lines 3 µm wide along the middle of the active units' plates, LP over the upper row of plates and LN over the lower one, with TopVia2 onto every plate under the bus. Over its own plates a bus is screened from the substrate by their TopMetal1, so only its runs across the lanes between units add capacitance to ground, and the two buses lie a plate and a switch apart. The bit lines B0 to B2 are Metal4 tracks under the middle row's VDD and VB rails, and each unit's EN rail jogs down to its track on Metal5 at the same place in every unit, so that LSB and MSB units see the same wiring. Metal5 straps join the three rows' VDD rails on the left edge and their VB rails on the right edge. LP and LN are labelled at the middle of the buses, where the core should take them. The bank's subcircuit names its unit after the bank, with `_unit` appended (quelt_capbank3_unit), so that banks of different units, and the unit primitive quelt_capunit, can be read into one deck.
 
 The mirror takes 100 µA out of IBIAS (the pin is sunk to VSS off the block) and gives 44 times that at OUT, which feeds the inductor's centre tap. The ratio is set by the core current in steady oscillation. There the centre tap falls to about 0.47 V, and the mirror's output conductance of about 0.96 mS raises its current, so at 48 : 1 the core drew 5.12 mA at tt and 1.2 V (`make sizing`, attempt 1 of the sizing report). At 44 : 1 it draws 4.71 mA there (the mirror with its reference, 14 µA of fine-array ladder and 20 µA for the VB divider), against the budget's 4.9 mA. The ratio must be even, because each row places half of its outputs on each side of its reference. Every unit is the same two-finger device, so the ratio comes from the unit count alone. Each row places half of the outputs on each side of one diode-connected reference unit, so the reference lies at the centroid of the outputs, and a dummy unit with its gate on VDD ends each row. The units abut on their sources, so a row is one diffusion. The second row is the mirror image of the first, and their gates meet in a Metal1 band between the rows. IBIAS enters that band at the reference through a Metal3 strap, so no bias current flows along the band. The OUT and VDD rails run over the rows on Metal2 to Metal3 straps at both ends of the cell. The labels sit on the left straps. Connect VDD to the straps at both ends if you can, so that each half of a row is fed from its own end. An n+ tap ring on VDD lines the n-well, and the substrate guard ring lies outside it. The procedure accepts fingers of 2 to 10 µm, lengths of 0.13 to 10 µm and straps of 1 to 10 µm on the 5 nm grid, and it refuses a finger or length that is an odd multiple of 5 nm, because the kit's generator draws those 5 nm larger while the units are spaced for the size given.
 
@@ -92,7 +92,7 @@ The extraction ties each npn13G2 base to the lower head of its base resistor, so
 
 The wiring keeps at least 0.5 µm of Metal2 to Metal5 for each mA it carries (7.5 mA in the tail and emitter straps, 7 mA in each collector and load, 8 mA in the VCC rail). The tail's sources leave on Metal2 and Metal3 to both gutters and down to the VSS bus. `make check-netlists` and the sign-off compare the layout with the xschem netlist, and both fail while that file is missing.
 
-The VCO core quelt_vco_core is drawn by `layout/quelt_vco_core.tcl` from the pair, the top mirror, the coarse bank and the fine array at the sizes of `layout/sizes.tcl`, with the bank's off-state bias VB made beside them. Its schematic is `xschem/quelt_vco_core.sch`, drawn from the primitives' symbols and the kit's rppd and cap_cmim. The rule for `build/spice/quelt_vco_core.spice` netlists it and appends the subcircuits that the primitives' procedures wrote (quelt_ccpair, quelt_pmirror, quelt_capbank3 with its quelt_capunit, and quelt_finecap), and it fails on a missing symbol, a failed size lookup or a subcircuit written twice. The primitives' symbols netlist as instances only (`spice_primitive=true`), so a schematic that places quelt_vco_core must take these subcircuits from `build/spice` in the same way.
+The VCO core quelt_vco_core is drawn by `layout/quelt_vco_core.tcl` from the pair, the top mirror, the coarse bank and the fine array at the sizes of `layout/sizes.tcl`, with the bank's off-state bias VB made beside them. Its schematic is `xschem/quelt_vco_core.sch`, drawn from the primitives' symbols and the kit's rppd and cap_cmim. The rule for `build/spice/quelt_vco_core.spice` netlists it and appends the subcircuits that the primitives' procedures wrote (quelt_ccpair, quelt_pmirror, quelt_capbank3 with its unit quelt_capbank3_unit, and quelt_finecap), and it fails on a missing symbol, a failed size lookup or a subcircuit written twice. The primitives' symbols netlist as instances only (`spice_primitive=true`), so a schematic that places quelt_vco_core must take these subcircuits from `build/spice` in the same way.
 
 The block is mirrored about a vertical centre line between LP on the left and LN on the right. From the bottom up it holds the LCT bar, the mirror, a channel for IBIAS, the fine array, the bank and a top row with the pair on the centre line, the VB divider on its left and the VB decoupling MIM on its right. Every group lies in its own guard ring, and the rings meet or are joined on Metal1. The bank is drawn by `quelt::capbank` in a cell of its own and placed a quarter turn counterclockwise, because its LP bus lies above its LN bus and the pair's and fine array's LP straps lie on the left. The dummies' TopMetal2 ties leave the tank buses only two lanes, one between the active row and each row of dummies, and each lane holds one TopMetal2 line of 2.27 µm at the least 2 µm space from the ties on both sides. The buses therefore leave the bank from both ends through these lanes. At the top end they join two TopMetal2 spines, which run over the pair's straps to LP and LN at the top edge, and at the bottom end they land on the fine array's top plates through three rows of TopVia2. The lanes are not symmetric about the centre line (15.8 µm and 12.6 µm from it), because the bank's rows are not. Every other piece of tank wiring mirrors its partner.
 
