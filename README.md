@@ -152,7 +152,7 @@ The sign-off command `signoff` is part of the toolset the project needs. It chec
 
 ## Results
 
-The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/run` on a fresh clone on 2026-12-23, with signoff 1.6c, at the sizes of `layout/sizes.tcl`.
+The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/run` on a fresh clone on 2026-12-24, with signoff 1.6c, at the sizes of `layout/sizes.tcl`.
 
 | Cell | DRC | LVS | Extraction | Area (µm²) | Wiring (fF) |
 |---|---|---|---|---|---|
