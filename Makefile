@@ -140,19 +140,21 @@ build/spice/quelt_vco.spice: xschem/quelt_vco.sch xschem/quelt_vco.sym xschem/qu
 	@echo "xschem: wrote $@"
 
 # Netlist the drive bench into the deck that the sign-off runs
-build/benches/drive.spice: benches/drive.sch xschem/quelt_vco_drv.sym xschem/quelt_vco_drv.sch xschem/sizes.tcl layout/sizes.tcl
+build/benches/drive.spice: benches/drive.sch benches/ibd_mirror.sym xschem/quelt_vco_drv.sym xschem/quelt_vco_drv.sch xschem/sizes.tcl \
+		layout/sizes.tcl
 	@mkdir -p build/benches
-	@$(XSCHEM) --tcl 'source xschem/sizes.tcl; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/benches $< > build/benches/drive.xschem.log 2>&1 || { cat build/benches/drive.xschem.log; echo "xschem: FAIL $<"; rm -f $@; exit 1; }
-	@if [ ! -s $@ ] || grep -qE 'IS MISSING|tcleval|=\?( |$$)' $@ || ! grep -q "^xdut .* quelt_vco_drv$$" $@; then \
+	@$(XSCHEM) --tcl 'source xschem/sizes.tcl; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem:$(CURDIR)/benches' -o build/benches $< > build/benches/drive.xschem.log 2>&1 || { cat build/benches/drive.xschem.log; echo "xschem: FAIL $<"; rm -f $@; exit 1; }
+	@if [ ! -s $@ ] || grep -qE 'IS MISSING|tcleval|=\?( |$$)' $@ || ! grep -q "^xdut .* quelt_vco_drv$$" $@ || \
+		! grep -q "^xmirror VCC FEED ibd_mirror$$" $@; then \
 		grep -E 'IS MISSING|tcleval|=\?( |$$)' $@; echo "xschem: FAIL $<"; rm -f $@; exit 1; fi
 	@echo "xschem: wrote $@"
 
 # Netlist the current bench
-build/benches/current.spice: benches/current.sch benches/tank_inductor.sym build/spice/quelt_vco.spice
+build/benches/current.spice: benches/current.sch benches/tank_inductor.sym benches/ibd_mirror.sym build/spice/quelt_vco.spice
 	@mkdir -p build/benches
 	@$(XSCHEM) --tcl 'source xschem/sizes.tcl; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem:$(CURDIR)/benches' -o build/benches $< > build/benches/current.xschem.log 2>&1 || { cat build/benches/current.xschem.log; echo "xschem: FAIL $<"; rm -f $@; exit 1; }
 	@if [ ! -s $@ ] || grep -qE 'IS MISSING|tcleval|=\?( |$$)' $@ || ! grep -q "^xdut .* quelt_vco$$" $@ || \
-		! grep -q "^xinductor LP LN LCT tank_inductor$$" $@; then \
+		! grep -q "^xinductor LP LN LCT tank_inductor$$" $@ || ! grep -q "^xmirror VCC FEED ibd_mirror$$" $@; then \
 		grep -E 'IS MISSING|tcleval|=\?( |$$)' $@; echo "xschem: FAIL $<"; rm -f $@; exit 1; fi
 	@echo "xschem: wrote $@"
 

@@ -33,23 +33,9 @@ C {lab_pin.sym} -400 30 0 0 {name=l21 lab=0}
 C {isource.sym} -300 0 0 0 {name=IIBIAS value=100u}
 C {lab_pin.sym} -300 -30 0 0 {name=l22 lab=IBIAS}
 C {lab_pin.sym} -300 30 0 0 {name=l23 lab=0}
-T {IBD source: lv PMOS mirror 1 : 1 on VCC, 80 um / 2 um in 8 fingers a side} -800 -400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -520 -280 0 1 {name=PMIRROR l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -540 -250 0 0 {name=l24 lab=MIRROR}
-C {lab_pin.sym} -500 -280 0 1 {name=l25 lab=MIRROR}
-C {lab_pin.sym} -540 -310 0 0 {name=l40 lab=VMIRROR}
-C {lab_pin.sym} -540 -280 0 0 {name=l41 lab=VMIRROR}
-C {sg13g2_pr/sg13_lv_pmos.sym} -360 -280 0 0 {name=PFEED l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -280 0 0 {name=l42 lab=MIRROR}
-C {lab_pin.sym} -340 -310 0 1 {name=l43 lab=VCC}
-C {lab_pin.sym} -340 -280 0 1 {name=l44 lab=VCC}
-C {lab_pin.sym} -340 -250 0 1 {name=l45 lab=FEED}
-C {isource.sym} -660 -160 0 0 {name=IREFERENCE value=100u}
-C {lab_pin.sym} -660 -190 0 0 {name=l46 lab=MIRROR}
-C {lab_pin.sym} -660 -130 0 0 {name=l47 lab=0}
-C {vsource.sym} -760 -160 0 0 {name=VMIRROR value="DC \{vcc\}"}
-C {lab_pin.sym} -760 -190 0 0 {name=l48 lab=VMIRROR}
-C {lab_pin.sym} -760 -130 0 0 {name=l49 lab=0}
+C {ibd_mirror.sym} -500 -280 0 0 {name=xmirror}
+C {lab_pin.sym} -580 -280 0 0 {name=l24 lab=VCC}
+C {lab_pin.sym} -420 -280 0 1 {name=l25 lab=FEED}
 C {vsource.sym} -200 0 0 0 {name=VIBD value=0}
 C {lab_pin.sym} -200 -30 0 0 {name=l50 lab=FEED}
 C {lab_pin.sym} -200 30 0 0 {name=l51 lab=IBD}
@@ -76,6 +62,7 @@ C {lab_pin.sym} 400 270 0 0 {name=l38 lab=OUTN}
 C {lab_pin.sym} 400 330 0 0 {name=l39 lab=0}
 C {code_shown.sym} 800 -400 0 0 {name=control only_toplevel=true value="
 .include $ROOT/benches/models/tank_inductor.spice
+.include $ROOT/benches/models/ibd_mirror.spice
 .param bit0=0 bit1=0 bit2=0 high=1 kick=0.45 vtank=0.47
 .ic v(lp)=\{vtank + kick\} v(ln)=\{vtank - kick\}
 .control

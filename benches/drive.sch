@@ -16,23 +16,9 @@ C {lab_pin.sym} 340 80 0 1 {name=l7 lab=0}
 C {vsource.sym} -300 0 0 0 {name=VCC value="DC \{vcc\}"}
 C {lab_pin.sym} -300 -30 0 0 {name=l8 lab=VCC}
 C {lab_pin.sym} -300 30 0 0 {name=l9 lab=0}
-T {IBD source: lv PMOS mirror 1 : 1 on VCC, 80 um / 2 um in 8 fingers a side} -700 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -420 -180 0 1 {name=PMIRROR l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -440 -150 0 0 {name=l10 lab=MIRROR}
-C {lab_pin.sym} -400 -180 0 1 {name=l11 lab=MIRROR}
-C {lab_pin.sym} -440 -210 0 0 {name=l26 lab=VMIRROR}
-C {lab_pin.sym} -440 -180 0 0 {name=l27 lab=VMIRROR}
-C {sg13g2_pr/sg13_lv_pmos.sym} -260 -180 0 0 {name=PFEED l=2u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 -180 0 0 {name=l28 lab=MIRROR}
-C {lab_pin.sym} -240 -210 0 1 {name=l29 lab=VCC}
-C {lab_pin.sym} -240 -180 0 1 {name=l30 lab=VCC}
-C {lab_pin.sym} -240 -150 0 1 {name=l31 lab=FEED}
-C {isource.sym} -560 -60 0 0 {name=IREFERENCE value=100u}
-C {lab_pin.sym} -560 -90 0 0 {name=l32 lab=MIRROR}
-C {lab_pin.sym} -560 -30 0 0 {name=l33 lab=0}
-C {vsource.sym} -660 -60 0 0 {name=VMIRROR value="DC \{vcc\}"}
-C {lab_pin.sym} -660 -90 0 0 {name=l34 lab=VMIRROR}
-C {lab_pin.sym} -660 -30 0 0 {name=l35 lab=0}
+C {ibd_mirror.sym} -400 -180 0 0 {name=xmirror}
+C {lab_pin.sym} -480 -180 0 0 {name=l10 lab=VCC}
+C {lab_pin.sym} -320 -180 0 1 {name=l11 lab=FEED}
 C {vsource.sym} -200 0 0 0 {name=VIBD value=0}
 C {lab_pin.sym} -200 -30 0 0 {name=l36 lab=FEED}
 C {lab_pin.sym} -200 30 0 0 {name=l37 lab=IBD}
@@ -58,6 +44,7 @@ C {capa.sym} 400 200 0 0 {name=CLN value=50f m=1}
 C {lab_pin.sym} 400 170 0 0 {name=l24 lab=OUTN}
 C {lab_pin.sym} 400 230 0 0 {name=l25 lab=0}
 C {code_shown.sym} 600 -300 0 0 {name=control only_toplevel=true value="
+.include $ROOT/benches/models/ibd_mirror.spice
 .param amplitude=0.6
 .control
 * Hold ngspice to one thread, because the runs share the cores

@@ -90,9 +90,10 @@ after 8 ns and prints the least swing, the largest mean VCC current, the largest
 largest base-collector forward bias of either pair device over both amplitudes, the least tail
 voltage, the highest mean level of the IBD pin and the least current into it.
 
-The IBD mirror stands for the bias block that feeds the driver on a chip. It is two lv PMOS of
-80 µm / 2 µm in 8 fingers, 1 : 1, with their sources on VCC's level. Its reference draws an ideal
-100 µA from a supply of its own, so the VCC current counts the current into IBD and not the
+The IBD mirror stands for the bias block that feeds the driver on a chip. It is the subcircuit
+``ibd_mirror`` of ``benches/models/ibd_mirror.spice`` (symbol ``benches/ibd_mirror.sym``): two lv
+PMOS of 80 µm / 2 µm in 8 fingers, 1 : 1, with their sources on VCC's level. Its reference draws an
+ideal 100 µA from a supply of its own, so the VCC current counts the current into IBD and not the
 reference's. The current bench of the assembled VCO feeds IBD through the same mirror.
 
 The table gives the extracted block from ``signoff sim signoff/quelt.toml drive`` (2026-12-24,

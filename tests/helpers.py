@@ -17,6 +17,14 @@ def kit_or_fail():
     simulate.kit()
 
 
+def kit_models(folder):
+    """Copy the kit's ngspice setup into a run folder and return the line that takes its lv MOS at tt."""
+    kit_or_fail()
+    ngspice = simulate.kit() / "libs.tech" / "ngspice"
+    shutil.copy(ngspice / ".spiceinit", Path(folder) / ".spiceinit")
+    return f".lib {ngspice / 'models' / 'cornerMOSlv.lib'} mos_tt\n"
+
+
 def written(cell, command):
     """A subcircuit written by the quelt package, as the layout build writes it."""
     script = (f"lappend auto_path {{{ROOT / 'tcl'}}}\npackage require quelt\n"

@@ -8,11 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from helpers import kit_or_fail
+from helpers import kit_models
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "current"
 INDUCTOR = ROOT / "benches" / "models" / "tank_inductor.spice"
+MIRROR = ROOT / "benches" / "models" / "ibd_mirror.spice"
 
 
 @pytest.fixture(scope="module")
@@ -29,20 +30,18 @@ def deck():
 def simulate(deck, folder, standin="standin.spice", order="0 7", **values):
     """Run the bench on a stand-in VCO and return its figure, its cases and its output."""
     parameters = {"base": 4.5e-3, "step": 20e-6, "fading": 0.0, "amplitude": 0.3, "decay": 0.0, **values}
-    kit_or_fail()
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(CASES / standin, folder / "standin.spice")
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(models / ".spiceinit", folder / ".spiceinit")
     title, rest = deck.split("\n", 1)
     assert "foreach code 0 7" in rest and "$ROOT/benches/models/tank_inductor.spice" in rest
+    assert "$ROOT/benches/models/ibd_mirror.spice" in rest
     rest = rest.replace("foreach code 0 7", f"foreach code {order}")
     rest = rest.replace("$ROOT/benches/models/tank_inductor.spice", str(INDUCTOR))
+    rest = rest.replace("$ROOT/benches/models/ibd_mirror.spice", str(MIRROR))
 
     # Take the kit's lv PMOS for the bench's IBD mirror
-    header = (f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_tt\n"
-              ".param vdd=1.2 vcc=1.5 " + " ".join(f"{name}={value}" for name, value in parameters.items())
-              + "\n.include standin.spice\n")
+    values_line = " ".join(f"{name}={value}" for name, value in parameters.items())
+    header = kit_models(folder) + f".param vdd=1.2 vcc=1.5 {values_line}\n.include standin.spice\n"
     (folder / "current.spice").write_text(f"{title}\n{header}{rest}")
     print(f"current bench: {standin}, codes {order}, {parameters}")
     result = subprocess.run(["ngspice", "-b", "current.spice"], cwd=folder, capture_output=True, text=True,

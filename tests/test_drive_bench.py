@@ -7,10 +7,11 @@ from pathlib import Path
 
 import pytest
 
-from helpers import kit_or_fail
+from helpers import kit_models
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "drive"
+MIRROR = ROOT / "benches" / "models" / "ibd_mirror.spice"
 FIGURES = ("vout_vpp", "icc_ma", "vce_peak_v", "vbc_fwd_v", "tail_min_v", "ibd_pin_v", "ibd_ua")
 
 
@@ -27,18 +28,15 @@ def deck():
 
 def simulate(deck, folder, standin, gain_p=0.5, gain_n=0.3, order="0.6 2.0"):
     """Run the bench on a stand-in driver at tt and return its figures and output."""
-    kit_or_fail()
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(CASES / standin, folder / "standin.spice")
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(models / ".spiceinit", folder / ".spiceinit")
     title, rest = deck.split("\n", 1)
-    assert "foreach amplitude 0.6 2.0" in rest
+    assert "foreach amplitude 0.6 2.0" in rest and "$ROOT/benches/models/ibd_mirror.spice" in rest
     rest = rest.replace("foreach amplitude 0.6 2.0", f"foreach amplitude {order}")
+    rest = rest.replace("$ROOT/benches/models/ibd_mirror.spice", str(MIRROR))
 
     # Take the kit's lv PMOS for the bench's IBD mirror
-    header = (f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_tt\n"
-              f".param vcc=1.5 gain_p={gain_p} gain_n={gain_n}\n.include standin.spice\n")
+    header = kit_models(folder) + f".param vcc=1.5 gain_p={gain_p} gain_n={gain_n}\n.include standin.spice\n"
     (folder / "drive.spice").write_text(f"{title}\n{header}{rest}")
     print(f"drive bench: {standin}, gains {gain_p} and {gain_n}, amplitudes {order}")
     result = subprocess.run(["ngspice", "-b", "drive.spice"], cwd=folder, capture_output=True, text=True,
