@@ -20,7 +20,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc
 
 export PYTHON_EXE := $(KLAYOUT_PYTHON)
 
-.PHONY: all layouts benches check-rings check-netlists test-tcl test-python studies sizing breakdown mirror wiring vbhold crossings signoff test clean
+.PHONY: all layouts benches check-rings check-wide-space check-netlists test-tcl test-python studies sizing breakdown mirror wiring vbhold crossings signoff test clean
 
 all: signoff
 
@@ -45,6 +45,13 @@ build/gds/%.gds: layout/%.tcl $(PACKAGE) layout/extblock.py
 check-rings: $(LAYOUTS)
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "check-rings: set PYTHON_EXE to KLayout's Python"; exit 1; }
 	$(KLAYOUT_PYTHON) checks/ring_check.py $(LAYOUTS)
+
+# Check the wide-line metal spaces
+# The kit's deck runs M1.e, M1.f, Mn.e and Mn.f as a separation between a metal and its own wide part,
+# which KLayout does not flag where two wide lines face each other, so this check applies the kit's values too.
+check-wide-space: $(LAYOUTS)
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "check-wide-space: set PYTHON_EXE to KLayout's Python"; exit 1; }
+	$(KLAYOUT_PYTHON) checks/wide_space.py $(LAYOUTS)
 
 # Extract each cell with Magic alone and compare what the sign-off LVS leaves out
 build/check/%.spice: build/gds/%.gds checks/extract.tcl
@@ -206,7 +213,7 @@ vbhold: build/spice/quelt_vco_core.spice $(VENV)/bin/python
 signoff: $(LAYOUTS) benches
 	signoff run signoff/quelt.toml
 
-test: test-tcl test-python check-rings check-netlists sizing mirror
+test: test-tcl test-python check-rings check-wide-space check-netlists sizing mirror
 	$(MAKE) signoff
 
 clean:

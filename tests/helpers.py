@@ -1,4 +1,5 @@
 # Shared test helpers
+import os
 import shutil
 import subprocess
 import sys
@@ -33,3 +34,25 @@ def written(cell, command):
     result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     return result.stdout
+
+
+def klayout_python():
+    """KLayout's Python, which the layout checks and case generators run in."""
+    python = os.environ.get("PYTHON_EXE", "")
+    assert python, "PYTHON_EXE must name KLayout's Python"
+    return python
+
+
+def run_layout_check(script, *arguments, environment=None):
+    """Run a check of checks/ in KLayout's Python and print what it printed."""
+    result = subprocess.run([klayout_python(), str(ROOT / "checks" / script), *map(str, arguments)],
+                            capture_output=True, text=True, timeout=120, env=environment)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def layout_cases(generator, folder):
+    """Write the GDS cases of a generator of tests/cases into folder."""
+    subprocess.run([klayout_python(), str(ROOT / "tests" / "cases" / generator), str(folder)],
+                   check=True, timeout=120)
+    return folder

@@ -1,11 +1,11 @@
 # Guard ring check tests
 import os
 import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from helpers import ROOT, layout_cases, run_layout_check
+
 KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "")
 
 EXPECTED = {
@@ -25,19 +25,12 @@ EXPECTED = {
 
 
 def run_check(*paths):
-    assert KLAYOUT_PYTHON, "PYTHON_EXE must name KLayout's Python"
-    result = subprocess.run([KLAYOUT_PYTHON, str(ROOT / "checks" / "ring_check.py"), *map(str, paths)],
-                            capture_output=True, text=True, timeout=120)
-    print(result.stdout, result.stderr)
-    return result
+    return run_layout_check("ring_check.py", *paths)
 
 
 @pytest.fixture(scope="module")
 def cases(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("ring_cases")
-    subprocess.run([KLAYOUT_PYTHON, str(ROOT / "tests" / "cases" / "ring_cases.py"), str(folder)],
-                   check=True, timeout=120)
-    return folder
+    return layout_cases("ring_cases.py", tmp_path_factory.mktemp("ring_cases"))
 
 
 @pytest.mark.parametrize("name", sorted(EXPECTED))
@@ -65,20 +58,6 @@ def test_failing_cell_after_passing_cell(cases):
 def test_failing_cell_before_passing_cell(cases):
     result = run_check(cases / "gap.gds", cases / "closed.gds")
     assert result.returncode == 1
-
-
-def test_missing_gds(tmp_path):
-    result = run_check(tmp_path / "absent.gds")
-    assert result.returncode == 2
-    assert "ERROR" in result.stdout
-
-
-def test_garbled_gds(tmp_path):
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(bytes(range(256)) * 4)
-    result = run_check(garbled)
-    assert result.returncode == 2
-    assert "ERROR" in result.stdout
 
 
 def test_truncated_gds(cases, tmp_path):

@@ -17,6 +17,9 @@ namespace eval quelt::npnpair {
     variable emitter_length 0.9
     variable current_per_emitter 1.5
 
+    # Metal2 space beside a line wider than 0.39 um over a run of more than 1 um (rule Mn.e)
+    variable wide_space 0.24
+
     # Own spacings and wire rules
     variable ring_space 0.6
     variable gap 1.0
@@ -154,7 +157,7 @@ proc quelt::npnpair {args} {
     dict with options {}
     namespace upvar ::quelt::npnpair outline outline collector_half collector_half \
         base_strip base_strip emitter_strip emitter_strip \
-        ring_space ring_space gap gap pad pad
+        ring_space ring_space gap gap pad pad wide_space wide_space
     lassign $outline - outline_bottom - outline_top
     if {!$part} {
         npnpair::subcircuit $args
@@ -213,16 +216,19 @@ proc quelt::npnpair {args} {
         dict set geometry collector$device [list $strap_left $pad_bottom $strap_right $outer_top]
 
         # Base pad on Metal1 and strap on Metal2 to the bottom edge
+        # Stop the strap's Metal2 0.24 um under the emitter's Metal2, short of the top of the PCell's base
+        # strip, because both are wide lines and the strip's top lies only 0.235 um from the emitter.
         set pad_top [expr {$origin_y + $base_top}]
         set pad_bottom [expr {$origin_y + $base_bottom - $pad}]
+        set strap_top [quelt::snap [expr {$origin_y + $emitter_bottom - $wide_space}]]
         quelt::rect metal1 $base_left $pad_bottom $base_right $pad_top
         quelt::rect via1 [expr {$base_left + 0.06}] [expr {$pad_bottom + 0.06}] \
             [expr {$base_right - 0.06}] [expr {$pad_top - 0.06}]
-        quelt::rect metal2 $base_left $outer_bottom $base_right $pad_top
+        quelt::rect metal2 $base_left $outer_bottom $base_right $strap_top
         if {!$part} {
             quelt::label B$device metal2 $base_left $outer_bottom $base_right $y
         }
-        dict set geometry base$device [list $base_left $outer_bottom $base_right $pad_top]
+        dict set geometry base$device [list $base_left $outer_bottom $base_right $strap_top]
 
         # Emitter strip onto the Metal3 plate
         quelt::rect via2 [expr {$collector_left + 0.06}] [expr {$origin_y + $emitter_bottom + 0.06}] \

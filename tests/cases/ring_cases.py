@@ -5,8 +5,8 @@ from pathlib import Path
 import klayout.db as db
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
-    "pSD": (14, 0), "NWell": (31, 0), "EmWind": (33, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+    "pSD": (14, 0), "NWell": (31, 0), "EmWind": (33, 0), "Metal5": (67, 0),
 }
 
 

@@ -74,6 +74,8 @@ The npn pair draws each npn13G2 with the kit's KLayout PCell (library SG13_dev) 
 
 The wiring carries `current` (the peak collector current in mA) at 0.5 µm of Metal2 or Metal3 for each mA, so 7 mA gives a 3.5 µm emitter strap. The collector straps are as wide as the collector strips. The procedure refuses a count outside the PCell's 1 to 10 emitters, an emitter length other than the 0.9 µm that the kit's LVS deck and model know, and a current above 1.5 mA an emitter, the Ic,max of npn13G2 at V_CE 0.5 V (half of its 3 mA at 2 V).
 
+Each base strap's Metal2 stops 0.24 µm under the PCell's emitter Metal2, although the PCell's base strip reaches 0.235 µm from it on Metal1, because the kit asks 0.24 µm between two lines wider than 0.39 µm that run beside each other for more than 1 µm (rule Mn.e). Scratch builds of the pair at every Nx from 1 to 10 (2026-12-25, 1.5 mA an emitter) passed the kit's KLayout deck and `make check-wide-space`.
+
 ## Blocks
 
 The output driver quelt_vco_drv is drawn by `layout/quelt_vco_drv.tcl` from the package's procedures and the sizes under quelt_vco_drv in `layout/sizes.tcl`. Its schematic is the xschem netlist `build/spice/quelt_vco_drv.spice`, which another part of the build writes, so the build script writes no subcircuit (`quelt::finish 0`) and the layout rule neither removes nor requires that file for the cells in `XSCHEM_CELLS`.
@@ -123,8 +125,9 @@ You need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and `PYTHON_EXE` 
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and subcircuit from source into `build/`, then runs `signoff run signoff/quelt.toml` |
-| `make test` | runs the Tcl and Python unit tests, the ring check, the netlist check, `make sizing` and `make mirror`, then the whole sign-off |
+| `make test` | runs the Tcl and Python unit tests, the ring check, the wide-line space check, the netlist check, `make sizing` and `make mirror`, then the whole sign-off |
 | `make check-rings` | proves that every MOS and npn device of every built cell lies inside a closed guard ring |
+| `make check-wide-space` | applies the kit's rules M1.e, M1.f and Mn.e, Mn.f (Metal2 to Metal5) on the space beside wide lines to every built cell, with the kit's values |
 | `make check-netlists` | compares each written subcircuit with a plain Magic extraction (ports, fingers per device, and the collector, base and substrate of each npn13G2, whose emitters Magic alone does not find) |
 | `make mirror` | extracts the top mirror, simulates it at every corner and both supplies, written and extracted, and runs a Monte Carlo of its ratio |
 | `make sizing` | extracts the unit, the bank, the fine array and the pair, sweeps them at every corner and both supplies, prints the tank budget and writes `doc/sizing.rst` |
@@ -137,6 +140,12 @@ You need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`, and `PYTHON_EXE` 
 | `bash .ci/run` | installs what CI needs, runs `make test` with an empty HOME, and prints the pending list |
 
 The sign-off command `signoff` is part of the toolset the project needs. It checks DRC, LVS, extraction, the specification's rows and the planted faults, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`, which CI prints.
+
+## Known issues
+
+| Issue | What stands in |
+|---|---|
+| The sign-off's DRC runs the kit's KLayout deck, which applies M1.e, M1.f, Mn.e and Mn.f as a separation between a metal and its own wide part. KLayout then flags a wide line beside a narrow one, but not two wide lines that face each other. A scratch run of the deck on 2026-12-25 flagged a 0.395 µm Metal2 line 0.22 µm from a 0.39 µm one, and passed two 1.95 µm lines 0.235 µm apart. | `make check-wide-space` (`checks/wide_space.py`), which `make test` runs on every cell. It passes all 16 cells (2026-12-25). |
 
 ## Tools
 
