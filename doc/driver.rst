@@ -105,9 +105,9 @@ PMOS of 80 µm / 2 µm in 8 fingers, 1 : 1, with their sources on VCC's level. I
 ideal 100 µA from a supply of its own, so the VCC current counts the current into IBD and not the
 reference's. The current bench of the assembled VCO feeds IBD through the same mirror.
 
-The table gives the extracted block from ``signoff sim signoff/quelt.toml drive`` (2026-12-24,
+The table gives the extracted block from ``signoff sim signoff/quelt.toml drive`` (2026-12-25,
 signoff 1.6c, RC extraction), with the schematic from ``signoff sim signoff/quelt.toml drive
---schematic`` of the same day beside it.
+--schematic`` of 2026-12-24 beside it.
 
 ======  ====  =================  ================  =============  ================  ============  ===========  ========
 Corner  VCC   Swing (Vpp)        VCC current (mA)  V_CE peak (V)  V_BC forward (V)  Tail min (V)  IBD pin (V)  IBD (µA)
@@ -166,7 +166,7 @@ ff_reswcs   ff, −40 °C, 1.2 V   wcs  wcs  1.35  0.508        7.55            
 ff_reswcs   ff, −40 °C, 1.2 V   wcs  wcs  1.5   0.517        7.71              0.367             0.909
 ==========  ==================  ===  ===  ====  ===========  ================  ================  ===========
 
-The table gives ``make crossings`` of 2026-12-24 on the present extraction. Bold figures miss their
+The table gives ``make crossings`` of 2026-12-25 on the present extraction. Bold figures miss their
 limit. V_CE peaks at 1.139 V at most (ff_capwcs, VCC 1.5 V). The VCC current stays at or under
 7.83 mA at every crossing, both VCC cases and both amplitudes. The IBD pin's highest level is
 1.022 V (ss_cold, VCC 1.5 V), and the mirror delivers 98.3 µA at the lowest.
@@ -211,13 +211,13 @@ chosen wiring is shorted or one group of wire capacitors is removed, with the in
 the outputs loaded as in the drive bench. It also prints the wire resistance of each side's paths.
 You run it as ``.venv/bin/python sizing/driver_parasitics.py`` after ``signoff extract
 signoff/quelt.toml quelt_vco_drv``. The tables give its run of 2026-12-23 on the layout before the
-wiring change below and its run of 2026-12-24 on the present block.
+wiring change below and its run of 2026-12-25 on the present block.
 
 =======================  ==================  ==================  ==================
 Point, 10 GHz            Written             Extracted, before   Extracted, after
 =======================  ==================  ==================  ==================
-tt, VCC 1.5 V            50.0 fF, 4.38 kΩ    53.2 fF, 2.59 kΩ    54.4 fF, 3.97 kΩ
-slow, VCC 1.35 V         53.9 fF, 3.96 kΩ    56.8 fF, 2.42 kΩ    58.2 fF, 3.65 kΩ
+tt, VCC 1.5 V            50.0 fF, 4.38 kΩ    53.2 fF, 2.59 kΩ    54.4 fF, 3.96 kΩ
+slow, VCC 1.35 V         53.9 fF, 3.96 kΩ    56.8 fF, 2.42 kΩ    58.2 fF, 3.64 kΩ
 =======================  ==================  ==================  ==================
 
 The wiring now adds 24 µS across the tank at tt and 22 µS at slow, against 158 µS and 162 µS
@@ -227,17 +227,17 @@ interact, so the rows do not add up.
 ================================================  ======================  =====================
 Change to the extraction at tt                    Before: G (µS), C (fF)  After: G (µS), C (fF)
 ================================================  ======================  =====================
-written block for the extraction                  157.6, 3.15             23.6, 4.36
+written block for the extraction                  157.6, 3.15             23.7, 4.35
 base wiring shorted                               153.0, −1.81            33.2, −0.28
 divider returns tied to the VSS pin               21.3, 0.09              6.0, 0.02
 input wiring shorted                              1.4, −0.01              1.8, 0.00
 every wire shorted                                172.9, −1.76            39.9, −0.24
 capacitors from INP and INN to VSS removed        0.1, 2.44               0.1, 1.85
 capacitors from the bases to VSS removed          −22.1, 1.07             −15.1, 1.10
-capacitors from the bases to the tail removed     −20.3, 0.98             −12.6, 0.92
+capacitors from the bases to the tail removed     −20.3, 0.98             −12.5, 0.91
 capacitors across the coupling MIMs removed       2.7, 0.18               2.9, 0.30
 other capacitors on the inputs and bases removed  −5.8, 0.44              −4.2, 0.49
-every wire capacitor removed                      −39.3, 5.02             −17.7, 4.59
+every wire capacitor removed                      −39.3, 5.02             −17.6, 4.58
 ================================================  ======================  =====================
 
 ==============================  =====================  ====================

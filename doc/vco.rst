@@ -87,12 +87,13 @@ LN are labelled at the ends of the core's spines, and VSS on the core's strap at
 Cell               Size (µm)                   Area (µm²)   Wiring (fF)
 =================  ==========================  ===========  =================
 quelt_vco_core     90.81 × 319.645             29027.0      1712.1
-quelt_vco_drv      91.60 × 52.96               4851.1       300.9
-quelt_vco          91.60 × 382.575             35043.9      2021.3
+quelt_vco_drv      91.60 × 52.96               4851.1       302.3
+quelt_vco          91.60 × 382.575             35043.9      2022.7
 =================  ==========================  ===========  =================
 
-The areas and wiring capacitances come from ``signoff run signoff/quelt.toml --only drc,lvs,pex`` of
-2026-12-24 (signoff 1.6c, RC extraction), in which quelt_vco passed DRC, LVS and extraction.
+The areas and wiring capacitances come from ``signoff run signoff/quelt.toml`` in ``bash .ci/run``
+on a fresh clone on 2026-12-25 (signoff 1.6c, RC extraction), in which quelt_vco passed DRC, LVS and
+extraction.
 ``make check-rings`` found its 832 devices each inside a closed guard ring, and ``make
 check-netlists`` found its ports and its 440 devices with 792 fingers in agreement with a plain
 Magic extraction.

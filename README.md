@@ -162,7 +162,7 @@ The sign-off command `signoff` is part of the toolset the project needs. It chec
 
 ## Results
 
-The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/run` on a fresh clone on 2026-12-24, with signoff 1.6c, at the sizes of `layout/sizes.tcl`.
+The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/run` on a fresh clone on 2026-12-25, with signoff 1.6c, at the sizes of `layout/sizes.tcl`.
 
 | Cell | DRC | LVS | Extraction | Area (µm²) | Wiring (fF) |
 |---|---|---|---|---|---|
@@ -173,9 +173,9 @@ The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/r
 | quelt_capbank3 | pass | pass | pass (RC) | 12609.33 | 1018.6 |
 | quelt_finecap | pass | pass | pass (RC) | 7441.90 | 243.1 |
 | quelt_pmirror | pass | pass | pass (RC) | 1527.01 | 230.9 |
-| quelt_npnpair | pass | pass | pass (C) | 492.02 | 46.5 |
+| quelt_npnpair | pass | pass | pass (C) | 492.02 | 46.3 |
 | quelt_npnpair_small | pass | pass | pass (C) | 166.68 | 6.8 |
-| quelt_vco_drv | pass | pass | pass (RC) | 4851.14 | 300.9 |
+| quelt_vco_drv | pass | pass | pass (RC) | 4851.14 | 302.3 |
 
 The ring_deleted fault is caught by `make check-rings`, and the cmim_spacing fault by the kit's DRC on MIM.b alone. That fault moves the LP plate of the bank's middle bottom-row dummy 8.42 µm right and 1 µm down, to 0.5 µm from its neighbour's MIM, and joins the two dummies' switch nodes where their Metal5 bottom plates overlap. The sign-off's LVS refuses quelt_ring because a guard ring has no device, so that item stays open as a tool row, and `make check-netlists` and `make check-rings` stand in for it. The sign-off's LVS compares total device width but not the finger count, and it does not compare resistor bodies, so `make check-netlists` checks the fingers of each device and the sizes of MIMs and resistors against a plain extraction.
 
@@ -244,11 +244,11 @@ The swing row meets its limit on the schematic (0.427 Vpp) and misses it after e
 
 ## Assembled VCO
 
-quelt_vco places the core and the driver on one centre line, the driver 10 µm above the core, with TopMetal2 wires from the core's tank spines to the driver's inputs. `doc/vco.rst` gives the pins, the floorplan, the current bench and its hand check. The figures below come from `signoff run signoff/quelt.toml --only drc,lvs,pex` and `signoff sim signoff/quelt.toml current --corner tt` on 2026-12-24, with signoff 1.6c and RC extraction.
+quelt_vco places the core and the driver on one centre line, the driver 10 µm above the core, with TopMetal2 wires from the core's tank spines to the driver's inputs. `doc/vco.rst` gives the pins, the floorplan, the current bench and its hand check. The cell figures below come from `signoff run signoff/quelt.toml` in `bash .ci/run` on a fresh clone on 2026-12-25, and the current row from `signoff sim signoff/quelt.toml current --corner tt` on 2026-12-24 (that CI run gave 4.674 mA extracted again), with signoff 1.6c and RC extraction.
 
 | Cell | DRC | LVS | Extraction | Area (µm²) | Wiring (fF) |
 |---|---|---|---|---|---|
-| quelt_vco | pass | pass | pass (RC) | 35043.87 | 2021.3 |
+| quelt_vco | pass | pass | pass (RC) | 35043.87 | 2022.7 |
 
 | Row | Limit | Extracted | Schematic | Margin |
 |---|---|---|---|---|
@@ -308,7 +308,7 @@ The 6.5 µm rows were built by setting the quelt_capunit line of `layout/sizes.t
 
 ## Tank sizing
 
-`make sizing` sizes the tank from simulation and writes `doc/sizing.rst`. It runs `.ac` sweeps from 2 to 20 GHz of the unit's differential admittance on and off, of the bank at every code, of the fine array at every VTUNE step of 30 mV, of the pair on the top mirror and of the driver's input, each at tt, slow and fast and at 1.08 V and 1.2 V, on the written subcircuits and on the extractions of `signoff extract`. It runs every tank part under the kit's quasi-static MOS model and, with `rfmode = 1` written onto the tank's live devices only (the pair, the fine array and the bank units whose gates reach B0 to B2), under its RF model. The budget then solves each case at its own resonance with the inductor model, the driver's extracted input, 10 fF of lossless tank wiring and the tail at the centre tap's level in steady oscillation, and judges it at its worst corner and supply with the extracted cells under both models. The tables give the figures of `make sizing` on 2026-12-24 at the sizes of `layout/sizes.tcl`.
+`make sizing` sizes the tank from simulation and writes `doc/sizing.rst`. It runs `.ac` sweeps from 2 to 20 GHz of the unit's differential admittance on and off, of the bank at every code, of the fine array at every VTUNE step of 30 mV, of the pair on the top mirror and of the driver's input, each at tt, slow and fast and at 1.08 V and 1.2 V, on the written subcircuits and on the extractions of `signoff extract`. It runs every tank part under the kit's quasi-static MOS model and, with `rfmode = 1` written onto the tank's live devices only (the pair, the fine array and the bank units whose gates reach B0 to B2), under its RF model. The budget then solves each case at its own resonance with the inductor model, the driver's extracted input, 10 fF of lossless tank wiring and the tail at the centre tap's level in steady oscillation, and judges it at its worst corner and supply with the extracted cells under both models. The tables give the figures of `make sizing` on 2026-12-25 at the sizes of `layout/sizes.tcl`.
 
 | Case | Quasi-static: worst point, value | Margin | RF model: worst point, value | Margin |
 |---|---|---|---|---|
@@ -329,14 +329,14 @@ The 6.5 µm rows were built by setting the quelt_capunit line of `layout/sizes.t
 | bank m = C7 / C0 | 5.84 | 3.47 | 3.35 |
 | fine array C_max, C_min (fF) | 108.3, 49.7 | 113.2, 62.9 | 136.1, 66.8 |
 | pair C, differential (fF) | 179.6 | 182.7 | 197.7 |
-| driver input C (fF), parallel R (kΩ) | 50.0, 4.38 | 54.4, 3.97 | as quasi-static |
+| driver input C (fF), parallel R (kΩ) | 50.0, 4.38 | 54.4, 3.96 | as quasi-static |
 | Kvco at mid-VTUNE, code 4 (GHz/V) | | 1.17 | 1.53 |
 
 The RF figures of the extracted cells are their extracted quasi-static admittance plus each part's written RF-minus-quasi-static difference. The report's form study shows why: neither the written netlist (ng = 2 for the pair) nor one instance a finger (ng = 1, pre_layout = 0, as extraction writes it) gives an RF capacitance of the pair within 5 fF of its written quasi-static one (+11 to +19 fF and −45 to −46 fF). `sizing/forms.py` writes both forms and the RF rewrite, and `sizing/element_q.py` (`make studies`) checks one fine element's RF-model Q against a distributed RC line built from its channel conductance, within 2 %.
 
 The tuning range now lies in the bank. The fine array spans 1.45 to 2.03 LSB steps under the quasi-static model and 2.05 to 2.82 under the RF model, whose larger C-V width offset gives the short-channel varactors 30 to 45 % more range. The budget prints, for fine elements of 0.13, 0.15, 0.2 and 0.25 µm, the bank m that closes the band beside the m the drawn bank reaches. At the drawn 0.25 µm it needs 2.57 quasi-statically and 2.63 under the RF model, against 3.48 and 3.35 drawn. At 0.13 µm the array's small C ratio would need 5.6 quasi-statically and 19 under the RF model.
 
-The start-up loop gain misses 2 under both models and is on the pending list. The tank at code 7 is 154 Ω at slow, 1.08 V and 8.72 GHz: the inductor 272 Ω, the bank 588 Ω, the pair's own loss 1355 Ω, the driver 4234 Ω and the fine array 8065 Ω. The pair gives gm/2 = 10.2 mS at the 4.36 mA that the 44 : 1 mirror delivers there. The report's section Sizing attempts records four attempts and the analysis. The swing, the band's ends and the overlap hold under both models, and the swing of a transient of the extracted pair and mirror with the rest of the same tank at code 7 (1.12 to 1.46 Vpp) lies above the predicted one (0.87 to 1.09 Vpp), while its frequency lies within 0.7 % of the budget's.
+The start-up loop gain misses 2 under both models and is on the pending list. The tank at code 7 is 154 Ω at slow, 1.08 V and 8.72 GHz: the inductor 272 Ω, the bank 588 Ω, the pair's own loss 1355 Ω, the driver 4232 Ω and the fine array 8065 Ω. The pair gives gm/2 = 10.2 mS at the 4.36 mA that the 44 : 1 mirror delivers there. The report's section Sizing attempts records four attempts and the analysis. The swing, the band's ends and the overlap hold under both models, and the swing of a transient of the extracted pair and mirror with the rest of the same tank at code 7 (1.12 to 1.46 Vpp) lies above the predicted one (0.87 to 1.09 Vpp), while its frequency lies within 0.7 % of the budget's.
 
 ## Top mirror sizing
 
